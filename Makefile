@@ -1,0 +1,40 @@
+# ============================================================================
+# Makefile  build of the sequencer netlist and its checks
+# ============================================================================
+
+PDK_ROOT    ?= /opt/pdk
+STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE  := $(STDCELL)/spice/sg13g2_stdcell.spice
+CELL_VLOG   := $(STDCELL)/verilog/sg13g2_stdcell.v
+CTRL_DIR    := build/ctrl
+
+.PHONY: ctrl ctrl-sim test
+
+# ----------------------------------------------------------------------------
+# Sequencer
+# ----------------------------------------------------------------------------
+
+ctrl: $(CTRL_DIR)/ctrl.spice
+
+$(CTRL_DIR)/ctrl.json: rtl/ctrl.sv scripts/ctrl_synth.tcl
+	mkdir -p $(CTRL_DIR)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l $(CTRL_DIR)/yosys.log -c scripts/ctrl_synth.tcl
+
+$(CTRL_DIR)/ctrl.v: $(CTRL_DIR)/ctrl.json
+
+$(CTRL_DIR)/ctrl.spice: $(CTRL_DIR)/ctrl.json scripts/netlist_spice.py
+	python3 scripts/netlist_spice.py $< --cells $(CELL_SPICE) --top ctrl \
+	  --title "ctrl.spice  sequencer gate netlist on sg13g2_stdcell" -o $@
+
+ctrl-sim: rtl/ctrl.sv tests/ctrl_tb.sv
+	mkdir -p $(CTRL_DIR)
+	iverilog -g2012 -o $(CTRL_DIR)/ctrl_tb.vvp -s ctrl_tb tests/ctrl_tb.sv rtl/ctrl.sv $(CELL_VLOG) $(STDCELL)/verilog/sg13g2_udp.v
+	vvp -n $(CTRL_DIR)/ctrl_tb.vvp
+
+# ----------------------------------------------------------------------------
+# Script tests
+# ----------------------------------------------------------------------------
+
+test:
+	python3 -m unittest discover -s tests -p 'test_*.py'

@@ -1,0 +1,113 @@
+// ============================================================================
+// ctrl.sv  input registers and access sequencer
+// ============================================================================
+
+module ctrl (
+  input  logic        CK,
+  input  logic        CSN,
+  input  logic        WEN,
+  input  logic        SPD,
+  input  logic [3:0]  A,
+  input  logic [15:0] D,
+  input  logic        DONE,
+  output logic [3:0]  RA,
+  output logic [3:0]  RAB,
+  output logic [15:0] RD,
+  output logic        RSPD,
+  output logic        PCHB,
+  output logic        WLEN,
+  output logic        WREN,
+  output logic        SENSE,
+  output logic        LE
+);
+
+  // --------------------------------------------------------------------------
+  // Input registers
+  // --------------------------------------------------------------------------
+
+  logic read_mode;
+  logic act;
+  logic fin;
+  logic reset_n;
+
+  always_ff @(posedge CK) begin
+    RD        <= D;
+    RSPD      <= SPD;
+    read_mode <= WEN;
+  end
+
+  // The address flops are placed by hand so that RAB comes from Q_N with
+  // no inverter between the flop and the predecoders.
+  for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : address
+    (* keep *)
+    sg13g2_dfrbp_1 flop (
+      .CLK     (CK),
+      .D       (A[bit_index]),
+      .RESET_B (1'b1),
+      .Q       (RA[bit_index]),
+      .Q_N     (RAB[bit_index])
+    );
+  end
+
+  // Cycle flag, cleared asynchronously by fin in the low phase
+  always_ff @(posedge CK or negedge reset_n) begin
+    if (!reset_n) act <= 1'b0;
+    else          act <= ~CSN;
+  end
+
+  // --------------------------------------------------------------------------
+  // Delay lines
+  // --------------------------------------------------------------------------
+
+  logic ck_late;
+  logic done_late;
+  logic le_late;
+
+  (* keep *) sg13g2_dlygate4sd3_1 ck_delay   (.A(CK),   .X(ck_late));
+  (* keep *) sg13g2_dlygate4sd3_1 done_delay (.A(DONE), .X(done_late));
+  (* keep *) sg13g2_dlygate4sd3_1 le_delay   (.A(LE),   .X(le_late));
+
+  // --------------------------------------------------------------------------
+  // Enables
+  // --------------------------------------------------------------------------
+
+  logic write;
+  logic read;
+  logic wlen_next;
+  logic wren_next;
+  logic sense_next;
+  logic le_next;
+  logic pchb_next;
+  logic fin_start;
+
+  assign write = act & ~read_mode;
+  assign read  = act &  read_mode;
+
+  assign wlen_next  = act & ck_late & (write | ~DONE);
+  assign wren_next  = write;
+  assign le_next    = read & done_late;
+
+  // SENSE and PCHB take the buffered enables back in, so each falls only
+  // after the signals it covers, and synthesis cannot fold them into act.
+  assign sense_next = read_mode & (LE | act & (ck_late | DONE));
+  assign pchb_next  = act | WLEN | WREN | SENSE | LE;
+
+  assign fin_start = ~CK & (write | ~DONE | le_late);
+
+  // fin holds itself until act has fallen. Without the hold, a DONE that
+  // rises just after the CK fall removes ~DONE while the reset is under
+  // way, and the runt pulse can leave act half cleared.
+  (* keep *) sg13g2_o21ai_1 fin_gate     (.A1(fin), .A2(fin_start), .B1(act), .Y(reset_n));
+  (* keep *) sg13g2_inv_1   fin_inverter (.A(reset_n), .Y(fin));
+
+  // --------------------------------------------------------------------------
+  // Output buffers
+  // --------------------------------------------------------------------------
+
+  (* keep *) sg13g2_buf_4 wlen_buffer  (.A(wlen_next),  .X(WLEN));
+  (* keep *) sg13g2_buf_4 wren_buffer  (.A(wren_next),  .X(WREN));
+  (* keep *) sg13g2_buf_4 sense_buffer (.A(sense_next), .X(SENSE));
+  (* keep *) sg13g2_buf_4 le_buffer    (.A(le_next),    .X(LE));
+  (* keep *) sg13g2_buf_4 pchb_buffer  (.A(pchb_next),  .X(PCHB));
+
+endmodule
