@@ -85,7 +85,7 @@ def read_splits(path):
 
 # ---------------------------------------------------------------- offsets
 def amp_offset(levels, differences, supply):
-    """Return (offset in volts, monotonic, resolved) of one amp."""
+    """Return (offset in volts, monotonic, unresolved reads) of one amp."""
     reads_high = [difference > 0 for difference in differences]
     lows = reads_high.count(False)
     if lows == 0 or lows == len(levels):
@@ -93,23 +93,22 @@ def amp_offset(levels, differences, supply):
     # Counting the low reads places a non-monotonic amp at its median.
     offset = 0.5 * (levels[lows - 1] + levels[lows])
     monotonic = reads_high == [False] * lows + [True] * (len(levels) - lows)
-    resolved = all(abs(difference) > 0.5 * supply for difference in differences)
-    return offset, monotonic, resolved
+    unresolved = sum(1 for difference in differences if abs(difference) < 0.5 * supply)
+    return offset, monotonic, unresolved
 
 
 def sweep_offsets(path):
     levels, supply, decisions = read_decisions(path)
-    offsets, erratic, unresolved = {}, [], []
+    offsets, erratic, unresolved = {}, [], 0
     for amp, differences in decisions.items():
         try:
-            offset, monotonic, resolved = amp_offset(levels, differences, supply)
+            offset, monotonic, pending = amp_offset(levels, differences, supply)
         except SweepError as error:
             raise SweepError("%s %s" % (amp, error))
         offsets[amp] = offset
         if not monotonic:
             erratic.append(amp)
-        if not resolved:
-            unresolved.append(amp)
+        unresolved += pending
     return offsets, erratic, unresolved
 
 
@@ -142,7 +141,8 @@ def main(argv=None):
         if erratic:
             print("non-monotonic decisions on %s" % " ".join(erratic), file=sys.stderr)
         if unresolved:
-            print("unresolved at a strobe on %s" % " ".join(unresolved), file=sys.stderr)
+            # The sign still counts, which moves an offset by one level at most.
+            print("%d reads below half swing at the strobe" % unresolved, file=sys.stderr)
         if splits:
             print("split_min_mv = %.4g" % (min(splits) * 1e3))
             print("ratio = %.4g" % (min(splits) / worst))

@@ -42,7 +42,7 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(found["so_d_001"], -0.002, places=9)
         self.assertAlmostEqual(found["so_d_002"], 0.006, places=9)
         self.assertEqual(erratic, [])
-        self.assertEqual(unresolved, [])
+        self.assertEqual(unresolved, 0)
 
     def test_figures(self):
         code, figures, _ = run(case("offsets_known.txt"), "--splits", case("splits_known.txt"))
