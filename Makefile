@@ -9,7 +9,9 @@ CELL_SPICE  := $(STDCELL)/spice/sg13g2_stdcell.spice
 CELL_VLOG   := $(STDCELL)/verilog/sg13g2_stdcell.v
 CTRL_DIR    := build/ctrl
 
-.PHONY: ctrl ctrl-sim test
+.PHONY: all ctrl decks ctrl-sim test
+
+all: ctrl decks
 
 # ----------------------------------------------------------------------------
 # Sequencer
@@ -31,6 +33,17 @@ ctrl-sim: rtl/ctrl.sv tests/ctrl_tb.sv
 	mkdir -p $(CTRL_DIR)
 	iverilog -g2012 -o $(CTRL_DIR)/ctrl_tb.vvp -s ctrl_tb tests/ctrl_tb.sv rtl/ctrl.sv $(CELL_VLOG) $(STDCELL)/verilog/sg13g2_udp.v
 	vvp -n $(CTRL_DIR)/ctrl_tb.vvp
+
+# ----------------------------------------------------------------------------
+# Generated benches
+# ----------------------------------------------------------------------------
+
+MACRO_DECKS := benches/macro_fast.sp benches/macro_lp.sp benches/macro_200mhz.sp
+
+decks: $(MACRO_DECKS)
+
+$(MACRO_DECKS) &: scripts/macro_deck.py
+	python3 scripts/macro_deck.py benches
 
 # ----------------------------------------------------------------------------
 # Script tests

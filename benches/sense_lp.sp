@@ -1,0 +1,168 @@
+sense_lp whole macro
+* ============================================================================
+* sense_lp.sp  low-power bitline split against sense-amp offsets
+* ============================================================================
+* Written by scripts/macro_deck.py; edit the script, not this deck.
+
+* ---------------------------------------------------------------- macro
+.param sense_supply = {vdd_lp}
+.include ../spice/wramlet.sp
+Xdut ck csn wen oen spd a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vdd_array vdd_logic 0 wramlet
+Cload0 dout0 0 20f
+Cload1 dout1 0 20f
+Cload2 dout2 0 20f
+Cload3 dout3 0 20f
+Cload4 dout4 0 20f
+Cload5 dout5 0 20f
+Cload6 dout6 0 20f
+Cload7 dout7 0 20f
+Cload8 dout8 0 20f
+Cload9 dout9 0 20f
+Cload10 dout10 0 20f
+Cload11 dout11 0 20f
+Cload12 dout12 0 20f
+Cload13 dout13 0 20f
+Cload14 dout14 0 20f
+Cload15 dout15 0 20f
+
+* ---------------------------------------------------------------- supplies
+* The analog blocks and the logic are fed through separate ammeters.
+Vsupply vdd 0 pwl(0 0 0.2n {vdd_lp})
+Varray vdd vdd_array 0
+Vlogic vdd vdd_logic 0
+
+* ---------------------------------------------------------------- pins
+Vck ck_pin 0 pwl(0n 0 4n 0 4.08n {vdd_lp} 29n {vdd_lp} 29.08n 0 54n 0 54.08n {vdd_lp} 79n {vdd_lp} 79.08n 0 104n 0 104.1n {vdd_lp} 129n {vdd_lp} 129.1n 0 154n 0 154.1n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rck ck_pin ck 100
+Vcsn csn_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd_lp} 29n {vdd_lp} 29.08n 0 129n 0 129.1n {vdd_lp})
+Rcsn csn_pin csn 100
+Vwen wen_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd_lp} 29n {vdd_lp} 29.08n 0 79n 0 79.08n {vdd_lp})
+Rwen wen_pin wen 100
+Voen oen_pin 0 pwl(0n 0)
+Roen oen_pin oen 100
+Vspd spd_pin 0 pwl(0n 0)
+Rspd spd_pin spd 100
+Va0 a0_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 79n 0 79.08n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Ra0 a0_pin a0 100
+Va1 a1_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Ra1 a1_pin a1 100
+Va2 a2_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 79n 0 79.08n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Ra2 a2_pin a2 100
+Va3 a3_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Ra3 a3_pin a3 100
+Vd0 d0_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd0 d0_pin d0 100
+Vd1 d1_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd1 d1_pin d1 100
+Vd2 d2_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd2 d2_pin d2 100
+Vd3 d3_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd3 d3_pin d3 100
+Vd4 d4_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd4 d4_pin d4 100
+Vd5 d5_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd5 d5_pin d5 100
+Vd6 d6_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd6 d6_pin d6 100
+Vd7 d7_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd7 d7_pin d7 100
+Vd8 d8_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd8 d8_pin d8 100
+Vd9 d9_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd9 d9_pin d9 100
+Vd10 d10_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd10 d10_pin d10 100
+Vd11 d11_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd11 d11_pin d11 100
+Vd12 d12_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd12 d12_pin d12 100
+Vd13 d13_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd13 d13_pin d13 100
+Vd14 d14_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd14 d14_pin d14 100
+Vd15 d15_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Rd15 d15_pin d15 100
+
+* A relaxed abstol and vntol halve the run time of the whole macro;
+* reltol stays at the simulator's default. rshunt (1 pA/V a node) lets
+* the power-up ramp through its undefined states.
+.option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
+.tran 20p 204n 0 2n uic
+
+.save v(vdd)
+.save v(xdut.xcore.xcol0.bl) v(xdut.xcore.xcol0.blb) v(xdut.xcore.xcol0.xsa.sae)
+.save v(xdut.xcore.xcol1.bl) v(xdut.xcore.xcol1.blb) v(xdut.xcore.xcol1.xsa.sae)
+.save v(xdut.xcore.xcol2.bl) v(xdut.xcore.xcol2.blb) v(xdut.xcore.xcol2.xsa.sae)
+.save v(xdut.xcore.xcol3.bl) v(xdut.xcore.xcol3.blb) v(xdut.xcore.xcol3.xsa.sae)
+.save v(xdut.xcore.xcol4.bl) v(xdut.xcore.xcol4.blb) v(xdut.xcore.xcol4.xsa.sae)
+.save v(xdut.xcore.xcol5.bl) v(xdut.xcore.xcol5.blb) v(xdut.xcore.xcol5.xsa.sae)
+.save v(xdut.xcore.xcol6.bl) v(xdut.xcore.xcol6.blb) v(xdut.xcore.xcol6.xsa.sae)
+.save v(xdut.xcore.xcol7.bl) v(xdut.xcore.xcol7.blb) v(xdut.xcore.xcol7.xsa.sae)
+.save v(xdut.xcore.xcol8.bl) v(xdut.xcore.xcol8.blb) v(xdut.xcore.xcol8.xsa.sae)
+.save v(xdut.xcore.xcol9.bl) v(xdut.xcore.xcol9.blb) v(xdut.xcore.xcol9.xsa.sae)
+.save v(xdut.xcore.xcol10.bl) v(xdut.xcore.xcol10.blb) v(xdut.xcore.xcol10.xsa.sae)
+.save v(xdut.xcore.xcol11.bl) v(xdut.xcore.xcol11.blb) v(xdut.xcore.xcol11.xsa.sae)
+.save v(xdut.xcore.xcol12.bl) v(xdut.xcore.xcol12.blb) v(xdut.xcore.xcol12.xsa.sae)
+.save v(xdut.xcore.xcol13.bl) v(xdut.xcore.xcol13.blb) v(xdut.xcore.xcol13.xsa.sae)
+.save v(xdut.xcore.xcol14.bl) v(xdut.xcore.xcol14.blb) v(xdut.xcore.xcol14.xsa.sae)
+.save v(xdut.xcore.xcol15.bl) v(xdut.xcore.xcol15.blb) v(xdut.xcore.xcol15.xsa.sae)
+.control
+run
+meas tran supply find v(vdd) at=4n
+let half = supply/2
+echo "* bitline splits at sense enable, volts" > splits.txt
+meas tran sae0 when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=104n
+meas tran split0 find v(xdut.xcore.xcol0.bl,xdut.xcore.xcol0.blb) at=$&sae0
+echo "split0 = $&split0" >> splits.txt
+meas tran sae1 when v(xdut.xcore.xcol1.xsa.sae)=$&half rise=1 td=104n
+meas tran split1 find v(xdut.xcore.xcol1.blb,xdut.xcore.xcol1.bl) at=$&sae1
+echo "split1 = $&split1" >> splits.txt
+meas tran sae2 when v(xdut.xcore.xcol2.xsa.sae)=$&half rise=1 td=104n
+meas tran split2 find v(xdut.xcore.xcol2.bl,xdut.xcore.xcol2.blb) at=$&sae2
+echo "split2 = $&split2" >> splits.txt
+meas tran sae3 when v(xdut.xcore.xcol3.xsa.sae)=$&half rise=1 td=104n
+meas tran split3 find v(xdut.xcore.xcol3.blb,xdut.xcore.xcol3.bl) at=$&sae3
+echo "split3 = $&split3" >> splits.txt
+meas tran sae4 when v(xdut.xcore.xcol4.xsa.sae)=$&half rise=1 td=104n
+meas tran split4 find v(xdut.xcore.xcol4.bl,xdut.xcore.xcol4.blb) at=$&sae4
+echo "split4 = $&split4" >> splits.txt
+meas tran sae5 when v(xdut.xcore.xcol5.xsa.sae)=$&half rise=1 td=104n
+meas tran split5 find v(xdut.xcore.xcol5.blb,xdut.xcore.xcol5.bl) at=$&sae5
+echo "split5 = $&split5" >> splits.txt
+meas tran sae6 when v(xdut.xcore.xcol6.xsa.sae)=$&half rise=1 td=104n
+meas tran split6 find v(xdut.xcore.xcol6.bl,xdut.xcore.xcol6.blb) at=$&sae6
+echo "split6 = $&split6" >> splits.txt
+meas tran sae7 when v(xdut.xcore.xcol7.xsa.sae)=$&half rise=1 td=104n
+meas tran split7 find v(xdut.xcore.xcol7.blb,xdut.xcore.xcol7.bl) at=$&sae7
+echo "split7 = $&split7" >> splits.txt
+meas tran sae8 when v(xdut.xcore.xcol8.xsa.sae)=$&half rise=1 td=104n
+meas tran split8 find v(xdut.xcore.xcol8.bl,xdut.xcore.xcol8.blb) at=$&sae8
+echo "split8 = $&split8" >> splits.txt
+meas tran sae9 when v(xdut.xcore.xcol9.xsa.sae)=$&half rise=1 td=104n
+meas tran split9 find v(xdut.xcore.xcol9.blb,xdut.xcore.xcol9.bl) at=$&sae9
+echo "split9 = $&split9" >> splits.txt
+meas tran sae10 when v(xdut.xcore.xcol10.xsa.sae)=$&half rise=1 td=104n
+meas tran split10 find v(xdut.xcore.xcol10.bl,xdut.xcore.xcol10.blb) at=$&sae10
+echo "split10 = $&split10" >> splits.txt
+meas tran sae11 when v(xdut.xcore.xcol11.xsa.sae)=$&half rise=1 td=104n
+meas tran split11 find v(xdut.xcore.xcol11.blb,xdut.xcore.xcol11.bl) at=$&sae11
+echo "split11 = $&split11" >> splits.txt
+meas tran sae12 when v(xdut.xcore.xcol12.xsa.sae)=$&half rise=1 td=104n
+meas tran split12 find v(xdut.xcore.xcol12.bl,xdut.xcore.xcol12.blb) at=$&sae12
+echo "split12 = $&split12" >> splits.txt
+meas tran sae13 when v(xdut.xcore.xcol13.xsa.sae)=$&half rise=1 td=104n
+meas tran split13 find v(xdut.xcore.xcol13.blb,xdut.xcore.xcol13.bl) at=$&sae13
+echo "split13 = $&split13" >> splits.txt
+meas tran sae14 when v(xdut.xcore.xcol14.xsa.sae)=$&half rise=1 td=104n
+meas tran split14 find v(xdut.xcore.xcol14.bl,xdut.xcore.xcol14.blb) at=$&sae14
+echo "split14 = $&split14" >> splits.txt
+meas tran sae15 when v(xdut.xcore.xcol15.xsa.sae)=$&half rise=1 td=104n
+meas tran split15 find v(xdut.xcore.xcol15.blb,xdut.xcore.xcol15.bl) at=$&sae15
+echo "split15 = $&split15" >> splits.txt
+.endc
+
+.include sense_offsets.inc
+.end

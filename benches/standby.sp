@@ -1,0 +1,105 @@
+standby whole macro
+* ============================================================================
+* standby.sp  standby current of the analog blocks
+* ============================================================================
+* Written by scripts/macro_deck.py; edit the script, not this deck.
+
+* ---------------------------------------------------------------- macro
+.include ../spice/wramlet.sp
+Xdut ck csn wen oen spd a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vdd_array vdd_logic 0 wramlet
+Cload0 dout0 0 20f
+Cload1 dout1 0 20f
+Cload2 dout2 0 20f
+Cload3 dout3 0 20f
+Cload4 dout4 0 20f
+Cload5 dout5 0 20f
+Cload6 dout6 0 20f
+Cload7 dout7 0 20f
+Cload8 dout8 0 20f
+Cload9 dout9 0 20f
+Cload10 dout10 0 20f
+Cload11 dout11 0 20f
+Cload12 dout12 0 20f
+Cload13 dout13 0 20f
+Cload14 dout14 0 20f
+Cload15 dout15 0 20f
+
+* ---------------------------------------------------------------- supplies
+* The analog blocks and the logic are fed through separate ammeters.
+Vsupply vdd 0 pwl(0 0 0.2n {vdd_lp})
+Varray vdd vdd_array 0
+Vlogic vdd vdd_logic 0
+
+* ---------------------------------------------------------------- pins
+Vck ck_pin 0 pwl(0n 0 4n 0 4.08n {vdd_lp} 29n {vdd_lp} 29.08n 0 54n 0 54.08n {vdd_lp} 79n {vdd_lp} 79.08n 0 104n 0 104.1n {vdd_lp} 129n {vdd_lp} 129.1n 0 154n 0 154.1n {vdd_lp} 179n {vdd_lp} 179.1n 0 204n 0 204.1n {vdd_lp} 229n {vdd_lp} 229.1n 0 254n 0 254.1n {vdd_lp} 279n {vdd_lp} 279.1n 0 304n 0 304.1n {vdd_lp} 329n {vdd_lp} 329.1n 0 354n 0 354.1n {vdd_lp} 379n {vdd_lp} 379.1n 0 404n 0 404.1n {vdd_lp} 429n {vdd_lp} 429.1n 0 454n 0 454.1n {vdd_lp} 479n {vdd_lp} 479.1n 0 504n 0 504.1n {vdd_lp} 529n {vdd_lp} 529.1n 0 554n 0 554.1n {vdd_lp} 579n {vdd_lp} 579.1n 0 604n 0 604.1n {vdd_lp} 629n {vdd_lp} 629.1n 0 654n 0 654.1n {vdd_lp} 679n {vdd_lp} 679.1n 0 704n 0 704.1n {vdd_lp} 729n {vdd_lp} 729.1n 0 754n 0 754.1n {vdd_lp} 779n {vdd_lp} 779.1n 0 804n 0 804.1n {vdd_lp} 829n {vdd_lp} 829.1n 0 854n 0 854.1n {vdd_lp} 879n {vdd_lp} 879.1n 0 904n 0 904.1n {vdd_lp} 929n {vdd_lp} 929.1n 0)
+Rck ck_pin ck 100
+Vcsn csn_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd_lp} 29n {vdd_lp} 29.08n 0 879n 0 879.1n {vdd_lp})
+Rcsn csn_pin csn 100
+Vwen wen_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd_lp} 29n {vdd_lp} 29.08n 0 829n 0 829.1n {vdd_lp})
+Rwen wen_pin wen 100
+Voen oen_pin 0 pwl(0n 0)
+Roen oen_pin oen 100
+Vspd spd_pin 0 pwl(0n 0)
+Rspd spd_pin spd 100
+Va0 a0_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 829n 0 829.1n {vdd_lp} 866.5n {vdd_lp} 866.6n 0)
+Ra0 a0_pin a0 100
+Va1 a1_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 179n 0 179.1n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 279n {vdd_lp} 279.1n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 379n 0 379.1n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 479n {vdd_lp} 479.1n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 579n 0 579.1n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 679n {vdd_lp} 679.1n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 779n 0 779.1n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Ra1 a1_pin a1 100
+Va2 a2_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 279n 0 279.1n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 329n 0 329.1n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 379n 0 379.1n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 479n {vdd_lp} 479.1n 0 516.5n 0 516.6n {vdd_lp} 529n {vdd_lp} 529.1n 0 566.5n 0 566.6n {vdd_lp} 579n {vdd_lp} 579.1n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 679n 0 679.1n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 729n 0 729.1n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 779n 0 779.1n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 829n 0 829.1n {vdd_lp} 866.5n {vdd_lp} 866.6n 0)
+Ra2 a2_pin a2 100
+Va3 a3_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0 216.5n 0 216.6n {vdd_lp} 229n {vdd_lp} 229.1n 0 266.5n 0 266.6n {vdd_lp} 279n {vdd_lp} 279.1n 0 316.5n 0 316.6n {vdd_lp} 329n {vdd_lp} 329.1n 0 366.5n 0 366.6n {vdd_lp} 379n {vdd_lp} 379.1n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 479n 0 479.1n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 529n 0 529.1n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 579n 0 579.1n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 629n 0 629.1n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 679n 0 679.1n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 729n 0 729.1n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 779n 0 779.1n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Ra3 a3_pin a3 100
+Vd0 d0_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd0 d0_pin d0 100
+Vd1 d1_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd1 d1_pin d1 100
+Vd2 d2_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd2 d2_pin d2 100
+Vd3 d3_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd3 d3_pin d3 100
+Vd4 d4_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd4 d4_pin d4 100
+Vd5 d5_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd5 d5_pin d5 100
+Vd6 d6_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd6 d6_pin d6 100
+Vd7 d7_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd7 d7_pin d7 100
+Vd8 d8_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd8 d8_pin d8 100
+Vd9 d9_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd9 d9_pin d9 100
+Vd10 d10_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd10 d10_pin d10 100
+Vd11 d11_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd11 d11_pin d11 100
+Vd12 d12_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd12 d12_pin d12 100
+Vd13 d13_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd13 d13_pin d13 100
+Vd14 d14_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd14 d14_pin d14 100
+Vd15 d15_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Rd15 d15_pin d15 100
+
+* A relaxed abstol and vntol halve the run time of the whole macro;
+* reltol stays at the simulator's default. rshunt (1 pA/V a node) lets
+* the power-up ramp through its undefined states.
+.option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
+.tran 20p 1455n 0 2n uic
+
+.control
+save v(vdd) i(varray) i(vlogic)
+run
+meas tran supply find v(vdd) at=4n
+meas tran array_amps avg i(varray) from=1254n to=1454n
+meas tran logic_amps avg i(vlogic) from=1254n to=1454n
+let leakage_ua = array_amps*1e6
+let logic_ua = logic_amps*1e6
+echo "leakage_ua = $&leakage_ua"
+echo "logic_ua = $&logic_ua"
+.endc
+.end

@@ -1,0 +1,108 @@
+.. ============================================================================
+.. design_review.rst  review findings and the runs that cover them
+.. ============================================================================
+
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below is carried with its failing
+case, its severity, the fix taken and the test or run that now covers it.
+Entries R1 to R9 come from that review. Entries C1 and C2 come from a second
+reading of the plan, in which nothing was simulated.
+
+1. Findings
+-----------
+
+The table lists every finding and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A write after a read pulled the sense latch through the open isolation
+       devices, and the output latch took the write data.
+     - high
+     - The isolation PMOS are off while SAE or WREN is high, the output latch
+       loads only while LE is high, and a read ends LE, then SAE, then PCHB.
+     - macro_fast and macro_lp count every DOUT bit that leaves its rail
+       across a write or a CSN-high edge.
+   * - R2
+     - The standby run measured a macro that was never written, so the cells
+       and latches sat at mid-rail.
+     - medium
+     - The standby deck powers up, writes the checkerboard, reads once, gives a
+       CSN-high edge, stops the clock and averages over a window 300 ns later.
+     - standby bench, standby_leakage row.
+   * - R3
+     - A and D reached the array directly, so a change at the CK fall wrote a
+       second word.
+     - high
+     - ctrl registers A, D, WEN, CSN and SPD at the CK rise.
+     - The macro decks move A and D in the high phase and at the CK fall.
+   * - R4
+     - A replica cell with its node tied to VSS and light replica lines gave
+       too small a split.
+     - medium
+     - QB of each replica cell is tied to VDD, RBL carries a dummy precharge,
+       write driver and sense amp, and each replica word line is loaded to a
+       row's 16 cells by replica cells whose bitline side is at VSS.
+     - split_fast and split_lp at every corner.
+   * - R5
+     - Each sample compared its split with only its own 16 offsets.
+     - medium
+     - Each sense run reads 16 columns and sweeps 128 separate amps of the same
+       draw, and prints the least split over the largest offset.
+     - sense_fast and sense_lp.
+   * - R6
+     - A minimum cell was expected to miss the write margin at sf, 0 C,
+       0.95 V.
+     - high
+     - The sweep at sf was run first. In this kit a minimum cell already gives
+       190 mV nominal, and four times the minimum area leaks over its standby
+       share, so the cell is twice the minimum width (232 mV nominal at sf).
+     - write_margin, 32 samples at every corner.
+   * - R7
+     - The locked rows implied more CPU time than CI allows.
+     - high
+     - The macro decks start with ``uic``, use KLU, a relaxed abstol and
+       vntol, and save only DOUT. The measured times are in the README. The
+       whole-macro runs are still over the 12 minute budget and are listed
+       as open.
+     - README run-time table.
+   * - R8
+     - CK to WLEN and DONE to SAE were budgeted too short.
+     - medium
+     - SAE is made in each sense amp from SENSE and DONE, and the read ends at
+       the later of the CK fall and the output latch being loaded.
+     - access prints each stage. rw_200mhz_stretch.
+   * - R9
+     - The split left out the discharge between DONE and SAE, and a minimum
+       latch has too large an offset.
+     - medium
+     - The latch devices are 0.5 um2 (NMOS) and 0.4 um2 (PMOS). DONE drives the
+       NAND device next to the output, about 0.1 ns to SAE at ss.
+     - split_fast and split_lp.
+   * - C1
+     - A decoder that ignores A[3] aliases words 8 to 15 onto 0 to 7, and a
+       write-all then read-all checkerboard still reads right.
+     - high
+     - The macro decks write the checkerboard everywhere, then read each word
+       and write its inverse in turn, then read all words, so an aliased word
+       reads wrong.
+     - macro_fast, macro_lp, macro_200mhz.
+   * - C2
+     - Sense enable is timed by RBL, so a bitline capacitance that extracts
+       higher than its estimate moves the access time and the split, while
+       the replica keeps its estimate.
+     - medium
+     - RBL and the data bitlines carry the same estimated wire load in the
+       schematic. When the column slice is drawn, its extracted bitline
+       capacitance must load RBL as well as the data bitlines.
+     - Open: the column slice is not drawn yet (listed in signoff/pending).

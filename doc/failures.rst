@@ -1,0 +1,71 @@
+.. ============================================================================
+.. failures.rst  design failures met, with cause and fix
+.. ============================================================================
+
+Design failures
+===============
+
+Each failure met while the macro was designed is kept here with its cause and
+the fix. Figures are from schematic runs unless a line says otherwise.
+
+1. Bitcell sizing
+-----------------
+
+1.1 Four times the minimum cell leaked over its share
+   The cell budget asked for about four times the minimum area. At ff, 85 C and
+   1.05 V such a cell leaks 6.2 nA, or 1.68 uA for the 272 cells of the array
+   and replica, against a 1.0 uA share of the standby limit. A minimum cell
+   already gave 190 mV nominal write margin at sf, 0 C, 0.95 V (137 mV worst of
+   32). The cell was set to twice the minimum width at minimum length, which
+   leaks 3.07 nA a cell (0.84 uA in all) and keeps every cell row met.
+
+1.2 A longer channel did not raise the threshold
+   In this kit the lv NMOS threshold falls as the length grows. A 0.15 um pass
+   gate gave 45 mV more write margin but 17 mV less read SNM at fs and about 15%
+   more leakage, so every length stays at the minimum.
+
+2. Cell benches
+---------------
+
+2.1 Both bitlines low at the second flip
+   The first write-margin sweep lowered BLB while BL was still returning, so
+   both bitlines were partly low. A wrong breakpoint in the stimulus caused it.
+   BLB now ramps down in a segment of its own.
+
+2.2 SNM sweeps stopped on a parameter
+   A ``.param`` is not a vector inside ``.control``, so the first butterfly deck
+   stopped with "no such variable". The sweep source now runs from 0 to 1 and
+   B-sources scale it by ``{vdd_lp}``.
+
+3. Sequencer
+------------
+
+3.1 Synthesis folded the end-of-cycle order away
+   Every enable contains ``act``, so logically PCHB equals ``act`` and the
+   latch-hold term of SENSE is redundant. Yosys and ABC simplified both, and LE,
+   SENSE and PCHB fell together. The enables now pass through hand-placed
+   buffers, and SENSE and PCHB are built from the buffered outputs.
+
+3.2 Runt reset when DONE arrives at the CK fall
+   A DONE that rises just after CK falls removes the reset condition while the
+   reset of ``act`` is under way. The term ``fin`` now holds itself until
+   ``act`` has fallen.
+
+3.3 DONE from a plain RC oscillates
+   WLEN drops at DONE, so a DONE that follows WLEN would fall again and turn the
+   word line back on. The replica bitline holds DONE high until precharge, which
+   breaks the loop.
+
+4. Macro
+--------
+
+4.1 No operating point for the whole macro
+   With 256 cells, the replica and the sense and output latches, ngspice found
+   no operating point in five minutes (gmin and source stepping both failed).
+   The macro benches now start from 0 V with ``uic`` and ramp the supply in
+   2 ns, so every latch powers up to a level of its own, and the first CK edge
+   with CSN high resets the sequencer.
+
+4.2 Floating dummy drains
+   The dummy NAND2 inputs that load the replica predecoder lines first had
+   floating drains. They are now tied to their own rail.

@@ -1,0 +1,307 @@
+#!/usr/bin/env python3
+# ============================================================================
+# macro_deck.py  writes the whole-macro benches
+# ============================================================================
+"""Type out the whole-macro ngspice decks of benches/ from one pin schedule.
+
+    python3 scripts/macro_deck.py benches
+
+Each deck holds its own stimulus and the measures that judge it, so the
+decks are committed beside this script and remade by `make decks`.
+"""
+
+import pathlib
+import sys
+
+WORDS, BITS = 16, 16
+EDGE = 80e-12            # pin edges, within the 50 to 100 ps of the pin table
+SOURCE_OHMS = 100        # pin driver impedance
+LOAD_FF = 20             # DOUT load
+POWER_UP = 0.2e-9        # supply ramp from 0 V
+FIRST_EDGE = 4e-9        # first CK rise
+BAND = 0.1               # a bit is right only within 10% of its rail
+
+
+def checkerboard(word):
+    """Alternate bits along the word, inverted on odd rows."""
+    return 0xAAAA if word % 2 == 0 else 0x5555
+
+
+# ---------------------------------------------------------------- access lists
+def pattern_accesses():
+    """Checkerboard everywhere, then read each word and write its inverse, then read all.
+
+    Reading word w after the inverse was written to the words before it makes a
+    word that aliases an earlier one read wrong, which a plain write-all,
+    read-all checkerboard would not show.
+    """
+    accesses = [("idle", 0, 0)]
+    accesses += [("write", word, checkerboard(word)) for word in range(WORDS)]
+    for word in range(WORDS):
+        accesses += [("read", word, 0), ("write", word, checkerboard(word) ^ 0xFFFF)]
+    accesses += [("read", word, 0) for word in range(WORDS)]
+    accesses += [("idle", 0, 0), ("idle", 0, 0)]
+    return accesses
+
+
+def access_accesses():
+    """Reads that toggle every DOUT bit both ways."""
+    return [("idle", 0, 0), ("write", 0, 0x0000), ("write", 15, 0xFFFF),
+            ("read", 0, 0), ("read", 15, 0), ("read", 0, 0), ("read", 15, 0), ("idle", 0, 0)]
+
+
+def active_accesses():
+    """Alternating reads and writes, with every DOUT bit toggling on each read."""
+    accesses = [("idle", 0, 0), ("write", 0, 0xAAAA), ("write", 1, 0x5555)]
+    for step in range(5):
+        accesses += [("read", step % 2, 0), ("write", 2 + step, 0x0F0F ^ (0xFFFF * (step % 2)))]
+    return accesses + [("idle", 0, 0)]
+
+
+def standby_accesses():
+    """Checkerboard written, one read, then one CSN-high edge and the clock stopped."""
+    accesses = [("idle", 0, 0)] + [("write", word, checkerboard(word)) for word in range(WORDS)]
+    return accesses + [("read", 5, 0), ("idle", 0, 0)]
+
+
+# ---------------------------------------------------------------- stimulus
+class Pins:
+    """Piecewise-linear pin waveforms as (time, level) steps, level 0 or 1."""
+
+    def __init__(self):
+        self.steps = {}
+
+    def set(self, pin, time, level):
+        self.steps.setdefault(pin, [(0.0, 0)]).append((time, level))
+
+    def source(self, pin, supply):
+        points, level = [(0.0, 0)], 0
+        for time, new in sorted(self.steps[pin], key=lambda step: step[0]):
+            if new != level:
+                points += [(time, level), (time + EDGE, new)]
+                level = new
+        text = " ".join(f"{time * 1e9:.4g}n {'{' + supply + '}' if high else '0'}" for time, high in points)
+        return f"V{pin} {pin}_pin 0 pwl({text})\nR{pin} {pin}_pin {pin} {SOURCE_OHMS}"
+
+
+def schedule(accesses, period, spd, clock_stops=False):
+    """Pin steps, and for each access its CK rise time."""
+    pins, rises = Pins(), []
+
+    def drive(time, access, scramble=False):
+        kind, word, data = access
+        if scramble:
+            word, data = word ^ 0xF, data ^ 0xFFFF
+        for bit in range(4):
+            pins.set(f"a{bit}", time, (word >> bit) & 1)
+        for bit in range(BITS):
+            pins.set(f"d{bit}", time, (data >> bit) & 1)
+        if not scramble:
+            pins.set("csn", time, int(kind == "idle"))
+            pins.set("wen", time, int(kind != "write"))
+
+    for pin in ("spd", "oen", "ck"):
+        pins.set(pin, 0.0, 0)
+    pins.set("spd", POWER_UP, spd)
+    drive(POWER_UP + 1e-9, accesses[0])
+    for index, access in enumerate(accesses):
+        rise = FIRST_EDGE + index * period
+        rises.append(rise)
+        last = index == len(accesses) - 1
+        if last and clock_stops:
+            pins.set("ck", rise, 1)
+            pins.set("ck", rise + period / 2, 0)
+            break
+        pins.set("ck", rise, 1)
+        pins.set("ck", rise + period / 2, 0)
+        # A and D move in the high phase and again at the fall, where the
+        # next access is set up; neither may reach the array.
+        drive(rise + period / 4, access, scramble=True)
+        drive(rise + period / 2, accesses[index + 1] if not last else access)
+    return pins, rises
+
+
+# ---------------------------------------------------------------- deck text
+HEADER = """\
+* ============================================================================
+* {name}.sp  {title}
+* ============================================================================
+* Written by scripts/macro_deck.py; edit the script, not this deck.
+"""
+
+
+def netlist(name, title, accesses, period, spd, supply, stop, clock_stops=False):
+    pins, rises = schedule(accesses, period, spd, clock_stops)
+    pin_names = ["ck", "csn", "wen", "oen", "spd"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
+    lines = [f"{name} whole macro", HEADER.format(name=name, title=title)]
+    lines += ["* ---------------------------------------------------------------- macro",
+              ".include ../spice/wramlet.sp",
+              "Xdut ck csn wen oen spd a0 a1 a2 a3",
+              "+ " + " ".join(f"d{bit}" for bit in range(BITS)),
+              "+ " + " ".join(f"dout{bit}" for bit in range(BITS)),
+              "+ vdd_array vdd_logic 0 wramlet",
+              *(f"Cload{bit} dout{bit} 0 {LOAD_FF}f" for bit in range(BITS)), "",
+              "* ---------------------------------------------------------------- supplies",
+              "* The analog blocks and the logic are fed through separate ammeters.",
+              f"Vsupply vdd 0 pwl(0 0 {POWER_UP * 1e9:g}n {{{supply}}})",
+              "Varray vdd vdd_array 0",
+              "Vlogic vdd vdd_logic 0", "",
+              "* ---------------------------------------------------------------- pins",
+              *(pins.source(pin, supply) for pin in pin_names), "",
+              "* A relaxed abstol and vntol halve the run time of the whole macro;",
+              "* reltol stays at the simulator's default. rshunt (1 pA/V a node) lets",
+              "* the power-up ramp through its undefined states.",
+              ".option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12",
+              f".tran 20p {stop * 1e9:.4g}n 0 {min(period / 20, 2e-9) * 1e9:.3g}n uic", ""]
+    return lines, rises
+
+
+def judged_reads(accesses, rises, period, supply):
+    """Measures and the error sum over read strobes, writes and idle edges."""
+    lines, terms, expected = [], [], None
+    memory = {}
+    for index, (kind, word, data) in enumerate(accesses):
+        start, end = rises[index], rises[index] + period
+        if kind == "write":
+            memory[word] = data
+        for bit in range(BITS):
+            if kind == "read":
+                want = (memory.get(word, 0) >> bit) & 1
+                name = f"r{index}b{bit}"
+                lines.append(f"meas tran {name} find v(dout{bit}) at={(end - 0.3e-9) * 1e9:.4g}n")
+                terms.append(f"({name} {'<' if want else '>'} {1 - BAND if want else BAND}*{supply})")
+            else:
+                high, low = f"h{index}b{bit}", f"l{index}b{bit}"
+                lines.append(f"meas tran {high} max v(dout{bit}) from={start * 1e9:.4g}n to={end * 1e9:.4g}n")
+                lines.append(f"meas tran {low} min v(dout{bit}) from={start * 1e9:.4g}n to={end * 1e9:.4g}n")
+                if expected is None:
+                    terms.append(f"({high} - {low} > 0.5*{supply})")
+                else:
+                    want = (expected >> bit) & 1
+                    terms.append(f"({low} < {1 - BAND}*{supply})" if want else f"({high} > {BAND}*{supply})")
+        if kind == "read":
+            expected = memory.get(word, 0)
+    return lines, terms
+
+
+def pattern_deck(name, title, period, spd, supply):
+    accesses = pattern_accesses()
+    lines, rises = netlist(name, title, accesses, period, spd, supply, FIRST_EDGE + len(accesses) * period)
+    measures, terms = judged_reads(accesses, rises, period, supply)
+    lines += [".control", "save v(vdd) " + " ".join(f"v(dout{bit})" for bit in range(BITS)), "run",
+              f"meas tran supply find v(vdd) at={FIRST_EDGE * 1e9:g}n",
+              *[line.replace(f"*{supply}", "*supply") for line in measures]]
+    lines += ["let errors = 0"]
+    for start in range(0, len(terms), 8):
+        chunk = " + ".join(term.replace(f"*{supply}", "*supply") for term in terms[start:start + 8])
+        lines.append(f"let errors = errors + {chunk}")
+    lines += ['echo "bit_errors = $&errors"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ns(seconds):
+    return f"{seconds * 1e9:.4g}n"
+
+
+def access_deck():
+    """CK rise to the slowest DOUT bit, and each stage of the last read beside it."""
+    accesses, period = access_accesses(), 10e-9
+    lines, rises = netlist("access", "fast-mode read access and its stages", accesses, period, 1, "vdd",
+                           FIRST_EDGE + len(accesses) * period)
+    probes = ["v(ck)", "v(xdut.wlen_l)", "v(xdut.xcore.wlen)", "v(xdut.xcore.wl0)", "v(xdut.xcore.wl15)",
+              "v(xdut.done)", "v(xdut.xcore.xcol0.xsa.sae)", "v(xdut.le_l)"]
+    lines += [".control", "save v(vdd) " + " ".join(f"v(dout{bit})" for bit in range(BITS)) + " " + " ".join(probes), "run",
+              f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}", "let half = supply/2", "let tcq = 0"]
+    # The first read only sets DOUT; the next three toggle every bit.
+    reads = [index for index, access in enumerate(accesses) if access[0] == "read"][1:]
+    for index in reads:
+        rise = rises[index]
+        lines.append(f"meas tran ck{index} when v(ck)=$&half rise=1 td={ns(rise - 1e-9)}")
+        for bit in range(BITS):
+            lines.append(f"meas tran q{index}b{bit} when v(dout{bit})=$&half cross=1 td={ns(rise)}")
+            lines.append(f"let tcq = max(tcq, q{index}b{bit} - ck{index})")
+    last, word_line = reads[-1], f"v(xdut.xcore.wl{accesses[reads[-1]][1]})"
+    start = ns(rises[last])
+    lines += [f"meas tran t_wlen when v(xdut.xcore.wlen)=$&half rise=1 td={start}",
+              f"meas tran t_wl when {word_line}=$&half rise=1 td={start}",
+              f"meas tran t_done when v(xdut.done)=$&half rise=1 td={start}",
+              f"meas tran t_sae when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td={start}",
+              f"meas tran t_le when v(xdut.le_l)=$&half rise=1 td={start}",
+              f"let ck_wlen = (t_wlen - ck{last})*1e9", "let wlen_wl = (t_wl - t_wlen)*1e9",
+              "let wl_done = (t_done - t_wl)*1e9", "let done_sae = (t_sae - t_done)*1e9",
+              "let sae_le = (t_le - t_sae)*1e9", f"let le_dout = (q{last}b0 - t_le)*1e9", "let tcq_ns = tcq*1e9",
+              'echo "tcq_ns = $&tcq_ns"', 'echo "ck_wlen_ns = $&ck_wlen"', 'echo "wlen_wl_ns = $&wlen_wl"',
+              'echo "wl_done_ns = $&wl_done"', 'echo "done_sae_ns = $&done_sae"', 'echo "sae_le_ns = $&sae_le"',
+              'echo "le_dout_ns = $&le_dout"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def current_deck(name, title, accesses, period, spd, supply, window, figure):
+    """Average analog and logic supply current over a window after the last access."""
+    stop_clock = name == "standby"
+    lines, rises = netlist(name, title, accesses, period, spd, supply, 0, clock_stops=stop_clock)
+    if stop_clock:
+        start = rises[-1] + period + 300e-9
+        stop = start + window
+    else:
+        start, stop = rises[3], rises[3] + window
+    lines[-2] = lines[-2].replace(" 0n 0 ", f" {ns(stop + 1e-9)} 0 ").replace(".tran 20p 0n ", f".tran 20p {ns(stop + 1e-9)} ")
+    lines += [".control", "save v(vdd) i(varray) i(vlogic)", "run",
+              f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}",
+              f"meas tran array_amps avg i(varray) from={ns(start)} to={ns(stop)}",
+              f"meas tran logic_amps avg i(vlogic) from={ns(start)} to={ns(stop)}"]
+    if figure == "leakage_ua":
+        lines += ["let leakage_ua = array_amps*1e6", "let logic_ua = logic_amps*1e6",
+                  'echo "leakage_ua = $&leakage_ua"', 'echo "logic_ua = $&logic_ua"']
+    else:
+        lines += ["let power_uw = array_amps*supply*1e6", "let logic_uw = logic_amps*supply*1e6",
+                  'echo "power_uw = $&power_uw"', 'echo "logic_uw = $&logic_uw"']
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def sense_deck(name, title, period, spd, supply):
+    """A row read to sense enable on 16 columns, beside the offset sweep of 128 amps."""
+    word = 5
+    accesses = [("idle", 0, 0), ("write", word, checkerboard(word)), ("read", word, 0), ("idle", 0, 0)]
+    stop = max(FIRST_EDGE + len(accesses) * period, 30e-9)
+    lines, rises = netlist(name, title, accesses, period, spd, supply, stop)
+    lines.insert(lines.index(".include ../spice/wramlet.sp"), f".param sense_supply = {{{supply}}}")
+    read = rises[2]
+    saved = [f"v(xdut.xcore.xcol{column}.bl) v(xdut.xcore.xcol{column}.blb) v(xdut.xcore.xcol{column}.xsa.sae)"
+             for column in range(BITS)]
+    # .save cards, since a save command would drop the sweep's own .save list
+    lines += [".save v(vdd)", *(f".save {probes}" for probes in saved), ".control", "run",
+              f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}", "let half = supply/2",
+              "echo \"* bitline splits at sense enable, volts\" > splits.txt"]
+    for column in range(BITS):
+        high = (checkerboard(word) >> column) & 1
+        bitline, other = ("bl", "blb") if high else ("blb", "bl")
+        lines += [f"meas tran sae{column} when v(xdut.xcore.xcol{column}.xsa.sae)=$&half rise=1 td={ns(read)}",
+                  f"meas tran split{column} find v(xdut.xcore.xcol{column}.{bitline},xdut.xcore.xcol{column}.{other}) at=$&sae{column}",
+                  f'echo "split{column} = $&split{column}" >> splits.txt']
+    lines += [".endc", "", ".include sense_offsets.inc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main(folder):
+    folder = pathlib.Path(folder)
+    decks = {
+        "macro_fast": pattern_deck("macro_fast", "fast mode, 100 MHz, checkerboard and inverse", 10e-9, 1, "vdd"),
+        "macro_lp": pattern_deck("macro_lp", "low-power mode, 20 MHz, checkerboard and inverse", 50e-9, 0, "vdd_lp"),
+        "macro_200mhz": pattern_deck("macro_200mhz", "fast mode, 200 MHz, checkerboard and inverse", 5e-9, 1, "vdd"),
+        "access": access_deck(),
+        "standby": current_deck("standby", "standby current of the analog blocks", standby_accesses(), 50e-9, 0,
+                                "vdd_lp", 200e-9, "leakage_ua"),
+        "active": current_deck("active", "active power, alternating read and write", active_accesses(), 10e-9, 1,
+                               "vdd", 100e-9, "power_uw"),
+        "sense_fast": sense_deck("sense_fast", "fast-mode bitline split against sense-amp offsets", 10e-9, 1, "vdd"),
+        "sense_lp": sense_deck("sense_lp", "low-power bitline split against sense-amp offsets", 50e-9, 0, "vdd_lp"),
+    }
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: macro_deck.py FOLDER")
+    main(sys.argv[1])

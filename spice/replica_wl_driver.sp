@@ -1,0 +1,35 @@
+* ============================================================================
+* replica_wl_driver.sp  replica word lines that copy a row's path
+* ============================================================================
+* Each replica word line runs through a predecoder and a row driver of its own,
+* so RWLF and RWLL rise as a real word line does over corners. RSPD takes the
+* place of an address bit in the fast path, so RWLF fires only in fast mode.
+
+.subckt replica_wl_driver WLEN RSPD RWLF RWLL VDD VSS
+
+* ---------------------------------------------------------------- low-power line, always fired
+Xpre_l VDD VSS VDD VSS WLEN pl0 pl1 pl2 pll VDD VSS predecoder
+Xrow_l pll pll RWLL VDD VSS wl_driver
+
+* ---------------------------------------------------------------- fast line, RSPD as address bit
+Xpre_f RSPD VSS VDD VSS WLEN pf0 pf1 pf2 plf VDD VSS predecoder
+Xrow_f plf plf RWLF VDD VSS wl_driver
+
+* ---------------------------------------------------------------- predecoder line loads
+* A real predecoder line drives four row NAND2 pins over 40 um of Metal1.
+* Both pins of the replica NAND2 are on the line, so two dummy pins are added.
+XdlA VSS pll VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XdlB VDD pll VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XdlC VSS pll VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XdlD VDD pll VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XdfA VSS plf VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XdfB VDD plf VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XdfC VSS plf VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XdfD VDD plf VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xcpl pll VSS cparasitic c=8f        $ 40 um of Metal1 at 0.2 fF/um
+Xcpf plf VSS cparasitic c=8f
+
+* ---------------------------------------------------------------- word line loads
+* A row carries 32 pass gates. Each replica line carries its cells' pass
+* gates and the rest as dummy pass gates with their drains at VSS.
+.ends replica_wl_driver
