@@ -9,7 +9,7 @@ CELL_SPICE  := $(STDCELL)/spice/sg13g2_stdcell.spice
 CELL_VLOG   := $(STDCELL)/verilog/sg13g2_stdcell.v
 CTRL_DIR    := build/ctrl
 
-.PHONY: all ctrl decks ctrl-sim test
+.PHONY: all ctrl decks ctrl-sim test typical
 
 all: ctrl decks
 
@@ -44,6 +44,13 @@ decks: $(MACRO_DECKS)
 
 $(MACRO_DECKS) &: scripts/macro_deck.py
 	python3 scripts/macro_deck.py benches
+
+# ----------------------------------------------------------------------------
+# Whole macro at the typical corner, both modes
+# ----------------------------------------------------------------------------
+
+typical: all
+	signoff sim signoff/wramlet.toml macro_fast macro_lp --corner tt --out build/signoff/typical -j 2
 
 # ----------------------------------------------------------------------------
 # Script tests

@@ -187,6 +187,9 @@ def judged_reads(accesses, rises, period, supply):
 def pattern_deck(name, title, period, spd, supply):
     accesses = pattern_accesses()
     lines, rises = netlist(name, title, accesses, period, spd, supply, FIRST_EDGE + len(accesses) * period)
+    # A wider truncation-error bound takes a fifth off the run; the pattern
+    # decks judge levels at strobes, not edge times.
+    lines.insert(-2, ".option trtol=20")
     measures, terms = judged_reads(accesses, rises, period, supply)
     lines += [".control", "save v(vdd) " + " ".join(f"v(dout{bit})" for bit in range(BITS)), "run",
               f"meas tran supply find v(vdd) at={FIRST_EDGE * 1e9:g}n",
@@ -277,7 +280,8 @@ def sense_deck(name, title, period, spd, supply):
         high = (checkerboard(word) >> column) & 1
         bitline, other = ("bl", "blb") if high else ("blb", "bl")
         lines += [f"meas tran sae{column} when v(xdut.xcore.xcol{column}.xsa.sae)=$&half rise=1 td={ns(read)}",
-                  f"meas tran split{column} find v(xdut.xcore.xcol{column}.{bitline},xdut.xcore.xcol{column}.{other}) at=$&sae{column}",
+                  f"let difference{column} = v(xdut.xcore.xcol{column}.{bitline}) - v(xdut.xcore.xcol{column}.{other})",
+                  f"meas tran split{column} find difference{column} at=$&sae{column}",
                   f'echo "split{column} = $&split{column}" >> splits.txt']
     lines += [".endc", "", ".include sense_offsets.inc", ".end"]
     return "\n".join(lines) + "\n"

@@ -72,7 +72,7 @@ Xcwl14 WL14 VSS cparasitic c=8f
 Xcwl15 WL15 VSS cparasitic c=8f
 
 * ---------------------------------------------------------------- replica timing
-Xrwl WLEN RSPD RWLF RWLL VDD VSS replica_wl_driver
+Xrwl WLEN RSPD WREN RWLF RWLL VDD VSS replica_wl_driver
 Xrep RBL PCHB RWLF RWLL DONE VDD VSS replica_column
 
 * ---------------------------------------------------------------- bit columns
