@@ -69,3 +69,27 @@ the fix. Figures are from schematic runs unless a line says otherwise.
 4.2 Floating dummy drains
    The dummy NAND2 inputs that load the replica predecoder lines first had
    floating drains. They are now tied to their own rail.
+
+4.3 Control buffers driven backwards
+   The line buffers of the core were first connected as if their input came
+   first. The kit's buffers list X before A, so each buffer drove the sequencer's
+   output, and PCHB, WLEN and SENSE settled near mid-rail while a word line
+   stayed on. The instances now follow the kit's port order.
+
+4.4 Timestep too small in the power-up ramp
+   With a 2 ns supply ramp, the macro decks stopped near 1.2 ns with "timestep
+   too small" at the sequencer's inverter of DONE, at 1.0 V and in mismatch
+   samples at 1.08 V. A 0.2 ns ramp and a 1 pA/V shunt on every node
+   (``rshunt``) carry the run through power-up.
+
+4.5 Active power over the limit
+   The first active run gave 274.8 uW at typical, 1.2 V, 27 C against 250 uW.
+   The replica word lines fired in writes too, discharging RBL, DONE and two
+   row-sized word lines for nothing. The inverted WREN now takes the place of
+   an address bit in both replica predecoders, and the precharge pull-ups went
+   from 1.0 um to 0.7 um. The same run then gave 243.4 uW.
+
+4.6 Bitline split measured as a differential vector
+   ngspice's ``meas ... find v(a,b)`` does not accept a differential node pair in
+   a control block, so the first sense runs gave no split. The difference is
+   now formed with ``let`` and measured as a plain vector.

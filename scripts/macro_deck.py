@@ -157,7 +157,11 @@ def netlist(name, title, accesses, period, spd, supply, stop, clock_stops=False)
 
 
 def judged_reads(accesses, rises, period, supply):
-    """Measures and the error sum over read strobes, writes and idle edges."""
+    """Measures and the error sum over read strobes, writes and idle edges.
+
+    The terms use gt and lt, since ngspice takes > and < in a control line as
+    redirections.
+    """
     lines, terms, expected = [], [], None
     memory = {}
     for index, (kind, word, data) in enumerate(accesses):
@@ -169,16 +173,16 @@ def judged_reads(accesses, rises, period, supply):
                 want = (memory.get(word, 0) >> bit) & 1
                 name = f"r{index}b{bit}"
                 lines.append(f"meas tran {name} find v(dout{bit}) at={(end - 0.3e-9) * 1e9:.4g}n")
-                terms.append(f"({name} {'<' if want else '>'} {1 - BAND if want else BAND}*{supply})")
+                terms.append(f"({name} {'lt' if want else 'gt'} {1 - BAND if want else BAND}*{supply})")
             else:
                 high, low = f"h{index}b{bit}", f"l{index}b{bit}"
                 lines.append(f"meas tran {high} max v(dout{bit}) from={start * 1e9:.4g}n to={end * 1e9:.4g}n")
                 lines.append(f"meas tran {low} min v(dout{bit}) from={start * 1e9:.4g}n to={end * 1e9:.4g}n")
                 if expected is None:
-                    terms.append(f"({high} - {low} > 0.5*{supply})")
+                    terms.append(f"({high} - {low} gt 0.5*{supply})")
                 else:
                     want = (expected >> bit) & 1
-                    terms.append(f"({low} < {1 - BAND}*{supply})" if want else f"({high} > {BAND}*{supply})")
+                    terms.append(f"({low} lt {1 - BAND}*{supply})" if want else f"({high} gt {BAND}*{supply})")
         if kind == "read":
             expected = memory.get(word, 0)
     return lines, terms

@@ -29,8 +29,7 @@ Xwd  BL BLB RD WREN VDD VSS write_driver
 Xsa  BL BLB SENSE DONE WREN Q QB VDD VSS sense_amp
 
 * ---------------------------------------------------------------- bitline wire
-* Floorplan estimate: 16 cells of about 2.5 um and 20 um of periphery, so
-* 60 um of Metal2 at 0.2 fF/um on each bitline. Junctions are in the devices.
-Xcbl  BL  VSS cparasitic c=12f
-Xcblb BLB VSS cparasitic c=12f
+* bitline_wire is set beside the floorplan estimate in core.sp
+Xcbl  BL  VSS cparasitic c={bitline_wire}
+Xcblb BLB VSS cparasitic c={bitline_wire}
 .ends column

@@ -6,6 +6,12 @@
 .include replica_column.sp
 .include replica_wl_driver.sp
 
+* ---------------------------------------------------------------- bitline wire
+* Floorplan estimate: 16 cells of about 2.5 um and 20 um of periphery, so 60 um
+* of Metal2 at 0.2 fF/um. The data bitlines and RBL take this one value, so an
+* extracted figure that replaces it moves the replica with the columns.
+.param bitline_wire = 12f
+
 .subckt core RA0 RA1 RA2 RA3 RAB0 RAB1 RAB2 RAB3
 + RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
 + RSPD pchb_l wlen_l wren_l sense_l le_l DONE OEN

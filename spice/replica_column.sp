@@ -31,8 +31,8 @@ Xrc15 RBL VSS  VDD VSS replica_cell
 Xpre  RBL RBLB PCHB VDD precharge
 Xwd   RBL RBLB VSS VSS VDD VSS write_driver
 Xsa   RBL RBLB VSS VSS VSS saq saqb VDD VSS sense_amp
-Xcbl  RBL  VSS cparasitic c=12f        $ 60 um of Metal2, as a data bitline
-Xcblb RBLB VSS cparasitic c=12f
+Xcbl  RBL  VSS cparasitic c={bitline_wire}    $ the data bitlines' wire load
+Xcblb RBLB VSS cparasitic c={bitline_wire}
 
 * ---------------------------------------------------------------- word line loads
 * A row carries 16 cells. The rest of each replica line's load is made of

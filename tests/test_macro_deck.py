@@ -66,20 +66,20 @@ class Judging(unittest.TestCase):
         rises = [10e-9, 20e-9]
         measures, terms = macro_deck.judged_reads(accesses, rises, 10e-9, "vdd")
         # bit 0 was written 1, so a low reading is the error
-        self.assertIn("(r1b0 < 0.9*vdd)", terms)
-        self.assertIn("(r1b1 > 0.1*vdd)", terms)
+        self.assertIn("(r1b0 lt 0.9*vdd)", terms)
+        self.assertIn("(r1b1 gt 0.1*vdd)", terms)
         self.assertTrue(any(line.startswith("meas tran r1b0 find v(dout0) at=29.7n") for line in measures))
 
     def test_write_after_read_holds_last_read(self):
         accesses = [("write", 1, 0x8000), ("read", 1, 0), ("write", 2, 0x0000)]
         rises = [10e-9, 20e-9, 30e-9]
         _, terms = macro_deck.judged_reads(accesses, rises, 10e-9, "vdd")
-        self.assertIn("(l2b15 < 0.9*vdd)", terms)
-        self.assertIn("(h2b0 > 0.1*vdd)", terms)
+        self.assertIn("(l2b15 lt 0.9*vdd)", terms)
+        self.assertIn("(h2b0 gt 0.1*vdd)", terms)
 
     def test_write_before_any_read_counts_a_change(self):
         _, terms = macro_deck.judged_reads([("write", 0, 0xFFFF)], [10e-9], 10e-9, "vdd")
-        self.assertIn("(h0b0 - l0b0 > 0.5*vdd)", terms)
+        self.assertIn("(h0b0 - l0b0 gt 0.5*vdd)", terms)
 
 
 class Schedule(unittest.TestCase):
