@@ -90,7 +90,10 @@ Rd15 d15_pin d15 100
 * reltol stays at the simulator's default. rshunt (1 pA/V a node) lets
 * the power-up ramp through its undefined states.
 .option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
-.tran 20p 204n 0 2n uic
+* Steps stay at 0.5 ns or less: with 2 ns steps in the idle phase of
+* low-power mode the next CK edge failed with 'timestep too small'.
+.option method=trap
+.tran 20p 204n 0 0.5n uic
 
 .save v(vdd)
 .save v(xdut.xcore.xcol0.bl) v(xdut.xcore.xcol0.blb) v(xdut.xcore.xcol0.xsa.sae)

@@ -152,7 +152,9 @@ def netlist(name, title, accesses, period, spd, supply, stop, clock_stops=False)
               "* reltol stays at the simulator's default. rshunt (1 pA/V a node) lets",
               "* the power-up ramp through its undefined states.",
               ".option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12",
-              f".tran 20p {stop * 1e9:.4g}n 0 {min(period / 20, 2e-9) * 1e9:.3g}n uic", ""]
+              "* Steps stay at 0.5 ns or less: with 2 ns steps in the idle phase of",
+              "* low-power mode the next CK edge failed with 'timestep too small'.",
+              f".tran 20p {stop * 1e9:.4g}n 0 {min(period / 20, 0.5e-9) * 1e9:.3g}n uic", ""]
     return lines, rises
 
 
@@ -273,6 +275,10 @@ def sense_deck(name, title, period, spd, supply):
     stop = max(FIRST_EDGE + len(accesses) * period, 30e-9)
     lines, rises = netlist(name, title, accesses, period, spd, supply, stop)
     lines.insert(lines.index(".include ../spice/wramlet.sp"), f".param sense_supply = {{{supply}}}")
+    if supply == "vdd_lp":
+        # Gear integration stopped in the power-up of mismatch samples at 0.95 V
+        # with 'timestep too small'; the trapezoidal rule carried them through.
+        lines.insert(-2, ".option method=trap")
     read = rises[2]
     saved = [f"v(xdut.xcore.xcol{column}.bl) v(xdut.xcore.xcol{column}.blb) v(xdut.xcore.xcol{column}.xsa.sae)"
              for column in range(BITS)]

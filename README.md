@@ -53,7 +53,19 @@ written in spice/core.sp and spice/column.sp, and names the run that made it. Ru
 named `signoff sim` were made one bench at one corner while designing, and
 `signoff run` is the whole configuration.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| rw_fast_tt | 0 bits | 0 bits | `signoff sim` macro_fast, tt, schematic; the error sum was evaluated from the run's measures after a deck fault was mended |
+| access_ss | 4 ns or less | 3.28 ns (0 C), 3.38 ns (85 C) | `signoff sim` access, ss, 1.08 V, schematic |
+| split_fast | 1.5x or more | 29.6x, 31.2x (2 samples) | `signoff sim` sense_fast, tt, 1.08 V, schematic |
+| read_snm | 50 mV or more | 147.2 mV worst of 32 (fs) | `signoff sim` cell_snm, 5 corners, 32 samples, schematic |
+| hold_snm | 50 mV or more | 341.3 mV worst of 32 (ff) | `signoff sim` cell_snm, 5 corners, 32 samples, schematic |
+| write_margin | 120 mV or more | 195.3 mV worst of 32 (sf) | `signoff sim` cell_write, 5 corners, 32 samples, schematic |
+| standby_leakage | 3 uA or less | 0.33 uA at tt, 85 C, 1.05 V | `signoff sim` standby at tt only, schematic |
+| active_power | 250 uW or less | 243.4 uW | `signoff sim` active, tt, 1.2 V, 27 C, schematic |
+
+The whole configuration is run by CI, and its figures at every corner are in
+build/signoff/wramlet/spec/table.md after `signoff run`.
 
 The stretch rows are printed by `signoff run` and gate nothing. Rows not yet met,
 and parts not yet built, are listed in signoff/pending, which CI prints.
@@ -65,7 +77,16 @@ The plan budgets 12 minutes for a whole-macro run and 2 minutes for the access,
 active and standby runs. The whole-macro runs are over that budget, and the
 item stays open in signoff/pending.
 
-RUNTIME_TABLE
+| Bench | Corner | Wall time | Notes |
+|---|---|---|---|
+| macro_fast | tt | 29.6 min | before the truncation-error bound was widened |
+| macro_lp | tt | about 19 min (estimate) | 1.6 us of 3.35 us took 9.1 min |
+| access | tt, two temperatures in parallel | 6.6 min | |
+| active | tt | 4.4 min | |
+| standby | tt | 7.5 min | with 2 ns steps in the idle phase |
+| sense_fast | tt, two samples in parallel | 3.7 min a sample | 128 sense amps and the whole macro |
+| cell_snm | five corners, 32 samples | 1.2 s a sample | |
+| cell_write | five corners, 32 samples | 0.6 s a sample | |
 
 ## 4. Use
 
