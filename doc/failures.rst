@@ -93,3 +93,22 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    ngspice's ``meas ... find v(a,b)`` does not accept a differential node pair in
    a control block, so the first sense runs gave no split. The difference is
    now formed with ``let`` and measured as a plain vector.
+
+4.7 The array read gt and lt as redirections
+   The first whole-macro run at typical ended with "ambiguous output redirect",
+   since ngspice takes > and < in a control line as redirections. Its measures
+   were evaluated by hand and gave 0 bit errors. The error sums now use gt and lt.
+
+4.8 Timestep too small at the inverter of DONE (open)
+   In the CI run the fast-mode pattern failed at ss and sf, and the low-power
+   pattern at ss, ff and fs, each with "timestep too small" at the sequencer's
+   inverter of DONE, near a DONE edge or a CK fall. Gear and trapezoidal
+   integration, KLU or the sparse solver, gmin and the step bound all moved the
+   point but did not remove it. The cause is not found yet, and the rows stay on
+   the pending list.
+
+4.9 Low-power read of word 15 returned 0x0000 at typical (open)
+   In the CI run, macro_lp at tt, 1.0 V read word 15 as 0x0000 where 0x5555
+   was written, and the output held that value through the next write, which
+   gave 16 bit errors. Every other read of the run was right, and the same
+   pattern read right in fast mode. The cause is not found yet.

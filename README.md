@@ -53,19 +53,31 @@ written in spice/core.sp and spice/column.sp, and names the run that made it. Ru
 named `signoff sim` were made one bench at one corner while designing, and
 `signoff run` is the whole configuration.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| rw_fast_tt | 0 bits | 0 bits | `signoff sim` macro_fast, tt, schematic; the error sum was evaluated from the run's measures after a deck fault was mended |
-| access_ss | 4 ns or less | 3.28 ns (0 C), 3.38 ns (85 C) | `signoff sim` access, ss, 1.08 V, schematic |
-| split_fast | 1.5x or more | 29.6x, 31.2x (2 samples) | `signoff sim` sense_fast, tt, 1.08 V, schematic |
-| read_snm | 50 mV or more | 147.2 mV worst of 32 (fs) | `signoff sim` cell_snm, 5 corners, 32 samples, schematic |
-| hold_snm | 50 mV or more | 341.3 mV worst of 32 (ff) | `signoff sim` cell_snm, 5 corners, 32 samples, schematic |
-| write_margin | 120 mV or more | 195.3 mV worst of 32 (sf) | `signoff sim` cell_write, 5 corners, 32 samples, schematic |
-| standby_leakage | 3 uA or less | 0.33 uA at tt, 85 C, 1.05 V | `signoff sim` standby at tt only, schematic |
-| active_power | 250 uW or less | 243.4 uW | `signoff sim` active, tt, 1.2 V, 27 C, schematic |
+| Row | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| rw_fast_tt | 0 bits | 0 bits | tt | met |
+| rw_fast | 0 bits | 0 bits at tt, ff, fs; no value at ss, sf (simulator stopped) | all five | open |
+| rw_lp_tt | 0 bits | 16 bits (word 15 read as 0x0000) | tt | open |
+| rw_lp | 0 bits | 16 at tt, 160 at sf; no value at ss, ff, fs | all five | open |
+| access_ss | 4 ns or less | 3.28 ns at 0 C, 3.38 ns at 85 C | ss, 1.08 V | met on the schematic |
+| split_fast | 1.5x or more | 26.3x worst; both ss samples gave no value | all five, 2 samples | open |
+| split_lp | 1.5x or more | 26.3x worst; one sf and one ss sample gave no value | all five, 2 samples | open |
+| read_snm | 50 mV or more | 147.2 mV worst of 32 (fs) | all five, 32 samples | met |
+| hold_snm | 50 mV or more | 341.3 mV worst of 32 (ff) | all five, 32 samples | met |
+| write_margin | 120 mV or more | 195.3 mV worst of 32 (sf) | all five, 32 samples | met |
+| standby_leakage | 3 uA or less | 1.99 uA | ff, 85 C, 1.05 V | met |
+| standby_leakage_stretch | 1 uA or less | 1.99 uA | ff, 85 C, 1.05 V | stretch, missed |
+| active_power | 250 uW or less | 243.4 uW | tt, 1.2 V, 27 C | met |
 
-The whole configuration is run by CI, and its figures at every corner are in
-build/signoff/wramlet/spec/table.md after `signoff run`.
+All figures come from one `signoff run signoff/wramlet.toml` of .ci/run on a
+clean clone, on the schematic. The largest sense-amp offset of 128 amps was
+18 mV to 26 mV in every sample that ran, and the least bitline split at sense
+enable 578 mV or more, so the replica fires sense enable later than the split
+needs. The rows model_access, the sequencer's bench and reset test, both March
+rows and the flow rows have no bench yet.
+
+Every figure at every corner is in build/signoff/wramlet/spec/table.md after
+`signoff run`.
 
 The stretch rows are printed by `signoff run` and gate nothing. Rows not yet met,
 and parts not yet built, are listed in signoff/pending, which CI prints.
@@ -77,16 +89,21 @@ The plan budgets 12 minutes for a whole-macro run and 2 minutes for the access,
 active and standby runs. The whole-macro runs are over that budget, and the
 item stays open in signoff/pending.
 
-| Bench | Corner | Wall time | Notes |
-|---|---|---|---|
-| macro_fast | tt | 29.6 min | before the truncation-error bound was widened |
-| macro_lp | tt | about 19 min (estimate) | 1.6 us of 3.35 us took 9.1 min |
-| access | tt, two temperatures in parallel | 6.6 min | |
-| active | tt | 4.4 min | |
-| standby | tt | 7.5 min | with 2 ns steps in the idle phase |
-| sense_fast | tt, two samples in parallel | 3.7 min a sample | 128 sense amps and the whole macro |
-| cell_snm | five corners, 32 samples | 1.2 s a sample | |
-| cell_write | five corners, 32 samples | 0.6 s a sample | |
+| Bench | Corner | Wall time |
+|---|---|---|
+| macro_fast | tt | 17.9 min |
+| macro_fast | ff | 16.6 min |
+| macro_lp | tt | 23.0 min |
+| macro_lp | sf | 23.8 min |
+| access | ss, 85 C | 2.9 min |
+| active | tt | 4.9 min |
+| standby | ff, 85 C | 7.7 min |
+| sense_fast | tt, one sample | 4.2 min |
+| sense_lp | tt, one sample | 5.1 min |
+| cell_snm, cell_write | tt, one sample | about 1 s |
+
+These are the times of the CI run on a clean clone, with eight runs in parallel
+on eight cores.
 
 ## 4. Use
 
