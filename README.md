@@ -68,6 +68,7 @@ named `signoff sim` were made one bench at one corner while designing, and
 | standby_leakage | 3 uA or less | 1.99 uA | ff, 85 C, 1.05 V | met |
 | standby_leakage_stretch | 1 uA or less | 1.99 uA | ff, 85 C, 1.05 V | stretch, missed |
 | active_power | 250 uW or less | 243.4 uW | tt, 1.2 V, 27 C | met |
+| rw_200mhz_stretch | 0 bits | 48 bits | ss, 1.08 V | stretch, missed |
 
 All figures come from one `signoff run signoff/wramlet.toml` of .ci/run on a
 clean clone, on the schematic. The largest sense-amp offset of 128 amps was
