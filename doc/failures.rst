@@ -112,3 +112,12 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    was written, and the output held that value through the next write, which
    gave 16 bit errors. Every other read of the run was right, and the same
    pattern read right in fast mode. The cause is not found yet.
+
+4.10 Pin edges rounded away after 1 us (open)
+   The deck writer prints PWL times with four significant digits. Past 1 us the
+   80 ps pin edges round to zero or to a step back in time, and ngspice warns
+   that the CK source has non-increasing time points. Only the low-power decks
+   run that long, so this is a likely cause of 4.8 and 4.9 in low-power mode.
+   The mend is to print times with seven digits and to test that every PWL
+   source of every deck has increasing times. It is not in the committed decks
+   yet, so the figures above are from the rounded decks.
