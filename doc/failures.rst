@@ -117,7 +117,8 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    The deck writer prints PWL times with four significant digits. Past 1 us the
    80 ps pin edges round to zero or to a step back in time, and ngspice warns
    that the CK source has non-increasing time points. Only the low-power decks
-   run that long, so this is a likely cause of 4.8 and 4.9 in low-power mode.
-   The mend is to print times with seven digits and to test that every PWL
-   source of every deck has increasing times. It is not in the committed decks
-   yet, so the figures above are from the rounded decks.
+   run that long. With times printed to seven digits, macro_lp at tt stopped
+   at 829 ns with the fault of 4.8, so the rounding is not its cause. The mend
+   (seven digits, and a test that every PWL source of every deck has
+   increasing times) is not in the committed decks yet, so the figures above
+   are from the rounded decks.
