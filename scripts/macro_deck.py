@@ -248,13 +248,12 @@ def access_deck():
 def current_deck(name, title, accesses, period, spd, supply, window, figure):
     """Average analog and logic supply current over a window after the last access."""
     stop_clock = name == "standby"
-    lines, rises = netlist(name, title, accesses, period, spd, supply, 0, clock_stops=stop_clock)
     if stop_clock:
-        start = rises[-1] + period + 300e-9
-        stop = start + window
+        start = FIRST_EDGE + len(accesses) * period + 300e-9
     else:
-        start, stop = rises[3], rises[3] + window
-    lines[-2] = lines[-2].replace(" 0n 0 ", f" {ns(stop + 1e-9)} 0 ").replace(".tran 20p 0n ", f".tran 20p {ns(stop + 1e-9)} ")
+        start = FIRST_EDGE + 3 * period
+    stop = start + window
+    lines, _ = netlist(name, title, accesses, period, spd, supply, stop + 1e-9, clock_stops=stop_clock)
     lines += [".control", "save v(vdd) i(varray) i(vlogic)", "run",
               f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}",
               f"meas tran array_amps avg i(varray) from={ns(start)} to={ns(stop)}",
