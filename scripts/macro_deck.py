@@ -196,13 +196,13 @@ def pattern_deck(name, title, period, spd, supply):
     # A wider truncation-error bound takes a fifth off the run; the pattern
     # decks judge levels at strobes, not edge times.
     lines.insert(-2, ".option trtol=20")
-    measures, terms = judged_reads(accesses, rises, period, supply)
+    # The terms scale by the measured supply vector, not by the deck's parameter.
+    measures, terms = judged_reads(accesses, rises, period, "supply")
     lines += [".control", "save v(vdd) " + " ".join(f"v(dout{bit})" for bit in range(BITS)), "run",
-              f"meas tran supply find v(vdd) at={FIRST_EDGE * 1e9:g}n",
-              *[line.replace(f"*{supply}", "*supply") for line in measures]]
+              f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}", *measures]
     lines += ["let errors = 0"]
     for start in range(0, len(terms), 8):
-        chunk = " + ".join(term.replace(f"*{supply}", "*supply") for term in terms[start:start + 8])
+        chunk = " + ".join(terms[start:start + 8])
         lines.append(f"let errors = errors + {chunk}")
     lines += ['echo "bit_errors = $&errors"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
