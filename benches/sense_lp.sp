@@ -35,9 +35,9 @@ Varray vdd vdd_array 0
 Vlogic vdd vdd_logic 0
 
 * ---------------------------------------------------------------- pins
-Vck ck_pin 0 pwl(0n 0 4n 0 4.08n {vdd_lp} 29n {vdd_lp} 29.08n 0 54n 0 54.08n {vdd_lp} 79n {vdd_lp} 79.08n 0 104n 0 104.1n {vdd_lp} 129n {vdd_lp} 129.1n 0 154n 0 154.1n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vck ck_pin 0 pwl(0n 0 4n 0 4.08n {vdd_lp} 29n {vdd_lp} 29.08n 0 54n 0 54.08n {vdd_lp} 79n {vdd_lp} 79.08n 0 104n 0 104.08n {vdd_lp} 129n {vdd_lp} 129.08n 0 154n 0 154.08n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rck ck_pin ck 100
-Vcsn csn_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd_lp} 29n {vdd_lp} 29.08n 0 129n 0 129.1n {vdd_lp})
+Vcsn csn_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd_lp} 29n {vdd_lp} 29.08n 0 129n 0 129.08n {vdd_lp})
 Rcsn csn_pin csn 100
 Vwen wen_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd_lp} 29n {vdd_lp} 29.08n 0 79n 0 79.08n {vdd_lp})
 Rwen wen_pin wen 100
@@ -45,45 +45,45 @@ Voen oen_pin 0 pwl(0n 0)
 Roen oen_pin oen 100
 Vspd spd_pin 0 pwl(0n 0)
 Rspd spd_pin spd 100
-Va0 a0_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 79n 0 79.08n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Va0 a0_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 79n 0 79.08n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Ra0 a0_pin a0 100
-Va1 a1_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Va1 a1_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Ra1 a1_pin a1 100
-Va2 a2_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 79n 0 79.08n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Va2 a2_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 79n 0 79.08n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Ra2 a2_pin a2 100
-Va3 a3_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Va3 a3_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Ra3 a3_pin a3 100
-Vd0 d0_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd0 d0_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd0 d0_pin d0 100
-Vd1 d1_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd1 d1_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd1 d1_pin d1 100
-Vd2 d2_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd2 d2_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd2 d2_pin d2 100
-Vd3 d3_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd3 d3_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd3 d3_pin d3 100
-Vd4 d4_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd4 d4_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd4 d4_pin d4 100
-Vd5 d5_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd5 d5_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd5 d5_pin d5 100
-Vd6 d6_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd6 d6_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd6 d6_pin d6 100
-Vd7 d7_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd7 d7_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd7 d7_pin d7 100
-Vd8 d8_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd8 d8_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd8 d8_pin d8 100
-Vd9 d9_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd9 d9_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd9 d9_pin d9 100
-Vd10 d10_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd10 d10_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd10 d10_pin d10 100
-Vd11 d11_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd11 d11_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd11 d11_pin d11 100
-Vd12 d12_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd12 d12_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd12 d12_pin d12 100
-Vd13 d13_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd13 d13_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd13 d13_pin d13 100
-Vd14 d14_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd14 d14_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd14 d14_pin d14 100
-Vd15 d15_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0)
+Vd15 d15_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd15 d15_pin d15 100
 
 * A relaxed abstol and vntol halve the run time of the whole macro;

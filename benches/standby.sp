@@ -34,55 +34,55 @@ Varray vdd vdd_array 0
 Vlogic vdd vdd_logic 0
 
 * ---------------------------------------------------------------- pins
-Vck ck_pin 0 pwl(0n 0 4n 0 4.08n {vdd_lp} 29n {vdd_lp} 29.08n 0 54n 0 54.08n {vdd_lp} 79n {vdd_lp} 79.08n 0 104n 0 104.1n {vdd_lp} 129n {vdd_lp} 129.1n 0 154n 0 154.1n {vdd_lp} 179n {vdd_lp} 179.1n 0 204n 0 204.1n {vdd_lp} 229n {vdd_lp} 229.1n 0 254n 0 254.1n {vdd_lp} 279n {vdd_lp} 279.1n 0 304n 0 304.1n {vdd_lp} 329n {vdd_lp} 329.1n 0 354n 0 354.1n {vdd_lp} 379n {vdd_lp} 379.1n 0 404n 0 404.1n {vdd_lp} 429n {vdd_lp} 429.1n 0 454n 0 454.1n {vdd_lp} 479n {vdd_lp} 479.1n 0 504n 0 504.1n {vdd_lp} 529n {vdd_lp} 529.1n 0 554n 0 554.1n {vdd_lp} 579n {vdd_lp} 579.1n 0 604n 0 604.1n {vdd_lp} 629n {vdd_lp} 629.1n 0 654n 0 654.1n {vdd_lp} 679n {vdd_lp} 679.1n 0 704n 0 704.1n {vdd_lp} 729n {vdd_lp} 729.1n 0 754n 0 754.1n {vdd_lp} 779n {vdd_lp} 779.1n 0 804n 0 804.1n {vdd_lp} 829n {vdd_lp} 829.1n 0 854n 0 854.1n {vdd_lp} 879n {vdd_lp} 879.1n 0 904n 0 904.1n {vdd_lp} 929n {vdd_lp} 929.1n 0)
+Vck ck_pin 0 pwl(0n 0 4n 0 4.08n {vdd_lp} 29n {vdd_lp} 29.08n 0 54n 0 54.08n {vdd_lp} 79n {vdd_lp} 79.08n 0 104n 0 104.08n {vdd_lp} 129n {vdd_lp} 129.08n 0 154n 0 154.08n {vdd_lp} 179n {vdd_lp} 179.08n 0 204n 0 204.08n {vdd_lp} 229n {vdd_lp} 229.08n 0 254n 0 254.08n {vdd_lp} 279n {vdd_lp} 279.08n 0 304n 0 304.08n {vdd_lp} 329n {vdd_lp} 329.08n 0 354n 0 354.08n {vdd_lp} 379n {vdd_lp} 379.08n 0 404n 0 404.08n {vdd_lp} 429n {vdd_lp} 429.08n 0 454n 0 454.08n {vdd_lp} 479n {vdd_lp} 479.08n 0 504n 0 504.08n {vdd_lp} 529n {vdd_lp} 529.08n 0 554n 0 554.08n {vdd_lp} 579n {vdd_lp} 579.08n 0 604n 0 604.08n {vdd_lp} 629n {vdd_lp} 629.08n 0 654n 0 654.08n {vdd_lp} 679n {vdd_lp} 679.08n 0 704n 0 704.08n {vdd_lp} 729n {vdd_lp} 729.08n 0 754n 0 754.08n {vdd_lp} 779n {vdd_lp} 779.08n 0 804n 0 804.08n {vdd_lp} 829n {vdd_lp} 829.08n 0 854n 0 854.08n {vdd_lp} 879n {vdd_lp} 879.08n 0 904n 0 904.08n {vdd_lp} 929n {vdd_lp} 929.08n 0)
 Rck ck_pin ck 100
-Vcsn csn_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd_lp} 29n {vdd_lp} 29.08n 0 879n 0 879.1n {vdd_lp})
+Vcsn csn_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd_lp} 29n {vdd_lp} 29.08n 0 879n 0 879.08n {vdd_lp})
 Rcsn csn_pin csn 100
-Vwen wen_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd_lp} 29n {vdd_lp} 29.08n 0 829n 0 829.1n {vdd_lp})
+Vwen wen_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd_lp} 29n {vdd_lp} 29.08n 0 829n 0 829.08n {vdd_lp})
 Rwen wen_pin wen 100
 Voen oen_pin 0 pwl(0n 0)
 Roen oen_pin oen 100
 Vspd spd_pin 0 pwl(0n 0)
 Rspd spd_pin spd 100
-Va0 a0_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 829n 0 829.1n {vdd_lp} 866.5n {vdd_lp} 866.6n 0)
+Va0 a0_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 216.5n {vdd_lp} 216.58n 0 266.5n 0 266.58n {vdd_lp} 316.5n {vdd_lp} 316.58n 0 366.5n 0 366.58n {vdd_lp} 416.5n {vdd_lp} 416.58n 0 466.5n 0 466.58n {vdd_lp} 516.5n {vdd_lp} 516.58n 0 566.5n 0 566.58n {vdd_lp} 616.5n {vdd_lp} 616.58n 0 666.5n 0 666.58n {vdd_lp} 716.5n {vdd_lp} 716.58n 0 766.5n 0 766.58n {vdd_lp} 816.5n {vdd_lp} 816.58n 0 829n 0 829.08n {vdd_lp} 866.5n {vdd_lp} 866.58n 0)
 Ra0 a0_pin a0 100
-Va1 a1_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 179n 0 179.1n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 279n {vdd_lp} 279.1n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 379n 0 379.1n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 479n {vdd_lp} 479.1n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 579n 0 579.1n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 679n {vdd_lp} 679.1n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 779n 0 779.1n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Va1 a1_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.58n {vdd_lp} 166.5n {vdd_lp} 166.58n 0 179n 0 179.08n {vdd_lp} 216.5n {vdd_lp} 216.58n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 366.5n {vdd_lp} 366.58n 0 379n 0 379.08n {vdd_lp} 416.5n {vdd_lp} 416.58n 0 466.5n 0 466.58n {vdd_lp} 479n {vdd_lp} 479.08n 0 516.5n 0 516.58n {vdd_lp} 566.5n {vdd_lp} 566.58n 0 579n 0 579.08n {vdd_lp} 616.5n {vdd_lp} 616.58n 0 666.5n 0 666.58n {vdd_lp} 679n {vdd_lp} 679.08n 0 716.5n 0 716.58n {vdd_lp} 766.5n {vdd_lp} 766.58n 0 779n 0 779.08n {vdd_lp} 816.5n {vdd_lp} 816.58n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Ra1 a1_pin a1 100
-Va2 a2_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 279n 0 279.1n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 329n 0 329.1n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 379n 0 379.1n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 479n {vdd_lp} 479.1n 0 516.5n 0 516.6n {vdd_lp} 529n {vdd_lp} 529.1n 0 566.5n 0 566.6n {vdd_lp} 579n {vdd_lp} 579.1n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 679n 0 679.1n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 729n 0 729.1n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 779n 0 779.1n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 829n 0 829.1n {vdd_lp} 866.5n {vdd_lp} 866.6n 0)
+Va2 a2_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 266.5n {vdd_lp} 266.58n 0 279n 0 279.08n {vdd_lp} 316.5n {vdd_lp} 316.58n 0 329n 0 329.08n {vdd_lp} 366.5n {vdd_lp} 366.58n 0 379n 0 379.08n {vdd_lp} 416.5n {vdd_lp} 416.58n 0 466.5n 0 466.58n {vdd_lp} 479n {vdd_lp} 479.08n 0 516.5n 0 516.58n {vdd_lp} 529n {vdd_lp} 529.08n 0 566.5n 0 566.58n {vdd_lp} 579n {vdd_lp} 579.08n 0 616.5n 0 616.58n {vdd_lp} 666.5n {vdd_lp} 666.58n 0 679n 0 679.08n {vdd_lp} 716.5n {vdd_lp} 716.58n 0 729n 0 729.08n {vdd_lp} 766.5n {vdd_lp} 766.58n 0 779n 0 779.08n {vdd_lp} 816.5n {vdd_lp} 816.58n 0 829n 0 829.08n {vdd_lp} 866.5n {vdd_lp} 866.58n 0)
 Ra2 a2_pin a2 100
-Va3 a3_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.6n {vdd_lp} 129n {vdd_lp} 129.1n 0 166.5n 0 166.6n {vdd_lp} 179n {vdd_lp} 179.1n 0 216.5n 0 216.6n {vdd_lp} 229n {vdd_lp} 229.1n 0 266.5n 0 266.6n {vdd_lp} 279n {vdd_lp} 279.1n 0 316.5n 0 316.6n {vdd_lp} 329n {vdd_lp} 329.1n 0 366.5n 0 366.6n {vdd_lp} 379n {vdd_lp} 379.1n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 479n 0 479.1n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 529n 0 529.1n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 579n 0 579.1n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 629n 0 629.1n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 679n 0 679.1n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 729n 0 729.1n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 779n 0 779.1n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Va3 a3_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0 416.5n 0 416.58n {vdd_lp} 466.5n {vdd_lp} 466.58n 0 479n 0 479.08n {vdd_lp} 516.5n {vdd_lp} 516.58n 0 529n 0 529.08n {vdd_lp} 566.5n {vdd_lp} 566.58n 0 579n 0 579.08n {vdd_lp} 616.5n {vdd_lp} 616.58n 0 629n 0 629.08n {vdd_lp} 666.5n {vdd_lp} 666.58n 0 679n 0 679.08n {vdd_lp} 716.5n {vdd_lp} 716.58n 0 729n 0 729.08n {vdd_lp} 766.5n {vdd_lp} 766.58n 0 779n 0 779.08n {vdd_lp} 816.5n {vdd_lp} 816.58n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Ra3 a3_pin a3 100
-Vd0 d0_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd0 d0_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 216.5n {vdd_lp} 216.58n 0 266.5n 0 266.58n {vdd_lp} 316.5n {vdd_lp} 316.58n 0 366.5n 0 366.58n {vdd_lp} 416.5n {vdd_lp} 416.58n 0 466.5n 0 466.58n {vdd_lp} 516.5n {vdd_lp} 516.58n 0 566.5n 0 566.58n {vdd_lp} 616.5n {vdd_lp} 616.58n 0 666.5n 0 666.58n {vdd_lp} 716.5n {vdd_lp} 716.58n 0 766.5n 0 766.58n {vdd_lp} 816.5n {vdd_lp} 816.58n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd0 d0_pin d0 100
-Vd1 d1_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd1 d1_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 166.5n {vdd_lp} 166.58n 0 216.5n 0 216.58n {vdd_lp} 266.5n {vdd_lp} 266.58n 0 316.5n 0 316.58n {vdd_lp} 366.5n {vdd_lp} 366.58n 0 416.5n 0 416.58n {vdd_lp} 466.5n {vdd_lp} 466.58n 0 516.5n 0 516.58n {vdd_lp} 566.5n {vdd_lp} 566.58n 0 616.5n 0 616.58n {vdd_lp} 666.5n {vdd_lp} 666.58n 0 716.5n 0 716.58n {vdd_lp} 766.5n {vdd_lp} 766.58n 0 816.5n 0 816.58n {vdd_lp} 829n {vdd_lp} 829.08n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd1 d1_pin d1 100
-Vd2 d2_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd2 d2_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 216.5n {vdd_lp} 216.58n 0 266.5n 0 266.58n {vdd_lp} 316.5n {vdd_lp} 316.58n 0 366.5n 0 366.58n {vdd_lp} 416.5n {vdd_lp} 416.58n 0 466.5n 0 466.58n {vdd_lp} 516.5n {vdd_lp} 516.58n 0 566.5n 0 566.58n {vdd_lp} 616.5n {vdd_lp} 616.58n 0 666.5n 0 666.58n {vdd_lp} 716.5n {vdd_lp} 716.58n 0 766.5n 0 766.58n {vdd_lp} 816.5n {vdd_lp} 816.58n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd2 d2_pin d2 100
-Vd3 d3_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd3 d3_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 166.5n {vdd_lp} 166.58n 0 216.5n 0 216.58n {vdd_lp} 266.5n {vdd_lp} 266.58n 0 316.5n 0 316.58n {vdd_lp} 366.5n {vdd_lp} 366.58n 0 416.5n 0 416.58n {vdd_lp} 466.5n {vdd_lp} 466.58n 0 516.5n 0 516.58n {vdd_lp} 566.5n {vdd_lp} 566.58n 0 616.5n 0 616.58n {vdd_lp} 666.5n {vdd_lp} 666.58n 0 716.5n 0 716.58n {vdd_lp} 766.5n {vdd_lp} 766.58n 0 816.5n 0 816.58n {vdd_lp} 829n {vdd_lp} 829.08n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd3 d3_pin d3 100
-Vd4 d4_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd4 d4_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 216.5n {vdd_lp} 216.58n 0 266.5n 0 266.58n {vdd_lp} 316.5n {vdd_lp} 316.58n 0 366.5n 0 366.58n {vdd_lp} 416.5n {vdd_lp} 416.58n 0 466.5n 0 466.58n {vdd_lp} 516.5n {vdd_lp} 516.58n 0 566.5n 0 566.58n {vdd_lp} 616.5n {vdd_lp} 616.58n 0 666.5n 0 666.58n {vdd_lp} 716.5n {vdd_lp} 716.58n 0 766.5n 0 766.58n {vdd_lp} 816.5n {vdd_lp} 816.58n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd4 d4_pin d4 100
-Vd5 d5_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd5 d5_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 166.5n {vdd_lp} 166.58n 0 216.5n 0 216.58n {vdd_lp} 266.5n {vdd_lp} 266.58n 0 316.5n 0 316.58n {vdd_lp} 366.5n {vdd_lp} 366.58n 0 416.5n 0 416.58n {vdd_lp} 466.5n {vdd_lp} 466.58n 0 516.5n 0 516.58n {vdd_lp} 566.5n {vdd_lp} 566.58n 0 616.5n 0 616.58n {vdd_lp} 666.5n {vdd_lp} 666.58n 0 716.5n 0 716.58n {vdd_lp} 766.5n {vdd_lp} 766.58n 0 816.5n 0 816.58n {vdd_lp} 829n {vdd_lp} 829.08n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd5 d5_pin d5 100
-Vd6 d6_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd6 d6_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 216.5n {vdd_lp} 216.58n 0 266.5n 0 266.58n {vdd_lp} 316.5n {vdd_lp} 316.58n 0 366.5n 0 366.58n {vdd_lp} 416.5n {vdd_lp} 416.58n 0 466.5n 0 466.58n {vdd_lp} 516.5n {vdd_lp} 516.58n 0 566.5n 0 566.58n {vdd_lp} 616.5n {vdd_lp} 616.58n 0 666.5n 0 666.58n {vdd_lp} 716.5n {vdd_lp} 716.58n 0 766.5n 0 766.58n {vdd_lp} 816.5n {vdd_lp} 816.58n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd6 d6_pin d6 100
-Vd7 d7_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd7 d7_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 166.5n {vdd_lp} 166.58n 0 216.5n 0 216.58n {vdd_lp} 266.5n {vdd_lp} 266.58n 0 316.5n 0 316.58n {vdd_lp} 366.5n {vdd_lp} 366.58n 0 416.5n 0 416.58n {vdd_lp} 466.5n {vdd_lp} 466.58n 0 516.5n 0 516.58n {vdd_lp} 566.5n {vdd_lp} 566.58n 0 616.5n 0 616.58n {vdd_lp} 666.5n {vdd_lp} 666.58n 0 716.5n 0 716.58n {vdd_lp} 766.5n {vdd_lp} 766.58n 0 816.5n 0 816.58n {vdd_lp} 829n {vdd_lp} 829.08n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd7 d7_pin d7 100
-Vd8 d8_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd8 d8_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 216.5n {vdd_lp} 216.58n 0 266.5n 0 266.58n {vdd_lp} 316.5n {vdd_lp} 316.58n 0 366.5n 0 366.58n {vdd_lp} 416.5n {vdd_lp} 416.58n 0 466.5n 0 466.58n {vdd_lp} 516.5n {vdd_lp} 516.58n 0 566.5n 0 566.58n {vdd_lp} 616.5n {vdd_lp} 616.58n 0 666.5n 0 666.58n {vdd_lp} 716.5n {vdd_lp} 716.58n 0 766.5n 0 766.58n {vdd_lp} 816.5n {vdd_lp} 816.58n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd8 d8_pin d8 100
-Vd9 d9_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd9 d9_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 166.5n {vdd_lp} 166.58n 0 216.5n 0 216.58n {vdd_lp} 266.5n {vdd_lp} 266.58n 0 316.5n 0 316.58n {vdd_lp} 366.5n {vdd_lp} 366.58n 0 416.5n 0 416.58n {vdd_lp} 466.5n {vdd_lp} 466.58n 0 516.5n 0 516.58n {vdd_lp} 566.5n {vdd_lp} 566.58n 0 616.5n 0 616.58n {vdd_lp} 666.5n {vdd_lp} 666.58n 0 716.5n 0 716.58n {vdd_lp} 766.5n {vdd_lp} 766.58n 0 816.5n 0 816.58n {vdd_lp} 829n {vdd_lp} 829.08n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd9 d9_pin d9 100
-Vd10 d10_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd10 d10_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 216.5n {vdd_lp} 216.58n 0 266.5n 0 266.58n {vdd_lp} 316.5n {vdd_lp} 316.58n 0 366.5n 0 366.58n {vdd_lp} 416.5n {vdd_lp} 416.58n 0 466.5n 0 466.58n {vdd_lp} 516.5n {vdd_lp} 516.58n 0 566.5n 0 566.58n {vdd_lp} 616.5n {vdd_lp} 616.58n 0 666.5n 0 666.58n {vdd_lp} 716.5n {vdd_lp} 716.58n 0 766.5n 0 766.58n {vdd_lp} 816.5n {vdd_lp} 816.58n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd10 d10_pin d10 100
-Vd11 d11_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd11 d11_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 166.5n {vdd_lp} 166.58n 0 216.5n 0 216.58n {vdd_lp} 266.5n {vdd_lp} 266.58n 0 316.5n 0 316.58n {vdd_lp} 366.5n {vdd_lp} 366.58n 0 416.5n 0 416.58n {vdd_lp} 466.5n {vdd_lp} 466.58n 0 516.5n 0 516.58n {vdd_lp} 566.5n {vdd_lp} 566.58n 0 616.5n 0 616.58n {vdd_lp} 666.5n {vdd_lp} 666.58n 0 716.5n 0 716.58n {vdd_lp} 766.5n {vdd_lp} 766.58n 0 816.5n 0 816.58n {vdd_lp} 829n {vdd_lp} 829.08n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd11 d11_pin d11 100
-Vd12 d12_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd12 d12_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 216.5n {vdd_lp} 216.58n 0 266.5n 0 266.58n {vdd_lp} 316.5n {vdd_lp} 316.58n 0 366.5n 0 366.58n {vdd_lp} 416.5n {vdd_lp} 416.58n 0 466.5n 0 466.58n {vdd_lp} 516.5n {vdd_lp} 516.58n 0 566.5n 0 566.58n {vdd_lp} 616.5n {vdd_lp} 616.58n 0 666.5n 0 666.58n {vdd_lp} 716.5n {vdd_lp} 716.58n 0 766.5n 0 766.58n {vdd_lp} 816.5n {vdd_lp} 816.58n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd12 d12_pin d12 100
-Vd13 d13_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd13 d13_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 166.5n {vdd_lp} 166.58n 0 216.5n 0 216.58n {vdd_lp} 266.5n {vdd_lp} 266.58n 0 316.5n 0 316.58n {vdd_lp} 366.5n {vdd_lp} 366.58n 0 416.5n 0 416.58n {vdd_lp} 466.5n {vdd_lp} 466.58n 0 516.5n 0 516.58n {vdd_lp} 566.5n {vdd_lp} 566.58n 0 616.5n 0 616.58n {vdd_lp} 666.5n {vdd_lp} 666.58n 0 716.5n 0 716.58n {vdd_lp} 766.5n {vdd_lp} 766.58n 0 816.5n 0 816.58n {vdd_lp} 829n {vdd_lp} 829.08n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd13 d13_pin d13 100
-Vd14 d14_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.6n 0 166.5n 0 166.6n {vdd_lp} 216.5n {vdd_lp} 216.6n 0 266.5n 0 266.6n {vdd_lp} 316.5n {vdd_lp} 316.6n 0 366.5n 0 366.6n {vdd_lp} 416.5n {vdd_lp} 416.6n 0 466.5n 0 466.6n {vdd_lp} 516.5n {vdd_lp} 516.6n 0 566.5n 0 566.6n {vdd_lp} 616.5n {vdd_lp} 616.6n 0 666.5n 0 666.6n {vdd_lp} 716.5n {vdd_lp} 716.6n 0 766.5n 0 766.6n {vdd_lp} 816.5n {vdd_lp} 816.6n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd14 d14_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 216.5n {vdd_lp} 216.58n 0 266.5n 0 266.58n {vdd_lp} 316.5n {vdd_lp} 316.58n 0 366.5n 0 366.58n {vdd_lp} 416.5n {vdd_lp} 416.58n 0 466.5n 0 466.58n {vdd_lp} 516.5n {vdd_lp} 516.58n 0 566.5n 0 566.58n {vdd_lp} 616.5n {vdd_lp} 616.58n 0 666.5n 0 666.58n {vdd_lp} 716.5n {vdd_lp} 716.58n 0 766.5n 0 766.58n {vdd_lp} 816.5n {vdd_lp} 816.58n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd14 d14_pin d14 100
-Vd15 d15_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.6n {vdd_lp} 166.5n {vdd_lp} 166.6n 0 216.5n 0 216.6n {vdd_lp} 266.5n {vdd_lp} 266.6n 0 316.5n 0 316.6n {vdd_lp} 366.5n {vdd_lp} 366.6n 0 416.5n 0 416.6n {vdd_lp} 466.5n {vdd_lp} 466.6n 0 516.5n 0 516.6n {vdd_lp} 566.5n {vdd_lp} 566.6n 0 616.5n 0 616.6n {vdd_lp} 666.5n {vdd_lp} 666.6n 0 716.5n 0 716.6n {vdd_lp} 766.5n {vdd_lp} 766.6n 0 816.5n 0 816.6n {vdd_lp} 829n {vdd_lp} 829.1n 0 866.5n 0 866.6n {vdd_lp} 879n {vdd_lp} 879.1n 0)
+Vd15 d15_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 166.5n {vdd_lp} 166.58n 0 216.5n 0 216.58n {vdd_lp} 266.5n {vdd_lp} 266.58n 0 316.5n 0 316.58n {vdd_lp} 366.5n {vdd_lp} 366.58n 0 416.5n 0 416.58n {vdd_lp} 466.5n {vdd_lp} 466.58n 0 516.5n 0 516.58n {vdd_lp} 566.5n {vdd_lp} 566.58n 0 616.5n 0 616.58n {vdd_lp} 666.5n {vdd_lp} 666.58n 0 716.5n 0 716.58n {vdd_lp} 766.5n {vdd_lp} 766.58n 0 816.5n 0 816.58n {vdd_lp} 829n {vdd_lp} 829.08n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd15 d15_pin d15 100
 
 * A relaxed abstol and vntol halve the run time of the whole macro;

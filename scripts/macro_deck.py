@@ -80,7 +80,7 @@ class Pins:
             if new != level:
                 points += [(time, level), (time + EDGE, new)]
                 level = new
-        text = " ".join(f"{time * 1e9:.4g}n {'{' + supply + '}' if high else '0'}" for time, high in points)
+        text = " ".join(f"{ns(time)} {'{' + supply + '}' if high else '0'}" for time, high in points)
         return f"V{pin} {pin}_pin 0 pwl({text})\nR{pin} {pin}_pin {pin} {SOURCE_OHMS}"
 
 
@@ -154,7 +154,7 @@ def netlist(name, title, accesses, period, spd, supply, stop, clock_stops=False)
               ".option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12",
               "* Steps stay at 0.5 ns or less: with 2 ns steps in the idle phase of",
               "* low-power mode the next CK edge failed with 'timestep too small'.",
-              f".tran 20p {stop * 1e9:.4g}n 0 {min(period / 20, 0.5e-9) * 1e9:.3g}n uic", ""]
+              f".tran 20p {ns(stop)} 0 {ns(min(period / 20, 0.5e-9))} uic", ""]
     return lines, rises
 
 
@@ -174,12 +174,12 @@ def judged_reads(accesses, rises, period, supply):
             if kind == "read":
                 want = (memory.get(word, 0) >> bit) & 1
                 name = f"r{index}b{bit}"
-                lines.append(f"meas tran {name} find v(dout{bit}) at={(end - 0.3e-9) * 1e9:.4g}n")
+                lines.append(f"meas tran {name} find v(dout{bit}) at={ns(end - 0.3e-9)}")
                 terms.append(f"({name} {'lt' if want else 'gt'} {1 - BAND if want else BAND}*{supply})")
             else:
                 high, low = f"h{index}b{bit}", f"l{index}b{bit}"
-                lines.append(f"meas tran {high} max v(dout{bit}) from={start * 1e9:.4g}n to={end * 1e9:.4g}n")
-                lines.append(f"meas tran {low} min v(dout{bit}) from={start * 1e9:.4g}n to={end * 1e9:.4g}n")
+                lines.append(f"meas tran {high} max v(dout{bit}) from={ns(start)} to={ns(end)}")
+                lines.append(f"meas tran {low} min v(dout{bit}) from={ns(start)} to={ns(end)}")
                 if expected is None:
                     terms.append(f"({high} - {low} gt 0.5*{supply})")
                 else:
@@ -193,9 +193,6 @@ def judged_reads(accesses, rises, period, supply):
 def pattern_deck(name, title, period, spd, supply):
     accesses = pattern_accesses()
     lines, rises = netlist(name, title, accesses, period, spd, supply, FIRST_EDGE + len(accesses) * period)
-    # A wider truncation-error bound takes a fifth off the run; the pattern
-    # decks judge levels at strobes, not edge times.
-    lines.insert(-2, ".option trtol=20")
     # The terms scale by the measured supply vector, not by the deck's parameter.
     measures, terms = judged_reads(accesses, rises, period, "supply")
     lines += [".control", "save v(vdd) " + " ".join(f"v(dout{bit})" for bit in range(BITS)), "run",
@@ -209,7 +206,8 @@ def pattern_deck(name, title, period, spd, supply):
 
 
 def ns(seconds):
-    return f"{seconds * 1e9:.4g}n"
+    """Seven significant digits keep 80 ps edges apart past 1 us."""
+    return f"{seconds * 1e9:.7g}n"
 
 
 def access_deck():

@@ -2,6 +2,8 @@
 # test_macro_deck.py  tests of the whole-macro deck writer
 # ============================================================================
 import os
+import pathlib
+import re
 import subprocess
 import sys
 import tempfile
@@ -91,6 +93,79 @@ class Schedule(unittest.TestCase):
         for rise in rises[1:]:
             self.assertIn(rise + 2.5e-9, times)
             self.assertIn(rise + 5e-9, times)
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text, params):
+    """A SPICE value: a number with a scale suffix, or a {expression} of .params."""
+    text = text.strip().lower()
+    if text.startswith("{"):
+        scaled = re.sub(r"(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[fpnumk])\b",
+                        lambda number: repr(float(number.group(1)) * SCALE[number.group(2)]), text.strip("{}"))
+        return eval(scaled, {"__builtins__": {}}, params)
+    match = re.fullmatch(r"([-+0-9.e]+?)(meg|[fpnumk])?", text)
+    if not match:
+        raise ValueError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def deck_params(text):
+    """Numeric .param values of a deck; ones that need the corner are left out."""
+    params = {}
+    for line in text.lower().splitlines():
+        if line.startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                try:
+                    params[name] = spice_number(value, params)
+                except (ValueError, NameError):
+                    pass
+    return params
+
+
+def pwl_times(line, params=None):
+    """Times of a PWL source line in seconds."""
+    values = re.findall(r"\{[^}]*\}|[^\s{}]+", line[line.lower().index("pwl(") + 4:line.rindex(")")])
+    return [spice_number(value, params or {}) for value in values[0::2]]
+
+
+class PwlTimes(unittest.TestCase):
+
+    def test_committed_decks_have_increasing_times(self):
+        decks = sorted(pathlib.Path(ROOT, "benches").glob("*.sp"))
+        sources = 0
+        for deck in decks:
+            text = deck.read_text().replace("\n+", " ")
+            params = deck_params(text)
+            for line in text.splitlines():
+                if "pwl(" not in line.lower() or line.startswith("*"):
+                    continue
+                times = pwl_times(line, params)
+                sources += 1
+                steps = [later - earlier for earlier, later in zip(times, times[1:])]
+                self.assertTrue(all(step > 0 for step in steps), f"{deck.name}: {line[:40]}")
+        self.assertGreater(sources, 100)
+
+    def test_edges_survive_past_one_microsecond(self):
+        pins = macro_deck.Pins()
+        pins.set("ck", 3216.5e-9, 1)
+        times = pwl_times(pins.source("ck", "vdd"))
+        self.assertAlmostEqual(times[-1] - times[-2], macro_deck.EDGE, delta=1e-15)
+
+    def test_reader_catches_a_rounded_edge(self):
+        times = pwl_times("v1 a 0 pwl(0n 0 1217n 0 1217n 1)")
+        self.assertEqual(len(times), 3)
+        self.assertEqual(times[1], times[2])
+
+    def test_reader_takes_params(self):
+        params = deck_params(".param t1 = 7n\n.param edge   = 75p\n")
+        times = pwl_times("Vcsn a 0 PWL(0 {vdd} {t1} {vdd} {t1+edge} 0)", params)
+        self.assertAlmostEqual(times[2] - times[1], 75e-12, delta=1e-18)
+
+    def test_reader_fails_on_garbled_time(self):
+        with self.assertRaises(ValueError):
+            pwl_times("v1 a 0 pwl(0n 0 12x7n 1)")
 
 
 class Command(unittest.TestCase):
