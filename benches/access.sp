@@ -85,12 +85,8 @@ Rd14 d14_pin d14 100
 Vd15 d15_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 26.5n {vdd} 26.58n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0 56.5n 0 56.58n {vdd} 59n {vdd} 59.08n 0 66.5n 0 66.58n {vdd} 69n {vdd} 69.08n 0 76.5n 0 76.58n {vdd} 79n {vdd} 79.08n 0)
 Rd15 d15_pin d15 100
 
-* A relaxed abstol and vntol halve the run time of the whole macro;
-* reltol stays at the simulator's default. rshunt (1 pA/V a node) lets
-* the power-up ramp through its undefined states.
-.option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
-* Steps stay at 0.5 ns or less: with 2 ns steps in the idle phase of
-* low-power mode the next CK edge failed with 'timestep too small'.
+* the configuration's tolerances
+.option klu rshunt=1e12
 .tran 20p 84n 0 0.5n uic
 
 .control

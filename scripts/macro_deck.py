@@ -130,7 +130,21 @@ HEADER = """\
 """
 
 
-def netlist(name, title, accesses, period, spd, supply, stop, clock_stops=False):
+# Simulator options, as compared with reference runs in the README. Decks that
+# judge levels at strobes or average a current run at reltol=1e-3; decks that
+# time edges or measure a split run at the configuration's own tolerances.
+# rshunt (1 pA/V a node) lets the power-up ramp through its undefined states.
+SIMULATOR = {
+    "levels": ["* reltol=1e-3 with a relaxed abstol and vntol, trtol at its default",
+               ".option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12",
+               ".tran 20p {stop} 0 2n uic"],
+    "edges": ["* the configuration's tolerances",
+              ".option klu rshunt=1e12",
+              ".tran 20p {stop} 0 0.5n uic"],
+}
+
+
+def netlist(name, title, accesses, period, spd, supply, stop, clock_stops=False, accuracy="levels"):
     pins, rises = schedule(accesses, period, spd, clock_stops)
     pin_names = ["ck", "csn", "wen", "oen", "spd"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
     lines = [f"{name} whole macro", HEADER.format(name=name, title=title)]
@@ -148,13 +162,7 @@ def netlist(name, title, accesses, period, spd, supply, stop, clock_stops=False)
               "Vlogic vdd vdd_logic 0", "",
               "* ---------------------------------------------------------------- pins",
               *(pins.source(pin, supply) for pin in pin_names), "",
-              "* A relaxed abstol and vntol halve the run time of the whole macro;",
-              "* reltol stays at the simulator's default. rshunt (1 pA/V a node) lets",
-              "* the power-up ramp through its undefined states.",
-              ".option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12",
-              "* Steps stay at 0.5 ns or less: with 2 ns steps in the idle phase of",
-              "* low-power mode the next CK edge failed with 'timestep too small'.",
-              f".tran 20p {ns(stop)} 0 {ns(min(period / 20, 0.5e-9))} uic", ""]
+              *(line.format(stop=ns(stop)) for line in SIMULATOR[accuracy]), ""]
     return lines, rises
 
 
@@ -214,7 +222,7 @@ def access_deck():
     """CK rise to the slowest DOUT bit, and each stage of the last read beside it."""
     accesses, period = access_accesses(), 10e-9
     lines, rises = netlist("access", "fast-mode read access and its stages", accesses, period, 1, "vdd",
-                           FIRST_EDGE + len(accesses) * period)
+                           FIRST_EDGE + len(accesses) * period, accuracy="edges")
     probes = ["v(ck)", "v(xdut.wlen_l)", "v(xdut.xcore.wlen)", "v(xdut.xcore.wl0)", "v(xdut.xcore.wl15)",
               "v(xdut.done)", "v(xdut.xcore.xcol0.xsa.sae)", "v(xdut.le_l)"]
     lines += [".control", "save v(vdd) " + " ".join(f"v(dout{bit})" for bit in range(BITS)) + " " + " ".join(probes), "run",
@@ -270,12 +278,8 @@ def sense_deck(name, title, period, spd, supply):
     word = 5
     accesses = [("idle", 0, 0), ("write", word, checkerboard(word)), ("read", word, 0), ("idle", 0, 0)]
     stop = max(FIRST_EDGE + len(accesses) * period, 30e-9)
-    lines, rises = netlist(name, title, accesses, period, spd, supply, stop)
+    lines, rises = netlist(name, title, accesses, period, spd, supply, stop, accuracy="edges")
     lines.insert(lines.index(".include ../spice/wramlet.sp"), f".param sense_supply = {{{supply}}}")
-    if supply == "vdd_lp":
-        # Gear integration stopped in the power-up of mismatch samples at 0.95 V
-        # with 'timestep too small'; the trapezoidal rule carried them through.
-        lines.insert(-2, ".option method=trap")
     read = rises[2]
     saved = [f"v(xdut.xcore.xcol{column}.bl) v(xdut.xcore.xcol{column}.blb) v(xdut.xcore.xcol{column}.xsa.sae)"
              for column in range(BITS)]

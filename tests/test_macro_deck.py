@@ -133,7 +133,7 @@ def pwl_times(line, params=None):
 class PwlTimes(unittest.TestCase):
 
     def test_committed_decks_have_increasing_times(self):
-        decks = sorted(pathlib.Path(ROOT, "benches").glob("*.sp"))
+        decks = sorted(pathlib.Path(ROOT, "benches").glob("*.sp")) + sorted(pathlib.Path(ROOT, "benches").glob("*.inc"))
         sources = 0
         for deck in decks:
             text = deck.read_text().replace("\n+", " ")
