@@ -99,26 +99,39 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    since ngspice takes > and < in a control line as redirections. Its measures
    were evaluated by hand and gave 0 bit errors. The error sums now use gt and lt.
 
-4.8 Timestep too small at the inverter of DONE (open)
-   In the CI run the fast-mode pattern failed at ss and sf, and the low-power
-   pattern at ss, ff and fs, each with "timestep too small" at the sequencer's
-   inverter of DONE, near a DONE edge or a CK fall. Gear and trapezoidal
-   integration, KLU or the sparse solver, gmin and the step bound all moved the
-   point but did not remove it. The cause is not found yet, and the rows stay on
-   the pending list.
+4.8 Timestep too small at the inverter of DONE
+   In the first CI run the fast-mode pattern stopped at ss and sf, and the
+   low-power pattern at ss, ff and fs, each with "timestep too small" at the
+   sequencer's inverter of DONE, near a DONE edge or a CK fall. The cause was
+   the decks' own ``trtol=20``, a truncation-error factor about three times
+   the simulator's default, which let the step grow across the DONE edge
+   until Newton could not follow it. The same macro_fast deck at ss ran to
+   the end with 0 bit errors once that option was removed. Every deck now
+   keeps trtol at its default.
 
-4.9 Low-power read of word 15 returned 0x0000 at typical (open)
-   In the CI run, macro_lp at tt, 1.0 V read word 15 as 0x0000 where 0x5555
-   was written, and the output held that value through the next write, which
-   gave 16 bit errors. Every other read of the run was right, and the same
-   pattern read right in fast mode. The cause is not found yet.
+4.9 Low-power read of word 15 returned 0x0000 at typical
+   In the first CI run, macro_lp at tt read word 15 as 0x0000 where 0x5555 was
+   written, which gave 16 bit errors. The column 0 cell of word 15 flipped
+   within one 0.3 ns step during the write of word 3, while WL15 stayed below
+   1 mV, so no device of the circuit wrote it. The step was the fault, for the
+   same cause as 4.8. With trtol at its default and the pin edges of 4.10,
+   macro_lp at tt reads every word right (0 bit errors, section 3 of the
+   README).
 
-4.10 Pin edges rounded away after 1 us (open)
-   The deck writer prints PWL times with four significant digits. Past 1 us the
-   80 ps pin edges round to zero or to a step back in time, and ngspice warns
-   that the CK source has non-increasing time points. Only the low-power decks
-   run that long. With times printed to seven digits, macro_lp at tt stopped
-   at 829 ns with the fault of 4.8, so the rounding is not its cause. The mend
-   (seven digits, and a test that every PWL source of every deck has
-   increasing times) is not in the committed decks yet, so the figures above
-   are from the rounded decks.
+4.10 Pin edges rounded away after 1 us
+   The deck writer printed PWL times with four significant digits. Past 1 us
+   the 80 ps pin edges rounded to zero or to a step back in time, and ngspice
+   warned that the CK source had non-increasing time points. With trtol at
+   its default but the rounded edges, macro_lp gave 202 bit errors from the
+   cycle where the edges became steps. Times are now printed with seven
+   digits, and a test reads every PWL source of every committed deck and
+   requires increasing times.
+
+4.11 The trapezoidal rule read every stage late
+   The trapezoidal rule at reltol=1e-3 cut the Newton iterations of the
+   whole-macro runs by 28%, but the access read at ss, 85 C came out at
+   3.554 ns against 3.323 ns for the reference run at reltol=1e-4 (gear),
+   with every stage from CK to DOUT 6% to 12% slower. At reltol=1e-4 the
+   trapezoidal rule gave 3.320 ns, so the error is the integration at the
+   looser tolerance and not the circuit. Gear integration is kept, and decks
+   that time edges run at reltol=1e-4.

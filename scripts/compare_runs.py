@@ -4,11 +4,13 @@
 # ============================================================================
 """Compare a deck's run with a reference run of the same deck.
 
-    python3 scripts/compare_runs.py RUN.raw REFERENCE.raw [--supply 1.2]
+    python3 scripts/compare_runs.py RUN.raw REFERENCE.raw --supply 1.2 [--after 174n]
 
 Every saved voltage is cut at half the supply. The runs agree on a vector
 when it crosses the same number of times in each, and the report gives the
 largest shift of a crossing, in picoseconds, for each vector and overall.
+Crossings before --after are left out: a cell powers up to either state, so
+its first level is not a result until it has been written.
 Exit status 1 when a vector crosses a different number of times.
 """
 
@@ -57,7 +59,7 @@ def crossings(time, values, level):
     return time[edges] + fraction * (time[edges + 1] - time[edges])
 
 
-def compare(run, reference, level):
+def compare(run, reference, level, after=0.0):
     """Per vector: crossings in each run and the largest shift between them."""
     rows = []
     for name in run:
@@ -65,6 +67,7 @@ def compare(run, reference, level):
             continue
         mine = crossings(run["time"], run[name], level)
         theirs = crossings(reference["time"], reference[name], level)
+        mine, theirs = mine[mine >= after], theirs[theirs >= after]
         shift = float(np.max(np.abs(mine - theirs))) if len(mine) == len(theirs) and len(mine) else 0.0
         rows.append((name, len(mine), len(theirs), shift))
     if not rows:
@@ -72,14 +75,20 @@ def compare(run, reference, level):
     return rows
 
 
+def seconds(text):
+    """A time in seconds, or in nanoseconds with an n suffix."""
+    return float(text[:-1]) * 1e-9 if text.endswith("n") else float(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run")
     parser.add_argument("reference")
     parser.add_argument("--supply", type=float, required=True)
+    parser.add_argument("--after", type=seconds, default=0.0)
     args = parser.parse_args(argv)
     try:
-        rows = compare(read_raw(args.run), read_raw(args.reference), args.supply / 2)
+        rows = compare(read_raw(args.run), read_raw(args.reference), args.supply / 2, args.after)
     except (OSError, ValueError) as error:
         print(f"compare_runs: {error}", file=sys.stderr)
         return 2

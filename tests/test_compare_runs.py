@@ -44,7 +44,7 @@ class Compare(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def run_pair(self, run, reference):
+    def run_pair(self, run, reference, *options):
         paths = []
         for name, vectors in (("run.raw", run), ("reference.raw", reference)):
             path = os.path.join(self.folder.name, name)
@@ -52,7 +52,7 @@ class Compare(unittest.TestCase):
             paths.append(path)
         out = io.StringIO()
         with redirect_stdout(out), redirect_stderr(io.StringIO()):
-            status = compare_runs.main(paths + ["--supply", "1.0"])
+            status = compare_runs.main(paths + ["--supply", "1.0", *options])
         figures = dict(line.split(" = ") for line in out.getvalue().splitlines() if " = " in line)
         return status, figures
 
@@ -75,6 +75,17 @@ class Compare(unittest.TestCase):
         status, figures = self.run_pair({"v(a)": flipped}, {"v(a)": pulse(self.time, 2e-9, 5e-9)})
         self.assertEqual(status, 1)
         self.assertEqual(figures["vectors_differing"], "1")
+
+    def test_power_up_state_left_out(self):
+        # One run powers the cell up high, the other low; both are written 0
+        # at 4 ns and 1 at 7 ns.
+        powered_high = pulse(self.time, -1e-9, 4e-9) + pulse(self.time, 7e-9, 20e-9)
+        powered_low = pulse(self.time, 7e-9, 20e-9)
+        status, _ = self.run_pair({"v(q)": powered_high}, {"v(q)": powered_low})
+        self.assertEqual(status, 1)
+        status, figures = self.run_pair({"v(q)": powered_high}, {"v(q)": powered_low}, "--after", "5n")
+        self.assertEqual(status, 0)
+        self.assertEqual(figures["vectors_differing"], "0")
 
     def test_missing_file_fails(self):
         done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "compare_runs.py"),
