@@ -9,7 +9,9 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below is carried with its failing
 case, its severity, the fix taken and the test or run that now covers it.
 Entries R1 to R9 come from that review. Entries C1 and C2 come from a second
-reading of the plan, in which nothing was simulated.
+reading of the plan, in which nothing was simulated. Entries D1 to D8 come
+from the review of the first whole circuit, which read every netlist and
+probed runs of the sense, access and whole-macro benches.
 
 1. Findings
 -----------
@@ -71,11 +73,12 @@ The table lists every finding and where it stands.
    * - R7
      - The locked rows implied more CPU time than CI allows.
      - high
-     - The macro decks start with ``uic``, use KLU, a relaxed abstol and
-       vntol, and save only DOUT. The measured times are in the README. The
-       whole-macro runs are still over the 12 minute budget and are listed
-       as open.
-     - README run-time table.
+     - The macro decks start with ``uic``, use KLU, save only DOUT and bound
+       the step at 2 ns in idle phases. The trapezoidal rule would save 28%
+       of the iterations but misstates edge times at reltol=1e-3 (failure
+       4.11). Each iteration costs about 25 ms for the 3,758 transistors, so
+       a whole-macro run still takes about twice the 12 minute budget.
+     - Open: README run-time table, listed in signoff/pending.
    * - R8
      - CK to WLEN and DONE to SAE were budgeted too short.
      - medium
@@ -106,3 +109,55 @@ The table lists every finding and where it stands.
        schematic. When the column slice is drawn, its extracted bitline
        capacitance must load RBL as well as the data bitlines.
      - Open: the column slice is not drawn yet (listed in signoff/pending).
+   * - D1
+     - A low-power run at tt flipped an unselected cell within one step and
+       read word 15 wrong, with WL15 below 1 mV.
+     - high
+     - Every deck keeps trtol at its default, and runs at tolerances that a
+       reference run at reltol=1e-4 shows to be converged.
+     - rw_lp_tt; the comparison of section 3 of the README.
+   * - D2
+     - The fast-mode run at ss stopped with "timestep too small" on a DONE
+       edge, and the sense runs at ss stopped at the decks' relaxed
+       tolerances.
+     - high
+     - As D1. The sense and access decks run at the configuration's own
+       tolerances.
+     - rw_fast, rw_lp, split_fast and split_lp, met at every corner.
+   * - D3
+     - The detector and the SAE gate take 86% of WL to SAE, so SPD's cell
+       count barely moves sense enable.
+     - high
+     - Not yet taken. The read timing is to be redesigned so that the
+       replica's discharge is a large share of WL to SAE.
+     - Open, listed in signoff/pending.
+   * - D4
+     - Every read swings the bitlines nearly to 0 V, because the word line
+       ends about 0.5 ns after DONE.
+     - medium
+     - Not yet taken. The word line is to end soon after the split.
+     - Open, listed in signoff/pending.
+   * - D5
+     - Fixed delay cells set CK to WLEN and SAE to LE, over budget at ss.
+     - medium
+     - Not yet taken. WLEN and LE are to be timed from the events they wait
+       for.
+     - Open, listed in signoff/pending.
+   * - D6
+     - PWL times printed to four digits collapsed the pin edges past 1 us.
+     - medium
+     - Seven digits, and a test that every PWL source of every committed
+       deck has increasing times.
+     - tests/test_macro_deck.py.
+   * - D7
+     - The sense-amp offsets are taken at a common mode the amps do not see
+       at SAE.
+     - low
+     - Not yet taken.
+     - Open, listed in signoff/pending.
+   * - D8
+     - A write after a read at ss can fire the replica for about 0.1 ns.
+     - medium
+     - Not yet taken. The replica's read select is to come from the
+       registered WEN, wired like an address bit.
+     - Open, listed in signoff/pending.

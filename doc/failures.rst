@@ -105,9 +105,9 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    sequencer's inverter of DONE, near a DONE edge or a CK fall. The cause was
    the decks' own ``trtol=20``, a truncation-error factor about three times
    the simulator's default, which let the step grow across the DONE edge
-   until Newton could not follow it. The same macro_fast deck at ss ran to
-   the end with 0 bit errors once that option was removed. Every deck now
-   keeps trtol at its default.
+   until Newton could not follow it. Every deck now keeps trtol at its
+   default, and in the `signoff run` of section 2 of the README every
+   whole-macro run reached its end with 0 bit errors at all five corners.
 
 4.9 Low-power read of word 15 returned 0x0000 at typical
    In the first CI run, macro_lp at tt read word 15 as 0x0000 where 0x5555 was
@@ -115,15 +115,16 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    within one 0.3 ns step during the write of word 3, while WL15 stayed below
    1 mV, so no device of the circuit wrote it. The step was the fault, for the
    same cause as 4.8. With trtol at its default and the pin edges of 4.10,
-   macro_lp at tt reads every word right (0 bit errors, section 3 of the
+   macro_lp reads every word right at every corner (sections 2 and 3 of the
    README).
 
 4.10 Pin edges rounded away after 1 us
    The deck writer printed PWL times with four significant digits. Past 1 us
    the 80 ps pin edges rounded to zero or to a step back in time, and ngspice
-   warned that the CK source had non-increasing time points. With trtol at
-   its default but the rounded edges, macro_lp gave 202 bit errors from the
-   cycle where the edges became steps. Times are now printed with seven
+   warned that the CK source had non-increasing time points. The review of
+   the first circuit (finding D1) ran macro_lp with trtol at its default but
+   the rounded edges, and it gave 202 bit errors from the cycle where the
+   edges became steps. Times are now printed with seven
    digits, and a test reads every PWL source of every committed deck and
    requires increasing times.
 

@@ -47,66 +47,112 @@ to VDD in use.
 
 ## 2. Results
 
-The table below gives each row of the specification with its latest figure. Every
-figure is from the schematic (no layout is drawn yet), with the estimated wire loads
-written in spice/core.sp and spice/column.sp, and names the run that made it. Runs
-named `signoff sim` were made one bench at one corner while designing, and
-`signoff run` is the whole configuration.
+The table below gives each row of the specification with its worst figure, the
+corner where it occurs and its margin to the limit. Every figure is from the
+schematic (no layout is drawn yet), with the estimated wire loads written in
+spice/core.sp and spice/column.sp. All come from one `signoff run
+signoff/wramlet.toml` of the committed benches on this machine, six runs in
+parallel, and the CI run on a clean clone repeats them.
 
-| Row | Limit | Figure | Corners | Status |
-|---|---|---|---|---|
-| rw_fast_tt | 0 bits | 0 bits | tt | met |
-| rw_fast | 0 bits | 0 bits at tt, ff, fs; no value at ss, sf (simulator stopped) | all five | open |
-| rw_lp_tt | 0 bits | 16 bits (word 15 read as 0x0000) | tt | open |
-| rw_lp | 0 bits | 16 at tt, 160 at sf; no value at ss, ff, fs | all five | open |
-| access_ss | 4 ns or less | 3.28 ns at 0 C, 3.38 ns at 85 C | ss, 1.08 V | met on the schematic |
-| split_fast | 1.5x or more | 26.3x worst; both ss samples gave no value | all five, 2 samples | open |
-| split_lp | 1.5x or more | 26.3x worst; one sf and one ss sample gave no value | all five, 2 samples | open |
-| read_snm | 50 mV or more | 147.2 mV worst of 32 (fs) | all five, 32 samples | met |
-| hold_snm | 50 mV or more | 341.3 mV worst of 32 (ff) | all five, 32 samples | met |
-| write_margin | 120 mV or more | 195.3 mV worst of 32 (sf) | all five, 32 samples | met |
-| standby_leakage | 3 uA or less | 1.99 uA | ff, 85 C, 1.05 V | met |
-| standby_leakage_stretch | 1 uA or less | 1.99 uA | ff, 85 C, 1.05 V | stretch, missed |
-| active_power | 250 uW or less | 243.4 uW | tt, 1.2 V, 27 C | met |
-| rw_200mhz_stretch | 0 bits | 48 bits | ss, 1.08 V | stretch, missed |
+| Row | Limit | Worst figure | Where | Margin | Status |
+|---|---|---|---|---|---|
+| rw_fast_tt | 0 bits | 0 bits | tt | | met |
+| rw_fast | 0 bits | 0 bits | every corner | | met |
+| rw_lp_tt | 0 bits | 0 bits | tt, 1.0 V | | met |
+| rw_lp | 0 bits | 0 bits | every corner | | met |
+| access_ss | 4 ns or less | 3.32 ns (3.21 ns at 0 C) | ss, 1.08 V, 85 C | 0.68 ns | met on the schematic |
+| split_fast | 1.5x or more | 25.8x | sf, sample 1 | 24.3x | met |
+| split_lp | 1.5x or more | 22.4x | ss, 0.95 V, sample 1 | 20.9x | met |
+| read_snm | 50 mV or more | 147.2 mV, worst of 32 | fs | 97.2 mV | met |
+| hold_snm | 50 mV or more | 341.3 mV, worst of 32 | ff | 291.3 mV | met |
+| write_margin | 120 mV or more | 195.3 mV, worst of 32 | sf | 75.3 mV | met |
+| standby_leakage | 3 uA or less | 1.99 uA | ff, 85 C, 1.05 V | 1.01 uA | met |
+| standby_leakage_stretch | 1 uA or less | 1.99 uA | ff, 85 C, 1.05 V | -0.99 uA | stretch, missed |
+| active_power | 250 uW or less | 244.1 uW | tt, 1.2 V, 27 C | 5.9 uW (2.4%) | met |
+| rw_200mhz_stretch | 0 bits | in the CI run | ss, 1.08 V | | stretch |
 
-All figures come from one `signoff run signoff/wramlet.toml` of .ci/run on a
-clean clone, on the schematic. The largest sense-amp offset of 128 amps was
-18 mV to 26 mV in every sample that ran, and the least bitline split at sense
-enable 578 mV or more, so the replica fires sense enable later than the split
-needs. The rows model_access, the sequencer's bench and reset test, both March
-rows and the flow rows have no bench yet.
+The sense rows give the least bitline split at sense enable of 16 columns over
+the largest offset of 128 amps of the same draw. The splits are 564 mV to
+807 mV and the largest offsets 18 mV to 34 mV, so the replica fires sense
+enable much later than the split needs (design review D3, listed in
+signoff/pending). The logic supply drew a further 122.6 uW in the active run
+and 0.56 uA in standby, outside the rows. The rows model_access, the
+sequencer's bench and reset test, both March rows and the flow rows have no
+bench yet.
 
 Every figure at every corner is in build/signoff/wramlet/spec/table.md after
-`signoff run`.
+`signoff run`. The stretch rows are printed by `signoff run` and gate nothing.
+Rows not yet met, and parts not yet built, are listed in signoff/pending, which
+CI prints.
 
-The stretch rows are printed by `signoff run` and gate nothing. Rows not yet met,
-and parts not yet built, are listed in signoff/pending, which CI prints.
+## 3. Simulator options
 
-## 3. Run times
+Each deck runs with gear integration, KLU, trtol at its default and a shunt of
+1 pA/V on every node, which carries the 0 V power-up through its undefined
+states. The decks that judge levels at strobes or average a supply current
+(macro_fast, macro_lp, macro_200mhz, active, standby) run at reltol=1e-3 with
+abstol=1e-10 and vntol=1e-5, and bound the step at 2 ns in idle phases. The
+decks that time edges or measure a bitline split (access, sense_fast, sense_lp)
+run at the configuration's own reltol=1e-4 with the default abstol and vntol.
 
-Each bench was timed once at one corner on this machine, one ngspice thread a run.
-The plan budgets 12 minutes for a whole-macro run and 2 minutes for the access,
-active and standby runs. The whole-macro runs are over that budget, and the
-item stays open in signoff/pending.
+Each choice was compared once with a reference run of the same deck, as the
+table below shows. The reference runs use gear integration at reltol=1e-4 with
+the default abstol and vntol and a 0.5 ns step bound. A pattern deck counts as
+converged when it gives the same bit errors and every probed node (DOUT, DONE,
+RBL, WLEN, PCHB, WL15, SAE of column 0 and both storage nodes of word 15 in
+column 0) crosses half the supply as often as in the reference once every word
+has been written. A figure deck counts as converged within 1% of its
+reference. The crossings were compared by scripts/compare_runs.py. Every run
+is a hand run of the deck that `signoff sim` wrote, on the schematic, one
+ngspice thread each, with up to twelve runs sharing eight cores.
+
+| Deck, corner | Deck's run | Reference run | Edges, largest shift |
+|---|---|---|---|
+| macro_fast, tt | 0 bit errors, 54,372 iterations | 0 bit errors, 130,413 iterations | all equal after 174 ns, 45 ps |
+| macro_lp, tt | 0 bit errors, 58,146 iterations | 0 bit errors, 144,303 iterations | all equal after 854 ns, 92 ps |
+| active, tt | 244.13 uW | 245.25 uW | |
+| standby, ff, 85 C, 1.05 V | 1.99404 uA | 1.99407 uA | |
+| access, ss, 85 C | 3.323 ns (the reference itself) | trapezoidal, reltol=1e-4: 3.320 ns | all equal, 8 ps |
+| sense_fast, tt, sample 1 | 29.23x, split 760.0 mV | trapezoidal, reltol=1e-4: 29.24x, 760.4 mV | |
+| sense_lp, tt, sample 1 | 28.48x, split 740.6 mV | trapezoidal, reltol=1e-4: 28.52x, 741.6 mV | |
+
+The decks at the configuration's tolerances have no tighter reference, so
+each was run again with the trapezoidal rule at the same reltol. The two
+integrators agree within 0.2%. At reltol=1e-3 the access deck gave 3.385 ns
+with gear integration (1.9% long) and 3.554 ns with the trapezoidal rule (7%
+long), which is why it runs at reltol=1e-4 (doc/failures.rst, 4.11).
+
+In the low-power reference, the probed cell of word 15 powered up in the
+other state, so its first crossings differ until word 15 is first written at
+805 ns. That is the arbitrary power-up state of a symmetric cell, not a
+result.
+
+## 4. Run times
+
+Each bench was timed at one or two corners in the same `signoff run`, one
+ngspice thread a run, with six to ten runs sharing eight cores. The plan
+budgets 12 minutes for a whole-macro run, 2 minutes for the access, active and
+standby runs and 4 minutes for a sense sample. Only the cell runs are within
+budget, and the rest stays open in signoff/pending. A Newton iteration of the
+whole macro (3,758 transistors) costs about 25 ms, nearly all of it in the
+transistor models, and a fast-mode pattern run needs about 54,000 iterations.
 
 | Bench | Corner | Wall time |
 |---|---|---|
-| macro_fast | tt | 17.9 min |
-| macro_fast | ff | 16.6 min |
-| macro_lp | tt | 23.0 min |
-| macro_lp | sf | 23.8 min |
-| access | ss, 85 C | 2.9 min |
-| active | tt | 4.9 min |
-| standby | ff, 85 C | 7.7 min |
-| sense_fast | tt, one sample | 4.2 min |
-| sense_lp | tt, one sample | 5.1 min |
-| cell_snm, cell_write | tt, one sample | about 1 s |
+| macro_fast | tt | 25.5 min |
+| macro_fast | ss | 26.6 min |
+| macro_lp | tt | 28.0 min |
+| macro_lp | ss | 27.4 min |
+| access | ss, 0 C / 85 C | 6.8 min / 6.4 min |
+| active | tt | 4.0 min |
+| standby | ff, 85 C, 1.05 V | 4.8 min |
+| sense_fast | tt / ss, sample 1 | 8.8 min / 9.1 min |
+| sense_lp | tt / ss, sample 1 | 9.7 min / 9.4 min |
+| cell_snm, cell_write | every corner, one sample | about 1 s |
 
-These are the times of the CI run on a clean clone, with eight runs in parallel
-on eight cores.
+CI's wall time on a clean clone is recorded below once it has run.
 
-## 4. Use
+## 5. Use
 
 The macro needs these tools on the path: ngspice 45, Yosys with the kit's
 standard cells, Python 3, and `signoff`, the project's sign-off command. Only the
@@ -125,7 +171,7 @@ Run the tests of the project's own scripts (CI runs this):
 CI (.ci/run) builds everything, runs the tests, runs `signoff run` on every
 configuration in signoff/, and prints signoff/pending.
 
-## 5. Documents
+## 6. Documents
 
 doc/design_review.rst keeps the review findings and the runs that cover them.
 doc/failures.rst keeps each design failure met, with its cause and fix.
