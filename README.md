@@ -69,7 +69,7 @@ parallel, and the CI run on a clean clone repeats them.
 | standby_leakage | 3 uA or less | 1.99 uA | ff, 85 C, 1.05 V | 1.01 uA | met |
 | standby_leakage_stretch | 1 uA or less | 1.99 uA | ff, 85 C, 1.05 V | -0.99 uA | stretch, missed |
 | active_power | 250 uW or less | 244.1 uW | tt, 1.2 V, 27 C | 5.9 uW (2.4%) | met |
-| rw_200mhz_stretch | 0 bits | in the CI run | ss, 1.08 V | | stretch |
+| rw_200mhz_stretch | 0 bits | 80 bits | ss, 1.08 V | | stretch, missed |
 
 The sense rows give the least bitline split at sense enable of 16 columns over
 the largest offset of 128 amps of the same draw. The splits are 564 mV to
