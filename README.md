@@ -103,7 +103,8 @@ RBL, WLEN, PCHB, WL15, SAE of column 0 and both storage nodes of word 15 in
 column 0) crosses half the supply as often as in the reference once every word
 has been written. A figure deck counts as converged within 1% of its
 reference. The crossings were compared by scripts/compare_runs.py. Every run
-is a hand run of the deck that `signoff sim` wrote, on the schematic, one
+is a hand run of the deck that `signoff sim` wrote, with the probed nodes
+added to its save list and its waveforms written out, on the schematic, one
 ngspice thread each, with up to twelve runs sharing eight cores.
 
 | Deck, corner | Deck's run | Reference run | Edges, largest shift |
