@@ -156,9 +156,9 @@ CI's wall time on a clean clone is recorded below once it has run.
 ## 5. Use
 
 The macro needs these tools on the path: ngspice 45, Yosys with the kit's
-standard cells, Python 3, and `signoff`, the project's sign-off command. Only the
-last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that
-every failing item is on the pending list.
+standard cells, Python 3 with NumPy, and `signoff`, the project's sign-off
+command. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off.
+SIGNOFF OPEN means that every failing item is on the pending list.
 
 Build the sequencer netlist and the generated benches, then run the whole macro at
 the typical corner in both modes:
