@@ -151,7 +151,7 @@ transistor models, and a fast-mode pattern run needs about 54,000 iterations.
 | sense_lp | tt / ss, sample 1 | 9.7 min / 9.4 min |
 | cell_snm, cell_write | every corner, one sample | about 1 s |
 
-CI's wall time on a clean clone is recorded below once it has run.
+CI's wall time on a clean clone was 74.8 minutes on eight cores (458 CPU-minutes), against the 30 minute aim.
 
 ## 5. Use
 
