@@ -113,15 +113,17 @@ ngspice thread each, with up to twelve runs sharing eight cores.
 | macro_lp, tt | 0 bit errors, 58,146 iterations | 0 bit errors, 144,303 iterations | all equal after 854 ns, 92 ps |
 | active, tt | 244.13 uW | 245.25 uW | |
 | standby, ff, 85 C, 1.05 V | 1.99404 uA | 1.99407 uA | |
-| access, ss, 85 C | 3.323 ns (the reference itself) | trapezoidal, reltol=1e-4: 3.320 ns | all equal, 8 ps |
-| sense_fast, tt, sample 1 | 29.23x, split 760.0 mV | trapezoidal, reltol=1e-4: 29.24x, 760.4 mV | |
+| access, ss, 85 C | 3.323 ns | reltol=1e-5: 3.314 ns | all equal, 15 ps |
+| sense_fast, tt, sample 1 | 29.23x, split 760.0 mV | reltol=1e-5: 29.17x, 758.3 mV | |
 | sense_lp, tt, sample 1 | 28.48x, split 740.6 mV | trapezoidal, reltol=1e-4: 28.52x, 741.6 mV | |
 
-The decks at the configuration's tolerances have no tighter reference, so
-each was run again with the trapezoidal rule at the same reltol. The two
-integrators agree within 0.2%. At reltol=1e-3 the access deck gave 3.385 ns
-with gear integration (1.9% long) and 3.554 ns with the trapezoidal rule (7%
-long), which is why it runs at reltol=1e-4 (doc/failures.rst, 4.11).
+The decks at the configuration's reltol=1e-4 were compared with gear runs at
+reltol=1e-5 where one was made, and with the trapezoidal rule at reltol=1e-4
+otherwise (access 3.320 ns, sense_fast 29.24x); each agrees within 0.3%. At
+reltol=1e-3 the access deck gave 3.385 ns with gear integration (1.9% long)
+and 3.554 ns with the trapezoidal rule (7% long), which is why it runs at
+reltol=1e-4 (doc/failures.rst, 4.11). No sense_lp run at reltol=1e-5 was
+made.
 
 In the low-power reference, the probed cell of word 15 powered up in the
 other state, so its first crossings differ until word 15 is first written at
