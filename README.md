@@ -96,8 +96,9 @@ decks that time edges or measure a bitline split (access, sense_fast, sense_lp)
 run at the configuration's own reltol=1e-4 with the default abstol and vntol.
 
 Each choice was compared once with a reference run of the same deck, as the
-table below shows. The reference runs use gear integration at reltol=1e-4 with
-the default abstol and vntol and a 0.5 ns step bound. A pattern deck counts as
+table below shows. The reference runs use gear integration at reltol=1e-4, or
+1e-5 where the deck itself runs at 1e-4, with the default abstol and vntol and
+a 0.5 ns step bound. A pattern deck counts as
 converged when it gives the same bit errors and every probed node (DOUT, DONE,
 RBL, WLEN, PCHB, WL15, SAE of column 0 and both storage nodes of word 15 in
 column 0) crosses half the supply as often as in the reference once every word
