@@ -99,5 +99,31 @@ let power_uw = array_amps*supply*1e6
 let logic_uw = logic_amps*supply*1e6
 echo "power_uw = $&power_uw"
 echo "logic_uw = $&logic_uw"
+let read_charge = 0
+meas tran q3 integ i(varray) from=34n to=44n
+let read_charge = read_charge + q3
+meas tran q5 integ i(varray) from=54n to=64n
+let read_charge = read_charge + q5
+meas tran q7 integ i(varray) from=74n to=84n
+let read_charge = read_charge + q7
+meas tran q9 integ i(varray) from=94n to=104n
+let read_charge = read_charge + q9
+meas tran q11 integ i(varray) from=114n to=124n
+let read_charge = read_charge + q11
+let read_pj = read_charge*supply*1e12/5
+echo "read_pj = $&read_pj"
+let write_charge = 0
+meas tran q4 integ i(varray) from=44n to=54n
+let write_charge = write_charge + q4
+meas tran q6 integ i(varray) from=64n to=74n
+let write_charge = write_charge + q6
+meas tran q8 integ i(varray) from=84n to=94n
+let write_charge = write_charge + q8
+meas tran q10 integ i(varray) from=104n to=114n
+let write_charge = write_charge + q10
+meas tran q12 integ i(varray) from=124n to=134n
+let write_charge = write_charge + q12
+let write_pj = write_charge*supply*1e12/5
+echo "write_pj = $&write_pj"
 .endc
 .end

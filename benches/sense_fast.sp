@@ -35,62 +35,63 @@ Varray vdd vdd_array 0
 Vlogic vdd vdd_logic 0
 
 * ---------------------------------------------------------------- pins
-Vck ck_pin 0 pwl(0n 0 4n 0 4.08n {vdd} 9n {vdd} 9.08n 0 14n 0 14.08n {vdd} 19n {vdd} 19.08n 0 24n 0 24.08n {vdd} 29n {vdd} 29.08n 0 34n 0 34.08n {vdd} 39n {vdd} 39.08n 0)
+Vck ck_pin 0 pwl(0n 0 4n 0 4.08n {vdd} 9n {vdd} 9.08n 0 14n 0 14.08n {vdd} 19n {vdd} 19.08n 0 24n 0 24.08n {vdd} 29n {vdd} 29.08n 0 34n 0 34.08n {vdd} 39n {vdd} 39.08n 0 44n 0 44.08n {vdd} 49n {vdd} 49.08n 0)
 Rck ck_pin ck 100
-Vcsn csn_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd} 9n {vdd} 9.08n 0 29n 0 29.08n {vdd})
+Vcsn csn_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd} 9n {vdd} 9.08n 0 39n 0 39.08n {vdd})
 Rcsn csn_pin csn 100
 Vwen wen_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd} 9n {vdd} 9.08n 0 19n 0 19.08n {vdd})
 Rwen wen_pin wen 100
 Voen oen_pin 0 pwl(0n 0)
 Roen oen_pin oen 100
-Vspd spd_pin 0 pwl(0n 0 0.2n 0 0.28n {vdd})
+Vspd spd_pin 0 pwl(0n 0 0.2n 0 0.28n {vdd} 29n {vdd} 29.08n 0)
 Rspd spd_pin spd 100
-Va0 a0_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 19n 0 19.08n {vdd} 26.5n {vdd} 26.58n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Va0 a0_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 19n 0 19.08n {vdd} 26.5n {vdd} 26.58n 0 29n 0 29.08n {vdd} 36.5n {vdd} 36.58n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Ra0 a0_pin a0 100
-Va1 a1_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Va1 a1_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Ra1 a1_pin a1 100
-Va2 a2_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 19n 0 19.08n {vdd} 26.5n {vdd} 26.58n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Va2 a2_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 19n 0 19.08n {vdd} 26.5n {vdd} 26.58n 0 29n 0 29.08n {vdd} 36.5n {vdd} 36.58n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Ra2 a2_pin a2 100
-Va3 a3_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Va3 a3_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Ra3 a3_pin a3 100
-Vd0 d0_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd0 d0_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd0 d0_pin d0 100
-Vd1 d1_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd1 d1_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd1 d1_pin d1 100
-Vd2 d2_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd2 d2_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd2 d2_pin d2 100
-Vd3 d3_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd3 d3_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd3 d3_pin d3 100
-Vd4 d4_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd4 d4_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd4 d4_pin d4 100
-Vd5 d5_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd5 d5_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd5 d5_pin d5 100
-Vd6 d6_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd6 d6_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd6 d6_pin d6 100
-Vd7 d7_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd7 d7_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd7 d7_pin d7 100
-Vd8 d8_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd8 d8_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd8 d8_pin d8 100
-Vd9 d9_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd9 d9_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd9 d9_pin d9 100
-Vd10 d10_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd10 d10_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd10 d10_pin d10 100
-Vd11 d11_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd11 d11_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd11 d11_pin d11 100
-Vd12 d12_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd12 d12_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd12 d12_pin d12 100
-Vd13 d13_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd13 d13_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd13 d13_pin d13 100
-Vd14 d14_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd14 d14_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd14 d14_pin d14 100
-Vd15 d15_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0)
+Vd15 d15_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 19n {vdd} 19.08n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0)
 Rd15 d15_pin d15 100
 
 * the configuration's tolerances
 .option klu rshunt=1e12
-.tran 20p 44n 0 0.5n uic
+.tran 20p 54n 0 0.5n uic
 
 .save v(vdd)
+.save v(xdut.xcore.wl5)
 .save v(xdut.xcore.xcol0.bl) v(xdut.xcore.xcol0.blb) v(xdut.xcore.xcol0.xsa.sae)
 .save v(xdut.xcore.xcol1.bl) v(xdut.xcore.xcol1.blb) v(xdut.xcore.xcol1.xsa.sae)
 .save v(xdut.xcore.xcol2.bl) v(xdut.xcore.xcol2.blb) v(xdut.xcore.xcol2.xsa.sae)
@@ -112,70 +113,164 @@ run
 meas tran supply find v(vdd) at=4n
 let half = supply/2
 echo "* bitline splits at sense enable, volts" > splits.txt
+meas tran t_wl when v(xdut.xcore.wl5)=$&half rise=1 td=24n
+meas tran t_sae when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=24n
+let least = supply
 meas tran sae0 when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=24n
 let difference0 = v(xdut.xcore.xcol0.bl) - v(xdut.xcore.xcol0.blb)
 meas tran split0 find difference0 at=$&sae0
+let least = min(least, split0)
 echo "split0 = $&split0" >> splits.txt
 meas tran sae1 when v(xdut.xcore.xcol1.xsa.sae)=$&half rise=1 td=24n
 let difference1 = v(xdut.xcore.xcol1.blb) - v(xdut.xcore.xcol1.bl)
 meas tran split1 find difference1 at=$&sae1
+let least = min(least, split1)
 echo "split1 = $&split1" >> splits.txt
 meas tran sae2 when v(xdut.xcore.xcol2.xsa.sae)=$&half rise=1 td=24n
 let difference2 = v(xdut.xcore.xcol2.bl) - v(xdut.xcore.xcol2.blb)
 meas tran split2 find difference2 at=$&sae2
+let least = min(least, split2)
 echo "split2 = $&split2" >> splits.txt
 meas tran sae3 when v(xdut.xcore.xcol3.xsa.sae)=$&half rise=1 td=24n
 let difference3 = v(xdut.xcore.xcol3.blb) - v(xdut.xcore.xcol3.bl)
 meas tran split3 find difference3 at=$&sae3
+let least = min(least, split3)
 echo "split3 = $&split3" >> splits.txt
 meas tran sae4 when v(xdut.xcore.xcol4.xsa.sae)=$&half rise=1 td=24n
 let difference4 = v(xdut.xcore.xcol4.bl) - v(xdut.xcore.xcol4.blb)
 meas tran split4 find difference4 at=$&sae4
+let least = min(least, split4)
 echo "split4 = $&split4" >> splits.txt
 meas tran sae5 when v(xdut.xcore.xcol5.xsa.sae)=$&half rise=1 td=24n
 let difference5 = v(xdut.xcore.xcol5.blb) - v(xdut.xcore.xcol5.bl)
 meas tran split5 find difference5 at=$&sae5
+let least = min(least, split5)
 echo "split5 = $&split5" >> splits.txt
 meas tran sae6 when v(xdut.xcore.xcol6.xsa.sae)=$&half rise=1 td=24n
 let difference6 = v(xdut.xcore.xcol6.bl) - v(xdut.xcore.xcol6.blb)
 meas tran split6 find difference6 at=$&sae6
+let least = min(least, split6)
 echo "split6 = $&split6" >> splits.txt
 meas tran sae7 when v(xdut.xcore.xcol7.xsa.sae)=$&half rise=1 td=24n
 let difference7 = v(xdut.xcore.xcol7.blb) - v(xdut.xcore.xcol7.bl)
 meas tran split7 find difference7 at=$&sae7
+let least = min(least, split7)
 echo "split7 = $&split7" >> splits.txt
 meas tran sae8 when v(xdut.xcore.xcol8.xsa.sae)=$&half rise=1 td=24n
 let difference8 = v(xdut.xcore.xcol8.bl) - v(xdut.xcore.xcol8.blb)
 meas tran split8 find difference8 at=$&sae8
+let least = min(least, split8)
 echo "split8 = $&split8" >> splits.txt
 meas tran sae9 when v(xdut.xcore.xcol9.xsa.sae)=$&half rise=1 td=24n
 let difference9 = v(xdut.xcore.xcol9.blb) - v(xdut.xcore.xcol9.bl)
 meas tran split9 find difference9 at=$&sae9
+let least = min(least, split9)
 echo "split9 = $&split9" >> splits.txt
 meas tran sae10 when v(xdut.xcore.xcol10.xsa.sae)=$&half rise=1 td=24n
 let difference10 = v(xdut.xcore.xcol10.bl) - v(xdut.xcore.xcol10.blb)
 meas tran split10 find difference10 at=$&sae10
+let least = min(least, split10)
 echo "split10 = $&split10" >> splits.txt
 meas tran sae11 when v(xdut.xcore.xcol11.xsa.sae)=$&half rise=1 td=24n
 let difference11 = v(xdut.xcore.xcol11.blb) - v(xdut.xcore.xcol11.bl)
 meas tran split11 find difference11 at=$&sae11
+let least = min(least, split11)
 echo "split11 = $&split11" >> splits.txt
 meas tran sae12 when v(xdut.xcore.xcol12.xsa.sae)=$&half rise=1 td=24n
 let difference12 = v(xdut.xcore.xcol12.bl) - v(xdut.xcore.xcol12.blb)
 meas tran split12 find difference12 at=$&sae12
+let least = min(least, split12)
 echo "split12 = $&split12" >> splits.txt
 meas tran sae13 when v(xdut.xcore.xcol13.xsa.sae)=$&half rise=1 td=24n
 let difference13 = v(xdut.xcore.xcol13.blb) - v(xdut.xcore.xcol13.bl)
 meas tran split13 find difference13 at=$&sae13
+let least = min(least, split13)
 echo "split13 = $&split13" >> splits.txt
 meas tran sae14 when v(xdut.xcore.xcol14.xsa.sae)=$&half rise=1 td=24n
 let difference14 = v(xdut.xcore.xcol14.bl) - v(xdut.xcore.xcol14.blb)
 meas tran split14 find difference14 at=$&sae14
+let least = min(least, split14)
 echo "split14 = $&split14" >> splits.txt
 meas tran sae15 when v(xdut.xcore.xcol15.xsa.sae)=$&half rise=1 td=24n
 let difference15 = v(xdut.xcore.xcol15.blb) - v(xdut.xcore.xcol15.bl)
 meas tran split15 find difference15 at=$&sae15
+let least = min(least, split15)
 echo "split15 = $&split15" >> splits.txt
+let wl_sae = (t_sae - t_wl)*1e9
+let split_mv = least*1e3
+echo "wl_sae_ns = $&wl_sae"
+echo "split_mv = $&split_mv"
+meas tran t_wl_lp when v(xdut.xcore.wl5)=$&half rise=1 td=34n
+meas tran t_sae_lp when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=34n
+let least_lp = supply
+meas tran sae_lp0 when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=34n
+let difference_lp0 = v(xdut.xcore.xcol0.bl) - v(xdut.xcore.xcol0.blb)
+meas tran split_lp0 find difference_lp0 at=$&sae_lp0
+let least_lp = min(least_lp, split_lp0)
+meas tran sae_lp1 when v(xdut.xcore.xcol1.xsa.sae)=$&half rise=1 td=34n
+let difference_lp1 = v(xdut.xcore.xcol1.blb) - v(xdut.xcore.xcol1.bl)
+meas tran split_lp1 find difference_lp1 at=$&sae_lp1
+let least_lp = min(least_lp, split_lp1)
+meas tran sae_lp2 when v(xdut.xcore.xcol2.xsa.sae)=$&half rise=1 td=34n
+let difference_lp2 = v(xdut.xcore.xcol2.bl) - v(xdut.xcore.xcol2.blb)
+meas tran split_lp2 find difference_lp2 at=$&sae_lp2
+let least_lp = min(least_lp, split_lp2)
+meas tran sae_lp3 when v(xdut.xcore.xcol3.xsa.sae)=$&half rise=1 td=34n
+let difference_lp3 = v(xdut.xcore.xcol3.blb) - v(xdut.xcore.xcol3.bl)
+meas tran split_lp3 find difference_lp3 at=$&sae_lp3
+let least_lp = min(least_lp, split_lp3)
+meas tran sae_lp4 when v(xdut.xcore.xcol4.xsa.sae)=$&half rise=1 td=34n
+let difference_lp4 = v(xdut.xcore.xcol4.bl) - v(xdut.xcore.xcol4.blb)
+meas tran split_lp4 find difference_lp4 at=$&sae_lp4
+let least_lp = min(least_lp, split_lp4)
+meas tran sae_lp5 when v(xdut.xcore.xcol5.xsa.sae)=$&half rise=1 td=34n
+let difference_lp5 = v(xdut.xcore.xcol5.blb) - v(xdut.xcore.xcol5.bl)
+meas tran split_lp5 find difference_lp5 at=$&sae_lp5
+let least_lp = min(least_lp, split_lp5)
+meas tran sae_lp6 when v(xdut.xcore.xcol6.xsa.sae)=$&half rise=1 td=34n
+let difference_lp6 = v(xdut.xcore.xcol6.bl) - v(xdut.xcore.xcol6.blb)
+meas tran split_lp6 find difference_lp6 at=$&sae_lp6
+let least_lp = min(least_lp, split_lp6)
+meas tran sae_lp7 when v(xdut.xcore.xcol7.xsa.sae)=$&half rise=1 td=34n
+let difference_lp7 = v(xdut.xcore.xcol7.blb) - v(xdut.xcore.xcol7.bl)
+meas tran split_lp7 find difference_lp7 at=$&sae_lp7
+let least_lp = min(least_lp, split_lp7)
+meas tran sae_lp8 when v(xdut.xcore.xcol8.xsa.sae)=$&half rise=1 td=34n
+let difference_lp8 = v(xdut.xcore.xcol8.bl) - v(xdut.xcore.xcol8.blb)
+meas tran split_lp8 find difference_lp8 at=$&sae_lp8
+let least_lp = min(least_lp, split_lp8)
+meas tran sae_lp9 when v(xdut.xcore.xcol9.xsa.sae)=$&half rise=1 td=34n
+let difference_lp9 = v(xdut.xcore.xcol9.blb) - v(xdut.xcore.xcol9.bl)
+meas tran split_lp9 find difference_lp9 at=$&sae_lp9
+let least_lp = min(least_lp, split_lp9)
+meas tran sae_lp10 when v(xdut.xcore.xcol10.xsa.sae)=$&half rise=1 td=34n
+let difference_lp10 = v(xdut.xcore.xcol10.bl) - v(xdut.xcore.xcol10.blb)
+meas tran split_lp10 find difference_lp10 at=$&sae_lp10
+let least_lp = min(least_lp, split_lp10)
+meas tran sae_lp11 when v(xdut.xcore.xcol11.xsa.sae)=$&half rise=1 td=34n
+let difference_lp11 = v(xdut.xcore.xcol11.blb) - v(xdut.xcore.xcol11.bl)
+meas tran split_lp11 find difference_lp11 at=$&sae_lp11
+let least_lp = min(least_lp, split_lp11)
+meas tran sae_lp12 when v(xdut.xcore.xcol12.xsa.sae)=$&half rise=1 td=34n
+let difference_lp12 = v(xdut.xcore.xcol12.bl) - v(xdut.xcore.xcol12.blb)
+meas tran split_lp12 find difference_lp12 at=$&sae_lp12
+let least_lp = min(least_lp, split_lp12)
+meas tran sae_lp13 when v(xdut.xcore.xcol13.xsa.sae)=$&half rise=1 td=34n
+let difference_lp13 = v(xdut.xcore.xcol13.blb) - v(xdut.xcore.xcol13.bl)
+meas tran split_lp13 find difference_lp13 at=$&sae_lp13
+let least_lp = min(least_lp, split_lp13)
+meas tran sae_lp14 when v(xdut.xcore.xcol14.xsa.sae)=$&half rise=1 td=34n
+let difference_lp14 = v(xdut.xcore.xcol14.bl) - v(xdut.xcore.xcol14.blb)
+meas tran split_lp14 find difference_lp14 at=$&sae_lp14
+let least_lp = min(least_lp, split_lp14)
+meas tran sae_lp15 when v(xdut.xcore.xcol15.xsa.sae)=$&half rise=1 td=34n
+let difference_lp15 = v(xdut.xcore.xcol15.blb) - v(xdut.xcore.xcol15.bl)
+meas tran split_lp15 find difference_lp15 at=$&sae_lp15
+let least_lp = min(least_lp, split_lp15)
+let wl_sae_lp = (t_sae_lp - t_wl_lp)*1e9
+let split_mv_lp = least_lp*1e3
+echo "lp_wl_sae_ns = $&wl_sae_lp"
+echo "lp_split_mv = $&split_mv_lp"
 .endc
 
 .include sense_offsets.inc

@@ -136,3 +136,12 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    trapezoidal rule gave 3.320 ns, so the error is the integration at the
    looser tolerance and not the circuit. Gear integration is kept, and decks
    that time edges run at reltol=1e-4.
+
+4.12 The cycle flag cleared itself in the register-level check
+   With the cycle flag drawn as a kit flop with its reset pin on the fin
+   loop, the Icarus check of the sequencer missed every access. The CK rise
+   sets act while fin_start, high through the whole low phase, has not yet
+   fallen, so in a zero-delay simulation the reset can win the race. In the
+   transistor netlist the NOR of CK is a gate faster than the flop's clock to
+   Q. The flag is again a plain register that synthesis maps, so the check
+   orders the events as the netlist does.

@@ -14,6 +14,7 @@ module ctrl (
   output logic [3:0]  RAB,
   output logic [15:0] RD,
   output logic        RSPD,
+  output logic        RREAD,
   output logic        PCHB,
   output logic        WLEN,
   output logic        WREN,
@@ -25,15 +26,14 @@ module ctrl (
   // Input registers
   // --------------------------------------------------------------------------
 
-  logic read_mode;
   logic act;
+  logic read_n;
   logic fin;
   logic reset_n;
 
   always_ff @(posedge CK) begin
-    RD        <= D;
-    RSPD      <= SPD;
-    read_mode <= WEN;
+    RD   <= D;
+    RSPD <= SPD;
   end
 
   // The address flops are placed by hand so that RAB comes from Q_N with
@@ -49,23 +49,34 @@ module ctrl (
     );
   end
 
-  // Cycle flag, cleared asynchronously by fin in the low phase
+  // The replica's read select is wired like an address bit, so the word-line
+  // enable that follows act covers it, as it covers the row address.
+  (* keep *)
+  sg13g2_dfrbp_1 read_flop (
+    .CLK     (CK),
+    .D       (WEN),
+    .RESET_B (1'b1),
+    .Q       (RREAD),
+    .Q_N     (read_n)
+  );
+
+  // Cycle flag, cleared asynchronously by fin in the low phase. It is a
+  // flop of the address registers' family, so once act is high they have
+  // settled, and WLEN needs no delay after the clock.
   always_ff @(posedge CK or negedge reset_n) begin
     if (!reset_n) act <= 1'b0;
     else          act <= ~CSN;
   end
 
   // --------------------------------------------------------------------------
-  // Delay lines
+  // End of a read
   // --------------------------------------------------------------------------
 
-  logic ck_late;
-  logic done_late;
+  // The cycle may end only once the output latch has had LE for a while.
+  // This delay is outside the access path.
   logic le_late;
 
-  (* keep *) sg13g2_dlygate4sd3_1 ck_delay   (.A(CK),   .X(ck_late));
-  (* keep *) sg13g2_dlygate4sd3_1 done_delay (.A(DONE), .X(done_late));
-  (* keep *) sg13g2_dlygate4sd3_1 le_delay   (.A(LE),   .X(le_late));
+  (* keep *) sg13g2_dlygate4sd3_1 le_delay (.A(LE), .X(le_late));
 
   // --------------------------------------------------------------------------
   // Enables
@@ -80,16 +91,18 @@ module ctrl (
   logic pchb_next;
   logic fin_start;
 
-  assign write = act & ~read_mode;
-  assign read  = act &  read_mode;
+  assign write = act & ~RREAD;
+  assign read  = act &  RREAD;
 
-  assign wlen_next  = act & ck_late & (write | ~DONE);
+  // LE rises with sense enable. The output latch loads only once its sense
+  // amp's Q or QB has risen, so LE needs no delay after DONE.
+  assign wlen_next  = act & (write | ~DONE);
   assign wren_next  = write;
-  assign le_next    = read & done_late;
+  assign le_next    = read & DONE;
 
   // SENSE and PCHB take the buffered enables back in, so each falls only
   // after the signals it covers, and synthesis cannot fold them into act.
-  assign sense_next = read_mode & (LE | act & (ck_late | DONE));
+  assign sense_next = RREAD & (LE | act);
   assign pchb_next  = act | WLEN | WREN | SENSE | LE;
 
   assign fin_start = ~CK & (write | ~DONE | le_late);

@@ -84,8 +84,11 @@ class Pins:
         return f"V{pin} {pin}_pin 0 pwl({text})\nR{pin} {pin}_pin {pin} {SOURCE_OHMS}"
 
 
-def schedule(accesses, period, spd, clock_stops=False):
-    """Pin steps, and for each access its CK rise time."""
+def schedule(accesses, period, spd, clock_stops=False, spd_from=None):
+    """Pin steps, and for each access its CK rise time.
+
+    spd_from maps an access index to the SPD level set at the CK fall before it.
+    """
     pins, rises = Pins(), []
 
     def drive(time, access, scramble=False):
@@ -118,6 +121,8 @@ def schedule(accesses, period, spd, clock_stops=False):
         # next access is set up; neither may reach the array.
         drive(rise + period / 4, access, scramble=True)
         drive(rise + period / 2, accesses[index + 1] if not last else access)
+        if spd_from and index + 1 in spd_from:
+            pins.set("spd", rise + period / 2, spd_from[index + 1])
     return pins, rises
 
 
@@ -144,8 +149,8 @@ SIMULATOR = {
 }
 
 
-def netlist(name, title, accesses, period, spd, supply, stop, clock_stops=False, accuracy="levels"):
-    pins, rises = schedule(accesses, period, spd, clock_stops)
+def netlist(name, title, accesses, period, spd, supply, stop, clock_stops=False, accuracy="levels", spd_from=None):
+    pins, rises = schedule(accesses, period, spd, clock_stops, spd_from)
     pin_names = ["ck", "csn", "wen", "oen", "spd"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
     lines = [f"{name} whole macro", HEADER.format(name=name, title=title)]
     lines += ["* ---------------------------------------------------------------- macro",
@@ -218,13 +223,18 @@ def ns(seconds):
     return f"{seconds * 1e9:.7g}n"
 
 
+# Read stages at ss, 1.08 V, fast mode, against the plan's access budget
+STAGE_BUDGET_NS = [("ck_wlen", 0.85), ("wlen_wl", 0.5), ("wl_done", 0.4), ("done_sae", 0.1),
+                   ("sae_latch", 0.4), ("latch_dout", 0.5)]
+
+
 def access_deck():
     """CK rise to the slowest DOUT bit, and each stage of the last read beside it."""
     accesses, period = access_accesses(), 10e-9
     lines, rises = netlist("access", "fast-mode read access and its stages", accesses, period, 1, "vdd",
                            FIRST_EDGE + len(accesses) * period, accuracy="edges")
     probes = ["v(ck)", "v(xdut.wlen_l)", "v(xdut.xcore.wlen)", "v(xdut.xcore.wl0)", "v(xdut.xcore.wl15)",
-              "v(xdut.done)", "v(xdut.xcore.xcol0.xsa.sae)", "v(xdut.le_l)"]
+              "v(xdut.done)", "v(xdut.xcore.xcol0.xsa.sae)", "v(xdut.le_l)", "v(xdut.xcore.xout0.holdb)"]
     lines += [".control", "save v(vdd) " + " ".join(f"v(dout{bit})" for bit in range(BITS)) + " " + " ".join(probes), "run",
               f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}", "let half = supply/2", "let tcq = 0"]
     # The first read only sets DOUT; the next three toggle every bit.
@@ -241,13 +251,15 @@ def access_deck():
               f"meas tran t_wl when {word_line}=$&half rise=1 td={start}",
               f"meas tran t_done when v(xdut.done)=$&half rise=1 td={start}",
               f"meas tran t_sae when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td={start}",
-              f"meas tran t_le when v(xdut.le_l)=$&half rise=1 td={start}",
+              f"meas tran t_latch when v(xdut.xcore.xout0.holdb)=$&half cross=1 td={start}",
               f"let ck_wlen = (t_wlen - ck{last})*1e9", "let wlen_wl = (t_wl - t_wlen)*1e9",
               "let wl_done = (t_done - t_wl)*1e9", "let done_sae = (t_sae - t_done)*1e9",
-              "let sae_le = (t_le - t_sae)*1e9", f"let le_dout = (q{last}b0 - t_le)*1e9", "let tcq_ns = tcq*1e9",
-              'echo "tcq_ns = $&tcq_ns"', 'echo "ck_wlen_ns = $&ck_wlen"', 'echo "wlen_wl_ns = $&wlen_wl"',
-              'echo "wl_done_ns = $&wl_done"', 'echo "done_sae_ns = $&done_sae"', 'echo "sae_le_ns = $&sae_le"',
-              'echo "le_dout_ns = $&le_dout"', ".endc", ".end"]
+              "let sae_latch = (t_latch - t_sae)*1e9", f"let latch_dout = (q{last}b0 - t_latch)*1e9",
+              "let tcq_ns = tcq*1e9",
+              "let wl_sae = (t_sae - t_wl)*1e9", 'echo "tcq_ns = $&tcq_ns"', 'echo "wl_sae_ns = $&wl_sae"']
+    for stage, budget in STAGE_BUDGET_NS:
+        lines += [f'echo "{stage}_ns = $&{stage}"', f'echo "{stage}_budget_ns = {budget}"']
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -259,7 +271,7 @@ def current_deck(name, title, accesses, period, spd, supply, window, figure):
     else:
         start = FIRST_EDGE + 3 * period
     stop = start + window
-    lines, _ = netlist(name, title, accesses, period, spd, supply, stop + 1e-9, clock_stops=stop_clock)
+    lines, rises = netlist(name, title, accesses, period, spd, supply, stop + 1e-9, clock_stops=stop_clock)
     lines += [".control", "save v(vdd) i(varray) i(vlogic)", "run",
               f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}",
               f"meas tran array_amps avg i(varray) from={ns(start)} to={ns(stop)}",
@@ -270,30 +282,65 @@ def current_deck(name, title, accesses, period, spd, supply, window, figure):
     else:
         lines += ["let power_uw = array_amps*supply*1e6", "let logic_uw = logic_amps*supply*1e6",
                   'echo "power_uw = $&power_uw"', 'echo "logic_uw = $&logic_uw"']
+        # energy of each cycle in the window, from its CK rise to the next
+        for kind in ("read", "write"):
+            cycles = [index for index, access in enumerate(accesses)
+                      if access[0] == kind and start <= rises[index] and rises[index] + period <= stop + 1e-12]
+            lines.append(f"let {kind}_charge = 0")
+            for index in cycles:
+                lines += [f"meas tran q{index} integ i(varray) from={ns(rises[index])} to={ns(rises[index] + period)}",
+                          f"let {kind}_charge = {kind}_charge + q{index}"]
+            lines += [f"let {kind}_pj = {kind}_charge*supply*1e12/{len(cycles)}", f'echo "{kind}_pj = $&{kind}_pj"']
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def sense_deck(name, title, period, spd, supply):
-    """A row read to sense enable on 16 columns, beside the offset sweep of 128 amps."""
-    word = 5
-    accesses = [("idle", 0, 0), ("write", word, checkerboard(word)), ("read", word, 0), ("idle", 0, 0)]
-    stop = max(FIRST_EDGE + len(accesses) * period, 30e-9)
-    lines, rises = netlist(name, title, accesses, period, spd, supply, stop, accuracy="edges")
-    lines.insert(lines.index(".include ../spice/wramlet.sp"), f".param sense_supply = {{{supply}}}")
-    read = rises[2]
-    saved = [f"v(xdut.xcore.xcol{column}.bl) v(xdut.xcore.xcol{column}.blb) v(xdut.xcore.xcol{column}.xsa.sae)"
-             for column in range(BITS)]
-    # .save cards, since a save command would drop the sweep's own .save list
-    lines += [".save v(vdd)", *(f".save {probes}" for probes in saved), ".control", "run",
-              f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}", "let half = supply/2",
-              "echo \"* bitline splits at sense enable, volts\" > splits.txt"]
+def split_measures(word, read, tag, splits_file=None):
+    """Split of every column at its own SAE, the least of them, and WL to SAE of column 0."""
+    lines = [f"meas tran t_wl{tag} when v(xdut.xcore.wl{word})=$&half rise=1 td={ns(read)}",
+             f"meas tran t_sae{tag} when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td={ns(read)}",
+             f"let least{tag} = supply"]
     for column in range(BITS):
         high = (checkerboard(word) >> column) & 1
         bitline, other = ("bl", "blb") if high else ("blb", "bl")
-        lines += [f"meas tran sae{column} when v(xdut.xcore.xcol{column}.xsa.sae)=$&half rise=1 td={ns(read)}",
-                  f"let difference{column} = v(xdut.xcore.xcol{column}.{bitline}) - v(xdut.xcore.xcol{column}.{other})",
-                  f"meas tran split{column} find difference{column} at=$&sae{column}",
-                  f'echo "split{column} = $&split{column}" >> splits.txt']
+        name = f"{tag}{column}"
+        lines += [f"meas tran sae{name} when v(xdut.xcore.xcol{column}.xsa.sae)=$&half rise=1 td={ns(read)}",
+                  f"let difference{name} = v(xdut.xcore.xcol{column}.{bitline}) - v(xdut.xcore.xcol{column}.{other})",
+                  f"meas tran split{name} find difference{name} at=$&sae{name}",
+                  f"let least{tag} = min(least{tag}, split{name})"]
+        if splits_file:
+            lines.append(f'echo "split{column} = $&split{name}" >> {splits_file}')
+    lines += [f"let wl_sae{tag} = (t_sae{tag} - t_wl{tag})*1e9", f"let split_mv{tag} = least{tag}*1e3"]
+    return lines
+
+
+def sense_deck(name, title, period, spd, supply):
+    """A row read to sense enable on 16 columns, beside the offset sweep of 128 amps.
+
+    The fast-mode deck reads the row once more in low-power mode at the same
+    supply, so that the two modes' WL to SAE times can be set side by side.
+    """
+    word = 5
+    accesses = [("idle", 0, 0), ("write", word, checkerboard(word)), ("read", word, 0)]
+    spd_from = None
+    if spd:
+        accesses.append(("read", word, 0))
+        spd_from = {3: 0}
+    accesses.append(("idle", 0, 0))
+    stop = max(FIRST_EDGE + len(accesses) * period, 30e-9)
+    lines, rises = netlist(name, title, accesses, period, spd, supply, stop, accuracy="edges", spd_from=spd_from)
+    lines.insert(lines.index(".include ../spice/wramlet.sp"), f".param sense_supply = {{{supply}}}")
+    saved = [f"v(xdut.xcore.xcol{column}.bl) v(xdut.xcore.xcol{column}.blb) v(xdut.xcore.xcol{column}.xsa.sae)"
+             for column in range(BITS)]
+    # .save cards, since a save command would drop the sweep's own .save list
+    lines += [".save v(vdd)", f".save v(xdut.xcore.wl{word})", *(f".save {probes}" for probes in saved),
+              ".control", "run",
+              f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}", "let half = supply/2",
+              "echo \"* bitline splits at sense enable, volts\" > splits.txt"]
+    lines += split_measures(word, rises[2], "", "splits.txt")
+    lines += ['echo "wl_sae_ns = $&wl_sae"', 'echo "split_mv = $&split_mv"']
+    if spd:
+        lines += split_measures(word, rises[3], "_lp")
+        lines += ['echo "lp_wl_sae_ns = $&wl_sae_lp"', 'echo "lp_split_mv = $&split_mv_lp"']
     lines += [".endc", "", ".include sense_offsets.inc", ".end"]
     return "\n".join(lines) + "\n"
 

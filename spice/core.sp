@@ -14,7 +14,7 @@
 
 .subckt core RA0 RA1 RA2 RA3 RAB0 RAB1 RAB2 RAB3
 + RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
-+ RSPD pchb_l wlen_l wren_l sense_l le_l DONE OEN
++ RSPD RREAD pchb_l wlen_l wren_l sense_l le_l DONE OEN
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + VDD VSS
 
@@ -22,10 +22,18 @@
 * Each line crosses 16 columns, so the sequencer's outputs are buffered on
 * the array supply. Kit buffer ports are X A VDD VSS.
 Xbpch PCHB  pchb_l  VDD VSS sg13g2_buf_8
-Xbwle WLEN  wlen_l  VDD VSS sg13g2_buf_4
 Xbwre WREN  wren_l  VDD VSS sg13g2_buf_8
 Xbsen SENSE sense_l VDD VSS sg13g2_buf_4
 Xble  LE    le_l    VDD VSS sg13g2_buf_8
+
+* ---------------------------------------------------------------- word-line stop
+* A read's word lines end here at DONE rather than through the sequencer,
+* which saves about two gates of bitline swing. RREAD masks DONE in a write,
+* where the word line must stay on until the write drivers have won.
+Xwst1 wstop DONE   RREAD VDD VSS sg13g2_nand2_1
+Xwst2 wlenb wlen_l wstop VDD VSS sg13g2_nand2_2
+Xwst3 WLEN  wlenb  VDD VSS sg13g2_inv_4
+
 Xcpch PCHB  VSS cparasitic c=12f       $ 60 um of Metal3 across the columns
 Xcwle WLEN  VSS cparasitic c=6f        $ 30 um to the four predecoders
 Xcwre WREN  VSS cparasitic c=12f
@@ -78,7 +86,7 @@ Xcwl14 WL14 VSS cparasitic c=8f
 Xcwl15 WL15 VSS cparasitic c=8f
 
 * ---------------------------------------------------------------- replica timing
-Xrwl WLEN RSPD WREN RWLF RWLL VDD VSS replica_wl_driver
+Xrwl WLEN RSPD RREAD RWLF RWLL VDD VSS replica_wl_driver
 Xrep RBL PCHB RWLF RWLL DONE VDD VSS replica_column
 
 * ---------------------------------------------------------------- bit columns

@@ -1,18 +1,18 @@
 * ============================================================================
 * replica_column.sp  replica bitline, its loads and the DONE detector
 * ============================================================================
-* Fast mode fires n_fast = 8 cells (RWLF and RWLL), low-power mode n_lp = 4
-* (RWLL alone), so the bitline split at sense enable is about twice as large
-* in low-power mode, where the supply and the cell current are lowest.
+* Fast mode fires n_fast = 8 cells (RWLF and RWLL), low-power mode n_lp = 2
+* (RWLL alone). RBL's discharge is then most of word line to sense enable in
+* low-power mode, so SPD sets how long the data bitlines run before sensing.
 
 .subckt replica_column RBL PCHB RWLF RWLL DONE VDD VSS
 
 * ---------------------------------------------------------------- replica cells on RBL
 Xrc0  RBL RWLL VDD VSS replica_cell    $ fires in both modes
 Xrc1  RBL RWLL VDD VSS replica_cell
-Xrc2  RBL RWLL VDD VSS replica_cell
-Xrc3  RBL RWLL VDD VSS replica_cell
-Xrc4  RBL RWLF VDD VSS replica_cell    $ fires in fast mode only
+Xrc2  RBL RWLF VDD VSS replica_cell    $ fires in fast mode only
+Xrc3  RBL RWLF VDD VSS replica_cell
+Xrc4  RBL RWLF VDD VSS replica_cell
 Xrc5  RBL RWLF VDD VSS replica_cell
 Xrc6  RBL RWLF VDD VSS replica_cell
 Xrc7  RBL RWLF VDD VSS replica_cell
@@ -49,6 +49,8 @@ Xdl8  VSS RWLL VDD VSS replica_cell
 Xdl9  VSS RWLL VDD VSS replica_cell
 Xdl10 VSS RWLL VDD VSS replica_cell
 Xdl11 VSS RWLL VDD VSS replica_cell
+Xdl12 VSS RWLL VDD VSS replica_cell
+Xdl13 VSS RWLL VDD VSS replica_cell
 Xdf0  VSS RWLF VDD VSS replica_cell
 Xdf1  VSS RWLF VDD VSS replica_cell
 Xdf2  VSS RWLF VDD VSS replica_cell
@@ -59,18 +61,13 @@ Xdf6  VSS RWLF VDD VSS replica_cell
 Xdf7  VSS RWLF VDD VSS replica_cell
 Xdf8  VSS RWLF VDD VSS replica_cell
 Xdf9  VSS RWLF VDD VSS replica_cell
-Xdf10 VSS RWLF VDD VSS replica_cell
-Xdf11 VSS RWLF VDD VSS replica_cell
 Xcwl  RWLL VSS cparasitic c=8f         $ 40 um of Metal1, as a row
 Xcwf  RWLF VSS cparasitic c=8f
 
 * ---------------------------------------------------------------- DONE detector
-* Three inverters: a small first stage keeps RBL light, the last drives 16
-* sense-amp gates, the sequencer and 60 um of wire (about 40 fF).
-XN1 d1 RBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   $ trip near VDD/2
-XP1 d1 RBL VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u   $ strong P trips early
-XN2 d2 d1 VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=1 as=0.261p ad=0.261p ps=2.38u pd=2.38u    $ 2.5x
-XP2 d2 d1 VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
-XN3 DONE d2 VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=1 as=0.464p ad=0.464p ps=3.78u pd=3.78u  $ 2.5x
-XP3 DONE d2 VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u  $ rising edge matters
+* One inverter on RBL, so the replica's own discharge sets most of the delay
+* to sense enable. It drives 16 sense-amp gates, the sequencer and 60 um of
+* wire (about 60 fF) and adds about 8 fF to RBL.
+XN1 DONE RBL VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=1 as=0.464p ad=0.464p ps=3.78u pd=3.78u   $ holds DONE low while RBL is high
+XP1 DONE RBL VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u   $ strong P trips early, rising edge matters
 .ends replica_column

@@ -4,21 +4,18 @@
 * Each replica word line runs through a predecoder and a row driver of its own,
 * so RWLF and RWLL rise as a real word line does over corners. RSPD takes the
 * place of an address bit in the fast path, so RWLF fires only in fast mode.
-* The inverted WREN takes the place of the other address bit, so the replica
-* stays idle in a write, where nothing waits for DONE.
+* RREAD, the registered WEN, takes the place of the other address bit, so the
+* replica stays idle in a write. It comes from a flop like the row address,
+* so WLEN covers it and no replica line can fire at the start of a write.
 
-.subckt replica_wl_driver WLEN RSPD WREN RWLF RWLL VDD VSS
-
-* ---------------------------------------------------------------- read select
-XNr rsel WREN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   $ drives two NAND3 pins
-XPr rsel WREN VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+.subckt replica_wl_driver WLEN RSPD RREAD RWLF RWLL VDD VSS
 
 * ---------------------------------------------------------------- low-power line, fired in every read
-Xpre_l VDD VSS rsel VSS WLEN pl0 pl1 pl2 pll VDD VSS predecoder
+Xpre_l VDD VSS RREAD VSS WLEN pl0 pl1 pl2 pll VDD VSS predecoder
 Xrow_l pll pll RWLL VDD VSS wl_driver
 
 * ---------------------------------------------------------------- fast line, RSPD as address bit
-Xpre_f RSPD VSS rsel VSS WLEN pf0 pf1 pf2 plf VDD VSS predecoder
+Xpre_f RSPD VSS RREAD VSS WLEN pf0 pf1 pf2 plf VDD VSS predecoder
 Xrow_f plf plf RWLF VDD VSS wl_driver
 
 * ---------------------------------------------------------------- predecoder line loads

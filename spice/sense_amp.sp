@@ -30,20 +30,23 @@ XMPIS1 ISO    SAEB   VDD    VDD sg13_lv_pmos w=0.6u  l=0.18u ng=1 as=0.174p  ad=
 XMPIS2 ISO    WRENB  VDD    VDD sg13_lv_pmos w=0.6u  l=0.18u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
 
 * isolation PMOS, pass a bitline near VDD to the latch
-XMPIBL LATCH   ISO   BL     VDD sg13_lv_pmos w=1.0u  l=0.13u ng=1 as=0.29p   ad=0.29p   ps=2.58u pd=2.58u
-XMPIBB LATCHB  ISO   BLB    VDD sg13_lv_pmos w=1.0u  l=0.13u ng=1 as=0.29p   ad=0.29p   ps=2.58u pd=2.58u
+* 0.5 um, the latch node is charged through them in every read
+XMPIBL LATCH   ISO   BL     VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.145p  ad=0.145p  ps=1.58u pd=1.58u
+XMPIBB LATCHB  ISO   BLB    VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.145p  ad=0.145p  ps=1.58u pd=1.58u
 
 * ---------------------------------------------------------------- latch
-* 2.0 x 0.25 um NMOS, 0.5 um2 for about 30 mV largest offset of 128
-XMNLBL LATCH   LATCHB TAIL  VSS sg13_lv_nmos w=2.0u  l=0.25u ng=1 as=0.58p   ad=0.58p   ps=4.58u pd=4.58u
-XMNLBB LATCHB  LATCH  TAIL  VSS sg13_lv_nmos w=2.0u  l=0.25u ng=1 as=0.58p   ad=0.58p   ps=4.58u pd=4.58u
+* 1.0 x 0.25 um NMOS, 0.25 um2. The split at SAE is 0.5 V or more, so the
+* largest offset of 128 can grow to about 50 mV, and the smaller latch
+* nodes save about a fifth of the active power.
+XMNLBL LATCH   LATCHB TAIL  VSS sg13_lv_nmos w=1.0u  l=0.25u ng=1 as=0.29p   ad=0.29p   ps=2.58u pd=2.58u
+XMNLBB LATCHB  LATCH  TAIL  VSS sg13_lv_nmos w=1.0u  l=0.25u ng=1 as=0.29p   ad=0.29p   ps=2.58u pd=2.58u
 
-* 1.6 x 0.25 um PMOS, 0.4 um2, restore the winning side
-XMPLBL LATCH   LATCHB VDD   VDD sg13_lv_pmos w=1.6u  l=0.25u ng=1 as=0.464p  ad=0.464p  ps=3.78u pd=3.78u
-XMPLBB LATCHB  LATCH  VDD   VDD sg13_lv_pmos w=1.6u  l=0.25u ng=1 as=0.464p  ad=0.464p  ps=3.78u pd=3.78u
+* 0.8 x 0.25 um PMOS, 0.2 um2, restore the winning side
+XMPLBL LATCH   LATCHB VDD   VDD sg13_lv_pmos w=0.8u  l=0.25u ng=1 as=0.232p  ad=0.232p  ps=2.18u pd=2.18u
+XMPLBB LATCHB  LATCH  VDD   VDD sg13_lv_pmos w=0.8u  l=0.25u ng=1 as=0.232p  ad=0.232p  ps=2.18u pd=2.18u
 
-* tail, 2.0 um for about 0.1 ns resolution at ss
-XMNTL  TAIL    SAE    VSS   VSS sg13_lv_nmos w=2.0u  l=0.13u ng=1 as=0.58p   ad=0.58p   ps=4.58u pd=4.58u
+* tail, 1.0 um, scaled with the latch
+XMNTL  TAIL    SAE    VSS   VSS sg13_lv_nmos w=1.0u  l=0.13u ng=1 as=0.29p   ad=0.29p   ps=2.58u pd=2.58u
 
 * ---------------------------------------------------------------- outputs
 * Both outputs stay low until the latch separates.

@@ -11,7 +11,7 @@ module ctrl_tb;
   logic [15:0] D = 0;
   logic [3:0]  RA, RAB;
   logic [15:0] RD;
-  logic        RSPD, PCHB, WLEN, WREN, SENSE, LE;
+  logic        RSPD, RREAD, PCHB, WLEN, WREN, SENSE, LE;
   logic        replica_on = 1;
   int          failures = 0;
 
@@ -87,7 +87,7 @@ module ctrl_tb;
     expect_enables("backstop", 5'b00000);
     @(posedge CK); #3;
     expect_enables("idle", 5'b00000);
-    if ($isunknown({RA, RAB, RD, RSPD, PCHB, WLEN, WREN, SENSE, LE})) begin
+    if ($isunknown({RA, RAB, RD, RSPD, RREAD, PCHB, WLEN, WREN, SENSE, LE})) begin
       failures++;
       $display("unknown output after the standby edge");
     end
