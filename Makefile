@@ -1,5 +1,5 @@
 # ============================================================================
-# Makefile  build of the sequencer netlist and its checks
+# Makefile  builds of the sequencer, benches and column slice
 # ============================================================================
 
 PDK_ROOT    ?= /opt/pdk
@@ -9,7 +9,7 @@ CELL_SPICE  := $(STDCELL)/spice/sg13g2_stdcell.spice
 CELL_VLOG   := $(STDCELL)/verilog/sg13g2_stdcell.v
 CTRL_DIR    := build/ctrl
 
-.PHONY: all ctrl decks ctrl-sim test typical
+.PHONY: all ctrl decks ctrl-sim test typical layout
 
 all: ctrl decks
 
@@ -33,6 +33,18 @@ ctrl-sim: rtl/ctrl.sv tests/ctrl_tb.sv
 	mkdir -p $(CTRL_DIR)
 	iverilog -g2012 -o $(CTRL_DIR)/ctrl_tb.vvp -s ctrl_tb tests/ctrl_tb.sv rtl/ctrl.sv $(CELL_VLOG) $(STDCELL)/verilog/sg13g2_udp.v
 	vvp -n $(CTRL_DIR)/ctrl_tb.vvp
+
+# ----------------------------------------------------------------------------
+# Column slice layout
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+SLICE_GDS  := build/layout/column_slice.gds
+
+layout: $(SLICE_GDS)
+
+$(SLICE_GDS): layout/column_slice.py spice/bitcell.sp spice/precharge.sp spice/write_driver.sp spice/sense_amp.sp
+	$(PYTHON_EXE) layout/column_slice.py -o $@
 
 # ----------------------------------------------------------------------------
 # Generated benches

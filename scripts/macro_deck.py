@@ -281,7 +281,7 @@ def sense_deck(name, title, period, spd, supply):
     lines, rises = netlist(name, title, accesses, period, spd, supply, stop, accuracy="edges")
     lines.insert(lines.index(".include ../spice/wramlet.sp"), f".param sense_supply = {{{supply}}}")
     read = rises[2]
-    saved = [f"v(xdut.xcore.xcol{column}.bl) v(xdut.xcore.xcol{column}.blb) v(xdut.xcore.xcol{column}.xsa.sae)"
+    saved = [f"v(xdut.xcore.bl{column}) v(xdut.xcore.blb{column}) v(xdut.xcore.xcol{column}.xsa.sae)"
              for column in range(BITS)]
     # .save cards, since a save command would drop the sweep's own .save list
     lines += [".save v(vdd)", *(f".save {probes}" for probes in saved), ".control", "run",
@@ -291,7 +291,7 @@ def sense_deck(name, title, period, spd, supply):
         high = (checkerboard(word) >> column) & 1
         bitline, other = ("bl", "blb") if high else ("blb", "bl")
         lines += [f"meas tran sae{column} when v(xdut.xcore.xcol{column}.xsa.sae)=$&half rise=1 td={ns(read)}",
-                  f"let difference{column} = v(xdut.xcore.xcol{column}.{bitline}) - v(xdut.xcore.xcol{column}.{other})",
+                  f"let difference{column} = v(xdut.xcore.{bitline}{column}) - v(xdut.xcore.{other}{column})",
                   f"meas tran split{column} find difference{column} at=$&sae{column}",
                   f'echo "split{column} = $&split{column}" >> splits.txt']
     lines += [".endc", "", ".include sense_offsets.inc", ".end"]

@@ -1,9 +1,11 @@
 * ============================================================================
 * column.sp  one bit column of 16 cells and its periphery
 * ============================================================================
+* The bitlines are ports so that the drawn slice matches this netlist exactly.
+* Their wire load is added where the column is placed (core.sp).
 
 .subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD SENSE DONE Q QB VDD VSS
++ PCHB WREN RD SENSE DONE Q QB BL BLB VDD VSS
 
 * ---------------------------------------------------------------- cells
 Xc0  BL BLB WL0  VDD VSS bitcell
@@ -27,9 +29,4 @@ Xc15 BL BLB WL15 VDD VSS bitcell
 Xpre BL BLB PCHB VDD precharge
 Xwd  BL BLB RD WREN VDD VSS write_driver
 Xsa  BL BLB SENSE DONE WREN Q QB VDD VSS sense_amp
-
-* ---------------------------------------------------------------- bitline wire
-* bitline_wire is set beside the floorplan estimate in core.sp
-Xcbl  BL  VSS cparasitic c={bitline_wire}
-Xcblb BLB VSS cparasitic c={bitline_wire}
 .ends column

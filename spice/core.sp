@@ -83,37 +83,72 @@ Xrep RBL PCHB RWLF RWLL DONE VDD VSS replica_column
 
 * ---------------------------------------------------------------- bit columns
 Xcol0  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD0 SENSE DONE Q0 QB0 VDD VSS column
++ PCHB WREN RD0 SENSE DONE Q0 QB0 BL0 BLB0 VDD VSS column
 Xcol1  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD1 SENSE DONE Q1 QB1 VDD VSS column
++ PCHB WREN RD1 SENSE DONE Q1 QB1 BL1 BLB1 VDD VSS column
 Xcol2  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD2 SENSE DONE Q2 QB2 VDD VSS column
++ PCHB WREN RD2 SENSE DONE Q2 QB2 BL2 BLB2 VDD VSS column
 Xcol3  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD3 SENSE DONE Q3 QB3 VDD VSS column
++ PCHB WREN RD3 SENSE DONE Q3 QB3 BL3 BLB3 VDD VSS column
 Xcol4  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD4 SENSE DONE Q4 QB4 VDD VSS column
++ PCHB WREN RD4 SENSE DONE Q4 QB4 BL4 BLB4 VDD VSS column
 Xcol5  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD5 SENSE DONE Q5 QB5 VDD VSS column
++ PCHB WREN RD5 SENSE DONE Q5 QB5 BL5 BLB5 VDD VSS column
 Xcol6  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD6 SENSE DONE Q6 QB6 VDD VSS column
++ PCHB WREN RD6 SENSE DONE Q6 QB6 BL6 BLB6 VDD VSS column
 Xcol7  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD7 SENSE DONE Q7 QB7 VDD VSS column
++ PCHB WREN RD7 SENSE DONE Q7 QB7 BL7 BLB7 VDD VSS column
 Xcol8  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD8 SENSE DONE Q8 QB8 VDD VSS column
++ PCHB WREN RD8 SENSE DONE Q8 QB8 BL8 BLB8 VDD VSS column
 Xcol9  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD9 SENSE DONE Q9 QB9 VDD VSS column
++ PCHB WREN RD9 SENSE DONE Q9 QB9 BL9 BLB9 VDD VSS column
 Xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD10 SENSE DONE Q10 QB10 VDD VSS column
++ PCHB WREN RD10 SENSE DONE Q10 QB10 BL10 BLB10 VDD VSS column
 Xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD11 SENSE DONE Q11 QB11 VDD VSS column
++ PCHB WREN RD11 SENSE DONE Q11 QB11 BL11 BLB11 VDD VSS column
 Xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD12 SENSE DONE Q12 QB12 VDD VSS column
++ PCHB WREN RD12 SENSE DONE Q12 QB12 BL12 BLB12 VDD VSS column
 Xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD13 SENSE DONE Q13 QB13 VDD VSS column
++ PCHB WREN RD13 SENSE DONE Q13 QB13 BL13 BLB13 VDD VSS column
 Xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD14 SENSE DONE Q14 QB14 VDD VSS column
++ PCHB WREN RD14 SENSE DONE Q14 QB14 BL14 BLB14 VDD VSS column
 Xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WREN RD15 SENSE DONE Q15 QB15 VDD VSS column
++ PCHB WREN RD15 SENSE DONE Q15 QB15 BL15 BLB15 VDD VSS column
+
+* ---------------------------------------------------------------- bitline wire
+* The estimate of each data bitline, kept out of the column schematic
+Xcbl0   BL0  VSS cparasitic c={bitline_wire}
+Xcblb0  BLB0 VSS cparasitic c={bitline_wire}
+Xcbl1   BL1  VSS cparasitic c={bitline_wire}
+Xcblb1  BLB1 VSS cparasitic c={bitline_wire}
+Xcbl2   BL2  VSS cparasitic c={bitline_wire}
+Xcblb2  BLB2 VSS cparasitic c={bitline_wire}
+Xcbl3   BL3  VSS cparasitic c={bitline_wire}
+Xcblb3  BLB3 VSS cparasitic c={bitline_wire}
+Xcbl4   BL4  VSS cparasitic c={bitline_wire}
+Xcblb4  BLB4 VSS cparasitic c={bitline_wire}
+Xcbl5   BL5  VSS cparasitic c={bitline_wire}
+Xcblb5  BLB5 VSS cparasitic c={bitline_wire}
+Xcbl6   BL6  VSS cparasitic c={bitline_wire}
+Xcblb6  BLB6 VSS cparasitic c={bitline_wire}
+Xcbl7   BL7  VSS cparasitic c={bitline_wire}
+Xcblb7  BLB7 VSS cparasitic c={bitline_wire}
+Xcbl8   BL8  VSS cparasitic c={bitline_wire}
+Xcblb8  BLB8 VSS cparasitic c={bitline_wire}
+Xcbl9   BL9  VSS cparasitic c={bitline_wire}
+Xcblb9  BLB9 VSS cparasitic c={bitline_wire}
+Xcbl10  BL10  VSS cparasitic c={bitline_wire}
+Xcblb10 BLB10 VSS cparasitic c={bitline_wire}
+Xcbl11  BL11  VSS cparasitic c={bitline_wire}
+Xcblb11 BLB11 VSS cparasitic c={bitline_wire}
+Xcbl12  BL12  VSS cparasitic c={bitline_wire}
+Xcblb12 BLB12 VSS cparasitic c={bitline_wire}
+Xcbl13  BL13  VSS cparasitic c={bitline_wire}
+Xcblb13 BLB13 VSS cparasitic c={bitline_wire}
+Xcbl14  BL14  VSS cparasitic c={bitline_wire}
+Xcblb14 BLB14 VSS cparasitic c={bitline_wire}
+Xcbl15  BL15  VSS cparasitic c={bitline_wire}
+Xcblb15 BLB15 VSS cparasitic c={bitline_wire}
 
 * ---------------------------------------------------------------- output drivers
 Xout0  Q0 QB0 LE OEN DOUT0 VDD VSS output_driver

@@ -1,0 +1,527 @@
+#!/usr/bin/env python3
+# ============================================================================
+# column_slice.py  draws one bit column of wramlet
+# ============================================================================
+"""Draw the column slice: 16 bitcells, precharge, write driver and sense amp.
+
+    $PYTHON_EXE layout/column_slice.py [-o build/layout/column_slice.gds]
+
+Device sizes and nets are read from the block schematics in spice/, so a
+size changed there is drawn on the next run. The tables below only place
+the periphery devices.
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ============================================================================
+# Layers
+# ============================================================================
+# GDS numbers of the kit's layer map (libs.tech/klayout/tech/sg13g2.map)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
+
+GRID = 0.005
+
+# ============================================================================
+# Periphery placement
+# ============================================================================
+# Rows are filled left to right; a device is (schematic name, flipped).
+# Flipped puts the source on the left. Blocks are stacked upwards from the
+# sense amp, so the precharge sits next to the array.
+DUMMY_N = "DUMMYN"
+DUMMY_P = "DUMMYP"
+
+BLOCKS = [
+    ("sense_amp", {
+        "nmos": [("XMNSA2", False), ("XMNSA1", False), ("XMNSAE", False),
+                 ("XMNWRI", False), ("XMNIS2", False), ("XMNIS1", False),
+                 # Latch pair as mirrored halves, sources (TAIL) meeting in
+                 # the middle, with a shorted dummy on each outer side so
+                 # that both devices see the same neighbours.
+                 (DUMMY_N, False), ("XMNLBL", False), ("XMNLBB", True), (DUMMY_N, False),
+                 ("XMNTL", False), ("XMNQ", False), ("XMNQB", False)],
+        "pmos": [("XMPSA1", False), ("XMPSA2", False), ("XMPSAE", False),
+                 ("XMPWRI", False), ("XMPIS1", False), ("XMPIS2", False),
+                 ("XMPIBL", False), ("XMPIBB", True),
+                 # Same mirrored halves and dummies for the restoring pair
+                 (DUMMY_P, False), ("XMPLBL", False), ("XMPLBB", True), (DUMMY_P, False),
+                 ("XMPQ", False), ("XMPQB", False)],
+    }),
+    ("write_driver", {
+        "nmos": [("XMNINV", False), ("XMNBLE", True), ("XMNBLD", True),
+                 ("XMNBBD", False), ("XMNBBE", False)],
+        "pmos": [("XMPINV", False)],
+    }),
+    ("precharge", {
+        "nmos": [],
+        "pmos": [("XMPBL", False), ("XMPEQ", False), ("XMPBLB", True)],
+    }),
+]
+
+# Column ports other than the word lines, in the order of their Metal4 lines
+PORTS = ["BL", "BLB", "VDD", "VSS", "PCHB", "WREN", "RD", "SENSE", "DONE", "Q", "QB"]
+WORDS = 16
+
+# ============================================================================
+# Drawing rules used below (um)
+# ============================================================================
+CONT_SIZE = 0.16
+CONT_SPACE = 0.18
+VIA_SIZE = 0.19
+TERMINAL_PITCH = 0.45   # source, gate and drain columns of a periphery device
+DEVICE_GAP = 0.55       # between the drain column of one device and the next source
+TRACK_PITCH = 0.42
+FIRST_TRACK = 0.95      # from the row edge to the first track centre
+LINE_PITCH = 0.50       # Metal4 lines
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+# ============================================================================
+# Schematics
+# ============================================================================
+def read_devices(path):
+    """Devices of each subcircuit: {subckt: {name: (d, g, s, b, model, w, l)}}."""
+    lines, found, current = [], {}, None
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            found[current] = {}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0] in "Xx" and len(words) > 5 and words[5].startswith("sg13_lv_"):
+            sizes = dict(re.findall(r"(\w+)=([\d.]+)u", line))
+            found[current][words[0]] = (*words[1:5], words[5], float(sizes["w"]), float(sizes["l"]))
+    return found
+
+
+# ============================================================================
+# Drawing helpers
+# ============================================================================
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                               snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, x, y, text, size=0.2):
+        self.box(PIN[layer], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        index = self.layout.layer(*TEXT[layer])
+        self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def via_stack(self, x, y, top):
+        """Vias from Metal1 up to Metal2, 3 or 4 at one place, with landing pads."""
+        cuts = [VIA1, VIA2, VIA3][:top - 1]
+        for cut in cuts:
+            self.square(cut, x, y, VIA_SIZE)
+        for metal in [METAL2, METAL3][:top - 2]:
+            self.box(metal, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+
+
+def contacts_along(length, start=0.0):
+    """Centres of contacts that fit a stretch of diffusion with 0.07 um enclosure."""
+    count = max(1, int((length - 0.30) / (CONT_SIZE + CONT_SPACE) + 1e-9) + 1)
+    span = count * CONT_SIZE + (count - 1) * CONT_SPACE
+    first = start + (length - span) / 2 + CONT_SIZE / 2
+    return [snap(first + i * (CONT_SIZE + CONT_SPACE)) for i in range(count)]
+
+
+# ============================================================================
+# Periphery device
+# ============================================================================
+def device(canvas, kind, x, edge, outward, w, l):
+    """One transistor with its gate pad and three Via1 landings toward the channel.
+
+    x is the left diffusion column, edge the row edge on the channel side and
+    outward -1 when the channel lies below. Returns the x of the left, gate and
+    right terminals and the y of their Via1 landings.
+    """
+    def y(v):
+        return edge - outward * v
+
+    gate_x = x + TERMINAL_PITCH
+    right_x = x + 2 * TERMINAL_PITCH
+
+    # diffusion, widened under the contacts of a narrow device
+    canvas.box(ACTIV, x - 0.15, y(0), right_x + 0.15, y(w))
+    if w < 0.30:
+        for column in (x, right_x):
+            canvas.box(ACTIV, column - 0.15, y(0), column + 0.15, y(0.30))
+        rows = [0.15]
+    else:
+        rows = contacts_along(w)
+
+    # gate and its pad toward the channel
+    canvas.box(GATPOLY, gate_x - l / 2, y(-0.20), gate_x + l / 2, y(w + 0.18))
+    canvas.box(GATPOLY, gate_x - 0.15, y(-0.37), gate_x + 0.15, y(-0.07))
+    canvas.square(CONT, gate_x, y(-0.22), CONT_SIZE)
+    canvas.box(METAL1, gate_x - 0.105, y(-0.60), gate_x + 0.105, y(-0.09))
+
+    # source and drain columns
+    for column in (x, right_x):
+        for row in rows:
+            canvas.square(CONT, column, y(row), CONT_SIZE)
+        canvas.box(METAL1, column - 0.105, y(-0.60), column + 0.105, y(rows[-1] + 0.13))
+
+    landing = y(-0.455)
+    for column in (x, gate_x, right_x):
+        canvas.square(VIA1, column, landing, VIA_SIZE)
+    return (x, gate_x, right_x), landing
+
+
+# ============================================================================
+# Bitcell
+# ============================================================================
+class Bitcell:
+    """Point-symmetric 6T cell: each half is the other turned by 180 degrees.
+
+    The left half holds PD1, PG1 and PU1 around node q. Bitlines, VSS and VDD
+    run on Metal2 from cell to cell; the word line joins both pass-gate polys on
+    Metal3.
+    """
+    HEIGHT = 1.53
+
+    def __init__(self, sizes):
+        self.wpd, self.wpg, self.wpu = sizes["XPD1"][5], sizes["XPG1"][5], sizes["XPU1"][5]
+        if not (0.30 <= self.wpu and 0.30 <= self.wpg <= self.wpd):
+            sys.exit("column_slice: the bitcell is drawn for PG no wider than PD and both above 0.3 um")
+        for name in ("XPD1", "XPG1", "XPU1"):
+            if abs(sizes[name][6] - 0.13) > 1e-9:
+                sys.exit(f"column_slice: {name} is drawn at l=0.13u")
+        self.left = 0.475
+        self.nmos_right = self.left + self.wpd
+        self.pmos_left = self.nmos_right + 0.62
+        self.pad_b_left = self.pmos_left + self.wpu + 0.07
+        self.pad_a_right = self.pad_b_left + 0.66
+        self.centre = (self.pad_b_left + self.pad_a_right) / 2
+        self.width = 2 * self.centre
+        self.bl_x = self.left + self.wpg - 0.15
+        self.vss_x = self.nmos_right + 0.15
+        self.vdd_x = self.pmos_left + self.wpu / 2
+        self.wl_x = self.left - 0.22
+        self.wl_y = 1.02
+        self.nwell = (self.nmos_right + 0.31, self.width - self.nmos_right - 0.31)
+
+    def metal2_lines(self):
+        """x of each Metal2 line and its net."""
+        turn = self.width
+        return [(self.bl_x, "BL"), (self.vss_x, "VSS"), (self.vdd_x, "VDD"),
+                (turn - self.vdd_x, "VDD"), (turn - self.vss_x, "VSS"), (turn - self.bl_x, "BLB")]
+
+    def draw(self, canvas):
+        turn_x, turn_y = self.width, self.HEIGHT
+
+        def both(layer, x1, y1, x2, y2):
+            canvas.box(layer, x1, y1, x2, y2)
+            canvas.box(layer, turn_x - x1, turn_y - y1, turn_x - x2, turn_y - y2)
+
+        def both_square(layer, x, y, size):
+            both(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+        a, n, p = self.left, self.nmos_right, self.pmos_left
+        top_pmos = 0.915
+
+        # diffusion: PD below, PG above, PU in the well
+        both(ACTIV, a, 0.105, n, 0.805)
+        both(ACTIV, a, 0.805, a + self.wpg, 1.425)
+        both(ACTIV, p, 0.105, p + self.wpu, top_pmos)
+
+        # gates: A drives PD1 and PU1, the word line poly drives PG1
+        both(GATPOLY, a - 0.18, 0.445, self.pad_a_right, 0.575)
+        both(GATPOLY, self.pad_a_right - 0.30, 0.36, self.pad_a_right, 0.66)
+        both(GATPOLY, a - 0.37, 0.955, a + self.wpg + 0.18, 1.085)
+        both(GATPOLY, a - 0.37, 0.87, a - 0.07, 1.17)
+
+        # contacts
+        both_square(CONT, n - 0.15, 0.255, CONT_SIZE)                 # VSS
+        both_square(CONT, self.bl_x, 0.765, CONT_SIZE)                # q, NMOS side
+        both_square(CONT, self.bl_x, 1.275, CONT_SIZE)                # BL
+        both_square(CONT, self.vdd_x, 0.255, CONT_SIZE)               # VDD
+        both_square(CONT, self.vdd_x, 0.765, CONT_SIZE)               # q, PMOS side
+        both_square(CONT, self.pad_a_right - 0.15, 0.51, CONT_SIZE)   # gate A
+        both_square(CONT, self.wl_x, self.wl_y, CONT_SIZE)            # word line
+
+        # storage node q to gate B, across to its pad beside PU1
+        both(METAL1, self.bl_x - 0.13, 0.685, self.pad_b_left + 0.23, 0.845)
+        both(METAL1, self.pad_b_left + 0.07, 0.685, self.pad_b_left + 0.23, 1.15)
+
+        # supply and bitline landings
+        both(METAL1, n - 0.28, 0.15, self.vss_x + 0.145, 0.36)
+        both(METAL1, self.vdd_x - 0.15, 0.095, self.vdd_x + 0.15, 0.41)
+        both(METAL1, self.bl_x - 0.155, 1.125, self.bl_x + 0.155, 1.425)
+        both(METAL1, a - 0.37, 0.87, a - 0.06, 1.17)
+        for x, y in ((self.vss_x, 0.255), (self.vdd_x, 0.255), (self.bl_x, 1.275), (self.wl_x, self.wl_y)):
+            both_square(VIA1, x, y, VIA_SIZE)
+
+        # word line: Metal2 pad, Via2 and a Metal3 zigzag between the two polys
+        both(METAL2, a - 0.37, 0.77, a - 0.07, 1.27)
+        both_square(VIA2, self.wl_x, self.wl_y, VIA_SIZE)
+        both(METAL3, self.wl_x - 0.145, self.wl_y - 0.10, self.centre + 0.10, self.wl_y + 0.10)
+        canvas.box(METAL3, self.centre - 0.10, turn_y - self.wl_y - 0.10, self.centre + 0.10, self.wl_y + 0.10)
+
+        # Metal2 lines through the cell
+        for x, _ in self.metal2_lines():
+            canvas.box(METAL2, x - 0.10, 0, x + 0.10, self.HEIGHT)
+
+        # wells: NWell and pSD run on into the neighbouring cells
+        canvas.box(NWELL, self.nwell[0], 0, self.nwell[1], self.HEIGHT)
+        canvas.box(PSD, p - 0.30, 0, turn_x - p + 0.30, self.HEIGHT)
+
+
+def array_ties(canvas, cell, base, down):
+    """Substrate and NWell ties across one end of the array, on the side `down`."""
+    def y(v):
+        return base - v if down else base + v
+
+    a, n = cell.left, cell.nmos_right
+    turn = cell.width
+    for flip in (False, True):
+        def x(v):
+            return turn - v if flip else v
+        canvas.box(ACTIV, x(a), y(0.12), x(n - 0.05), y(0.42))
+        canvas.box(PSD, x(a - 0.03), y(0.09), x(n - 0.02), y(0.48))
+        for cx in contacts_along(n - 0.05 - a, a):
+            canvas.square(CONT, x(cx), y(0.27), CONT_SIZE)
+        canvas.box(METAL1, x(a), y(0.155), x(cell.vss_x + 0.145), y(0.385))
+        canvas.square(VIA1, x(cell.vss_x), y(0.27), VIA_SIZE)
+        canvas.square(VIA1, x(cell.vdd_x), y(0.27), VIA_SIZE)
+
+    left, right = n + 0.55, turn - n - 0.55
+    canvas.box(ACTIV, left, y(0.12), right, y(0.42))
+    for cx in contacts_along(right - left, left):
+        canvas.square(CONT, cx, y(0.27), CONT_SIZE)
+    canvas.box(METAL1, left, y(0.155), right, y(0.385))
+    canvas.box(NWELL, cell.nwell[0], y(0), cell.nwell[1], y(0.66))
+
+    # pSD past the array end, for its enclosure of the end cell's PMOS
+    canvas.box(PSD, cell.pmos_left - 0.30, y(0), turn - cell.pmos_left + 0.30, y(0.08))
+
+
+# ============================================================================
+# Periphery block
+# ============================================================================
+def metal3_line(canvas, xs, y):
+    """A track through the given via centres, at least long enough for M3.d."""
+    left, right = min(xs) - 0.145, max(xs) + 0.145
+    if right - left < 0.75:
+        right = left + 0.75
+    canvas.box(METAL3, left, y - 0.10, right, y + 0.10)
+
+
+def block(canvas, base, rows, lines, uses):
+    """Draw one periphery block from `base` upwards; returns its top.
+
+    rows maps nmos and pmos to lists of (left net, gate net, right net, w, l).
+    Every terminal drops on Metal2 to a Metal3 track of its net in the
+    row's channel; nets that leave the channel reach a Metal4 line in
+    `lines`. `uses` gathers the y of each Metal4 connection.
+    """
+    nmos, pmos = rows["nmos"], rows["pmos"]
+    count = max(len(nmos), len(pmos))
+    x0 = 0.30
+    width = max(count * (2 * TERMINAL_PITCH + DEVICE_GAP), (len(lines) + 1) * LINE_PITCH) + 0.3
+    x1 = x0 + width
+
+    def channel_nets(devices):
+        nets = []
+        for left, gate, right, _, _ in devices:
+            for net in (left, gate, right):
+                if net not in nets:
+                    nets.append(net)
+        return nets
+
+    n_nets, p_nets = channel_nets(nmos), channel_nets(pmos)
+
+    # substrate tie and its rail
+    canvas.box(ACTIV, x0, base + 0.12, x1, base + 0.42)
+    canvas.box(PSD, x0 - 0.03, base + 0.09, x1 + 0.03, base + 0.45)
+    for cx in contacts_along(x1 - x0, x0)[::2]:
+        canvas.square(CONT, cx, base + 0.27, CONT_SIZE)
+    canvas.box(METAL1, x0, base + 0.15, x1, base + 0.39)
+    canvas.via_stack(lines["VSS"], base + 0.27, 4)
+    uses["VSS"].append(base + 0.27)
+
+    n_edge = base + 0.80 + FIRST_TRACK + TRACK_PITCH * max(len(n_nets) - 1, 0)
+    wn = max([d[3] for d in nmos], default=0.0)
+    wp = max([d[3] for d in pmos], default=0.0)
+    p_edge = n_edge + max(wn, 0.30) + 0.75 + wp
+
+    def row(devices, edge, outward, nets):
+        terminals = {net: [] for net in nets}
+        x = x0 + 0.30
+        for left, gate, right, w, l in devices:
+            columns, landing = device(canvas, "n" if outward < 0 else "p", x, edge, outward, w, l)
+            for net, column in zip((left, gate, right), columns):
+                terminals[net].append(column)
+            x += 2 * TERMINAL_PITCH + DEVICE_GAP
+        for index, net in enumerate(nets):
+            track = edge + outward * (FIRST_TRACK + TRACK_PITCH * index)
+            xs = terminals[net]
+            for column in xs:
+                canvas.box(METAL2, column - 0.10, landing - outward * 0.145,
+                           column + 0.10, track + outward * 0.145)
+                canvas.square(VIA2, column, track, VIA_SIZE)
+            if net in lines:
+                canvas.square(VIA3, lines[net], track, VIA_SIZE)
+                xs = xs + [lines[net]]
+                uses[net].append(track)
+            metal3_line(canvas, xs, track)
+
+    if nmos:
+        row(nmos, n_edge, -1, n_nets)
+    row(pmos, p_edge, +1, p_nets)
+
+    # wells of the PMOS row
+    lowest = p_edge - wp
+    canvas.box(PSD, x0 + 0.15 - 0.30, lowest - 0.30,
+               x0 + 0.30 + len(pmos) * (2 * TERMINAL_PITCH + DEVICE_GAP) - DEVICE_GAP + 0.45,
+               p_edge + 0.45)
+
+    # NWell tie and its rail
+    tie = p_edge + FIRST_TRACK + TRACK_PITCH * max(len(p_nets) - 1, 0) + 0.25
+    canvas.box(ACTIV, x0, tie + 0.12, x1, tie + 0.42)
+    for cx in contacts_along(x1 - x0, x0)[::2]:
+        canvas.square(CONT, cx, tie + 0.27, CONT_SIZE)
+    canvas.box(METAL1, x0, tie + 0.15, x1, tie + 0.39)
+    canvas.via_stack(lines["VDD"], tie + 0.27, 4)
+    uses["VDD"].append(tie + 0.27)
+    canvas.box(NWELL, x0 - 0.31, lowest - 0.31, x1 + 0.31, tie + 0.66)
+    return tie + 0.78, x1
+
+
+# ============================================================================
+# Column
+# ============================================================================
+def build(output):
+    blocks = {name: read_devices(ROOT / "spice" / f"{name}.sp")[name]
+              for name in ("bitcell", "precharge", "write_driver", "sense_amp")}
+    cell = Bitcell(blocks["bitcell"])
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("column")
+    bit = layout.create_cell("bitcell")
+    cell.draw(Canvas(layout, bit))
+    canvas = Canvas(layout, top)
+
+    # internal Metal4 lines join what the channels of one block share
+    shared = []
+    for name, placement in BLOCKS:
+        seen = {}
+        for kind in ("nmos", "pmos"):
+            for dev, _ in placement[kind]:
+                nets = (("VSS",) if kind == "nmos" else ("VDD",)) * 3 if dev.startswith("DUMMY") \
+                    else blocks[name][dev][:3]
+                for net in nets:
+                    seen.setdefault(net, set()).add(kind)
+        shared += [net for net, kinds in seen.items() if len(kinds) > 1 and net not in PORTS + shared]
+    names = PORTS + shared
+    lines = {net: snap(0.60 + LINE_PITCH * index) for index, net in enumerate(names)}
+    uses = {net: [] for net in names}
+
+    # periphery blocks
+    base, right = 0.0, 0.0
+    for name, placement in BLOCKS:
+        rows = {}
+        for kind in ("nmos", "pmos"):
+            rows[kind] = []
+            for dev, flipped in placement[kind]:
+                if dev.startswith("DUMMY"):
+                    rail = "VSS" if kind == "nmos" else "VDD"
+                    model = blocks["sense_amp"]["XMNLBL" if kind == "nmos" else "XMPLBL"]
+                    rows[kind].append((rail, rail, rail, model[5], model[6]))
+                    continue
+                d, g, s, _, model, w, l = blocks[name][dev]
+                if kind not in model:
+                    sys.exit(f"column_slice: {dev} of {name} is not {kind}")
+                rows[kind].append((s, g, d, w, l) if flipped else (d, g, s, w, l))
+        base, edge = block(canvas, base, rows, lines, uses)
+        right = max(right, edge)
+
+    # bus from the array's Metal2 lines to the Metal4 lines
+    array_base = snap(base + 0.21 + 0.10 + 3 * TRACK_PITCH + 1.0)
+    bus = {net: array_base - 1.0 - TRACK_PITCH * index for index, net in enumerate(["BL", "BLB", "VDD", "VSS"])}
+    array_x = 0.0
+    for net, y in bus.items():
+        xs = [lines[net]]
+        for x, line_net in cell.metal2_lines():
+            if line_net == net:
+                xs.append(array_x + x)
+                canvas.box(METAL2, array_x + x - 0.10, y - 0.145, array_x + x + 0.10, array_base)
+                canvas.square(VIA2, array_x + x, y, VIA_SIZE)
+        canvas.square(VIA3, lines[net], y, VIA_SIZE)
+        metal3_line(canvas, xs, y)
+        uses[net].append(y)
+
+    # array: cell i mirrored on every odd row
+    for word in range(WORDS):
+        if word % 2:
+            trans = db.DCplxTrans(1, 0, True, array_x, array_base + (word + 1) * cell.HEIGHT)
+            wl_y = array_base + (word + 1) * cell.HEIGHT - cell.wl_y
+        else:
+            trans = db.DCplxTrans(1, 0, False, array_x, array_base + word * cell.HEIGHT)
+            wl_y = array_base + word * cell.HEIGHT + cell.wl_y
+        top.insert(db.DCellInstArray(bit.cell_index(), trans))
+        canvas.label(METAL3, array_x + cell.wl_x, wl_y, f"WL{word}", size=0.19)
+    array_top = array_base + WORDS * cell.HEIGHT
+    array_ties(canvas, cell, array_base, down=True)
+    array_ties(canvas, cell, array_top, down=False)
+    for x, _ in cell.metal2_lines():
+        canvas.box(METAL2, array_x + x - 0.10, array_top, array_x + x + 0.10, array_top + 0.42)
+
+    # Metal4 lines, labelled at their upper end
+    for net in names:
+        low, high = min(uses[net]), max(uses[net])
+        if high - low < 1.0:
+            high = low + 1.0
+        canvas.box(METAL4, lines[net] - 0.10, low - 0.145, lines[net] + 0.10, high + 0.145)
+        if net in PORTS:
+            canvas.label(METAL4, lines[net], high, net, size=0.19)
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    box = top.dbbox()
+    print(f"column_slice: {box.width():.2f} x {box.height():.2f} um, {output}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("-o", "--output", default="build/layout/column_slice.gds")
+    build(Path(parser.parse_args().output))
+
+
+if __name__ == "__main__":
+    main()
