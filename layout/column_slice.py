@@ -76,8 +76,9 @@ BLOCKS = [
     }),
 ]
 
-# Column ports other than the word lines, in the order of their Metal4 lines
-PORTS = ["BL", "BLB", "VDD", "VSS", "PCHB", "WREN", "RD", "SENSE", "DONE", "Q", "QB"]
+# Column ports other than the word lines, in the order of their Metal4 lines.
+# VSS keeps the two bitlines apart over the periphery.
+PORTS = ["BL", "VSS", "BLB", "VDD", "PCHB", "WREN", "Q", "RD", "SENSE", "QB", "DONE"]
 WORDS = 16
 
 # ============================================================================
