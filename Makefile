@@ -9,9 +9,9 @@ CELL_SPICE  := $(STDCELL)/spice/sg13g2_stdcell.spice
 CELL_VLOG   := $(STDCELL)/verilog/sg13g2_stdcell.v
 CTRL_DIR    := build/ctrl
 
-.PHONY: all ctrl decks ctrl-sim test typical layout
+.PHONY: all ctrl decks ctrl-sim test typical layout plot
 
-all: ctrl decks
+all: ctrl decks layout
 
 # ----------------------------------------------------------------------------
 # Sequencer
@@ -45,6 +45,11 @@ layout: $(SLICE_GDS)
 
 $(SLICE_GDS): layout/column_slice.py spice/bitcell.sp spice/precharge.sp spice/write_driver.sp spice/sense_amp.sp
 	$(PYTHON_EXE) layout/column_slice.py -o $@
+
+plot: doc/column_slice.png
+
+doc/column_slice.png: $(SLICE_GDS) layout/plot_slice.py
+	$(PYTHON_EXE) layout/plot_slice.py $< $@
 
 # ----------------------------------------------------------------------------
 # Generated benches

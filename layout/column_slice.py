@@ -51,19 +51,20 @@ DUMMY_P = "DUMMYP"
 
 BLOCKS = [
     ("sense_amp", {
+        # The output inverters and isolation devices sit beside the latch
+        # half that they load, so that the two latch nodes share little track.
         "nmos": [("XMNSA2", False), ("XMNSA1", False), ("XMNSAE", False),
                  ("XMNWRI", False), ("XMNIS2", False), ("XMNIS1", False),
                  # Latch pair as mirrored halves, sources (TAIL) meeting in
                  # the middle, with a shorted dummy on each outer side so
                  # that both devices see the same neighbours.
-                 (DUMMY_N, False), ("XMNLBL", False), ("XMNLBB", True), (DUMMY_N, False),
-                 ("XMNTL", False), ("XMNQ", False), ("XMNQB", False)],
+                 ("XMNQB", False), (DUMMY_N, False), ("XMNLBL", False), ("XMNLBB", True),
+                 (DUMMY_N, False), ("XMNQ", False), ("XMNTL", False)],
         "pmos": [("XMPSA1", False), ("XMPSA2", False), ("XMPSAE", False),
                  ("XMPWRI", False), ("XMPIS1", False), ("XMPIS2", False),
-                 ("XMPIBL", False), ("XMPIBB", True),
                  # Same mirrored halves and dummies for the restoring pair
-                 (DUMMY_P, False), ("XMPLBL", False), ("XMPLBB", True), (DUMMY_P, False),
-                 ("XMPQ", False), ("XMPQB", False)],
+                 ("XMPQB", False), ("XMPIBL", False), (DUMMY_P, False), ("XMPLBL", False),
+                 ("XMPLBB", True), (DUMMY_P, False), ("XMPIBB", True), ("XMPQ", False)],
     }),
     ("write_driver", {
         "nmos": [("XMNINV", False), ("XMNBLE", True), ("XMNBLD", True),
@@ -89,6 +90,8 @@ CONT_SPACE = 0.18
 VIA_SIZE = 0.19
 TERMINAL_PITCH = 0.45   # source, gate and drain columns of a periphery device
 DEVICE_GAP = 0.55       # between the drain column of one device and the next source
+DEVICE_PITCH = 2 * TERMINAL_PITCH + DEVICE_GAP
+FIRST_DEVICE = 0.60     # left diffusion column of the first device in a row
 TRACK_PITCH = 0.42
 FIRST_TRACK = 0.95      # from the row edge to the first track centre
 LINE_PITCH = 0.50       # Metal4 lines
@@ -342,7 +345,7 @@ def metal3_line(canvas, xs, y):
     canvas.box(METAL3, left, y - 0.10, right, y + 0.10)
 
 
-def block(canvas, base, rows, lines, uses):
+def block(canvas, base, rows, lines, uses, width):
     """Draw one periphery block from `base` upwards; returns its top.
 
     rows maps nmos and pmos to lists of (left net, gate net, right net, w, l).
@@ -351,9 +354,7 @@ def block(canvas, base, rows, lines, uses):
     `lines`. `uses` gathers the y of each Metal4 connection.
     """
     nmos, pmos = rows["nmos"], rows["pmos"]
-    count = max(len(nmos), len(pmos))
     x0 = 0.30
-    width = max(count * (2 * TERMINAL_PITCH + DEVICE_GAP), (len(lines) + 1) * LINE_PITCH) + 0.3
     x1 = x0 + width
 
     def channel_nets(devices):
@@ -382,12 +383,12 @@ def block(canvas, base, rows, lines, uses):
 
     def row(devices, edge, outward, nets):
         terminals = {net: [] for net in nets}
-        x = x0 + 0.30
+        x = FIRST_DEVICE
         for left, gate, right, w, l in devices:
             columns, landing = device(canvas, "n" if outward < 0 else "p", x, edge, outward, w, l)
             for net, column in zip((left, gate, right), columns):
                 terminals[net].append(column)
-            x += 2 * TERMINAL_PITCH + DEVICE_GAP
+            x += DEVICE_PITCH
         for index, net in enumerate(nets):
             track = edge + outward * (FIRST_TRACK + TRACK_PITCH * index)
             xs = terminals[net]
@@ -407,8 +408,8 @@ def block(canvas, base, rows, lines, uses):
 
     # wells of the PMOS row
     lowest = p_edge - wp
-    canvas.box(PSD, x0 + 0.15 - 0.30, lowest - 0.30,
-               x0 + 0.30 + len(pmos) * (2 * TERMINAL_PITCH + DEVICE_GAP) - DEVICE_GAP + 0.45,
+    canvas.box(PSD, FIRST_DEVICE - 0.45, lowest - 0.30,
+               FIRST_DEVICE + len(pmos) * DEVICE_PITCH - DEVICE_GAP + 0.45,
                p_edge + 0.45)
 
     # NWell tie and its rail
@@ -420,7 +421,7 @@ def block(canvas, base, rows, lines, uses):
     canvas.via_stack(lines["VDD"], tie + 0.27, 4)
     uses["VDD"].append(tie + 0.27)
     canvas.box(NWELL, x0 - 0.31, lowest - 0.31, x1 + 0.31, tie + 0.66)
-    return tie + 0.78, x1
+    return tie + 0.78
 
 
 # ============================================================================
@@ -438,23 +439,8 @@ def build(output):
     cell.draw(Canvas(layout, bit))
     canvas = Canvas(layout, top)
 
-    # internal Metal4 lines join what the channels of one block share
-    shared = []
-    for name, placement in BLOCKS:
-        seen = {}
-        for kind in ("nmos", "pmos"):
-            for dev, _ in placement[kind]:
-                nets = (("VSS",) if kind == "nmos" else ("VDD",)) * 3 if dev.startswith("DUMMY") \
-                    else blocks[name][dev][:3]
-                for net in nets:
-                    seen.setdefault(net, set()).add(kind)
-        shared += [net for net, kinds in seen.items() if len(kinds) > 1 and net not in PORTS + shared]
-    names = PORTS + shared
-    lines = {net: snap(0.60 + LINE_PITCH * index) for index, net in enumerate(names)}
-    uses = {net: [] for net in names}
-
-    # periphery blocks
-    base, right = 0.0, 0.0
+    # rows of each block, as (left net, gate net, right net, w, l)
+    plans = []
     for name, placement in BLOCKS:
         rows = {}
         for kind in ("nmos", "pmos"):
@@ -469,8 +455,38 @@ def build(output):
                 if kind not in model:
                     sys.exit(f"column_slice: {dev} of {name} is not {kind}")
                 rows[kind].append((s, g, d, w, l) if flipped else (d, g, s, w, l))
-        base, edge = block(canvas, base, rows, lines, uses)
-        right = max(right, edge)
+        plans.append(rows)
+
+    # Metal4 lines: the ports, and what the two channels of one block share
+    places, shared = {}, []
+    for rows in plans:
+        kinds = {}
+        for kind in ("nmos", "pmos"):
+            for index, row in enumerate(rows[kind]):
+                x = FIRST_DEVICE + index * DEVICE_PITCH
+                for offset, net in enumerate(row[:3]):
+                    places.setdefault(net, []).append(x + offset * TERMINAL_PITCH)
+                    kinds.setdefault(net, set()).add(kind)
+        shared += [net for net, seen in kinds.items() if len(seen) > 1 and net not in PORTS + shared]
+    for x, net in cell.metal2_lines():
+        places[net].append(x)
+    names = PORTS + shared
+
+    # Each line goes to the free slot nearest the middle of what it joins,
+    # which keeps the Metal3 tracks short.
+    count = max(max(len(rows["nmos"]), len(rows["pmos"])) for rows in plans)
+    width = max(count * DEVICE_PITCH, (len(names) + 1) * LINE_PITCH) + 0.3
+    slots = [snap(0.60 + LINE_PITCH * index) for index in range(int((width - 0.6) / LINE_PITCH))]
+    lines = {}
+    for net in names:
+        middle = sum(places[net]) / len(places[net])
+        lines[net] = min((x for x in slots if x not in lines.values()), key=lambda x: abs(x - middle))
+    uses = {net: [] for net in names}
+
+    # periphery blocks
+    base = 0.0
+    for rows in plans:
+        base = block(canvas, base, rows, lines, uses, width)
 
     # bus from the array's Metal2 lines to the Metal4 lines
     array_base = snap(base + 0.21 + 0.10 + 3 * TRACK_PITCH + 1.0)
