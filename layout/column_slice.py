@@ -77,8 +77,7 @@ BLOCKS = [
     }),
 ]
 
-# Column ports other than the word lines, in the order of their Metal4 lines.
-# VSS keeps the two bitlines apart over the periphery.
+# Column ports other than the word lines, each labelled on its Metal4 line
 PORTS = ["BL", "VSS", "BLB", "VDD", "PCHB", "WREN", "Q", "RD", "SENSE", "QB", "DONE"]
 WORDS = 16
 
@@ -147,7 +146,7 @@ class Canvas:
         self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
     def via_stack(self, x, y, top):
-        """Vias from Metal1 up to Metal2, 3 or 4 at one place, with landing pads."""
+        """Vias from Metal1 up to Metal `top` (2 to 4) at one place, with landing pads."""
         cuts = [VIA1, VIA2, VIA3][:top - 1]
         for cut in cuts:
             self.square(cut, x, y, VIA_SIZE)
@@ -166,7 +165,7 @@ def contacts_along(length, start=0.0):
 # ============================================================================
 # Periphery device
 # ============================================================================
-def device(canvas, kind, x, edge, outward, w, l):
+def device(canvas, x, edge, outward, w, l):
     """One transistor with its gate pad and three Via1 landings toward the channel.
 
     x is the left diffusion column, edge the row edge on the channel side and
@@ -385,7 +384,7 @@ def block(canvas, base, rows, lines, uses, width):
         terminals = {net: [] for net in nets}
         x = FIRST_DEVICE
         for left, gate, right, w, l in devices:
-            columns, landing = device(canvas, "n" if outward < 0 else "p", x, edge, outward, w, l)
+            columns, landing = device(canvas, x, edge, outward, w, l)
             for net, column in zip((left, gate, right), columns):
                 terminals[net].append(column)
             x += DEVICE_PITCH
@@ -456,6 +455,9 @@ def build(output):
                     sys.exit(f"column_slice: {dev} of {name} is not {kind}")
                 rows[kind].append((s, g, d, w, l) if flipped else (d, g, s, w, l))
         plans.append(rows)
+        placed = [dev for kind in ("nmos", "pmos") for dev, _ in placement[kind] if not dev.startswith("DUMMY")]
+        if sorted(placed) != sorted(blocks[name]):
+            sys.exit(f"column_slice: the {name} rows must place each device of spice/{name}.sp once")
 
     # Metal4 lines: the ports, and what the two channels of one block share
     places, shared = {}, []
