@@ -39,6 +39,8 @@ sense enable is larger where the supply and the cell current are lowest.
 | spice/core.sp | decoder, array, replica and periphery, with estimated wire loads |
 | spice/wramlet.sp | top level: ctrl and core |
 | rtl/ctrl.sv | input registers and sequencer, synthesised by `make ctrl` |
+| layout/column_slice.py | drawn column slice, written by `make layout` |
+| layout/plot_slice.py | doc/column_slice.png, written by `make plot` |
 
 The pins are those of the specification (CK, CSN, WEN, OEN, SPD, A[3:0], D[15:0],
 DOUT[15:0], VDD, VSS). The top-level subcircuit brings the control logic's supply
@@ -49,10 +51,9 @@ to VDD in use.
 
 The table below gives each row of the specification with its worst figure, the
 corner where it occurs and its margin to the limit. Every figure is from the
-schematic (no layout is drawn yet), with the estimated wire loads written in
-spice/core.sp and spice/column.sp. All come from one `signoff run
-signoff/wramlet.toml` of the committed benches on this machine, six runs in
-parallel, and the CI run on a clean clone repeats them.
+schematic, with the estimated wire loads written in spice/core.sp. All come
+from one `signoff run signoff/wramlet.toml` of the committed benches on this
+machine, six runs in parallel, and the CI run on a clean clone repeats them.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 |---|---|---|---|---|---|
@@ -84,6 +85,25 @@ Every figure at every corner is in build/signoff/wramlet/spec/table.md after
 `signoff run`. The stretch rows are printed by `signoff run` and gate nothing.
 Rows not yet met, and parts not yet built, are listed in signoff/pending, which
 CI prints.
+
+The column slice (16 cells, precharge, write driver and sense amp) is drawn by
+layout/column_slice.py and judged by signoff/column_slice.toml. That
+configuration requires zero DRC errors and an LVS match, and runs the slice_rw
+bench on the extracted netlist at the five corners of the macro. The bench
+writes a 1 and a 0 into cells 0 and 15 and reads each back on Q, QB and DOUT.
+The figures of the last run are listed below, and doc/column_slice.png shows
+the drawing.
+
+| Figure | Value |
+|---|---|
+| Slice size | 21.22 um x 63.34 um (1344 um2) |
+| Bitcell size | 4.94 um x 1.53 um |
+| Extracted wiring of BL and BLB | 15.4 fF and 17.7 fF |
+| Extracted wiring, whole slice | 153.1 fF |
+| slice_rw read errors | 0 at tt, ss, ff, sf and fs |
+
+The macro's benches still load each bitline with the 12 fF estimate of
+spice/core.sp.
 
 ## 3. Simulator options
 
@@ -153,6 +173,7 @@ transistor models, and a fast-mode pattern run needs about 54,000 iterations.
 | sense_fast | tt / ss, sample 1 | 8.8 min / 9.1 min |
 | sense_lp | tt / ss, sample 1 | 9.7 min / 9.4 min |
 | cell_snm, cell_write | every corner, one sample | about 1 s |
+| slice_rw (extracted slice) | each corner | about 55 s |
 
 CI's wall time on a clean clone was 74.8 minutes on eight cores (458 CPU-minutes), against the 30 minute aim.
 
@@ -167,6 +188,10 @@ Build the sequencer netlist and the generated benches, then run the whole macro 
 the typical corner in both modes:
 
     make typical
+
+Draw the column slice and its picture (KLayout's Python module is needed):
+
+    make layout plot
 
 Run the tests of the project's own scripts (CI runs this):
 
