@@ -45,12 +45,14 @@ GRID = 0.005
 # ============================================================================
 # Rows are filled left to right; a device is (schematic name, flipped).
 # Flipped puts the source on the left. Blocks are stacked upwards from the
-# sense amp, so the precharge sits next to the array.
+# sense amp, so the bitline devices sit next to the array. Device names are
+# unique over the periphery schematics.
 DUMMY_N = "DUMMYN"
 DUMMY_P = "DUMMYP"
+PERIPHERY = ("precharge", "write_driver", "sense_amp")
 
 BLOCKS = [
-    ("sense_amp", {
+    {   # sense amp
         # The output inverters and isolation devices sit beside the latch
         # half that they load, so that the two latch nodes share little track.
         "nmos": [("XMNSA2", False), ("XMNSA1", False), ("XMNSAE", False),
@@ -65,17 +67,17 @@ BLOCKS = [
                  # Same mirrored halves and dummies for the restoring pair
                  ("XMPQB", False), ("XMPIBL", False), (DUMMY_P, False), ("XMPLBL", False),
                  ("XMPLBB", True), (DUMMY_P, False), ("XMPIBB", True), ("XMPQ", False)],
-    }),
-    ("write_driver", {
+    },
+    {   # write driver and precharge, one block to keep the bitlines short
         "nmos": [("XMNINV", False), ("XMNBLE", True), ("XMNBLD", True),
                  ("XMNBBD", False), ("XMNBBE", False)],
-        "pmos": [("XMPINV", False)],
-    }),
-    ("precharge", {
-        "nmos": [],
-        "pmos": [("XMPBL", False), ("XMPEQ", False), ("XMPBLB", True)],
-    }),
+        "pmos": [("XMPINV", False), ("XMPBL", False), ("XMPEQ", False), ("XMPBLB", True)],
+    },
 ]
+
+# Nets whose tracks lie next to the devices, so that their Metal2 drops are
+# shortest: the bitlines and the latch nodes, whose load slows a read
+NEAR_ROW = ["BL", "BLB", "LATCH", "LATCHB", "TAIL"]
 
 # Column ports other than the word lines, each labelled on its Metal4 line
 PORTS = ["BL", "VSS", "BLB", "VDD", "PCHB", "WREN", "Q", "RD", "SENSE", "QB", "DONE"]
@@ -365,6 +367,8 @@ def block(canvas, base, rows, lines, uses, width):
         return nets
 
     n_nets, p_nets = channel_nets(nmos), channel_nets(pmos)
+    for nets in (n_nets, p_nets):
+        nets.sort(key=lambda net: NEAR_ROW.index(net) if net in NEAR_ROW else len(NEAR_ROW))
 
     # substrate tie and its rail
     canvas.box(ACTIV, x0, base + 0.12, x1, base + 0.42)
@@ -427,9 +431,13 @@ def block(canvas, base, rows, lines, uses, width):
 # Column
 # ============================================================================
 def build(output):
-    blocks = {name: read_devices(ROOT / "spice" / f"{name}.sp")[name]
-              for name in ("bitcell", "precharge", "write_driver", "sense_amp")}
-    cell = Bitcell(blocks["bitcell"])
+    cell = Bitcell(read_devices(ROOT / "spice" / "bitcell.sp")["bitcell"])
+    devices = {}
+    for name in PERIPHERY:
+        found = read_devices(ROOT / "spice" / f"{name}.sp")[name]
+        if devices.keys() & found.keys():
+            sys.exit(f"column_slice: spice/{name}.sp repeats a device name of another block")
+        devices.update(found)
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -439,25 +447,26 @@ def build(output):
     canvas = Canvas(layout, top)
 
     # rows of each block, as (left net, gate net, right net, w, l)
-    plans = []
-    for name, placement in BLOCKS:
+    plans, placed = [], []
+    for placement in BLOCKS:
         rows = {}
         for kind in ("nmos", "pmos"):
             rows[kind] = []
             for dev, flipped in placement[kind]:
                 if dev.startswith("DUMMY"):
                     rail = "VSS" if kind == "nmos" else "VDD"
-                    model = blocks["sense_amp"]["XMNLBL" if kind == "nmos" else "XMPLBL"]
+                    model = devices["XMNLBL" if kind == "nmos" else "XMPLBL"]
                     rows[kind].append((rail, rail, rail, model[5], model[6]))
                     continue
-                d, g, s, _, model, w, l = blocks[name][dev]
+                d, g, s, _, model, w, l = devices[dev]
                 if kind not in model:
-                    sys.exit(f"column_slice: {dev} of {name} is not {kind}")
+                    sys.exit(f"column_slice: {dev} is not {kind}")
+                placed.append(dev)
                 rows[kind].append((s, g, d, w, l) if flipped else (d, g, s, w, l))
         plans.append(rows)
-        placed = [dev for kind in ("nmos", "pmos") for dev, _ in placement[kind] if not dev.startswith("DUMMY")]
-        if sorted(placed) != sorted(blocks[name]):
-            sys.exit(f"column_slice: the {name} rows must place each device of spice/{name}.sp once")
+
+    if sorted(placed) != sorted(devices):
+        sys.exit("column_slice: the rows must place each periphery device once")
 
     # Metal4 lines: the ports, and what the two channels of one block share
     places, shared = {}, []
@@ -481,7 +490,7 @@ def build(output):
     slots = [snap(0.60 + LINE_PITCH * index) for index in range(int((width - 0.6) / LINE_PITCH))]
     lines = {}
     for net in names:
-        middle = sum(places[net]) / len(places[net])
+        middle = sorted(places[net])[len(places[net]) // 2]
         lines[net] = min((x for x in slots if x not in lines.values()), key=lambda x: abs(x - middle))
     uses = {net: [] for net in names}
 
