@@ -96,10 +96,10 @@ the drawing.
 
 | Figure | Value |
 |---|---|
-| Slice size | 21.22 um x 63.34 um (1344 um2) |
+| Slice size | 21.22 um x 58.26 um (1236 um2) |
 | Bitcell size | 4.94 um x 1.53 um |
-| Extracted wiring of BL and BLB | 15.4 fF and 17.7 fF |
-| Extracted wiring, whole slice | 153.1 fF |
+| Extracted wiring of BL and BLB | 15.1 fF and 17.6 fF |
+| Extracted wiring, whole slice | 147.9 fF |
 | slice_rw read errors | 0 at tt, ss, ff, sf and fs |
 
 The macro's benches still load each bitline with the 12 fF estimate of
@@ -174,6 +174,7 @@ transistor models, and a fast-mode pattern run needs about 54,000 iterations.
 | sense_lp | tt / ss, sample 1 | 9.7 min / 9.4 min |
 | cell_snm, cell_write | every corner, one sample | about 1 s |
 | slice_rw (extracted slice) | each corner | about 55 s |
+| whole column_slice configuration | five corners, two cores | 2.6 min |
 
 CI's wall time on a clean clone was 74.8 minutes on eight cores (458 CPU-minutes), against the 30 minute aim.
 
