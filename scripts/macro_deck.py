@@ -304,7 +304,7 @@ def split_measures(word, read, tag, splits_file=None):
         bitline, other = ("bl", "blb") if high else ("blb", "bl")
         name = f"{tag}{column}"
         lines += [f"meas tran sae{name} when v(xdut.xcore.xcol{column}.xsa.sae)=$&half rise=1 td={ns(read)}",
-                  f"let difference{name} = v(xdut.xcore.xcol{column}.{bitline}) - v(xdut.xcore.xcol{column}.{other})",
+                  f"let difference{name} = v(xdut.xcore.{bitline}{column}) - v(xdut.xcore.{other}{column})",
                   f"meas tran split{name} find difference{name} at=$&sae{name}",
                   f"let least{tag} = min(least{tag}, split{name})"]
         if splits_file:
@@ -329,7 +329,7 @@ def sense_deck(name, title, period, spd, supply):
     stop = max(FIRST_EDGE + len(accesses) * period, 30e-9)
     lines, rises = netlist(name, title, accesses, period, spd, supply, stop, accuracy="edges", spd_from=spd_from)
     lines.insert(lines.index(".include ../spice/wramlet.sp"), f".param sense_supply = {{{supply}}}")
-    saved = [f"v(xdut.xcore.xcol{column}.bl) v(xdut.xcore.xcol{column}.blb) v(xdut.xcore.xcol{column}.xsa.sae)"
+    saved = [f"v(xdut.xcore.bl{column}) v(xdut.xcore.blb{column}) v(xdut.xcore.xcol{column}.xsa.sae)"
              for column in range(BITS)]
     # .save cards, since a save command would drop the sweep's own .save list
     lines += [".save v(vdd)", f".save v(xdut.xcore.wl{word})", *(f".save {probes}" for probes in saved),
