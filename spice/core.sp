@@ -7,10 +7,9 @@
 .include replica_wl_driver.sp
 
 * ---------------------------------------------------------------- bitline wire
-* Floorplan estimate: 16 cells of about 2.5 um and 20 um of periphery, so 60 um
-* of Metal2 at 0.2 fF/um. The data bitlines and RBL take this one value, so an
-* extracted figure that replaces it moves the replica with the columns.
-.param bitline_wire = 12f
+* Each data bitline and RBL take the extracted BL wiring of the drawn slice,
+* so the replica keeps pace with the columns.
+.include bitline_load.sp
 
 .subckt core RA0 RA1 RA2 RA3 RAB0 RAB1 RAB2 RAB3
 + RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
@@ -125,27 +124,26 @@ Xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PCHB WREN RD15 SENSE DONE Q15 QB15 BL15 BLB15 VDD VSS column
 
 * ---------------------------------------------------------------- bitline wire
-* The estimate of each data bitline, kept out of the column schematic
-Xcbl0   BL0  VSS cparasitic c={bitline_wire}
-Xcblb0  BLB0 VSS cparasitic c={bitline_wire}
-Xcbl1   BL1  VSS cparasitic c={bitline_wire}
-Xcblb1  BLB1 VSS cparasitic c={bitline_wire}
-Xcbl2   BL2  VSS cparasitic c={bitline_wire}
-Xcblb2  BLB2 VSS cparasitic c={bitline_wire}
-Xcbl3   BL3  VSS cparasitic c={bitline_wire}
-Xcblb3  BLB3 VSS cparasitic c={bitline_wire}
-Xcbl4   BL4  VSS cparasitic c={bitline_wire}
-Xcblb4  BLB4 VSS cparasitic c={bitline_wire}
-Xcbl5   BL5  VSS cparasitic c={bitline_wire}
-Xcblb5  BLB5 VSS cparasitic c={bitline_wire}
-Xcbl6   BL6  VSS cparasitic c={bitline_wire}
-Xcblb6  BLB6 VSS cparasitic c={bitline_wire}
-Xcbl7   BL7  VSS cparasitic c={bitline_wire}
-Xcblb7  BLB7 VSS cparasitic c={bitline_wire}
-Xcbl8   BL8  VSS cparasitic c={bitline_wire}
-Xcblb8  BLB8 VSS cparasitic c={bitline_wire}
-Xcbl9   BL9  VSS cparasitic c={bitline_wire}
-Xcblb9  BLB9 VSS cparasitic c={bitline_wire}
+Xcbl0   BL0   VSS cparasitic c={bitline_wire}
+Xcblb0  BLB0  VSS cparasitic c={bitline_wire}
+Xcbl1   BL1   VSS cparasitic c={bitline_wire}
+Xcblb1  BLB1  VSS cparasitic c={bitline_wire}
+Xcbl2   BL2   VSS cparasitic c={bitline_wire}
+Xcblb2  BLB2  VSS cparasitic c={bitline_wire}
+Xcbl3   BL3   VSS cparasitic c={bitline_wire}
+Xcblb3  BLB3  VSS cparasitic c={bitline_wire}
+Xcbl4   BL4   VSS cparasitic c={bitline_wire}
+Xcblb4  BLB4  VSS cparasitic c={bitline_wire}
+Xcbl5   BL5   VSS cparasitic c={bitline_wire}
+Xcblb5  BLB5  VSS cparasitic c={bitline_wire}
+Xcbl6   BL6   VSS cparasitic c={bitline_wire}
+Xcblb6  BLB6  VSS cparasitic c={bitline_wire}
+Xcbl7   BL7   VSS cparasitic c={bitline_wire}
+Xcblb7  BLB7  VSS cparasitic c={bitline_wire}
+Xcbl8   BL8   VSS cparasitic c={bitline_wire}
+Xcblb8  BLB8  VSS cparasitic c={bitline_wire}
+Xcbl9   BL9   VSS cparasitic c={bitline_wire}
+Xcblb9  BLB9  VSS cparasitic c={bitline_wire}
 Xcbl10  BL10  VSS cparasitic c={bitline_wire}
 Xcblb10 BLB10 VSS cparasitic c={bitline_wire}
 Xcbl11  BL11  VSS cparasitic c={bitline_wire}
