@@ -105,10 +105,11 @@ The table lists every finding and where it stands.
        higher than its estimate moves the access time and the split, while
        the replica keeps its estimate.
      - medium
-     - RBL and the data bitlines carry the same estimated wire load in the
-       schematic. When the column slice is drawn, its extracted bitline
-       capacitance must load RBL as well as the data bitlines.
-     - Open: the column slice is not drawn yet (listed in signoff/pending).
+     - The column slice is drawn and extracted. scripts/bitline_load.py sums
+       the extracted BL wiring (14.98 fF) into spice/bitline_load.sp, and
+       RBL and every data bitline of the macro's decks take that value.
+     - access_ss, split_fast and split_lp. The macro still simulates the
+       column schematic, not the extracted slice (listed in signoff/pending).
    * - D1
      - A low-power run at tt flipped an unselected cell within one step and
        read word 15 wrong, with WL15 below 1 mV.
@@ -128,21 +129,31 @@ The table lists every finding and where it stands.
      - The detector and the SAE gate take 86% of WL to SAE, so SPD's cell
        count barely moves sense enable.
      - high
-     - Not yet taken. The read timing is to be redesigned so that the
-       replica's discharge is a large share of WL to SAE.
-     - Open, listed in signoff/pending.
+     - Low-power mode fires 2 replica cells and fast mode 8, and the
+       three-inverter detector is one inverter on RBL. In the sense_fast run
+       at tt, 1.08 V, WL to SAE is 0.27 ns in fast mode and 0.45 ns in
+       low-power mode, with least splits of 521 mV and 877 mV.
+     - sense_fast prints both modes' WL to SAE time and least split at the
+       same corner and supply, and sense_lp its own at 0.95 V.
    * - D4
      - Every read swings the bitlines nearly to 0 V, because the word line
        ends about 0.5 ns after DONE.
      - medium
-     - Not yet taken. The word line is to end soon after the split.
-     - Open, listed in signoff/pending.
+     - WLEN is gated in the core by DONE and RREAD, three gates after DONE
+       instead of through the sequencer, and ignores DONE in a write. The
+       word line still ends after the bitlines have swung most of the way,
+       so the active-power margin was found in the sense amps (latch devices
+       at half their area, isolation and tail at half width) and in the
+       control buffers (fourfold instead of eightfold).
+     - active prints power_uw with read_pj and write_pj.
    * - D5
      - Fixed delay cells set CK to WLEN and SAE to LE, over budget at ss.
      - medium
-     - Not yet taken. WLEN and LE are to be timed from the events they wait
-       for.
-     - Open, listed in signoff/pending.
+     - WLEN follows act, a register clocked with the address flops, with no
+       delay cell. LE rises with DONE, because the output latch loads only
+       once its amp's Q or QB has risen. CK to WLEN is 0.82 ns at ss against
+       0.85 ns.
+     - access prints each stage beside its budget; rw_200mhz_stretch.
    * - D6
      - PWL times printed to four digits collapsed the pin edges past 1 us.
      - medium
@@ -158,6 +169,7 @@ The table lists every finding and where it stands.
    * - D8
      - A write after a read at ss can fire the replica for about 0.1 ns.
      - medium
-     - Not yet taken. The replica's read select is to come from the
-       registered WEN, wired like an address bit.
-     - Open, listed in signoff/pending.
+     - RREAD, the registered WEN from a flop of the address registers' kind,
+       is the replica predecoders' address bit, and the word-line stop of D4
+       ignores DONE while RREAD is low.
+     - macro_fast and macro_lp at ss and sf, which write after reads.

@@ -5,16 +5,17 @@
 
 * ---------------------------------------------------------------- sense enable
 * SAE is made here from SENSE and DONE, one gate after the replica.
-* NAND2 sized for the SAE inverter and the isolation gate
+* NAND2 sized for the SAE inverter and the isolation gate, small because
+* DONE drives 16 of them
 * DONE comes last, so it takes the device next to the output
-XMNSA1 SAEB   DONE   SAEMID VSS sg13_lv_nmos w=1.0u  l=0.13u ng=1 as=0.29p   ad=0.29p   ps=2.58u pd=2.58u
-XMNSA2 SAEMID SENSE  VSS    VSS sg13_lv_nmos w=1.0u  l=0.13u ng=1 as=0.29p   ad=0.29p   ps=2.58u pd=2.58u
-XMPSA1 SAEB   SENSE  VDD    VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
-XMPSA2 SAEB   DONE   VDD    VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+XMNSA1 SAEB   DONE   SAEMID VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+XMNSA2 SAEMID SENSE  VSS    VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+XMPSA1 SAEB   SENSE  VDD    VDD sg13_lv_pmos w=0.4u  l=0.13u ng=1 as=0.116p  ad=0.116p  ps=1.38u pd=1.38u
+XMPSA2 SAEB   DONE   VDD    VDD sg13_lv_pmos w=0.4u  l=0.13u ng=1 as=0.116p  ad=0.116p  ps=1.38u pd=1.38u
 
-* SAE inverter, drives the tail gate
-XMNSAE SAE    SAEB   VSS    VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
-XMPSAE SAE    SAEB   VDD    VDD sg13_lv_pmos w=1.2u  l=0.13u ng=1 as=0.348p  ad=0.348p  ps=2.98u pd=2.98u
+* SAE inverter, drives the tail and the isolation gate
+XMNSAE SAE    SAEB   VSS    VSS sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.116p  ad=0.116p  ps=1.38u pd=1.38u
+XMPSAE SAE    SAEB   VDD    VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 as=0.232p  ad=0.232p  ps=2.18u pd=2.18u
 
 * ---------------------------------------------------------------- isolation
 * ISO is SAE or WREN, so a write never reaches the latch.
@@ -24,10 +25,10 @@ XMPWRI WRENB  WREN   VDD    VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.087p  ad=
 
 * NAND2 of SAEB and WRENB, in step with the SAE inverter
 * 0.18 um PMOS, a third of the idle leakage of 0.13 um
-XMNIS1 ISO    SAEB   ISOMID VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
-XMNIS2 ISOMID WRENB  VSS    VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
-XMPIS1 ISO    SAEB   VDD    VDD sg13_lv_pmos w=0.6u  l=0.18u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
-XMPIS2 ISO    WRENB  VDD    VDD sg13_lv_pmos w=0.6u  l=0.18u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+XMNIS1 ISO    SAEB   ISOMID VSS sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.116p  ad=0.116p  ps=1.38u pd=1.38u
+XMNIS2 ISOMID WRENB  VSS    VSS sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.116p  ad=0.116p  ps=1.38u pd=1.38u
+XMPIS1 ISO    SAEB   VDD    VDD sg13_lv_pmos w=0.4u  l=0.18u ng=1 as=0.116p  ad=0.116p  ps=1.38u pd=1.38u
+XMPIS2 ISO    WRENB  VDD    VDD sg13_lv_pmos w=0.4u  l=0.18u ng=1 as=0.116p  ad=0.116p  ps=1.38u pd=1.38u
 
 * isolation PMOS, pass a bitline near VDD to the latch
 * 0.5 um, the latch node is charged through them in every read
