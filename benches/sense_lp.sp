@@ -6,6 +6,7 @@ sense_lp whole macro
 
 * ---------------------------------------------------------------- macro
 .param sense_supply = {vdd_lp}
+.param sense_start = 108n
 .include ../spice/wramlet.sp
 Xdut ck csn wen oen spd a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
@@ -90,6 +91,17 @@ Rd15 d15_pin d15 100
 .option klu rshunt=1e12
 .tran 20p 204n 0 0.5n uic
 
+* ---------------------------------------------------------------- common mode at sense enable
+Bso_track so_track 0 V=(v(xdut.xcore.bl0) + v(xdut.xcore.blb0) + v(xdut.xcore.bl1) + v(xdut.xcore.blb1) + v(xdut.xcore.bl2) + v(xdut.xcore.blb2) + v(xdut.xcore.bl3) + v(xdut.xcore.blb3) + v(xdut.xcore.bl4) + v(xdut.xcore.blb4) + v(xdut.xcore.bl5) + v(xdut.xcore.blb5) + v(xdut.xcore.bl6) + v(xdut.xcore.blb6) + v(xdut.xcore.bl7) + v(xdut.xcore.blb7) + v(xdut.xcore.bl8) + v(xdut.xcore.blb8) + v(xdut.xcore.bl9) + v(xdut.xcore.blb9) + v(xdut.xcore.bl10) + v(xdut.xcore.blb10) + v(xdut.xcore.bl11) + v(xdut.xcore.blb11) + v(xdut.xcore.bl12) + v(xdut.xcore.blb12) + v(xdut.xcore.bl13) + v(xdut.xcore.blb13) + v(xdut.xcore.bl14) + v(xdut.xcore.blb14) + v(xdut.xcore.bl15) + v(xdut.xcore.blb15))/32
+Bso_sae so_sae 0 V=v(xdut.xcore.xcol0.xsa.sae)
+Dso_peak so_sae so_peak so_ideal
+Cso_peak so_peak 0 1p
+Bso_gate so_gate 0 V={vdd_lp/2} - v(so_peak)
+Sso_hold so_track so_common so_gate 0 so_switch
+Cso_common so_common 0 1p
+.model so_ideal d(is=1e-12 n=0.1)
+.model so_switch sw vt=0 vh=0.01 ron=100 roff=1e15
+
 .save v(vdd)
 .save v(xdut.xcore.wl5)
 .save v(xdut.xcore.bl0) v(xdut.xcore.blb0) v(xdut.xcore.xcol0.xsa.sae)
@@ -108,10 +120,15 @@ Rd15 d15_pin d15 100
 .save v(xdut.xcore.bl13) v(xdut.xcore.blb13) v(xdut.xcore.xcol13.xsa.sae)
 .save v(xdut.xcore.bl14) v(xdut.xcore.blb14) v(xdut.xcore.xcol14.xsa.sae)
 .save v(xdut.xcore.bl15) v(xdut.xcore.blb15) v(xdut.xcore.xcol15.xsa.sae)
+.save v(so_common)
 .control
+set so_start = 1.08e-07
 run
 meas tran supply find v(vdd) at=4n
 let half = supply/2
+meas tran common find v(so_common) at=108n
+let common_mv = common*1e3
+echo "common_mv = $&common_mv"
 echo "* bitline splits at sense enable, volts" > splits.txt
 meas tran t_wl when v(xdut.xcore.wl5)=$&half rise=1 td=104n
 meas tran t_sae when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=104n

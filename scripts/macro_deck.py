@@ -326,15 +326,34 @@ def sense_deck(name, title, period, spd, supply):
         accesses.append(("read", word, 0))
         spd_from = {3: 0}
     accesses.append(("idle", 0, 0))
-    stop = max(FIRST_EDGE + len(accesses) * period, 30e-9)
+    # the offset sweep starts once the first read has passed sense enable
+    sweep_start = FIRST_EDGE + 2 * period + 4e-9
+    stop = max(FIRST_EDGE + len(accesses) * period, sweep_start + 30e-9)
     lines, rises = netlist(name, title, accesses, period, spd, supply, stop, accuracy="edges", spd_from=spd_from)
-    lines.insert(lines.index(".include ../spice/wramlet.sp"), f".param sense_supply = {{{supply}}}")
+    at = lines.index(".include ../spice/wramlet.sp")
+    lines[at:at] = [f".param sense_supply = {{{supply}}}", f".param sense_start = {ns(sweep_start)}"]
+    # The sweep's common mode is the mean of the 16 bitline pairs, tracked
+    # until column 0's SAE first rises and then held. These are bench parts:
+    # the B sources draw no current from the macro.
+    mean = " + ".join(f"v(xdut.xcore.bl{column}) + v(xdut.xcore.blb{column})" for column in range(BITS))
+    lines += ["* ---------------------------------------------------------------- common mode at sense enable",
+              f"Bso_track so_track 0 V=({mean})/{2 * BITS}",
+              "Bso_sae so_sae 0 V=v(xdut.xcore.xcol0.xsa.sae)",
+              "Dso_peak so_sae so_peak so_ideal",
+              "Cso_peak so_peak 0 1p",
+              f"Bso_gate so_gate 0 V={{{supply}/2}} - v(so_peak)",
+              "Sso_hold so_track so_common so_gate 0 so_switch",
+              "Cso_common so_common 0 1p",
+              ".model so_ideal d(is=1e-12 n=0.1)",
+              ".model so_switch sw vt=0 vh=0.01 ron=100 roff=1e15", ""]
     saved = [f"v(xdut.xcore.bl{column}) v(xdut.xcore.blb{column}) v(xdut.xcore.xcol{column}.xsa.sae)"
              for column in range(BITS)]
     # .save cards, since a save command would drop the sweep's own .save list
     lines += [".save v(vdd)", f".save v(xdut.xcore.wl{word})", *(f".save {probes}" for probes in saved),
-              ".control", "run",
+              ".save v(so_common)", ".control", f"set so_start = {sweep_start:.7g}", "run",
               f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}", "let half = supply/2",
+              f"meas tran common find v(so_common) at={ns(sweep_start)}", "let common_mv = common*1e3",
+              'echo "common_mv = $&common_mv"',
               "echo \"* bitline splits at sense enable, volts\" > splits.txt"]
     lines += split_measures(word, rises[2], "", "splits.txt")
     lines += ['echo "wl_sae_ns = $&wl_sae"', 'echo "split_mv = $&split_mv"']

@@ -18,7 +18,6 @@ DONE_NS       = 0.5
 STROBE_NS     = 1.1
 RELEASE_NS    = 1.2
 EDGE_NS       = 0.08
-COMMON_MV     = -40
 
 BANNER = """\
 * ============================================================================
@@ -31,12 +30,12 @@ def level_mv(index):
     return LEVELS_MV[index]
 
 
-def staircase(sign):
-    """PWL points of one bitline source, sign +1 for BL and -1 for BLB."""
+def staircase():
+    """PWL points of half the differential input, BL above the common mode."""
     points = []
     for index in range(LEVELS):
         edge = START_NS + (index - 1) * PERIOD_NS + RELEASE_NS
-        value = "{sense_common %+g}" % (sign * level_mv(index) / 2000.0)
+        value = "%g" % (level_mv(index) / 2000.0)
         if index == 0:
             points.append("0 %s" % value)
         else:
@@ -62,26 +61,31 @@ def pwl(name, plus, points):
     lines = ["%s %s 0 PWL(" % (name, plus)]
     for position in range(0, len(points), 4):
         lines.append("+ " + "  ".join(points[position:position + 4]))
-    lines[-1] += ")"
+    lines[-1] += ") td={sense_start}"
     return lines
 
 
 def fragment():
     end_ns = START_NS + LEVELS * PERIOD_NS
     out = [BANNER.rstrip("\n"), ""]
-    out += ["* The including deck sets sense_supply, runs the transient to at least",
-            "* %.1f ns in its own .control block, and includes this file after that" % end_ns,
-            "* block, because the sampling below must follow the transient.",
+    out += ["* The including deck sets sense_supply and sense_start, drives node",
+            "* so_common with the bitline common mode at sense enable, sets the",
+            "* control variable so_start to sense_start in seconds, runs the transient",
+            "* to at least sense_start + %.1f ns in its own .control block, and" % end_ns,
+            "* includes this file after that block, because the sampling below must",
+            "* follow the transient.",
             "* Written by scripts/sense_offsets_gen.py.",
             ""]
     out += ["* ---------------------------------------------------------------- stimulus",
             "* %d levels from %d mV to %d mV, one sense cycle each" % (LEVELS, LEVELS_MV[0], LEVELS_MV[-1]),
             "* SENSE is held high and DONE strobes, so SAE follows DONE alone.",
             "* Each level starts as the previous DONE falls, to save time steps.",
-            ".param sense_common = {sense_supply %+g}" % (COMMON_MV / 1000.0),
+            "* Both inputs sit either side of so_common, the common mode of the",
+            "* macro's bitlines at its own sense enable.",
             "VSO_VDD so_vdd 0 {sense_supply}"]
-    out += pwl("VSO_BL", "so_bl_source", staircase(+1))
-    out += pwl("VSO_BLB", "so_blb_source", staircase(-1))
+    out += pwl("VSO_HALF", "so_half", staircase())
+    out += ["BSO_BL so_bl_source 0 V=v(so_common)+v(so_half)",
+            "BSO_BLB so_blb_source 0 V=v(so_common)-v(so_half)"]
     out += ["VSO_SENSE so_sense_source 0 {sense_supply}"]
     out += pwl("VSO_DONE", "so_done_source", pulses(DONE_NS, RELEASE_NS))
     out += ["VSO_WREN so_wren_source 0 0",
@@ -112,7 +116,7 @@ def fragment():
             "* Q less QB of every amp at each level's strobe, one row a level",
             ".control",
             "set so_run = $curplot",
-            "let so_strobe = vector(%d) * %gn + %gn" % (LEVELS, PERIOD_NS, START_NS + STROBE_NS),
+            "let so_strobe = vector(%d) * %gn + %gn + $so_start" % (LEVELS, PERIOD_NS, START_NS + STROBE_NS),
             "setplot new",
             "let time = {$so_run}.so_strobe",
             "setscale time",
