@@ -9,7 +9,7 @@ CELL_SPICE  := $(STDCELL)/spice/sg13g2_stdcell.spice
 CELL_VLOG   := $(STDCELL)/verilog/sg13g2_stdcell.v
 CTRL_DIR    := build/ctrl
 
-.PHONY: all ctrl decks ctrl-sim test typical layout plot
+.PHONY: all ctrl decks ctrl-sim test typical layout plot bitline-load
 
 all: ctrl decks layout
 
@@ -45,6 +45,12 @@ layout: $(SLICE_GDS)
 
 $(SLICE_GDS): layout/column_slice.py spice/bitcell.sp spice/precharge.sp spice/write_driver.sp spice/sense_amp.sp
 	$(PYTHON_EXE) layout/column_slice.py -o $@
+
+# The replica's wire load follows the drawn slice; run after a layout change
+# and commit the result.
+bitline-load: $(SLICE_GDS) scripts/bitline_load.py
+	signoff extract signoff/column_slice.toml column
+	python3 scripts/bitline_load.py build/extracted/column.spice -o spice/bitline_load.sp
 
 plot: doc/column_slice.png
 

@@ -92,7 +92,7 @@ Rd15 d15_pin d15 100
 .tran 20p 58n 0 0.5n uic
 
 * ---------------------------------------------------------------- common mode at sense enable
-Bso_track so_track 0 V=(v(xdut.xcore.bl0) + v(xdut.xcore.blb0) + v(xdut.xcore.bl1) + v(xdut.xcore.blb1) + v(xdut.xcore.bl2) + v(xdut.xcore.blb2) + v(xdut.xcore.bl3) + v(xdut.xcore.blb3) + v(xdut.xcore.bl4) + v(xdut.xcore.blb4) + v(xdut.xcore.bl5) + v(xdut.xcore.blb5) + v(xdut.xcore.bl6) + v(xdut.xcore.blb6) + v(xdut.xcore.bl7) + v(xdut.xcore.blb7) + v(xdut.xcore.bl8) + v(xdut.xcore.blb8) + v(xdut.xcore.bl9) + v(xdut.xcore.blb9) + v(xdut.xcore.bl10) + v(xdut.xcore.blb10) + v(xdut.xcore.bl11) + v(xdut.xcore.blb11) + v(xdut.xcore.bl12) + v(xdut.xcore.blb12) + v(xdut.xcore.bl13) + v(xdut.xcore.blb13) + v(xdut.xcore.bl14) + v(xdut.xcore.blb14) + v(xdut.xcore.bl15) + v(xdut.xcore.blb15))/32
+Bso_track so_track 0 V=(max(v(xdut.xcore.bl0), v(xdut.xcore.blb0)) + max(v(xdut.xcore.bl1), v(xdut.xcore.blb1)) + max(v(xdut.xcore.bl2), v(xdut.xcore.blb2)) + max(v(xdut.xcore.bl3), v(xdut.xcore.blb3)) + max(v(xdut.xcore.bl4), v(xdut.xcore.blb4)) + max(v(xdut.xcore.bl5), v(xdut.xcore.blb5)) + max(v(xdut.xcore.bl6), v(xdut.xcore.blb6)) + max(v(xdut.xcore.bl7), v(xdut.xcore.blb7)) + max(v(xdut.xcore.bl8), v(xdut.xcore.blb8)) + max(v(xdut.xcore.bl9), v(xdut.xcore.blb9)) + max(v(xdut.xcore.bl10), v(xdut.xcore.blb10)) + max(v(xdut.xcore.bl11), v(xdut.xcore.blb11)) + max(v(xdut.xcore.bl12), v(xdut.xcore.blb12)) + max(v(xdut.xcore.bl13), v(xdut.xcore.blb13)) + max(v(xdut.xcore.bl14), v(xdut.xcore.blb14)) + max(v(xdut.xcore.bl15), v(xdut.xcore.blb15)))/16 - 0.03
 Bso_sae so_sae 0 V=v(xdut.xcore.xcol0.xsa.sae)
 Dso_peak so_sae so_peak so_ideal
 Cso_peak so_peak 0 1p

@@ -145,3 +145,22 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    transistor netlist the NOR of CK is a gate faster than the flop's clock to
    Q. The flag is again a plain register that synthesis maps, so the check
    orders the events as the netlist does.
+
+4.13 Active power of the extracted slice
+   With the drawn column in all 16 places of the macro, the active bench at
+   tt gave 379.5 uW against 250 uW, and DONE to SAE at ss grew from 0.16 ns
+   to 0.43 ns. The first drawing spread the periphery over 21 um against the
+   cell's 4.94 um, so each sense-amp node carried 8 fF to 13 fF of wire and
+   WREN 11 fF in every column, all switched in every cycle. The macro
+   simulates the column schematic, with the extracted BL wiring on every
+   bitline and on RBL, until the periphery is drawn compact.
+
+4.14 Offsets at the mean bitline level never switched
+   The first take of the common mode for the offset sweep held the mean of
+   both bitlines of all 16 columns at sense enable, 589 mV at tt and 0.95 V.
+   There both latch nodes start near the NMOS threshold, the PMOS of the
+   latch barely conduct, and no amp changed its decision within 60 mV, so
+   offsets.py stopped. The amps never decide there: a split as small as an
+   offset arrives with both bitlines near the undischarged level. The sweep
+   now sits 30 mV below the mean level of the undischarged bitlines at the
+   read's own sense enable.

@@ -332,12 +332,15 @@ def sense_deck(name, title, period, spd, supply):
     lines, rises = netlist(name, title, accesses, period, spd, supply, stop, accuracy="edges", spd_from=spd_from)
     at = lines.index(".include ../spice/wramlet.sp")
     lines[at:at] = [f".param sense_supply = {{{supply}}}", f".param sense_start = {ns(sweep_start)}"]
-    # The sweep's common mode is the mean of the 16 bitline pairs, tracked
-    # until column 0's SAE first rises and then held. These are bench parts:
-    # the B sources draw no current from the macro.
-    mean = " + ".join(f"v(xdut.xcore.bl{column}) + v(xdut.xcore.blb{column})" for column in range(BITS))
+    # A split just at an amp's offset arrives with one bitline where the
+    # undischarged bitlines are at sense enable and the other a little below.
+    # That level is the mean of the 16 higher bitlines, tracked until column
+    # 0's SAE first rises and then held, and the sweep's common mode is 30 mV
+    # below it, so that its widest step reaches it. These are bench parts: the
+    # B sources draw no current from the macro.
+    high = " + ".join(f"max(v(xdut.xcore.bl{column}), v(xdut.xcore.blb{column}))" for column in range(BITS))
     lines += ["* ---------------------------------------------------------------- common mode at sense enable",
-              f"Bso_track so_track 0 V=({mean})/{2 * BITS}",
+              f"Bso_track so_track 0 V=({high})/{BITS} - 0.03",
               "Bso_sae so_sae 0 V=v(xdut.xcore.xcol0.xsa.sae)",
               "Dso_peak so_sae so_peak so_ideal",
               "Cso_peak so_peak 0 1p",

@@ -7,19 +7,24 @@ a fast mode (1.08 V to 1.32 V, 100 MHz) or a low-power mode (0.95 V to 1.05 V,
 20 MHz), and the macro enters standby with CSN high and the clock stopped.
 
 Read timing comes from a replica column. Its replica cells discharge a replica
-bitline that is loaded like a data bitline, and the DONE signal that it makes
-enables the sense amplifiers through one local gate in each amp. SPD sets how many
-replica cells fire (8 in fast mode, 4 in low-power mode), so the bitline split at
-sense enable is larger where the supply and the cell current are lowest.
+bitline (RBL) that is loaded like a data bitline, one inverter on RBL makes
+DONE, and DONE enables the sense amplifiers through one local gate in each amp.
+SPD sets how many replica cells fire (8 in fast mode, 2 in low-power mode). The
+replica's discharge is then most of the time from word line to sense enable in
+low-power mode, so sense enable comes later and the bitline split is larger
+where the supply and the cell current are lowest. DONE also ends the word line
+of a read through a gate in the core, and the output latch enable rises with
+DONE. The word-line enable follows the cycle register, which is clocked with
+the address registers, so no fixed delay cell sits in the access path.
 
 ## 1. Block diagram
 
 ```
  CK CSN WEN SPD A D ─► ctrl (registers + sequencer, sg13g2_stdcell) ◄──────────── DONE
-                          │ RA/RAB  RD  RSPD  PCHB WLEN WREN SENSE LE               │
+                          │ RA/RAB  RD  RSPD RREAD  PCHB WLEN WREN SENSE LE         │
                           ▼                                                         │
  RA/RAB ─► predecoders 2:4 ×2 ─► NAND2 + inverter word-line drivers ×16 ─► array 16×16
- WLEN RSPD ─► replica word-line driver ─► replica column (RBL, 8 or 4 cells) ─► DONE
+ WLEN RSPD RREAD ─► replica word-line driver ─► replica column (RBL, 8 or 2 cells) ─► DONE
  bitlines ─► precharge, write driver (RD, WREN), sense amp (SENSE·DONE) ─► output latch (LE) ─► DOUT (OEN)
 ```
 
@@ -36,7 +41,8 @@ sense enable is larger where the supply and the cell current are lowest.
 | spice/sense_amp.sp | cross-coupled latch, local SAE = SENSE·DONE, PMOS isolation |
 | spice/output_driver.sp | output latch loaded by LE, tri-state driver for 20 fF |
 | spice/column.sp | one bit column: 16 cells, precharge, write driver, sense amp |
-| spice/core.sp | decoder, array, replica and periphery, with estimated wire loads |
+| spice/core.sp | decoder, array, replica, periphery and the word-line stop, with estimated wire loads |
+| spice/bitline_load.sp | extracted BL wiring of the slice, written by scripts/bitline_load.py |
 | spice/wramlet.sp | top level: ctrl and core |
 | rtl/ctrl.sv | input registers and sequencer, synthesised by `make ctrl` |
 | layout/column_slice.py | drawn column slice, written by `make layout` |
