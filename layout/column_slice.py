@@ -52,20 +52,22 @@ DUMMY_P = "DUMMYP"
 PERIPHERY = ("precharge", "write_driver", "sense_amp")
 
 BLOCKS = [
-    {   # sense amp
-        # The output inverters and isolation devices sit beside the latch
-        # half that they load, so that the two latch nodes share little track.
-        "nmos": [("XMNSA2", False), ("XMNSA1", False), ("XMNSAE", False),
-                 ("XMNWRI", False), ("XMNIS2", False), ("XMNIS1", False),
-                 # Latch pair as mirrored halves, sources (TAIL) meeting in
-                 # the middle, with a shorted dummy on each outer side so
-                 # that both devices see the same neighbours.
-                 ("XMNQB", False), (DUMMY_N, False), ("XMNLBL", False), ("XMNLBB", True),
+    {   # sense enable and isolation gates
+        # Each PMOS sits over the NMOS of its gate, so a gate net drops
+        # straight down from one channel track to the next.
+        "nmos": [("XMNSA2", True), ("XMNSA1", True), ("XMNSAE", True),
+                 ("XMNIS1", False), ("XMNIS2", False), ("XMNWRI", False)],
+        "pmos": [("XMPSA1", True), ("XMPSA2", False), ("XMPSAE", True),
+                 ("XMPIS1", True), ("XMPIS2", False), ("XMPWRI", False)],
+    },
+    {   # latch, isolation and outputs
+        # Latch pair as mirrored halves, sources (TAIL) meeting in the
+        # middle, with a shorted dummy on each outer side so that both
+        # devices see the same neighbours and the offset stays small.
+        "nmos": [("XMNQB", False), (DUMMY_N, False), ("XMNLBL", False), ("XMNLBB", True),
                  (DUMMY_N, False), ("XMNQ", False), ("XMNTL", False)],
-        "pmos": [("XMPSA1", False), ("XMPSA2", False), ("XMPSAE", False),
-                 ("XMPWRI", False), ("XMPIS1", False), ("XMPIS2", False),
-                 # Same mirrored halves and dummies for the restoring pair
-                 ("XMPQB", False), ("XMPIBL", False), (DUMMY_P, False), ("XMPLBL", False),
+        # same mirrored halves and dummies for the restoring pair
+        "pmos": [("XMPQB", False), ("XMPIBL", False), (DUMMY_P, False), ("XMPLBL", False),
                  ("XMPLBB", True), (DUMMY_P, False), ("XMPIBB", True), ("XMPQ", False)],
     },
     {   # write driver and precharge, one block to keep the bitlines short
@@ -95,6 +97,7 @@ DEVICE_PITCH = 2 * TERMINAL_PITCH + DEVICE_GAP
 FIRST_DEVICE = 0.60     # left diffusion column of the first device in a row
 TRACK_PITCH = 0.42
 FIRST_TRACK = 0.95      # from the row edge to the first track centre
+TRACK_END_SPACE = 0.25  # between two runs on one track
 LINE_PITCH = 0.50       # Metal4 lines
 
 
@@ -338,11 +341,14 @@ def array_ties(canvas, cell, base, down):
 # ============================================================================
 # Periphery block
 # ============================================================================
-def metal3_line(canvas, xs, y):
-    """A track through the given via centres, at least long enough for M3.d."""
+def metal3_span(xs):
+    """Ends of a track through the given via centres, at least long enough for M3.d."""
     left, right = min(xs) - 0.145, max(xs) + 0.145
-    if right - left < 0.75:
-        right = left + 0.75
+    return left, max(right, left + 0.75)
+
+
+def metal3_line(canvas, xs, y):
+    left, right = metal3_span(xs)
     canvas.box(METAL3, left, y - 0.10, right, y + 0.10)
 
 
@@ -358,17 +364,35 @@ def block(canvas, base, rows, lines, uses, width):
     x0 = 0.30
     x1 = x0 + width
 
-    def channel_nets(devices):
-        nets = []
-        for left, gate, right, _, _ in devices:
-            for net in (left, gate, right):
-                if net not in nets:
-                    nets.append(net)
-        return nets
+    def channel_tracks(devices):
+        """Track index of each net in the channel of a row.
 
-    n_nets, p_nets = channel_nets(nmos), channel_nets(pmos)
-    for nets in (n_nets, p_nets):
-        nets.sort(key=lambda net: NEAR_ROW.index(net) if net in NEAR_ROW else len(NEAR_ROW))
+        Nets whose Metal3 runs do not overlap share a track, which keeps the
+        channel shallow and the Metal2 drops short.
+        """
+        spans = {}
+        for index, (left, gate, right, _, _) in enumerate(devices):
+            x = FIRST_DEVICE + index * DEVICE_PITCH
+            for offset, net in enumerate((left, gate, right)):
+                spans.setdefault(net, []).append(x + offset * TERMINAL_PITCH)
+        order = sorted(spans, key=lambda net: (NEAR_ROW.index(net) if net in NEAR_ROW else len(NEAR_ROW),
+                                               min(spans[net])))
+        tracks, taken = {}, []
+        for net in order:
+            xs = spans[net] + ([lines[net]] if net in lines else [])
+            low, high = metal3_span(xs)
+            for index, runs in enumerate(taken):
+                if all(high + TRACK_END_SPACE <= a or b + TRACK_END_SPACE <= low for a, b in runs):
+                    break
+            else:
+                index = len(taken)
+                taken.append([])
+            taken[index].append((low, high))
+            tracks[net] = index
+        return tracks, len(taken)
+
+    n_tracks, n_count = channel_tracks(nmos)
+    p_tracks, p_count = channel_tracks(pmos)
 
     # substrate tie and its rail
     canvas.box(ACTIV, x0, base + 0.12, x1, base + 0.42)
@@ -379,20 +403,20 @@ def block(canvas, base, rows, lines, uses, width):
     canvas.via_stack(lines["VSS"], base + 0.27, 4)
     uses["VSS"].append(base + 0.27)
 
-    n_edge = base + 0.80 + FIRST_TRACK + TRACK_PITCH * max(len(n_nets) - 1, 0)
+    n_edge = base + 0.80 + FIRST_TRACK + TRACK_PITCH * max(n_count - 1, 0)
     wn = max([d[3] for d in nmos], default=0.0)
     wp = max([d[3] for d in pmos], default=0.0)
     p_edge = n_edge + max(wn, 0.30) + 0.75 + wp
 
-    def row(devices, edge, outward, nets):
-        terminals = {net: [] for net in nets}
+    def row(devices, edge, outward, tracks):
+        terminals = {net: [] for net in tracks}
         x = FIRST_DEVICE
         for left, gate, right, w, l in devices:
             columns, landing = device(canvas, x, edge, outward, w, l)
             for net, column in zip((left, gate, right), columns):
                 terminals[net].append(column)
             x += DEVICE_PITCH
-        for index, net in enumerate(nets):
+        for net, index in tracks.items():
             track = edge + outward * (FIRST_TRACK + TRACK_PITCH * index)
             xs = terminals[net]
             for column in xs:
@@ -406,8 +430,8 @@ def block(canvas, base, rows, lines, uses, width):
             metal3_line(canvas, xs, track)
 
     if nmos:
-        row(nmos, n_edge, -1, n_nets)
-    row(pmos, p_edge, +1, p_nets)
+        row(nmos, n_edge, -1, n_tracks)
+    row(pmos, p_edge, +1, p_tracks)
 
     # wells of the PMOS row
     lowest = p_edge - wp
@@ -416,7 +440,7 @@ def block(canvas, base, rows, lines, uses, width):
                p_edge + 0.45)
 
     # NWell tie and its rail
-    tie = p_edge + FIRST_TRACK + TRACK_PITCH * max(len(p_nets) - 1, 0) + 0.25
+    tie = p_edge + FIRST_TRACK + TRACK_PITCH * max(p_count - 1, 0) + 0.25
     canvas.box(ACTIV, x0, tie + 0.12, x1, tie + 0.42)
     for cx in contacts_along(x1 - x0, x0)[::2]:
         canvas.square(CONT, cx, tie + 0.27, CONT_SIZE)
