@@ -171,7 +171,7 @@ def contacts_along(length, start=0.0):
 # Periphery device
 # ============================================================================
 def device(canvas, x, edge, outward, w, l):
-    """One transistor with its gate pad and three Via1 landings toward the channel.
+    """One transistor with its gate pad and terminal landings toward the channel.
 
     x is the left diffusion column, edge the row edge on the channel side and
     outward -1 when the channel lies below. Returns the x of the left, gate and
@@ -204,10 +204,7 @@ def device(canvas, x, edge, outward, w, l):
             canvas.square(CONT, column, y(row), CONT_SIZE)
         canvas.box(METAL1, column - 0.105, y(-0.60), column + 0.105, y(rows[-1] + 0.13))
 
-    landing = y(-0.455)
-    for column in (x, gate_x, right_x):
-        canvas.square(VIA1, column, landing, VIA_SIZE)
-    return (x, gate_x, right_x), landing
+    return (x, gate_x, right_x), y(-0.455)
 
 
 # ============================================================================
@@ -352,47 +349,74 @@ def metal3_line(canvas, xs, y):
     canvas.box(METAL3, left, y - 0.10, right, y + 0.10)
 
 
+def row_terminals(devices, rail):
+    """x of each terminal column of a row, by net, leaving out the rail."""
+    terminals = {}
+    for index, (left, gate, right, _, _) in enumerate(devices):
+        x = FIRST_DEVICE + index * DEVICE_PITCH
+        for offset, net in enumerate((left, gate, right)):
+            if net != rail:
+                terminals.setdefault(net, []).append(snap(x + offset * TERMINAL_PITCH))
+    return terminals
+
+
+def channel_tracks(n_terminals, p_terminals, lines):
+    """Track of each net in the channel between the rows, counted from the NMOS side.
+
+    Nets whose Metal3 runs do not overlap share a track. Where an NMOS and a
+    PMOS terminal of different nets share a column, their Metal2 drops meet
+    end to end, so the NMOS net must lie at least two tracks lower.
+    """
+    spans = {}
+    for terminals in (n_terminals, p_terminals):
+        for net, xs in terminals.items():
+            spans.setdefault(net, []).extend(xs)
+    for net in spans:
+        if net in lines:
+            spans[net].append(lines[net])
+    below = {net: set() for net in spans}
+    n_column = {x: net for net, xs in n_terminals.items() for x in xs}
+    for net, xs in p_terminals.items():
+        for x in xs:
+            if n_column.get(x, net) != net:
+                below[net].add(n_column[x])
+
+    # NMOS-only nets first, so they take the low tracks
+    def order(net):
+        p_share = len(p_terminals.get(net, [])) / (len(p_terminals.get(net, [])) + len(n_terminals.get(net, [])))
+        return p_share, min(spans[net])
+
+    tracks, count = {}, 0
+    while len(tracks) < len(spans):
+        if count > 4 * len(spans):
+            sys.exit("column_slice: the column order of a block leaves no track order")
+        runs = []
+        for net in sorted(spans, key=order):
+            if net in tracks or any(tracks.get(other, count) > count - 2 for other in below[net]):
+                continue
+            low, high = metal3_span(spans[net])
+            if all(high + TRACK_END_SPACE <= a or b + TRACK_END_SPACE <= low for a, b in runs):
+                runs.append((low, high))
+                tracks[net] = count
+        count += 1
+    return tracks, count
+
+
 def block(canvas, base, rows, lines, uses, width):
     """Draw one periphery block from `base` upwards; returns its top.
 
     rows maps nmos and pmos to lists of (left net, gate net, right net, w, l).
-    Every terminal drops on Metal2 to a Metal3 track of its net in the
-    row's channel; nets that leave the channel reach a Metal4 line in
-    `lines`. `uses` gathers the y of each Metal4 connection.
+    The NMOS row faces the PMOS row across one channel. Supply terminals run
+    on Metal1 to the tie rails, every other terminal drops on Metal2 to a
+    Metal3 track of its net, and nets that leave the block reach their
+    Metal4 line in `lines`. `uses` gathers the y of each Metal4 connection.
     """
     nmos, pmos = rows["nmos"], rows["pmos"]
     x0 = 0.30
     x1 = x0 + width
-
-    def channel_tracks(devices):
-        """Track index of each net in the channel of a row.
-
-        Nets whose Metal3 runs do not overlap share a track, which keeps the
-        channel shallow and the Metal2 drops short.
-        """
-        spans = {}
-        for index, (left, gate, right, _, _) in enumerate(devices):
-            x = FIRST_DEVICE + index * DEVICE_PITCH
-            for offset, net in enumerate((left, gate, right)):
-                spans.setdefault(net, []).append(x + offset * TERMINAL_PITCH)
-        order = sorted(spans, key=lambda net: (NEAR_ROW.index(net) if net in NEAR_ROW else len(NEAR_ROW),
-                                               min(spans[net])))
-        tracks, taken = {}, []
-        for net in order:
-            xs = spans[net] + ([lines[net]] if net in lines else [])
-            low, high = metal3_span(xs)
-            for index, runs in enumerate(taken):
-                if all(high + TRACK_END_SPACE <= a or b + TRACK_END_SPACE <= low for a, b in runs):
-                    break
-            else:
-                index = len(taken)
-                taken.append([])
-            taken[index].append((low, high))
-            tracks[net] = index
-        return tracks, len(taken)
-
-    n_tracks, n_count = channel_tracks(nmos)
-    p_tracks, p_count = channel_tracks(pmos)
+    n_terminals = row_terminals(nmos, "VSS")
+    p_terminals = row_terminals(pmos, "VDD")
+    tracks, count = channel_tracks(n_terminals, p_terminals, lines)
 
     # substrate tie and its rail
     canvas.box(ACTIV, x0, base + 0.12, x1, base + 0.42)
@@ -403,51 +427,56 @@ def block(canvas, base, rows, lines, uses, width):
     canvas.via_stack(lines["VSS"], base + 0.27, 4)
     uses["VSS"].append(base + 0.27)
 
-    n_edge = base + 0.80 + FIRST_TRACK + TRACK_PITCH * max(n_count - 1, 0)
-    wn = max([d[3] for d in nmos], default=0.0)
-    wp = max([d[3] for d in pmos], default=0.0)
-    p_edge = n_edge + max(wn, 0.30) + 0.75 + wp
+    wn = max([max(d[3], 0.30) for d in nmos], default=0.0)
+    wp = max([max(d[3], 0.30) for d in pmos], default=0.0)
+    n_edge = base + 0.82 + wn
+    p_edge = n_edge + 2 * FIRST_TRACK + TRACK_PITCH * max(count - 1, 0)
+    tie = p_edge + wp + 0.50
 
-    def row(devices, edge, outward, tracks):
-        terminals = {net: [] for net in tracks}
+    def row(devices, edge, outward, rail, rail_y):
         x = FIRST_DEVICE
         for left, gate, right, w, l in devices:
             columns, landing = device(canvas, x, edge, outward, w, l)
             for net, column in zip((left, gate, right), columns):
-                terminals[net].append(column)
+                if net == rail:
+                    canvas.box(METAL1, column - 0.105, edge + outward * 0.30, column + 0.105, rail_y)
+                else:
+                    canvas.square(VIA1, column, landing, VIA_SIZE)
             x += DEVICE_PITCH
-        for net, index in tracks.items():
-            track = edge + outward * (FIRST_TRACK + TRACK_PITCH * index)
-            xs = terminals[net]
-            for column in xs:
-                canvas.box(METAL2, column - 0.10, landing - outward * 0.145,
-                           column + 0.10, track + outward * 0.145)
-                canvas.square(VIA2, column, track, VIA_SIZE)
-            if net in lines:
-                canvas.square(VIA3, lines[net], track, VIA_SIZE)
-                xs = xs + [lines[net]]
-                uses[net].append(track)
-            metal3_line(canvas, xs, track)
+        return landing
 
-    if nmos:
-        row(nmos, n_edge, -1, n_tracks)
-    row(pmos, p_edge, +1, p_tracks)
+    n_landing = row(nmos, n_edge, +1, "VSS", base + 0.27)
+    p_landing = row(pmos, p_edge, -1, "VDD", tie + 0.27)
+
+    # channel
+    for net, index in tracks.items():
+        track = n_edge + FIRST_TRACK + TRACK_PITCH * index
+        xs = []
+        for terminals, landing in ((n_terminals, n_landing), (p_terminals, p_landing)):
+            for column in terminals.get(net, []):
+                canvas.box(METAL2, column - 0.10, min(landing, track) - 0.145,
+                           column + 0.10, max(landing, track) + 0.145)
+                canvas.square(VIA2, column, track, VIA_SIZE)
+                xs.append(column)
+        if net in lines:
+            canvas.square(VIA3, lines[net], track, VIA_SIZE)
+            xs.append(lines[net])
+            uses[net].append(track)
+        metal3_line(canvas, xs, track)
 
     # wells of the PMOS row
-    lowest = p_edge - wp
-    canvas.box(PSD, FIRST_DEVICE - 0.45, lowest - 0.30,
+    canvas.box(PSD, FIRST_DEVICE - 0.45, p_edge - 0.45,
                FIRST_DEVICE + len(pmos) * DEVICE_PITCH - DEVICE_GAP + 0.45,
-               p_edge + 0.45)
+               p_edge + wp + 0.30)
 
     # NWell tie and its rail
-    tie = p_edge + FIRST_TRACK + TRACK_PITCH * max(p_count - 1, 0) + 0.25
     canvas.box(ACTIV, x0, tie + 0.12, x1, tie + 0.42)
     for cx in contacts_along(x1 - x0, x0)[::2]:
         canvas.square(CONT, cx, tie + 0.27, CONT_SIZE)
     canvas.box(METAL1, x0, tie + 0.15, x1, tie + 0.39)
     canvas.via_stack(lines["VDD"], tie + 0.27, 4)
     uses["VDD"].append(tie + 0.27)
-    canvas.box(NWELL, x0 - 0.31, lowest - 0.31, x1 + 0.31, tie + 0.66)
+    canvas.box(NWELL, x0 - 0.31, p_edge - 0.31, x1 + 0.31, tie + 0.66)
     return tie + 0.78
 
 
@@ -492,17 +521,16 @@ def build(output):
     if sorted(placed) != sorted(devices):
         sys.exit("column_slice: the rows must place each periphery device once")
 
-    # Metal4 lines: the ports, and what the two channels of one block share
-    places, shared = {}, []
-    for rows in plans:
-        kinds = {}
+    # Metal4 lines: the ports, and the nets that join two blocks
+    places, blocks = {}, {}
+    for number, rows in enumerate(plans):
         for kind in ("nmos", "pmos"):
             for index, row in enumerate(rows[kind]):
                 x = FIRST_DEVICE + index * DEVICE_PITCH
                 for offset, net in enumerate(row[:3]):
                     places.setdefault(net, []).append(x + offset * TERMINAL_PITCH)
-                    kinds.setdefault(net, set()).add(kind)
-        shared += [net for net, seen in kinds.items() if len(seen) > 1 and net not in PORTS + shared]
+                    blocks.setdefault(net, set()).add(number)
+    shared = [net for net, seen in blocks.items() if len(seen) > 1 and net not in PORTS]
     for x, net in cell.metal2_lines():
         places[net].append(x)
     names = PORTS + shared
