@@ -64,16 +64,17 @@ BLOCKS = [
         # Latch pair as mirrored halves, sources (TAIL) meeting in the
         # middle, with a shorted dummy on each outer side so that both
         # devices see the same neighbours and the offset stays small.
-        "nmos": [("XMNQB", False), (DUMMY_N, False), ("XMNLBL", False), ("XMNLBB", True),
-                 (DUMMY_N, False), ("XMNQ", False), ("XMNTL", False)],
-        # same mirrored halves and dummies for the restoring pair
-        "pmos": [("XMPQB", False), ("XMPIBL", False), (DUMMY_P, False), ("XMPLBL", False),
-                 ("XMPLBB", True), (DUMMY_P, False), ("XMPIBB", True), ("XMPQ", False)],
+        "nmos": [("XMNTL", True), ("XMNQB", False), (DUMMY_N, False), ("XMNLBL", False),
+                 ("XMNLBB", True), (DUMMY_N, False), ("XMNQ", True)],
+        # same mirrored halves and dummies for the restoring pair, with the
+        # isolation devices at the two ends
+        "pmos": [("XMPIBL", True), ("XMPQB", False), (DUMMY_P, False), ("XMPLBL", False),
+                 ("XMPLBB", True), (DUMMY_P, False), ("XMPQ", True), ("XMPIBB", False)],
     },
     {   # write driver and precharge, one block to keep the bitlines short
         "nmos": [("XMNINV", False), ("XMNBLE", True), ("XMNBLD", True),
                  ("XMNBBD", False), ("XMNBBE", False)],
-        "pmos": [("XMPINV", False), ("XMPBL", False), ("XMPEQ", False), ("XMPBLB", True)],
+        "pmos": [("XMPINV", False), ("XMPBL", True), ("XMPEQ", True), ("XMPBLB", False)],
     },
 ]
 
