@@ -96,7 +96,7 @@ TERMINAL_PITCH = 0.45   # source, gate and drain columns of a periphery device
 DEVICE_GAP = 0.55       # between the drain column of one device and the next source
 DEVICE_PITCH = 2 * TERMINAL_PITCH + DEVICE_GAP
 FIRST_DEVICE = 0.60     # left diffusion column of the first device in a row
-TRACK_PITCH = 0.42
+TRACK_PITCH = 0.50     # leaves M2.b between drops that meet end to end
 FIRST_TRACK = 0.95      # from the row edge to the first track centre
 TRACK_END_SPACE = 0.25  # between two runs on one track
 LINE_PITCH = 0.50       # Metal4 lines
@@ -366,7 +366,7 @@ def channel_tracks(n_terminals, p_terminals, lines):
 
     Nets whose Metal3 runs do not overlap share a track. Where an NMOS and a
     PMOS terminal of different nets share a column, their Metal2 drops meet
-    end to end, so the NMOS net must lie at least two tracks lower.
+    end to end, so the NMOS net must lie at least one track lower.
     """
     spans = {}
     for terminals in (n_terminals, p_terminals):
@@ -393,7 +393,7 @@ def channel_tracks(n_terminals, p_terminals, lines):
             sys.exit("column_slice: the column order of a block leaves no track order")
         runs = []
         for net in sorted(spans, key=order):
-            if net in tracks or any(tracks.get(other, count) > count - 2 for other in below[net]):
+            if net in tracks or any(tracks.get(other, count) > count - 1 for other in below[net]):
                 continue
             low, high = metal3_span(spans[net])
             if all(high + TRACK_END_SPACE <= a or b + TRACK_END_SPACE <= low for a, b in runs):
@@ -537,14 +537,18 @@ def build(output):
     names = PORTS + shared
 
     # Each line goes to the free slot nearest the middle of what it joins,
-    # which keeps the Metal3 tracks short.
+    # which keeps the Metal3 tracks short. A slot beside a taken one costs a
+    # pitch, so that lines keep apart where the width allows.
     count = max(max(len(rows["nmos"]), len(rows["pmos"])) for rows in plans)
     width = max(count * DEVICE_PITCH, (len(names) + 1) * LINE_PITCH) + 0.3
     slots = [snap(0.60 + LINE_PITCH * index) for index in range(int((width - 0.6) / LINE_PITCH))]
     lines = {}
     for net in names:
         middle = sorted(places[net])[len(places[net]) // 2]
-        lines[net] = min((x for x in slots if x not in lines.values()), key=lambda x: abs(x - middle))
+        taken = set(lines.values())
+        lines[net] = min((x for x in slots if x not in taken),
+                         key=lambda x: abs(x - middle) + LINE_PITCH * sum(abs(x - other) < 1.5 * LINE_PITCH
+                                                                           for other in taken))
     uses = {net: [] for net in names}
 
     # periphery blocks
