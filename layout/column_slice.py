@@ -417,6 +417,17 @@ def block(canvas, base, rows, lines, uses, width):
     x1 = x0 + width
     n_terminals = row_terminals(nmos, "VSS")
     p_terminals = row_terminals(pmos, "VDD")
+
+    # Where an NMOS and a PMOS gate of one net face each other, a poly strap
+    # across the channel joins them, and only the NMOS gate drops to a track.
+    straps = []
+    for index, (n_device, p_device) in enumerate(zip(nmos, pmos)):
+        if n_device[1] == p_device[1] and n_device[1] not in ("VSS", "VDD"):
+            x = snap(FIRST_DEVICE + index * DEVICE_PITCH + TERMINAL_PITCH)
+            straps.append(x)
+            p_terminals[p_device[1]].remove(x)
+            if not p_terminals[p_device[1]]:
+                del p_terminals[p_device[1]]
     tracks, count = channel_tracks(n_terminals, p_terminals, lines)
 
     # substrate tie and its rail
@@ -434,20 +445,22 @@ def block(canvas, base, rows, lines, uses, width):
     p_edge = n_edge + 2 * FIRST_TRACK + TRACK_PITCH * max(count - 1, 0)
     tie = p_edge + wp + 0.50
 
-    def row(devices, edge, outward, rail, rail_y):
+    def row(devices, edge, outward, rail, rail_y, terminals):
         x = FIRST_DEVICE
         for left, gate, right, w, l in devices:
             columns, landing = device(canvas, x, edge, outward, w, l)
             for net, column in zip((left, gate, right), columns):
                 if net == rail:
                     canvas.box(METAL1, column - 0.105, edge + outward * 0.30, column + 0.105, rail_y)
-                else:
+                elif snap(column) in terminals.get(net, []):
                     canvas.square(VIA1, column, landing, VIA_SIZE)
             x += DEVICE_PITCH
         return landing
 
-    n_landing = row(nmos, n_edge, +1, "VSS", base + 0.27)
-    p_landing = row(pmos, p_edge, -1, "VDD", tie + 0.27)
+    n_landing = row(nmos, n_edge, +1, "VSS", base + 0.27, n_terminals)
+    p_landing = row(pmos, p_edge, -1, "VDD", tie + 0.27, p_terminals)
+    for x in straps:
+        canvas.box(GATPOLY, x - 0.08, n_edge + 0.30, x + 0.08, p_edge - 0.30)
 
     # channel
     for net, index in tracks.items():
