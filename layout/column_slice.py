@@ -72,9 +72,9 @@ BLOCKS = [
                  ("XMPLBB", True), (DUMMY_P, False), ("XMPQ", True), ("XMPIBB", False)],
     },
     {   # write driver and precharge, one block to keep the bitlines short
-        "nmos": [("XMNINV", False), ("XMNBLE", True), ("XMNBLD", True),
+        "nmos": [("XMNBLE", True), ("XMNBLD", True), ("XMNINV", False),
                  ("XMNBBD", False), ("XMNBBE", False)],
-        "pmos": [("XMPINV", False), ("XMPBL", True), ("XMPEQ", True), ("XMPBLB", False)],
+        "pmos": [("XMPBL", True), ("XMPEQ", True), ("XMPINV", False), ("XMPBLB", False)],
     },
 ]
 
