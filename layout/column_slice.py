@@ -551,12 +551,13 @@ def build(output):
 
     # Each line goes to the free slot nearest the middle of what it joins,
     # which keeps the Metal3 tracks short. A slot beside a taken one costs a
-    # pitch, so that lines keep apart where the width allows.
+    # pitch, so that lines keep apart where the width allows. The nets inside
+    # the sense amp choose first because they toggle on every read.
     count = max(max(len(rows["nmos"]), len(rows["pmos"])) for rows in plans)
     width = max(count * DEVICE_PITCH, (len(names) + 1) * LINE_PITCH) + 0.3
     slots = [snap(0.60 + LINE_PITCH * index) for index in range(int((width - 0.6) / LINE_PITCH))]
     lines = {}
-    for net in names:
+    for net in shared + PORTS:
         middle = sorted(places[net])[len(places[net]) // 2]
         taken = set(lines.values())
         lines[net] = min((x for x in slots if x not in taken),
