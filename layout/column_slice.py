@@ -97,7 +97,7 @@ DEVICE_GAP = 0.55       # between the drain column of one device and the next so
 DEVICE_PITCH = 2 * TERMINAL_PITCH + DEVICE_GAP
 FIRST_DEVICE = 0.60     # left diffusion column of the first device in a row
 TRACK_PITCH = 0.50     # leaves M2.b between drops that meet end to end
-FIRST_TRACK = 0.95      # from the row edge to the first track centre
+FIRST_TRACK = 0.65      # from the row edge to the first track centre
 TRACK_END_SPACE = 0.25  # between two runs on one track
 LINE_PITCH = 0.50       # Metal4 lines
 
@@ -468,8 +468,11 @@ def block(canvas, base, rows, lines, uses, width):
         xs = []
         for terminals, landing in ((n_terminals, n_landing), (p_terminals, p_landing)):
             for column in terminals.get(net, []):
-                canvas.box(METAL2, column - 0.10, min(landing, track) - 0.145,
-                           column + 0.10, max(landing, track) + 0.145)
+                # a drop to the first track is stretched back over its device for M2.d
+                away = 1 if track > landing else -1
+                end = track + away * 0.145
+                start = min(landing - away * 0.145, end - away * 0.72, key=lambda y: away * y)
+                canvas.box(METAL2, column - 0.10, start, column + 0.10, end)
                 canvas.square(VIA2, column, track, VIA_SIZE)
                 xs.append(column)
         if net in lines:
