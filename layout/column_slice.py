@@ -44,7 +44,7 @@ GRID = 0.005
 # Periphery placement
 # ============================================================================
 # Rows are filled left to right; a device is (schematic name, flipped).
-# Flipped puts the source on the left. Blocks are stacked upwards from the
+# Flipped puts the source on the left, and a name of None leaves the slot empty. Blocks are stacked upwards from the
 # sense amp, so the bitline devices sit next to the array. Device names are
 # unique over the periphery schematics.
 DUMMY_N = "DUMMYN"
@@ -64,12 +64,11 @@ BLOCKS = [
         # Latch pair as mirrored halves, sources (TAIL) meeting in the
         # middle, with a shorted dummy on each outer side so that both
         # devices see the same neighbours and the offset stays small.
-        "nmos": [("XMNTL", True), ("XMNQB", False), (DUMMY_N, False), ("XMNLBL", False),
-                 ("XMNLBB", True), (DUMMY_N, False), ("XMNQ", True)],
-        # same mirrored halves and dummies for the restoring pair, with the
-        # isolation devices at the two ends
-        "pmos": [("XMPIBL", True), ("XMPQB", False), (DUMMY_P, False), ("XMPLBL", False),
-                 ("XMPLBB", True), (DUMMY_P, False), ("XMPQ", True), ("XMPIBB", False)],
+        "nmos": [("XMNQB", False), ("XMNTL", True), (DUMMY_N, False), ("XMNLBL", False),
+                 ("XMNLBB", True), (DUMMY_N, False), (None, False), ("XMNQ", True)],
+        # same mirrored halves and dummies for the restoring pair
+        "pmos": [("XMPQB", False), ("XMPIBL", True), (DUMMY_P, False), ("XMPLBL", False),
+                 ("XMPLBB", True), (DUMMY_P, False), ("XMPIBB", False), ("XMPQ", True)],
     },
     {   # write driver and precharge, one block to keep the bitlines short
         "nmos": [("XMNBLE", True), ("XMNBLD", True), ("XMNINV", False),
@@ -353,9 +352,11 @@ def metal3_line(canvas, xs, y):
 def row_terminals(devices, rail):
     """x of each terminal column of a row, by net, leaving out the rail."""
     terminals = {}
-    for index, (left, gate, right, _, _) in enumerate(devices):
+    for index, placed in enumerate(devices):
+        if placed is None:
+            continue
         x = FIRST_DEVICE + index * DEVICE_PITCH
-        for offset, net in enumerate((left, gate, right)):
+        for offset, net in enumerate(placed[:3]):
             if net != rail:
                 terminals.setdefault(net, []).append(snap(x + offset * TERMINAL_PITCH))
     return terminals
@@ -422,7 +423,7 @@ def block(canvas, base, rows, lines, uses, width):
     # across the channel joins them, and only the NMOS gate drops to a track.
     straps = []
     for index, (n_device, p_device) in enumerate(zip(nmos, pmos)):
-        if n_device[1] == p_device[1] and n_device[1] not in ("VSS", "VDD"):
+        if n_device and p_device and n_device[1] == p_device[1] and n_device[1] not in ("VSS", "VDD"):
             x = snap(FIRST_DEVICE + index * DEVICE_PITCH + TERMINAL_PITCH)
             straps.append(x)
             p_terminals[p_device[1]].remove(x)
@@ -439,17 +440,20 @@ def block(canvas, base, rows, lines, uses, width):
     canvas.via_stack(lines["VSS"], base + 0.27, 4)
     uses["VSS"].append(base + 0.27)
 
-    wn = max([max(d[3], 0.30) for d in nmos], default=0.0)
-    wp = max([max(d[3], 0.30) for d in pmos], default=0.0)
+    wn = max([max(d[3], 0.30) for d in nmos if d], default=0.0)
+    wp = max([max(d[3], 0.30) for d in pmos if d], default=0.0)
     n_edge = base + 0.82 + wn
     p_edge = n_edge + 2 * FIRST_TRACK + TRACK_PITCH * max(count - 1, 0)
     tie = p_edge + wp + 0.50
 
     def row(devices, edge, outward, rail, rail_y, terminals):
         x = FIRST_DEVICE
-        for left, gate, right, w, l in devices:
-            columns, landing = device(canvas, x, edge, outward, w, l)
-            for net, column in zip((left, gate, right), columns):
+        for placed in devices:
+            if placed is None:
+                x += DEVICE_PITCH
+                continue
+            columns, landing = device(canvas, x, edge, outward, *placed[3:])
+            for net, column in zip(placed[:3], columns):
                 if net == rail:
                     canvas.box(METAL1, column - 0.105, edge + outward * 0.30, column + 0.105, rail_y)
                 elif snap(column) in terminals.get(net, []):
@@ -523,6 +527,9 @@ def build(output):
         for kind in ("nmos", "pmos"):
             rows[kind] = []
             for dev, flipped in placement[kind]:
+                if dev is None:
+                    rows[kind].append(None)
+                    continue
                 if dev.startswith("DUMMY"):
                     rail = "VSS" if kind == "nmos" else "VDD"
                     model = devices["XMNLBL" if kind == "nmos" else "XMPLBL"]
@@ -543,6 +550,8 @@ def build(output):
     for number, rows in enumerate(plans):
         for kind in ("nmos", "pmos"):
             for index, row in enumerate(rows[kind]):
+                if row is None:
+                    continue
                 x = FIRST_DEVICE + index * DEVICE_PITCH
                 for offset, net in enumerate(row[:3]):
                     places.setdefault(net, []).append(x + offset * TERMINAL_PITCH)
