@@ -44,17 +44,17 @@ GRID = 0.005
 # Periphery placement
 # ============================================================================
 # Rows are filled left to right; a device is (schematic name, flipped).
-# Flipped puts the source on the left, and a name of None leaves the slot empty. Blocks are stacked upwards from the
-# sense amp, so the bitline devices sit next to the array. Device names are
-# unique over the periphery schematics.
+# Flipped puts the source on the left, and a name of None leaves the slot
+# empty. Blocks are stacked upwards from the sense amp, so the bitline devices
+# sit next to the array. Device names are unique over the periphery
+# schematics. Each NMOS is placed under the PMOS of its own gate where it can
+# be, so that both gates share one poly strap across the channel.
 DUMMY_N = "DUMMYN"
 DUMMY_P = "DUMMYP"
 PERIPHERY = ("precharge", "write_driver", "sense_amp")
 
 BLOCKS = [
     {   # sense enable and isolation gates
-        # Each PMOS sits over the NMOS of its gate, so a gate net drops
-        # straight down from one channel track to the next.
         "nmos": [("XMNSA2", True), ("XMNSA1", True), ("XMNSAE", True),
                  ("XMNIS1", False), ("XMNIS2", False), ("XMNWRI", False)],
         "pmos": [("XMPSA1", True), ("XMPSA2", False), ("XMPSAE", True),
@@ -77,10 +77,6 @@ BLOCKS = [
     },
 ]
 
-# Nets whose tracks lie next to the devices, so that their Metal2 drops are
-# shortest: the bitlines and the latch nodes, whose load slows a read
-NEAR_ROW = ["BL", "BLB", "LATCH", "LATCHB", "TAIL"]
-
 # Column ports other than the word lines, each labelled on its Metal4 line
 PORTS = ["BL", "VSS", "BLB", "VDD", "PCHB", "WREN", "Q", "RD", "SENSE", "QB", "DONE"]
 WORDS = 16
@@ -95,7 +91,7 @@ TERMINAL_PITCH = 0.45   # source, gate and drain columns of a periphery device
 DEVICE_GAP = 0.55       # between the drain column of one device and the next source
 DEVICE_PITCH = 2 * TERMINAL_PITCH + DEVICE_GAP
 FIRST_DEVICE = 0.60     # left diffusion column of the first device in a row
-TRACK_PITCH = 0.50     # leaves M2.b between drops that meet end to end
+TRACK_PITCH = 0.50      # leaves M2.b between drops that meet end to end
 FIRST_TRACK = 0.65      # from the row edge to the first track centre
 TRACK_END_SPACE = 0.25  # between two runs on one track
 LINE_PITCH = 0.50       # Metal4 lines

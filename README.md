@@ -96,10 +96,10 @@ the drawing.
 
 | Figure | Value |
 |---|---|
-| Slice size | 21.22 um x 58.26 um (1236 um2) |
+| Slice size | 12.52 um x 49.76 um (623 um2) |
 | Bitcell size | 4.94 um x 1.53 um |
-| Extracted wiring of BL and BLB | 15.1 fF and 17.6 fF |
-| Extracted wiring, whole slice | 147.9 fF |
+| Extracted wiring of BL and BLB | 12.1 fF and 13.6 fF |
+| Extracted wiring, whole slice | 91.9 fF |
 | slice_rw read errors | 0 at tt, ss, ff, sf and fs |
 
 The macro's benches still load each bitline with the 12 fF estimate of
