@@ -54,17 +54,19 @@ DUMMY_P = "DUMMYP"
 PERIPHERY = ("precharge", "write_driver", "sense_amp")
 
 BLOCKS = [
-    {   # sense enable and isolation gates
-        "nmos": [("XMNSA2", True), ("XMNSA1", True), ("XMNSAE", True),
+    {   # sense enable, tail and isolation gates
+        # The tail device is placed beside the SAE inverter, so SAE stays
+        # inside this block and only TAIL climbs to the latch.
+        "nmos": [("XMNSA2", True), ("XMNSA1", True), ("XMNSAE", True), ("XMNTL", True),
                  ("XMNIS1", False), ("XMNIS2", False), ("XMNWRI", False)],
-        "pmos": [("XMPSA1", True), ("XMPSA2", False), ("XMPSAE", True),
+        "pmos": [("XMPSA1", True), ("XMPSA2", False), ("XMPSAE", True), (None, False),
                  ("XMPIS1", True), ("XMPIS2", False), ("XMPWRI", False)],
     },
     {   # latch, isolation and outputs
         # Latch pair as mirrored halves, sources (TAIL) meeting in the
         # middle, with a shorted dummy on each outer side so that both
         # devices see the same neighbours and the offset stays small.
-        "nmos": [("XMNQB", False), ("XMNTL", True), (DUMMY_N, False), ("XMNLBL", False),
+        "nmos": [("XMNQB", False), (None, False), (DUMMY_N, False), ("XMNLBL", False),
                  ("XMNLBB", True), (DUMMY_N, False), (None, False), ("XMNQ", True)],
         # same mirrored halves and dummies for the restoring pair
         "pmos": [("XMPQB", False), ("XMPIBL", True), (DUMMY_P, False), ("XMPLBL", False),
