@@ -98,8 +98,8 @@ the drawing.
 |---|---|
 | Slice size | 12.52 um x 49.76 um (623 um2) |
 | Bitcell size | 4.94 um x 1.53 um |
-| Extracted wiring of BL and BLB | 12.1 fF and 13.6 fF |
-| Extracted wiring, whole slice | 91.9 fF |
+| Extracted wiring of BL and BLB | 12.5 fF and 14.2 fF |
+| Extracted wiring, whole slice | 90.3 fF |
 | slice_rw read errors | 0 at tt, ss, ff, sf and fs |
 
 The macro's benches still load each bitline with the 12 fF estimate of
