@@ -73,9 +73,9 @@ BLOCKS = [
                  ("XMPLBB", True), (DUMMY_P, False), ("XMPIBB", False), ("XMPQ", True)],
     },
     {   # write driver and precharge, one block to keep the bitlines short
-        "nmos": [("XMNBLE", True), ("XMNBLD", True), ("XMNINV", False),
-                 ("XMNBBD", False), ("XMNBBE", False)],
-        "pmos": [("XMPBL", True), ("XMPEQ", True), ("XMPINV", False), ("XMPBLB", False)],
+        "nmos": [("XMNINV", True), ("XMNBLD", False), ("XMNBLE", False), ("XMNBBE", True),
+                 ("XMNBBD", True)],
+        "pmos": [("XMPINV", True), ("XMPBL", False), ("XMPEQ", False), ("XMPBLB", False)],
     },
 ]
 
