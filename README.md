@@ -96,10 +96,10 @@ the drawing.
 
 | Figure | Value |
 |---|---|
-| Slice size | 12.52 um x 49.76 um (623 um2) |
+| Slice size | 12.52 um x 49.26 um (617 um2) |
 | Bitcell size | 4.94 um x 1.53 um |
-| Extracted wiring of BL and BLB | 12.5 fF and 14.2 fF |
-| Extracted wiring, whole slice | 90.3 fF |
+| Extracted wiring of BL and BLB | 11.9 fF and 13.4 fF |
+| Extracted wiring, whole slice | 89.3 fF |
 | slice_rw read errors | 0 at tt, ss, ff, sf and fs |
 
 The macro's benches still load each bitline with the 12 fF estimate of
