@@ -383,8 +383,8 @@ def channel_tracks(n_terminals, p_terminals, lines):
 
     # NMOS-only nets first, so they take the low tracks
     def order(net):
-        p_share = len(p_terminals.get(net, [])) / (len(p_terminals.get(net, [])) + len(n_terminals.get(net, [])))
-        return p_share, min(spans[net])
+        n_count, p_count = len(n_terminals.get(net, [])), len(p_terminals.get(net, []))
+        return p_count / (n_count + p_count), min(spans[net])
 
     tracks, count = {}, 0
     while len(tracks) < len(spans):
@@ -570,9 +570,12 @@ def build(output):
     for net in shared + PORTS:
         middle = sorted(places[net])[len(places[net]) // 2]
         taken = set(lines.values())
-        lines[net] = min((x for x in slots if x not in taken),
-                         key=lambda x: abs(x - middle) + LINE_PITCH * sum(abs(x - other) < 1.5 * LINE_PITCH
-                                                                           for other in taken))
+
+        def cost(x):
+            neighbours = sum(abs(x - other) < 1.5 * LINE_PITCH for other in taken)
+            return abs(x - middle) + LINE_PITCH * neighbours
+
+        lines[net] = min((x for x in slots if x not in taken), key=cost)
     uses = {net: [] for net in names}
 
     # periphery blocks
