@@ -102,8 +102,8 @@ the drawing.
 | Extracted wiring, whole slice | 89.3 fF |
 | slice_rw read errors | 0 at tt, ss, ff, sf and fs |
 
-The macro's benches still load each bitline with the 12 fF estimate of
-spice/core.sp.
+The macro's benches load each bitline with the extracted BL wiring of the
+slice (spice/bitline_load.sp), but still simulate the column schematic.
 
 ## 3. Simulator options
 
