@@ -44,40 +44,40 @@ GRID = 0.005
 # Periphery placement
 # ============================================================================
 # Rows are filled left to right; a device is (schematic name, flipped).
-# Flipped puts the source on the left. Blocks are stacked upwards from the
-# sense amp, so the bitline devices sit next to the array. Device names are
-# unique over the periphery schematics.
+# Flipped puts the source on the left, and a name of None leaves the slot
+# empty. Blocks are stacked upwards from the sense amp, so the bitline devices
+# sit next to the array. Device names are unique over the periphery
+# schematics. Each NMOS is placed under the PMOS of its own gate where it can
+# be, so that both gates share one poly strap across the channel.
 DUMMY_N = "DUMMYN"
 DUMMY_P = "DUMMYP"
 PERIPHERY = ("precharge", "write_driver", "sense_amp")
 
 BLOCKS = [
-    {   # sense amp
-        # The output inverters and isolation devices sit beside the latch
-        # half that they load, so that the two latch nodes share little track.
-        "nmos": [("XMNSA2", False), ("XMNSA1", False), ("XMNSAE", False),
-                 ("XMNWRI", False), ("XMNIS2", False), ("XMNIS1", False),
-                 # Latch pair as mirrored halves, sources (TAIL) meeting in
-                 # the middle, with a shorted dummy on each outer side so
-                 # that both devices see the same neighbours.
-                 ("XMNQB", False), (DUMMY_N, False), ("XMNLBL", False), ("XMNLBB", True),
-                 (DUMMY_N, False), ("XMNQ", False), ("XMNTL", False)],
-        "pmos": [("XMPSA1", False), ("XMPSA2", False), ("XMPSAE", False),
-                 ("XMPWRI", False), ("XMPIS1", False), ("XMPIS2", False),
-                 # Same mirrored halves and dummies for the restoring pair
-                 ("XMPQB", False), ("XMPIBL", False), (DUMMY_P, False), ("XMPLBL", False),
-                 ("XMPLBB", True), (DUMMY_P, False), ("XMPIBB", True), ("XMPQ", False)],
+    {   # sense enable, tail and isolation gates
+        # The tail device is placed beside the SAE inverter, so SAE stays
+        # inside this block and only TAIL climbs to the latch.
+        "nmos": [("XMNSA2", True), ("XMNSA1", True), ("XMNSAE", True), ("XMNTL", True),
+                 ("XMNIS1", False), ("XMNIS2", False), ("XMNWRI", False)],
+        "pmos": [("XMPSA1", True), ("XMPSA2", False), ("XMPSAE", True), (None, False),
+                 ("XMPIS1", True), ("XMPIS2", False), ("XMPWRI", False)],
+    },
+    {   # latch, isolation and outputs
+        # Latch pair as mirrored halves, sources (TAIL) meeting in the
+        # middle, with a shorted dummy on each outer side so that both
+        # devices see the same neighbours and the offset stays small.
+        "nmos": [("XMNQB", False), (None, False), (DUMMY_N, False), ("XMNLBL", False),
+                 ("XMNLBB", True), (DUMMY_N, False), (None, False), ("XMNQ", True)],
+        # same mirrored halves and dummies for the restoring pair
+        "pmos": [("XMPQB", False), ("XMPIBL", True), (DUMMY_P, False), ("XMPLBL", False),
+                 ("XMPLBB", True), (DUMMY_P, False), ("XMPIBB", False), ("XMPQ", True)],
     },
     {   # write driver and precharge, one block to keep the bitlines short
-        "nmos": [("XMNINV", False), ("XMNBLE", True), ("XMNBLD", True),
-                 ("XMNBBD", False), ("XMNBBE", False)],
-        "pmos": [("XMPINV", False), ("XMPBL", False), ("XMPEQ", False), ("XMPBLB", True)],
+        "nmos": [("XMNINV", True), ("XMNBLD", False), ("XMNBLE", False), ("XMNBBE", True),
+                 ("XMNBBD", True)],
+        "pmos": [("XMPINV", True), ("XMPBL", False), ("XMPEQ", False), ("XMPBLB", False)],
     },
 ]
-
-# Nets whose tracks lie next to the devices, so that their Metal2 drops are
-# shortest: the bitlines and the latch nodes, whose load slows a read
-NEAR_ROW = ["BL", "BLB", "LATCH", "LATCHB", "TAIL"]
 
 # Column ports other than the word lines, each labelled on its Metal4 line
 PORTS = ["BL", "VSS", "BLB", "VDD", "PCHB", "WREN", "Q", "RD", "SENSE", "QB", "DONE"]
@@ -93,8 +93,9 @@ TERMINAL_PITCH = 0.45   # source, gate and drain columns of a periphery device
 DEVICE_GAP = 0.55       # between the drain column of one device and the next source
 DEVICE_PITCH = 2 * TERMINAL_PITCH + DEVICE_GAP
 FIRST_DEVICE = 0.60     # left diffusion column of the first device in a row
-TRACK_PITCH = 0.42
-FIRST_TRACK = 0.95      # from the row edge to the first track centre
+TRACK_PITCH = 0.50      # leaves M2.b between drops that meet end to end
+FIRST_TRACK = 0.65      # from the row edge to the first track centre
+TRACK_END_SPACE = 0.25  # between two runs on one track
 LINE_PITCH = 0.50       # Metal4 lines
 
 
@@ -168,7 +169,7 @@ def contacts_along(length, start=0.0):
 # Periphery device
 # ============================================================================
 def device(canvas, x, edge, outward, w, l):
-    """One transistor with its gate pad and three Via1 landings toward the channel.
+    """One transistor with its gate pad and terminal landings toward the channel.
 
     x is the left diffusion column, edge the row edge on the channel side and
     outward -1 when the channel lies below. Returns the x of the left, gate and
@@ -201,10 +202,7 @@ def device(canvas, x, edge, outward, w, l):
             canvas.square(CONT, column, y(row), CONT_SIZE)
         canvas.box(METAL1, column - 0.105, y(-0.60), column + 0.105, y(rows[-1] + 0.13))
 
-    landing = y(-0.455)
-    for column in (x, gate_x, right_x):
-        canvas.square(VIA1, column, landing, VIA_SIZE)
-    return (x, gate_x, right_x), landing
+    return (x, gate_x, right_x), y(-0.455)
 
 
 # ============================================================================
@@ -338,37 +336,98 @@ def array_ties(canvas, cell, base, down):
 # ============================================================================
 # Periphery block
 # ============================================================================
-def metal3_line(canvas, xs, y):
-    """A track through the given via centres, at least long enough for M3.d."""
+def metal3_span(xs):
+    """Ends of a track through the given via centres, at least long enough for M3.d."""
     left, right = min(xs) - 0.145, max(xs) + 0.145
-    if right - left < 0.75:
-        right = left + 0.75
+    return left, max(right, left + 0.75)
+
+
+def metal3_line(canvas, xs, y):
+    left, right = metal3_span(xs)
     canvas.box(METAL3, left, y - 0.10, right, y + 0.10)
+
+
+def row_terminals(devices, rail):
+    """x of each terminal column of a row, by net, leaving out the rail."""
+    terminals = {}
+    for index, placed in enumerate(devices):
+        if placed is None:
+            continue
+        x = FIRST_DEVICE + index * DEVICE_PITCH
+        for offset, net in enumerate(placed[:3]):
+            if net != rail:
+                terminals.setdefault(net, []).append(snap(x + offset * TERMINAL_PITCH))
+    return terminals
+
+
+def channel_tracks(n_terminals, p_terminals, lines):
+    """Track of each net in the channel between the rows, counted from the NMOS side.
+
+    Nets whose Metal3 runs do not overlap share a track. Where an NMOS and a
+    PMOS terminal of different nets share a column, their Metal2 drops meet
+    end to end, so the NMOS net must lie at least one track lower.
+    """
+    spans = {}
+    for terminals in (n_terminals, p_terminals):
+        for net, xs in terminals.items():
+            spans.setdefault(net, []).extend(xs)
+    for net in spans:
+        if net in lines:
+            spans[net].append(lines[net])
+    below = {net: set() for net in spans}
+    n_column = {x: net for net, xs in n_terminals.items() for x in xs}
+    for net, xs in p_terminals.items():
+        for x in xs:
+            if n_column.get(x, net) != net:
+                below[net].add(n_column[x])
+
+    # NMOS-only nets first, so they take the low tracks
+    def order(net):
+        n_count, p_count = len(n_terminals.get(net, [])), len(p_terminals.get(net, []))
+        return p_count / (n_count + p_count), min(spans[net])
+
+    tracks, count = {}, 0
+    while len(tracks) < len(spans):
+        if count > 4 * len(spans):
+            sys.exit("column_slice: the column order of a block leaves no track order")
+        runs = []
+        for net in sorted(spans, key=order):
+            if net in tracks or any(tracks.get(other, count) > count - 1 for other in below[net]):
+                continue
+            low, high = metal3_span(spans[net])
+            if all(high + TRACK_END_SPACE <= a or b + TRACK_END_SPACE <= low for a, b in runs):
+                runs.append((low, high))
+                tracks[net] = count
+        count += 1
+    return tracks, count
 
 
 def block(canvas, base, rows, lines, uses, width):
     """Draw one periphery block from `base` upwards; returns its top.
 
     rows maps nmos and pmos to lists of (left net, gate net, right net, w, l).
-    Every terminal drops on Metal2 to a Metal3 track of its net in the
-    row's channel; nets that leave the channel reach a Metal4 line in
-    `lines`. `uses` gathers the y of each Metal4 connection.
+    The NMOS row faces the PMOS row across one channel. Supply terminals run
+    on Metal1 to the tie rails, every other terminal drops on Metal2 to a
+    Metal3 track of its net, and nets that leave the block reach their
+    Metal4 line in `lines`. `uses` gathers the y of each Metal4 connection.
     """
     nmos, pmos = rows["nmos"], rows["pmos"]
     x0 = 0.30
     x1 = x0 + width
+    n_terminals = row_terminals(nmos, "VSS")
+    p_terminals = row_terminals(pmos, "VDD")
 
-    def channel_nets(devices):
-        nets = []
-        for left, gate, right, _, _ in devices:
-            for net in (left, gate, right):
-                if net not in nets:
-                    nets.append(net)
-        return nets
-
-    n_nets, p_nets = channel_nets(nmos), channel_nets(pmos)
-    for nets in (n_nets, p_nets):
-        nets.sort(key=lambda net: NEAR_ROW.index(net) if net in NEAR_ROW else len(NEAR_ROW))
+    # Where an NMOS and a PMOS gate of one net face each other, a poly strap
+    # across the channel joins them, and only the NMOS gate drops to a track.
+    straps = []
+    for index, (n_device, p_device) in enumerate(zip(nmos, pmos)):
+        if n_device and p_device and n_device[1] == p_device[1] and n_device[1] not in ("VSS", "VDD"):
+            x = snap(FIRST_DEVICE + index * DEVICE_PITCH + TERMINAL_PITCH)
+            straps.append(x)
+            p_terminals[p_device[1]].remove(x)
+            if not p_terminals[p_device[1]]:
+                del p_terminals[p_device[1]]
+    tracks, count = channel_tracks(n_terminals, p_terminals, lines)
 
     # substrate tie and its rail
     canvas.box(ACTIV, x0, base + 0.12, x1, base + 0.42)
@@ -379,51 +438,64 @@ def block(canvas, base, rows, lines, uses, width):
     canvas.via_stack(lines["VSS"], base + 0.27, 4)
     uses["VSS"].append(base + 0.27)
 
-    n_edge = base + 0.80 + FIRST_TRACK + TRACK_PITCH * max(len(n_nets) - 1, 0)
-    wn = max([d[3] for d in nmos], default=0.0)
-    wp = max([d[3] for d in pmos], default=0.0)
-    p_edge = n_edge + max(wn, 0.30) + 0.75 + wp
+    wn = max([max(d[3], 0.30) for d in nmos if d], default=0.0)
+    wp = max([max(d[3], 0.30) for d in pmos if d], default=0.0)
+    n_edge = base + 0.82 + wn
+    p_edge = n_edge + 2 * FIRST_TRACK + TRACK_PITCH * max(count - 1, 0)
+    tie = p_edge + wp + 0.50
 
-    def row(devices, edge, outward, nets):
-        terminals = {net: [] for net in nets}
+    def row(devices, edge, outward, rail, rail_y, terminals):
         x = FIRST_DEVICE
-        for left, gate, right, w, l in devices:
-            columns, landing = device(canvas, x, edge, outward, w, l)
-            for net, column in zip((left, gate, right), columns):
-                terminals[net].append(column)
+        for placed in devices:
+            if placed is None:
+                x += DEVICE_PITCH
+                continue
+            columns, landing = device(canvas, x, edge, outward, *placed[3:])
+            for net, column in zip(placed[:3], columns):
+                if net == rail:
+                    canvas.box(METAL1, column - 0.105, edge + outward * 0.30, column + 0.105, rail_y)
+                elif snap(column) in terminals.get(net, []):
+                    canvas.square(VIA1, column, landing, VIA_SIZE)
             x += DEVICE_PITCH
-        for index, net in enumerate(nets):
-            track = edge + outward * (FIRST_TRACK + TRACK_PITCH * index)
-            xs = terminals[net]
-            for column in xs:
-                canvas.box(METAL2, column - 0.10, landing - outward * 0.145,
-                           column + 0.10, track + outward * 0.145)
-                canvas.square(VIA2, column, track, VIA_SIZE)
-            if net in lines:
-                canvas.square(VIA3, lines[net], track, VIA_SIZE)
-                xs = xs + [lines[net]]
-                uses[net].append(track)
-            metal3_line(canvas, xs, track)
+        return landing
 
-    if nmos:
-        row(nmos, n_edge, -1, n_nets)
-    row(pmos, p_edge, +1, p_nets)
+    n_landing = row(nmos, n_edge, +1, "VSS", base + 0.27, n_terminals)
+    p_landing = row(pmos, p_edge, -1, "VDD", tie + 0.27, p_terminals)
+    for x in straps:
+        canvas.box(GATPOLY, x - 0.08, n_edge + 0.30, x + 0.08, p_edge - 0.30)
+
+    # channel
+    for net, index in tracks.items():
+        track = n_edge + FIRST_TRACK + TRACK_PITCH * index
+        xs = []
+        for terminals, landing in ((n_terminals, n_landing), (p_terminals, p_landing)):
+            for column in terminals.get(net, []):
+                # a drop to the first track is stretched back over its device for M2.d
+                away = 1 if track > landing else -1
+                end = track + away * 0.145
+                start = min(landing - away * 0.145, end - away * 0.72, key=lambda y: away * y)
+                canvas.box(METAL2, column - 0.10, start, column + 0.10, end)
+                canvas.square(VIA2, column, track, VIA_SIZE)
+                xs.append(column)
+        if net in lines:
+            canvas.square(VIA3, lines[net], track, VIA_SIZE)
+            xs.append(lines[net])
+            uses[net].append(track)
+        metal3_line(canvas, xs, track)
 
     # wells of the PMOS row
-    lowest = p_edge - wp
-    canvas.box(PSD, FIRST_DEVICE - 0.45, lowest - 0.30,
+    canvas.box(PSD, FIRST_DEVICE - 0.45, p_edge - 0.45,
                FIRST_DEVICE + len(pmos) * DEVICE_PITCH - DEVICE_GAP + 0.45,
-               p_edge + 0.45)
+               p_edge + wp + 0.30)
 
     # NWell tie and its rail
-    tie = p_edge + FIRST_TRACK + TRACK_PITCH * max(len(p_nets) - 1, 0) + 0.25
     canvas.box(ACTIV, x0, tie + 0.12, x1, tie + 0.42)
     for cx in contacts_along(x1 - x0, x0)[::2]:
         canvas.square(CONT, cx, tie + 0.27, CONT_SIZE)
     canvas.box(METAL1, x0, tie + 0.15, x1, tie + 0.39)
     canvas.via_stack(lines["VDD"], tie + 0.27, 4)
     uses["VDD"].append(tie + 0.27)
-    canvas.box(NWELL, x0 - 0.31, lowest - 0.31, x1 + 0.31, tie + 0.66)
+    canvas.box(NWELL, x0 - 0.31, p_edge - 0.31, x1 + 0.31, tie + 0.66)
     return tie + 0.78
 
 
@@ -453,6 +525,9 @@ def build(output):
         for kind in ("nmos", "pmos"):
             rows[kind] = []
             for dev, flipped in placement[kind]:
+                if dev is None:
+                    rows[kind].append(None)
+                    continue
                 if dev.startswith("DUMMY"):
                     rail = "VSS" if kind == "nmos" else "VDD"
                     model = devices["XMNLBL" if kind == "nmos" else "XMPLBL"]
@@ -468,30 +543,39 @@ def build(output):
     if sorted(placed) != sorted(devices):
         sys.exit("column_slice: the rows must place each periphery device once")
 
-    # Metal4 lines: the ports, and what the two channels of one block share
-    places, shared = {}, []
-    for rows in plans:
-        kinds = {}
+    # Metal4 lines: the ports, and the nets that join two blocks
+    places, blocks = {}, {}
+    for number, rows in enumerate(plans):
         for kind in ("nmos", "pmos"):
             for index, row in enumerate(rows[kind]):
+                if row is None:
+                    continue
                 x = FIRST_DEVICE + index * DEVICE_PITCH
                 for offset, net in enumerate(row[:3]):
                     places.setdefault(net, []).append(x + offset * TERMINAL_PITCH)
-                    kinds.setdefault(net, set()).add(kind)
-        shared += [net for net, seen in kinds.items() if len(seen) > 1 and net not in PORTS + shared]
+                    blocks.setdefault(net, set()).add(number)
+    shared = [net for net, seen in blocks.items() if len(seen) > 1 and net not in PORTS]
     for x, net in cell.metal2_lines():
         places[net].append(x)
     names = PORTS + shared
 
     # Each line goes to the free slot nearest the middle of what it joins,
-    # which keeps the Metal3 tracks short.
+    # which keeps the Metal3 tracks short. A slot beside a taken one costs a
+    # pitch, so that lines keep apart where the width allows. The nets inside
+    # the sense amp choose first because they toggle on every read.
     count = max(max(len(rows["nmos"]), len(rows["pmos"])) for rows in plans)
     width = max(count * DEVICE_PITCH, (len(names) + 1) * LINE_PITCH) + 0.3
     slots = [snap(0.60 + LINE_PITCH * index) for index in range(int((width - 0.6) / LINE_PITCH))]
     lines = {}
-    for net in names:
+    for net in shared + PORTS:
         middle = sorted(places[net])[len(places[net]) // 2]
-        lines[net] = min((x for x in slots if x not in lines.values()), key=lambda x: abs(x - middle))
+        taken = set(lines.values())
+
+        def cost(x):
+            neighbours = sum(abs(x - other) < 1.5 * LINE_PITCH for other in taken)
+            return abs(x - middle) + LINE_PITCH * neighbours
+
+        lines[net] = min((x for x in slots if x not in taken), key=cost)
     uses = {net: [] for net in names}
 
     # periphery blocks

@@ -102,14 +102,14 @@ the drawing.
 
 | Figure | Value |
 |---|---|
-| Slice size | 21.22 um x 58.26 um (1236 um2) |
+| Slice size | 12.52 um x 49.26 um (617 um2) |
 | Bitcell size | 4.94 um x 1.53 um |
-| Extracted wiring of BL and BLB | 15.1 fF and 17.6 fF |
-| Extracted wiring, whole slice | 147.9 fF |
+| Extracted wiring of BL and BLB | 11.9 fF and 13.4 fF |
+| Extracted wiring, whole slice | 89.3 fF |
 | slice_rw read errors | 0 at tt, ss, ff, sf and fs |
 
-The macro's benches still load each bitline with the 12 fF estimate of
-spice/core.sp.
+The macro's benches load each bitline with the extracted BL wiring of the
+slice (spice/bitline_load.sp), but still simulate the column schematic.
 
 ## 3. Simulator options
 
