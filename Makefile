@@ -9,7 +9,7 @@ CELL_SPICE  := $(STDCELL)/spice/sg13g2_stdcell.spice
 CELL_VLOG   := $(STDCELL)/verilog/sg13g2_stdcell.v
 CTRL_DIR    := build/ctrl
 
-.PHONY: all ctrl decks ctrl-sim test typical
+.PHONY: all ctrl decks ctrl-sim test typical crossings
 
 all: ctrl decks
 
@@ -38,7 +38,8 @@ ctrl-sim: rtl/ctrl.sv tests/ctrl_tb.sv
 # Generated benches
 # ----------------------------------------------------------------------------
 
-MACRO_DECKS := benches/macro_fast.sp benches/macro_lp.sp benches/macro_200mhz.sp
+MACRO_DECKS := benches/macro_fast.sp benches/macro_lp.sp benches/macro_200mhz.sp benches/access.sp \
+               benches/access_lp.sp benches/standby.sp benches/active.sp benches/sense_fast.sp benches/sense_lp.sp
 
 decks: $(MACRO_DECKS)
 
@@ -51,6 +52,13 @@ $(MACRO_DECKS) &: scripts/macro_deck.py
 
 typical: all
 	signoff sim signoff/wramlet.toml macro_fast macro_lp --corner tt --out build/signoff/typical -j 2
+
+# ----------------------------------------------------------------------------
+# Shortest benches at the range crossings, outside CI
+# ----------------------------------------------------------------------------
+
+crossings: all
+	python3 scripts/crossings.py --out build/runs/rules_crossings --doc doc/crossings.rst
 
 # ----------------------------------------------------------------------------
 # Script tests

@@ -218,10 +218,10 @@ def ns(seconds):
     return f"{seconds * 1e9:.7g}n"
 
 
-def access_deck():
+def access_deck(name, title, period, spd, supply):
     """CK rise to the slowest DOUT bit, and each stage of the last read beside it."""
-    accesses, period = access_accesses(), 10e-9
-    lines, rises = netlist("access", "fast-mode read access and its stages", accesses, period, 1, "vdd",
+    accesses = access_accesses()
+    lines, rises = netlist(name, title, accesses, period, spd, supply,
                            FIRST_EDGE + len(accesses) * period, accuracy="edges")
     probes = ["v(ck)", "v(xdut.wlen_l)", "v(xdut.xcore.wlen)", "v(xdut.xcore.wl0)", "v(xdut.xcore.wl15)",
               "v(xdut.done)", "v(xdut.xcore.xcol0.xsa.sae)", "v(xdut.le_l)"]
@@ -304,7 +304,8 @@ def main(folder):
         "macro_fast": pattern_deck("macro_fast", "fast mode, 100 MHz, checkerboard and inverse", 10e-9, 1, "vdd"),
         "macro_lp": pattern_deck("macro_lp", "low-power mode, 20 MHz, checkerboard and inverse", 50e-9, 0, "vdd_lp"),
         "macro_200mhz": pattern_deck("macro_200mhz", "fast mode, 200 MHz, checkerboard and inverse", 5e-9, 1, "vdd"),
-        "access": access_deck(),
+        "access": access_deck("access", "fast-mode read access and its stages", 10e-9, 1, "vdd"),
+        "access_lp": access_deck("access_lp", "low-power read access and its stages", 50e-9, 0, "vdd_lp"),
         "standby": current_deck("standby", "standby current of the analog blocks", standby_accesses(), 50e-9, 0,
                                 "vdd_lp", 200e-9, "leakage_ua"),
         "active": current_deck("active", "active power, alternating read and write", active_accesses(), 10e-9, 1,

@@ -1,0 +1,217 @@
+access_lp whole macro
+* ============================================================================
+* access_lp.sp  low-power read access and its stages
+* ============================================================================
+* Written by scripts/macro_deck.py; edit the script, not this deck.
+
+* ---------------------------------------------------------------- macro
+.include ../spice/wramlet.sp
+Xdut ck csn wen oen spd a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vdd_array vdd_logic 0 wramlet
+Cload0 dout0 0 20f
+Cload1 dout1 0 20f
+Cload2 dout2 0 20f
+Cload3 dout3 0 20f
+Cload4 dout4 0 20f
+Cload5 dout5 0 20f
+Cload6 dout6 0 20f
+Cload7 dout7 0 20f
+Cload8 dout8 0 20f
+Cload9 dout9 0 20f
+Cload10 dout10 0 20f
+Cload11 dout11 0 20f
+Cload12 dout12 0 20f
+Cload13 dout13 0 20f
+Cload14 dout14 0 20f
+Cload15 dout15 0 20f
+
+* ---------------------------------------------------------------- supplies
+* The analog blocks and the logic are fed through separate ammeters.
+Vsupply vdd 0 pwl(0 0 0.2n {vdd_lp})
+Varray vdd vdd_array 0
+Vlogic vdd vdd_logic 0
+
+* ---------------------------------------------------------------- pins
+Vck ck_pin 0 pwl(0n 0 4n 0 4.08n {vdd_lp} 29n {vdd_lp} 29.08n 0 54n 0 54.08n {vdd_lp} 79n {vdd_lp} 79.08n 0 104n 0 104.08n {vdd_lp} 129n {vdd_lp} 129.08n 0 154n 0 154.08n {vdd_lp} 179n {vdd_lp} 179.08n 0 204n 0 204.08n {vdd_lp} 229n {vdd_lp} 229.08n 0 254n 0 254.08n {vdd_lp} 279n {vdd_lp} 279.08n 0 304n 0 304.08n {vdd_lp} 329n {vdd_lp} 329.08n 0 354n 0 354.08n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rck ck_pin ck 100
+Vcsn csn_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd_lp} 29n {vdd_lp} 29.08n 0 329n 0 329.08n {vdd_lp})
+Rcsn csn_pin csn 100
+Vwen wen_pin 0 pwl(0n 0 1.2n 0 1.28n {vdd_lp} 29n {vdd_lp} 29.08n 0 129n 0 129.08n {vdd_lp})
+Rwen wen_pin wen 100
+Voen oen_pin 0 pwl(0n 0)
+Roen oen_pin oen 100
+Vspd spd_pin 0 pwl(0n 0)
+Rspd spd_pin spd 100
+Va0 a0_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 216.5n {vdd_lp} 216.58n 0 266.5n 0 266.58n {vdd_lp} 316.5n {vdd_lp} 316.58n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Ra0 a0_pin a0 100
+Va1 a1_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 216.5n {vdd_lp} 216.58n 0 266.5n 0 266.58n {vdd_lp} 316.5n {vdd_lp} 316.58n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Ra1 a1_pin a1 100
+Va2 a2_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 216.5n {vdd_lp} 216.58n 0 266.5n 0 266.58n {vdd_lp} 316.5n {vdd_lp} 316.58n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Ra2 a2_pin a2 100
+Va3 a3_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 216.5n {vdd_lp} 216.58n 0 266.5n 0 266.58n {vdd_lp} 316.5n {vdd_lp} 316.58n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Ra3 a3_pin a3 100
+Vd0 d0_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd0 d0_pin d0 100
+Vd1 d1_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd1 d1_pin d1 100
+Vd2 d2_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd2 d2_pin d2 100
+Vd3 d3_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd3 d3_pin d3 100
+Vd4 d4_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd4 d4_pin d4 100
+Vd5 d5_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd5 d5_pin d5 100
+Vd6 d6_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd6 d6_pin d6 100
+Vd7 d7_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd7 d7_pin d7 100
+Vd8 d8_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd8 d8_pin d8 100
+Vd9 d9_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd9 d9_pin d9 100
+Vd10 d10_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd10 d10_pin d10 100
+Vd11 d11_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd11 d11_pin d11 100
+Vd12 d12_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd12 d12_pin d12 100
+Vd13 d13_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd13 d13_pin d13 100
+Vd14 d14_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd14 d14_pin d14 100
+Vd15 d15_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
+Rd15 d15_pin d15 100
+
+* the configuration's tolerances
+.option klu rshunt=1e12
+.tran 20p 404n 0 0.5n uic
+
+.control
+save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(ck) v(xdut.wlen_l) v(xdut.xcore.wlen) v(xdut.xcore.wl0) v(xdut.xcore.wl15) v(xdut.done) v(xdut.xcore.xcol0.xsa.sae) v(xdut.le_l)
+run
+meas tran supply find v(vdd) at=4n
+let half = supply/2
+let tcq = 0
+meas tran ck4 when v(ck)=$&half rise=1 td=203n
+meas tran q4b0 when v(dout0)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b0 - ck4)
+meas tran q4b1 when v(dout1)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b1 - ck4)
+meas tran q4b2 when v(dout2)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b2 - ck4)
+meas tran q4b3 when v(dout3)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b3 - ck4)
+meas tran q4b4 when v(dout4)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b4 - ck4)
+meas tran q4b5 when v(dout5)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b5 - ck4)
+meas tran q4b6 when v(dout6)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b6 - ck4)
+meas tran q4b7 when v(dout7)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b7 - ck4)
+meas tran q4b8 when v(dout8)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b8 - ck4)
+meas tran q4b9 when v(dout9)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b9 - ck4)
+meas tran q4b10 when v(dout10)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b10 - ck4)
+meas tran q4b11 when v(dout11)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b11 - ck4)
+meas tran q4b12 when v(dout12)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b12 - ck4)
+meas tran q4b13 when v(dout13)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b13 - ck4)
+meas tran q4b14 when v(dout14)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b14 - ck4)
+meas tran q4b15 when v(dout15)=$&half cross=1 td=204n
+let tcq = max(tcq, q4b15 - ck4)
+meas tran ck5 when v(ck)=$&half rise=1 td=253n
+meas tran q5b0 when v(dout0)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b0 - ck5)
+meas tran q5b1 when v(dout1)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b1 - ck5)
+meas tran q5b2 when v(dout2)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b2 - ck5)
+meas tran q5b3 when v(dout3)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b3 - ck5)
+meas tran q5b4 when v(dout4)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b4 - ck5)
+meas tran q5b5 when v(dout5)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b5 - ck5)
+meas tran q5b6 when v(dout6)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b6 - ck5)
+meas tran q5b7 when v(dout7)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b7 - ck5)
+meas tran q5b8 when v(dout8)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b8 - ck5)
+meas tran q5b9 when v(dout9)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b9 - ck5)
+meas tran q5b10 when v(dout10)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b10 - ck5)
+meas tran q5b11 when v(dout11)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b11 - ck5)
+meas tran q5b12 when v(dout12)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b12 - ck5)
+meas tran q5b13 when v(dout13)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b13 - ck5)
+meas tran q5b14 when v(dout14)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b14 - ck5)
+meas tran q5b15 when v(dout15)=$&half cross=1 td=254n
+let tcq = max(tcq, q5b15 - ck5)
+meas tran ck6 when v(ck)=$&half rise=1 td=303n
+meas tran q6b0 when v(dout0)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b0 - ck6)
+meas tran q6b1 when v(dout1)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b1 - ck6)
+meas tran q6b2 when v(dout2)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b2 - ck6)
+meas tran q6b3 when v(dout3)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b3 - ck6)
+meas tran q6b4 when v(dout4)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b4 - ck6)
+meas tran q6b5 when v(dout5)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b5 - ck6)
+meas tran q6b6 when v(dout6)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b6 - ck6)
+meas tran q6b7 when v(dout7)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b7 - ck6)
+meas tran q6b8 when v(dout8)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b8 - ck6)
+meas tran q6b9 when v(dout9)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b9 - ck6)
+meas tran q6b10 when v(dout10)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b10 - ck6)
+meas tran q6b11 when v(dout11)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b11 - ck6)
+meas tran q6b12 when v(dout12)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b12 - ck6)
+meas tran q6b13 when v(dout13)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b13 - ck6)
+meas tran q6b14 when v(dout14)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b14 - ck6)
+meas tran q6b15 when v(dout15)=$&half cross=1 td=304n
+let tcq = max(tcq, q6b15 - ck6)
+meas tran t_wlen when v(xdut.xcore.wlen)=$&half rise=1 td=304n
+meas tran t_wl when v(xdut.xcore.wl15)=$&half rise=1 td=304n
+meas tran t_done when v(xdut.done)=$&half rise=1 td=304n
+meas tran t_sae when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=304n
+meas tran t_le when v(xdut.le_l)=$&half rise=1 td=304n
+let ck_wlen = (t_wlen - ck6)*1e9
+let wlen_wl = (t_wl - t_wlen)*1e9
+let wl_done = (t_done - t_wl)*1e9
+let done_sae = (t_sae - t_done)*1e9
+let sae_le = (t_le - t_sae)*1e9
+let le_dout = (q6b0 - t_le)*1e9
+let tcq_ns = tcq*1e9
+echo "tcq_ns = $&tcq_ns"
+echo "ck_wlen_ns = $&ck_wlen"
+echo "wlen_wl_ns = $&wlen_wl"
+echo "wl_done_ns = $&wl_done"
+echo "done_sae_ns = $&done_sae"
+echo "sae_le_ns = $&sae_le"
+echo "le_dout_ns = $&le_dout"
+.endc
+.end
