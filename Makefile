@@ -8,8 +8,13 @@ LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE  := $(STDCELL)/spice/sg13g2_stdcell.spice
 CELL_VLOG   := $(STDCELL)/verilog/sg13g2_stdcell.v
 CTRL_DIR    := build/ctrl
+SLICE_GDS   := build/layout/column_slice.gds
 
-.PHONY: all ctrl decks ctrl-sim test typical crossings
+# Python with the klayout module, for the layout scripts and their tests
+PYTHON_EXE  ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
+.PHONY: all ctrl decks ctrl-sim test typical crossings rules klayout-python
 
 all: ctrl decks
 
@@ -54,6 +59,17 @@ typical: all
 	signoff sim signoff/wramlet.toml macro_fast macro_lp --corner tt --out build/signoff/typical -j 2
 
 # ----------------------------------------------------------------------------
+# Kit rules LU.b and wide-metal spacing, measured by the project's own script
+# ----------------------------------------------------------------------------
+
+klayout-python:
+	@"$(PYTHON_EXE)" -c "import klayout.db" 2>/dev/null || \
+	  { echo "PYTHON_EXE=$(PYTHON_EXE) is missing or has no klayout module"; exit 1; }
+
+rules: $(SLICE_GDS) klayout-python
+	"$(PYTHON_EXE)" scripts/rule_check.py $(SLICE_GDS)
+
+# ----------------------------------------------------------------------------
 # Shortest benches at the range crossings, outside CI
 # ----------------------------------------------------------------------------
 
@@ -64,5 +80,5 @@ crossings: all
 # Script tests
 # ----------------------------------------------------------------------------
 
-test:
+test: klayout-python
 	python3 -m unittest discover -s tests -p 'test_*.py'
