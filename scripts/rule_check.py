@@ -11,7 +11,9 @@ import xml.etree.ElementTree as ElementTree
 try:
     import klayout.db as db
 except ImportError:
-    sys.exit("rule_check: the klayout Python module is missing; run with $PYTHON_EXE")
+    print("rule_check: the klayout Python module is missing; run with $PYTHON_EXE")
+    print("RULE CHECK ERROR")
+    sys.exit(2)
 
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 

@@ -160,7 +160,8 @@ CI's wall time on a clean clone was 74.8 minutes on eight cores (458 CPU-minutes
 
 The macro needs these tools on the path: ngspice 45, Yosys with the kit's
 standard cells, Python 3 with NumPy, and `signoff`, the project's sign-off
-command. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off.
+command. The layout scripts and their tests run on the Python named by
+PYTHON_EXE (default /opt/eda/bin/python3), which must have the klayout module. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off.
 SIGNOFF OPEN means that every failing item is on the pending list.
 
 Build the sequencer netlist and the generated benches, then run the whole macro at
@@ -172,6 +173,17 @@ Run the tests of the project's own scripts (CI runs this):
 
     make test
 
+Measure the kit's rules LU.b and the wide-metal spacing on the drawn column
+slice (build/layout/column_slice.gds), by scripts/rule_check.py:
+
+    make rules
+
+Run the shortest bench of each block at the crossings of the ranges (ss at
+0 C and ff at 85 C, both at 0.95 V) and rewrite doc/crossings.rst. This takes
+about an hour on two cores and is not part of CI:
+
+    make crossings
+
 CI (.ci/run) builds everything, runs the tests, runs `signoff run` on every
 configuration in signoff/, and prints signoff/pending.
 
@@ -179,6 +191,7 @@ configuration in signoff/, and prints signoff/pending.
 
 doc/design_review.rst keeps the review findings and the runs that cover them.
 doc/failures.rst keeps each design failure met, with its cause and fix.
+doc/crossings.rst gives the figures of the crossing runs.
 The references are cited by title and section: Design of a 6T SRAM cell and
 driver for a memory compiler in 65 nm technology (chapters 2 to 5), and Memory
 chip design using Cadence.
