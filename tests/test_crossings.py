@@ -1,0 +1,76 @@
+# ============================================================================
+# test_crossings.py  tests of the crossing run reader
+# ============================================================================
+import os
+import pathlib
+import sys
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = pathlib.Path(HERE) / "cases"
+
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import crossings  # noqa: E402
+
+LIMITS = {
+    "cell_snm.read_mv": ("min", 50.0, "mV"),
+    "sense_lp.ratio":   ("min", 1.5, "x"),
+    "access_lp.tcq_ns": ("max", 50.0, "ns"),
+}
+
+
+# ---------------------------------------------------------------- reading logs
+class Reading(unittest.TestCase):
+
+    def test_mismatch_range(self):
+        status, minutes, figures = crossings.read_log(CASES / "crossings_mismatch.log", "cell_snm")
+        self.assertEqual((status, minutes), (0, 0.5))
+        self.assertEqual(figures["read_mv"], (195.8, 222.43))
+        self.assertEqual(figures["hold_mv"], (401.76, 417.89))
+
+    def test_single_run(self):
+        status, _, figures = crossings.read_log(CASES / "crossings_single.log", "access_lp")
+        self.assertEqual(status, 0)
+        self.assertEqual(figures["tcq_ns"], (5.5, 5.5))
+        self.assertEqual(figures["wlen_wl_ns"], (-0.12, -0.12))
+
+    def test_other_bench_ignored(self):
+        _, _, figures = crossings.read_log(CASES / "crossings_single.log", "access")
+        self.assertEqual(figures, {})
+
+
+# ---------------------------------------------------------------- judging
+class Judging(unittest.TestCase):
+
+    def judge(self, bench, figure, status, figures):
+        return crossings.judge(bench, figure, LIMITS, status, figures)
+
+    def test_least_of_a_floor(self):
+        self.assertEqual(self.judge("cell_snm", "read_mv", 0, {"read_mv": (49.0, 300.0)})[::3], (49.0, "miss"))
+        self.assertEqual(self.judge("cell_snm", "read_mv", 0, {"read_mv": (51.0, 300.0)})[::3], (51.0, "pass"))
+
+    def test_greatest_of_a_ceiling(self):
+        self.assertEqual(self.judge("access_lp", "tcq_ns", 0, {"tcq_ns": (3.0, 51.0)})[::3], (51.0, "miss"))
+        self.assertEqual(self.judge("access_lp", "tcq_ns", 0, {"tcq_ns": (3.0, 49.0)})[::3], (49.0, "pass"))
+
+    def test_crashed_run_fails(self):
+        status, _, figures = crossings.read_log(CASES / "crossings_crashed.log", "access_lp")
+        self.assertEqual(self.judge("access_lp", "tcq_ns", status, figures)[3], "failed")
+
+    def test_missing_figure_fails(self):
+        status, _, figures = crossings.read_log(CASES / "crossings_no_figure.log", "sense_lp")
+        self.assertEqual(self.judge("sense_lp", "ratio", status, figures)[3], "failed")
+
+    def test_unreadable_log_fails(self):
+        status, _, figures = crossings.read_log(CASES / "crossings_no_header.log", "cell_write")
+        self.assertIsNone(status)
+        limits = {"cell_write.margin_mv": ("min", 120.0, "mV")}
+        self.assertEqual(crossings.judge("cell_write", "margin_mv", limits, status, figures)[3], "failed")
+
+    def test_not_a_number_fails(self):
+        self.assertEqual(self.judge("sense_lp", "ratio", 0, {"ratio": (float("nan"), float("nan"))})[3], "failed")
+
+
+if __name__ == "__main__":
+    unittest.main()
