@@ -129,12 +129,14 @@ def figure_names(bench, limits):
 
 
 def document(root, limits, revision):
-    results, stages, failures = [], [], 0
+    results, stages, runs, failures = [], [], [], 0
     for bench, samples in BENCHES:
         for corner, temp in CROSSINGS:
             log = root / f"{bench}_{corner}.log"
             status, minutes, figures = read_log(log, bench) if log.exists() else (None, None, {})
             draws = f"{samples}" if samples else "nominal"
+            runs.append((bench, corner, f"{temp} C", draws, "no log" if status is None else status,
+                         "none" if minutes is None else f"{minutes:.1f}"))
             for figure in figure_names(bench, limits):
                 worst, unit, bound, verdict = judge(bench, figure, limits, status, figures)
                 failures += verdict != "pass"
@@ -154,11 +156,13 @@ def document(root, limits, revision):
         "=========",
         "",
         "The macro works from 0 C to 85 C, and in low-power mode from 0.95 V to 1.05 V.",
-        "The corners of the sign-off configuration pair the slow process with 0 C and the",
-        "fast process with 85 C, but the fast corner takes the low-power supply at 1.05 V.",
-        "The shortest bench of each block was therefore run once at the two crossings",
-        "below, each with the low-power supply at 0.95 V. Every figure is from the",
-        "schematic with the estimated wire loads, not from an extracted layout.",
+        "The shortest bench of each block was run once at the two crossings that these",
+        "ranges allow with the slow and fast processes: ss at 0 C and ff at 85 C, each",
+        "with the low-power supply (vdd_lp) at 0.95 V. The rows of the cell benches and",
+        "of the low-power sense bench already hold vdd_lp at 0.95 V at every corner, so",
+        "those runs repeat sign-off conditions. The low-power read access has no row",
+        "and is run at the crossings only. Every figure is from the schematic with the",
+        "estimated wire loads, not from an extracted layout.",
         "",
         "1. Runs",
         "-------",
@@ -169,7 +173,15 @@ def document(root, limits, revision):
         "The cell benches draw the 32 fixed-seed mismatch samples of their rows. The",
         "sense bench draws two samples, the fewest that ``signoff sim`` takes, and the",
         "low-power access bench runs once without mismatch. A run that exits with an",
-        "error or prints no figure is written as failed.",
+        "error or prints no figure is written as failed. Each run is",
+        "",
+        f"    signoff sim {CONFIG} BENCH --corner PROCESS --at temp=TEMPERATURE",
+        f"        --at vdd_lp={SUPPLY} --samples SAMPLES -j 1 --out FOLDER",
+        "",
+        "and the table below gives its exit status and wall time in minutes, with",
+        "other simulations sharing the machine.",
+        "",
+        *table(("Bench", "Process", "Temperature", "Samples", "Exit", "Minutes"), runs),
         "",
         "2. Results",
         "----------",
