@@ -4,6 +4,7 @@
 # ============================================================================
 import argparse
 import concurrent.futures
+import csv
 import datetime
 import math
 import os
@@ -43,18 +44,19 @@ VALUE = re.compile(rf"(?P<name>\w+)=(?P<low>{NUMBER})(?:\.\.(?P<high>{NUMBER}))?
 
 # ---------------------------------------------------------------- limits
 def row_limits(path):
-    """Bounds of every locked row, keyed by BENCH.FIGURE."""
+    """Bounds of every locked row keyed by BENCH.FIGURE, and each row's figure by its name."""
     with open(path, "rb") as handle:
         rows = tomllib.load(handle).get("spec", [])
-    limits = {}
+    limits, figures = {}, {}
     for row in rows:
         if row.get("stretch"):
             continue
+        figures[row["name"]] = row["figure"]
         for kind in ("min", "max"):
             if kind in row:
                 limits[row["figure"]] = (kind, float(row[kind]), row.get("unit", ""))
     limits.update(OWN_LIMITS)
-    return limits
+    return limits, figures
 
 
 # ---------------------------------------------------------------- runs
@@ -99,6 +101,30 @@ def read_log(log, bench):
     return status, minutes, figures
 
 
+def read_values(path, bench, row_figures, samples):
+    """Least and greatest figure of each row of this bench, from the values that signoff sim leaves.
+
+    The printed bench line is cut short after a few figures, so a row's figure
+    is taken from here. A row with fewer values than runs is left out, which
+    makes it fail.
+    """
+    values = {}
+    try:
+        with open(path, newline="") as handle:
+            for record in csv.DictReader(handle):
+                bench_name, _, figure = row_figures.get(record.get("row"), "").partition(".")
+                if bench_name != bench:
+                    continue
+                try:
+                    values.setdefault(figure, []).append(float(record["value"]))
+                except (TypeError, ValueError):
+                    values.setdefault(figure, []).append(math.nan)
+    except OSError:
+        return {}
+    return {figure: (min(found), max(found)) for figure, found in values.items()
+            if len(found) == max(samples, 1) and all(math.isfinite(value) for value in found)}
+
+
 def judge(bench, figure, limits, status, figures):
     """Worst figure and its verdict; a crash or a missing figure is a failure."""
     kind, bound, unit = limits[f"{bench}.{figure}"]
@@ -128,12 +154,14 @@ def figure_names(bench, limits):
     return [key.split(".", 1)[1] for key in limits if key.startswith(bench + ".")]
 
 
-def document(root, limits, revision):
+def document(root, limits, row_figures, revision):
     results, stages, runs, failures = [], [], [], 0
     for bench, samples in BENCHES:
         for corner, temp in CROSSINGS:
             log = root / f"{bench}_{corner}.log"
-            status, minutes, figures = read_log(log, bench) if log.exists() else (None, None, {})
+            status, minutes, printed = read_log(log, bench) if log.exists() else (None, None, {})
+            figures = read_values(root / f"{bench}_{corner}" / "spec" / "values.csv", bench, row_figures, samples)
+            figures.update({name: value for name, value in printed.items() if f"{bench}.{name}" in OWN_LIMITS})
             draws = f"{samples}" if samples else "nominal"
             runs.append((bench, corner, f"{temp} C", draws, "no log" if status is None else status,
                          "none" if minutes is None else f"{minutes:.1f}"))
@@ -145,7 +173,7 @@ def document(root, limits, revision):
                                 shown, f"{bound} {unit}", verdict))
             if bench == "access_lp":
                 stages.append((corner, f"{temp} C", *(
-                    f"{figures[name][0]:.3f}" if status == 0 and name in figures else "none" for name in STAGES)))
+                    f"{printed[name][0]:.3f}" if status == 0 and name in printed else "none" for name in STAGES)))
 
     lines = [
         ".. " + "=" * 76,
@@ -229,7 +257,7 @@ def main():
 
     root = pathlib.Path(arguments.out)
     root.mkdir(parents=True, exist_ok=True)
-    limits = row_limits(LIMITS)
+    limits, row_figures = row_limits(LIMITS)
     stamp = root / "revision.txt"
     if not arguments.from_logs:
         stamp.write_text(revision() + "\n")
@@ -239,7 +267,7 @@ def main():
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
             for log in pool.map(lambda job: run(*job, root), jobs):
                 print(f"done {log}", flush=True)
-    text, failures = document(root, limits, stamp.read_text().strip() if stamp.exists() else "unknown")
+    text, failures = document(root, limits, row_figures, stamp.read_text().strip() if stamp.exists() else "unknown")
     pathlib.Path(arguments.doc).write_text(text)
     print(f"crossings: {failures} failed or missed, written to {arguments.doc}")
     return 1 if failures else 0

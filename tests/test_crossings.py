@@ -40,6 +40,25 @@ class Reading(unittest.TestCase):
         self.assertEqual(figures, {})
 
 
+class Values(unittest.TestCase):
+
+    ROWS = {"split_lp": "sense_lp.ratio", "read_snm": "cell_snm.read_mv"}
+
+    def test_least_and_greatest_of_a_row(self):
+        values = crossings.read_values(CASES / "crossings_values.csv", "sense_lp", self.ROWS, 2)
+        self.assertEqual(values, {"ratio": (25.92, 33.46)})
+
+    def test_short_row_left_out(self):
+        self.assertEqual(crossings.read_values(CASES / "crossings_values.csv", "sense_lp", self.ROWS, 3), {})
+        self.assertEqual(crossings.read_values(CASES / "crossings_values.csv", "cell_snm", self.ROWS, 32), {})
+
+    def test_voided_sample_left_out(self):
+        self.assertEqual(crossings.read_values(CASES / "crossings_values_void.csv", "sense_lp", self.ROWS, 2), {})
+
+    def test_missing_file(self):
+        self.assertEqual(crossings.read_values(CASES / "no_such_values.csv", "sense_lp", self.ROWS, 2), {})
+
+
 # ---------------------------------------------------------------- judging
 class Judging(unittest.TestCase):
 
