@@ -125,6 +125,24 @@ def read_values(path, bench, row_figures, samples):
             if len(found) == max(samples, 1) and all(math.isfinite(value) for value in found)}
 
 
+def read_run_logs(folder, bench):
+    """Figures that the deck echoed in each simulator log of one bench, least and greatest.
+
+    A log that reports a failed measure or an error gives nothing, since a
+    failed measure keeps its old value in the lines that use it.
+    """
+    values = {}
+    logs = sorted(folder.glob(f"spec/{bench}/*/run.log"))
+    for log in logs:
+        text = log.read_text(errors="replace")
+        if re.search(r"fail|^\s*error", text, re.I | re.M):
+            return {}
+        for match in re.finditer(rf"^(\w+) = ({NUMBER})$", text, re.M):
+            values.setdefault(match.group(1), []).append(float(match.group(2)))
+    return {name: (min(found), max(found)) for name, found in values.items()
+            if len(found) == len(logs) and all(math.isfinite(value) for value in found)}
+
+
 def judge(bench, figure, limits, status, figures):
     """Worst figure and its verdict; a crash or a missing figure is a failure."""
     kind, bound, unit = limits[f"{bench}.{figure}"]
@@ -154,14 +172,15 @@ def figure_names(bench, limits):
     return [key.split(".", 1)[1] for key in limits if key.startswith(bench + ".")]
 
 
-def document(root, limits, row_figures, revision):
+def document(root, limits, row_figures, revision, rewritten=False):
     results, stages, runs, failures = [], [], [], 0
     for bench, samples in BENCHES:
         for corner, temp in CROSSINGS:
             log = root / f"{bench}_{corner}.log"
-            status, minutes, printed = read_log(log, bench) if log.exists() else (None, None, {})
+            status, minutes, _ = read_log(log, bench) if log.exists() else (None, None, {})
             figures = read_values(root / f"{bench}_{corner}" / "spec" / "values.csv", bench, row_figures, samples)
-            figures.update({name: value for name, value in printed.items() if f"{bench}.{name}" in OWN_LIMITS})
+            echoed = read_run_logs(root / f"{bench}_{corner}", bench)
+            figures.update({name: value for name, value in echoed.items() if f"{bench}.{name}" in OWN_LIMITS})
             draws = f"{samples}" if samples else "nominal"
             runs.append((bench, corner, f"{temp} C", draws, "no log" if status is None else status,
                          "none" if minutes is None else f"{minutes:.1f}"))
@@ -173,7 +192,7 @@ def document(root, limits, row_figures, revision):
                                 shown, f"{bound} {unit}", verdict))
             if bench == "access_lp":
                 stages.append((corner, f"{temp} C", *(
-                    f"{printed[name][0]:.3f}" if status == 0 and name in printed else "none" for name in STAGES)))
+                    f"{echoed[name][0]:.3f}" if status == 0 and name in echoed else "none" for name in STAGES)))
 
     lines = [
         ".. " + "=" * 76,
@@ -201,7 +220,10 @@ def document(root, limits, row_figures, revision):
         "The cell benches draw the 32 fixed-seed mismatch samples of their rows. The",
         "sense bench draws two samples, the fewest that ``signoff sim`` takes, and the",
         "low-power access bench runs once without mismatch. A run that exits with an",
-        "error or prints no figure is written as failed. Each run is",
+        "error, prints no figure or reports a failed measure is written as failed.",
+        *(["This page was written again from the logs of those runs by a later",
+           "commit's ``scripts/crossings.py --from-logs``, with no simulation rerun."] if rewritten else []),
+        "Each run is",
         "",
         f"    signoff sim {CONFIG} BENCH --corner PROCESS --at temp=TEMPERATURE",
         f"        --at vdd_lp={SUPPLY} --samples SAMPLES -j 1 --out FOLDER",
@@ -267,7 +289,8 @@ def main():
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
             for log in pool.map(lambda job: run(*job, root), jobs):
                 print(f"done {log}", flush=True)
-    text, failures = document(root, limits, row_figures, stamp.read_text().strip() if stamp.exists() else "unknown")
+    text, failures = document(root, limits, row_figures, stamp.read_text().strip() if stamp.exists() else "unknown",
+                              arguments.from_logs)
     pathlib.Path(arguments.doc).write_text(text)
     print(f"crossings: {failures} failed or missed, written to {arguments.doc}")
     return 1 if failures else 0

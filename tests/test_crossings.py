@@ -59,6 +59,24 @@ class Values(unittest.TestCase):
         self.assertEqual(crossings.read_values(CASES / "no_such_values.csv", "sense_lp", self.ROWS, 2), {})
 
 
+class RunLogs(unittest.TestCase):
+
+    def test_echoed_figures(self):
+        figures = crossings.read_run_logs(CASES / "crossings_runs_clean", "access_lp")
+        self.assertEqual(figures["tcq_ns"], (4.8031, 4.8031))
+        self.assertEqual(figures["ck_wlen_ns"], (1.3647, 1.3647))
+
+    def test_failed_measure_gives_nothing(self):
+        self.assertEqual(crossings.read_run_logs(CASES / "crossings_runs_failed", "access_lp"), {})
+
+    def test_range_over_samples(self):
+        figures = crossings.read_run_logs(CASES / "crossings_runs_pair", "sense_lp")
+        self.assertEqual(figures["split"], (0.6, 0.7))
+
+    def test_no_logs(self):
+        self.assertEqual(crossings.read_run_logs(CASES / "crossings_runs_clean", "sense_lp"), {})
+
+
 # ---------------------------------------------------------------- judging
 class Judging(unittest.TestCase):
 
