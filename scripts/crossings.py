@@ -7,7 +7,6 @@ import concurrent.futures
 import csv
 import datetime
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -37,9 +36,7 @@ OWN_LIMITS = {"access_lp.tcq_ns": ("max", 50.0, "ns")}
 
 STAGES = ("ck_wlen_ns", "wlen_wl_ns", "wl_done_ns", "done_sae_ns", "sae_le_ns", "le_dout_ns")
 
-RESULT = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+) (?P<where>[^:]*?)(?P<mismatch> mismatch)?: (?P<values>.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*(?:[eE][-+]?\d+)?|nan|inf)"
-VALUE = re.compile(rf"(?P<name>\w+)=(?P<low>{NUMBER})(?:\.\.(?P<high>{NUMBER}))?")
 
 
 # ---------------------------------------------------------------- limits
@@ -82,31 +79,21 @@ def run(bench, corner, temp, samples, root):
     return log
 
 
-def read_log(log, bench):
-    """Exit status, minutes and the printed figures of one run's log."""
+def read_log(log):
+    """Exit status and wall minutes of one run, from the header of its log."""
     lines = log.read_text().splitlines()
-    status, minutes = None, None
     header = re.match(r"# exit (-?\d+), ([0-9.]+) min", lines[1]) if len(lines) > 1 else None
-    if header:
-        status, minutes = int(header.group(1)), float(header.group(2))
-    figures = {}
-    for line in lines[2:]:
-        match = RESULT.match(line.strip())
-        if not match or match.group("bench") != bench:
-            continue
-        for value in VALUE.finditer(match.group("values")):
-            low = float(value.group("low"))
-            high = float(value.group("high")) if value.group("high") else low
-            figures[value.group("name")] = (low, high)
-    return status, minutes, figures
+    if not header:
+        return None, None
+    return int(header.group(1)), float(header.group(2))
 
 
 def read_values(path, bench, row_figures, samples):
     """Least and greatest figure of each row of this bench, from the values that signoff sim leaves.
 
-    The printed bench line is cut short after a few figures, so a row's figure
-    is taken from here. A row with fewer values than runs is left out, which
-    makes it fail.
+    signoff sim cuts its printed line short after a few figures, so a row's
+    figure is taken from here. A row with fewer values than runs is left out,
+    which makes it fail.
     """
     values = {}
     try:
@@ -177,7 +164,7 @@ def document(root, limits, row_figures, revision, rewritten=False):
     for bench, samples in BENCHES:
         for corner, temp in CROSSINGS:
             log = root / f"{bench}_{corner}.log"
-            status, minutes, _ = read_log(log, bench) if log.exists() else (None, None, {})
+            status, minutes = read_log(log) if log.exists() else (None, None)
             figures = read_values(root / f"{bench}_{corner}" / "spec" / "values.csv", bench, row_figures, samples)
             echoed = read_run_logs(root / f"{bench}_{corner}", bench)
             figures.update({name: value for name, value in echoed.items() if f"{bench}.{name}" in OWN_LIMITS})

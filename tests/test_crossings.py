@@ -23,21 +23,12 @@ LIMITS = {
 # ---------------------------------------------------------------- reading logs
 class Reading(unittest.TestCase):
 
-    def test_mismatch_range(self):
-        status, minutes, figures = crossings.read_log(CASES / "crossings_mismatch.log", "cell_snm")
-        self.assertEqual((status, minutes), (0, 0.5))
-        self.assertEqual(figures["read_mv"], (195.8, 222.43))
-        self.assertEqual(figures["hold_mv"], (401.76, 417.89))
+    def test_status_and_minutes(self):
+        self.assertEqual(crossings.read_log(CASES / "crossings_mismatch.log"), (0, 0.5))
+        self.assertEqual(crossings.read_log(CASES / "crossings_crashed.log"), (1, 3.0))
 
-    def test_single_run(self):
-        status, _, figures = crossings.read_log(CASES / "crossings_single.log", "access_lp")
-        self.assertEqual(status, 0)
-        self.assertEqual(figures["tcq_ns"], (5.5, 5.5))
-        self.assertEqual(figures["wlen_wl_ns"], (-0.12, -0.12))
-
-    def test_other_bench_ignored(self):
-        _, _, figures = crossings.read_log(CASES / "crossings_single.log", "access")
-        self.assertEqual(figures, {})
+    def test_log_without_header(self):
+        self.assertEqual(crossings.read_log(CASES / "crossings_no_header.log"), (None, None))
 
 
 class Values(unittest.TestCase):
@@ -92,18 +83,15 @@ class Judging(unittest.TestCase):
         self.assertEqual(self.judge("access_lp", "tcq_ns", 0, {"tcq_ns": (3.0, 49.0)})[::3], (49.0, "pass"))
 
     def test_crashed_run_fails(self):
-        status, _, figures = crossings.read_log(CASES / "crossings_crashed.log", "access_lp")
-        self.assertEqual(self.judge("access_lp", "tcq_ns", status, figures)[3], "failed")
+        status, _ = crossings.read_log(CASES / "crossings_crashed.log")
+        self.assertEqual(self.judge("access_lp", "tcq_ns", status, {"tcq_ns": (5.5, 5.5)})[3], "failed")
 
     def test_missing_figure_fails(self):
-        status, _, figures = crossings.read_log(CASES / "crossings_no_figure.log", "sense_lp")
-        self.assertEqual(self.judge("sense_lp", "ratio", status, figures)[3], "failed")
+        self.assertEqual(self.judge("sense_lp", "ratio", 0, {"split": (0.5, 0.6)})[3], "failed")
 
-    def test_unreadable_log_fails(self):
-        status, _, figures = crossings.read_log(CASES / "crossings_no_header.log", "cell_write")
-        self.assertIsNone(status)
-        limits = {"cell_write.margin_mv": ("min", 120.0, "mV")}
-        self.assertEqual(crossings.judge("cell_write", "margin_mv", limits, status, figures)[3], "failed")
+    def test_log_without_header_fails(self):
+        status, _ = crossings.read_log(CASES / "crossings_no_header.log")
+        self.assertEqual(self.judge("cell_snm", "read_mv", status, {"read_mv": (200.0, 210.0)})[3], "failed")
 
     def test_not_a_number_fails(self):
         self.assertEqual(self.judge("sense_lp", "ratio", 0, {"ratio": (float("nan"), float("nan"))})[3], "failed")
