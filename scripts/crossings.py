@@ -271,6 +271,9 @@ def main():
     if not arguments.from_logs:
         stamp.write_text(revision() + "\n")
         jobs = [(bench, corner, temp, samples) for bench, samples in BENCHES for corner, temp in CROSSINGS]
+        # Old logs go first, so a run that is stopped can't leave an earlier figure on the page.
+        for bench, corner, _, _ in jobs:
+            (root / f"{bench}_{corner}.log").unlink(missing_ok=True)
         # The long whole-macro runs go first, so the two slots stay busy.
         jobs.sort(key=lambda job: job[0] not in ("access_lp", "sense_lp"))
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
