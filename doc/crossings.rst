@@ -17,15 +17,13 @@ estimated wire loads, not from an extracted layout.
 1. Runs
 -------
 
-The runs were made from commit 40c184a by ``make crossings``, which runs
+The runs were made from commit d84f260 by ``make crossings``, which runs
 scripts/crossings.py. That script calls ``signoff sim`` once for each bench and
 crossing, one ngspice thread a run and two runs at a time, and writes this page.
 The cell benches draw the 32 fixed-seed mismatch samples of their rows. The
 sense bench draws two samples, the fewest that ``signoff sim`` takes, and the
 low-power access bench runs once without mismatch. A run that exits with an
 error, prints no figure or reports a failed measure is written as failed.
-This page was written again from the logs of those runs by a later
-commit's ``scripts/crossings.py --from-logs``, with no simulation rerun.
 Each run is
 
     signoff sim signoff/wramlet.toml BENCH --corner PROCESS --at temp=TEMPERATURE
@@ -37,14 +35,14 @@ other simulations sharing the machine.
 ==========  =======  ===========  =======  ====  =======
 Bench       Process  Temperature  Samples  Exit  Minutes
 ==========  =======  ===========  =======  ====  =======
-cell_snm    ss       0 C          32       0     0.5
-cell_snm    ff       85 C         32       0     0.5
-cell_write  ss       0 C          32       0     0.3
-cell_write  ff       85 C         32       0     0.3
-sense_lp    ss       0 C          2        0     25.9
-sense_lp    ff       85 C         2        0     26.9
-access_lp   ss       0 C          nominal  0     9.3
-access_lp   ff       85 C         nominal  0     7.8
+cell_snm    ss       0 C          32       0     0.4
+cell_snm    ff       85 C         32       0     0.4
+cell_write  ss       0 C          32       0     0.2
+cell_write  ff       85 C         32       0     0.2
+sense_lp    ss       0 C          2        0     22.5
+sense_lp    ff       85 C         2        0     21.3
+access_lp   ss       0 C          nominal  0     7.8
+access_lp   ff       85 C         nominal  0     7.0
 ==========  =======  ===========  =======  ====  =======
 
 2. Results

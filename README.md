@@ -180,7 +180,7 @@ slice (build/layout/column_slice.gds), by scripts/rule_check.py:
 
 Run the shortest bench of each block at the crossings of the ranges (ss at
 0 C and ff at 85 C, both at 0.95 V) and rewrite doc/crossings.rst. This takes
-about 40 minutes on two cores and is not part of CI:
+about 30 minutes on two cores and is not part of CI:
 
     make crossings
 
