@@ -8,10 +8,15 @@ LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE  := $(STDCELL)/spice/sg13g2_stdcell.spice
 CELL_VLOG   := $(STDCELL)/verilog/sg13g2_stdcell.v
 CTRL_DIR    := build/ctrl
+SLICE_GDS   := build/layout/column_slice.gds
 
-.PHONY: all ctrl decks ctrl-sim test typical layout plot bitline-load
+# Python with the klayout module, for the layout scripts and their tests
+PYTHON_EXE  ?= /opt/eda/bin/python3
+export PYTHON_EXE
 
-all: ctrl decks layout
+.PHONY: all ctrl decks ctrl-sim test typical layout plot bitline-load crossings rules klayout-python
+
+all: ctrl decks layout rules
 
 # ----------------------------------------------------------------------------
 # Sequencer
@@ -38,9 +43,6 @@ ctrl-sim: rtl/ctrl.sv tests/ctrl_tb.sv
 # Column slice layout
 # ----------------------------------------------------------------------------
 
-PYTHON_EXE ?= python3
-SLICE_GDS  := build/layout/column_slice.gds
-
 layout: $(SLICE_GDS)
 
 $(SLICE_GDS): layout/column_slice.py spice/bitcell.sp spice/precharge.sp spice/write_driver.sp spice/sense_amp.sp
@@ -61,7 +63,8 @@ doc/column_slice.png: $(SLICE_GDS) layout/plot_slice.py
 # Generated benches
 # ----------------------------------------------------------------------------
 
-MACRO_DECKS := benches/macro_fast.sp benches/macro_lp.sp benches/macro_200mhz.sp
+MACRO_DECKS := benches/macro_fast.sp benches/macro_lp.sp benches/macro_200mhz.sp benches/access.sp \
+               benches/access_lp.sp benches/standby.sp benches/active.sp benches/sense_fast.sp benches/sense_lp.sp
 
 decks: $(MACRO_DECKS)
 
@@ -76,8 +79,26 @@ typical: all
 	signoff sim signoff/wramlet.toml macro_fast macro_lp --corner tt --out build/signoff/typical -j 2
 
 # ----------------------------------------------------------------------------
+# Kit rules LU.b and wide-metal spacing, measured by the project's own script
+# ----------------------------------------------------------------------------
+
+klayout-python:
+	@"$(PYTHON_EXE)" -c "import klayout.db" 2>/dev/null || \
+	  { echo "PYTHON_EXE=$(PYTHON_EXE) is missing or has no klayout module"; exit 1; }
+
+rules: $(SLICE_GDS) klayout-python
+	"$(PYTHON_EXE)" scripts/rule_check.py $(SLICE_GDS)
+
+# ----------------------------------------------------------------------------
+# Shortest benches at the range crossings, outside CI
+# ----------------------------------------------------------------------------
+
+crossings: all
+	python3 scripts/crossings.py --out build/runs/crossings --doc doc/crossings.rst
+
+# ----------------------------------------------------------------------------
 # Script tests
 # ----------------------------------------------------------------------------
 
-test:
+test: klayout-python
 	python3 -m unittest discover -s tests -p 'test_*.py'

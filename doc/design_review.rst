@@ -164,8 +164,12 @@ The table lists every finding and where it stands.
      - The sense-amp offsets are taken at a common mode the amps do not see
        at SAE.
      - low
-     - Not yet taken.
-     - Open, listed in signoff/pending.
+     - The sense decks hold the mean level of the 16 undischarged bitlines at
+       the read's own SAE, and the offset sweep runs 30 mV below it, where a
+       split as small as an offset would arrive. The mean of both bitlines
+       (589 mV at tt, 0.95 V) was tried first, and no amp decides there
+       (failure 4.14).
+     - sense_fast and sense_lp print the held level as common_mv.
    * - D8
      - A write after a read at ss can fire the replica for about 0.1 ns.
      - medium
