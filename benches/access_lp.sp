@@ -90,7 +90,7 @@ Rd15 d15_pin d15 100
 .tran 20p 404n 0 0.5n uic
 
 .control
-save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(ck) v(xdut.wlen_l) v(xdut.xcore.wlen) v(xdut.xcore.wl0) v(xdut.xcore.wl15) v(xdut.done) v(xdut.xcore.xcol0.xsa.sae) v(xdut.le_l)
+save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(ck) v(xdut.wlen_l) v(xdut.xcore.wlen) v(xdut.xcore.wl0) v(xdut.xcore.wl15) v(xdut.done) v(xdut.xcore.xcol0.xsa.sae) v(xdut.le_l) v(xdut.xcore.xout0.holdb)
 run
 meas tran supply find v(vdd) at=4n
 let half = supply/2
@@ -198,20 +198,28 @@ meas tran t_wlen when v(xdut.xcore.wlen)=$&half rise=1 td=304n
 meas tran t_wl when v(xdut.xcore.wl15)=$&half rise=1 td=304n
 meas tran t_done when v(xdut.done)=$&half rise=1 td=304n
 meas tran t_sae when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=304n
-meas tran t_le when v(xdut.le_l)=$&half rise=1 td=304n
+meas tran t_latch when v(xdut.xcore.xout0.holdb)=$&half cross=1 td=304n
 let ck_wlen = (t_wlen - ck6)*1e9
 let wlen_wl = (t_wl - t_wlen)*1e9
 let wl_done = (t_done - t_wl)*1e9
 let done_sae = (t_sae - t_done)*1e9
-let sae_le = (t_le - t_sae)*1e9
-let le_dout = (q6b0 - t_le)*1e9
+let sae_latch = (t_latch - t_sae)*1e9
+let latch_dout = (q6b0 - t_latch)*1e9
 let tcq_ns = tcq*1e9
+let wl_sae = (t_sae - t_wl)*1e9
 echo "tcq_ns = $&tcq_ns"
+echo "wl_sae_ns = $&wl_sae"
 echo "ck_wlen_ns = $&ck_wlen"
+echo "ck_wlen_budget_ns = 0.85"
 echo "wlen_wl_ns = $&wlen_wl"
+echo "wlen_wl_budget_ns = 0.5"
 echo "wl_done_ns = $&wl_done"
+echo "wl_done_budget_ns = 0.4"
 echo "done_sae_ns = $&done_sae"
-echo "sae_le_ns = $&sae_le"
-echo "le_dout_ns = $&le_dout"
+echo "done_sae_budget_ns = 0.1"
+echo "sae_latch_ns = $&sae_latch"
+echo "sae_latch_budget_ns = 0.4"
+echo "latch_dout_ns = $&latch_dout"
+echo "latch_dout_budget_ns = 0.5"
 .endc
 .end
