@@ -106,7 +106,7 @@ The table lists every finding and where it stands.
        the replica keeps its estimate.
      - medium
      - The column slice is drawn and extracted. scripts/bitline_load.py sums
-       the extracted BL wiring (14.98 fF) into spice/bitline_load.sp, and
+       the extracted BL wiring (11.87 fF) into spice/bitline_load.sp, and
        RBL and every data bitline of the macro's decks take that value.
      - access_ss, split_fast and split_lp. The macro still simulates the
        column schematic, not the extracted slice (listed in signoff/pending).
@@ -168,7 +168,7 @@ The table lists every finding and where it stands.
        the read's own SAE, and the offset sweep runs 30 mV below it, where a
        split as small as an offset would arrive. The mean of both bitlines
        (589 mV at tt, 0.95 V) was tried first, and no amp decides there
-       (failure 4.14).
+       (failure 4.13).
      - sense_fast and sense_lp print the held level as common_mv.
    * - D8
      - A write after a read at ss can fire the replica for about 0.1 ns.

@@ -56,6 +56,15 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    word line back on. The replica bitline holds DONE high until precharge, which
    breaks the loop.
 
+3.4 The cycle flag cleared itself in the register-level check
+   With the cycle flag drawn as a kit flop with its reset pin on the fin
+   loop, the Icarus check of the sequencer missed every access. The CK rise
+   sets act while fin_start, high through the whole low phase, has not yet
+   fallen, so in a zero-delay simulation the reset can win the race. In the
+   transistor netlist the NOR of CK is a gate faster than the flop's clock to
+   Q. The flag is again a plain register that synthesis maps, so the check
+   orders the events as the netlist does.
+
 4. Macro
 --------
 
@@ -137,25 +146,18 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    looser tolerance and not the circuit. Gear integration is kept, and decks
    that time edges run at reltol=1e-4.
 
-4.12 The cycle flag cleared itself in the register-level check
-   With the cycle flag drawn as a kit flop with its reset pin on the fin
-   loop, the Icarus check of the sequencer missed every access. The CK rise
-   sets act while fin_start, high through the whole low phase, has not yet
-   fallen, so in a zero-delay simulation the reset can win the race. In the
-   transistor netlist the NOR of CK is a gate faster than the flop's clock to
-   Q. The flag is again a plain register that synthesis maps, so the check
-   orders the events as the netlist does.
-
-4.13 Active power of the extracted slice
+4.12 Active power of the extracted slice
    With the drawn column in all 16 places of the macro, the active bench at
    tt gave 379.5 uW against 250 uW, and DONE to SAE at ss grew from 0.16 ns
    to 0.43 ns. The first drawing spread the periphery over 21 um against the
    cell's 4.94 um, so each sense-amp node carried 8 fF to 13 fF of wire and
-   WREN 11 fF in every column, all switched in every cycle. The macro
+   WREN 11 fF in every column, all switched in every cycle. The compact
+   drawing of 5.5 brought the figure to 285.8 uW, still over the limit, with
+   the latch nodes, ISO, SAEB and WREN at 4 fF to 5 fF each. The macro
    simulates the column schematic, with the extracted BL wiring on every
-   bitline and on RBL, until the periphery is drawn compact.
+   bitline and on RBL, until the periphery draws less power.
 
-4.14 Offsets at the mean bitline level never switched
+4.13 Offsets at the mean bitline level never switched
    The first take of the common mode for the offset sweep held the mean of
    both bitlines of all 16 columns at sense enable, 589 mV at tt and 0.95 V.
    There both latch nodes start near the NMOS threshold, the PMOS of the
@@ -164,3 +166,49 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    offset arrives with both bitlines near the undischarged level. The sweep
    now sits 30 mV below the mean level of the undischarged bitlines at the
    read's own sense enable.
+
+5. Column slice layout
+----------------------
+
+5.1 The drawn cell was not found
+   The first GDS named its top cell column_slice, but the sign-off looks up a
+   drawn cell by its schematic's subcircuit name. The top cell is column.
+
+5.2 LVS found no bitcell subcircuit
+   The column schematic alone holds no leaf cells, so LVS could not expand
+   it. The slice's configuration lists the bitcell, precharge, write driver
+   and sense amp schematics beside it.
+
+5.3 First DRC errors
+   Act.c (32): the cell's diffusion narrowed only 0.19 um past the pull-down
+   gate, and the step moved to 0.23 um. pSD.b, pSD.c and pSD.k (14): the
+   array-end substrate tie's implant sat too close to the cells', the end
+   PMOS too close to the implant edge, and the shortened tie's implant was
+   under its minimum area. The tie was shortened and lengthened outward, and
+   the implant runs 0.08 um past the array. M3.d (3): Metal3 tracks with one
+   via were under the minimum area, and are at least 0.75 um long.
+
+5.4 A 1 read as a 0 at ss through the extracted slice
+   slice_rw at ss missed a 1 on DOUT, because Q reached only 0.79 V before LE
+   closed. The first periphery loaded Q with 17 fF of wire and each latch node
+   with 18 fF to 19 fF. The Metal4 lines were moved to the middle of what
+   they join and the output inverters beside their latch halves.
+
+5.5 Wide periphery
+   The first drawing spread the periphery over 21 um, which gave the active
+   power of failure 4.12. The compact drawing splits the sense amp into a gate
+   block and a latch block with facing NMOS and PMOS rows, shares Metal3
+   tracks, and gives Metal4 only to nets that join blocks. It is 12.5 um wide,
+   and its wiring fell from 145.7 fF to 89.3 fF over the slice. Moving the
+   first channel track closer to the rows broke M2.d (16) on short Metal2
+   drops, which were lengthened back over their devices. A wider track pitch
+   and a reversed gate block were tried and dropped, because each raised the
+   latch nodes, BLB or ISO.
+
+6. Rule check
+-------------
+
+6.1 Two wide lines facing each other passed
+   The first wide-metal measurement skipped the space between two lines that
+   were both wide, because the check shielded each edge pair. Shielding is
+   off, and a test case holds two wide Metal2 lines 0.23 um apart.
