@@ -97,19 +97,28 @@ layout/column_slice.py and judged by signoff/column_slice.toml. That
 configuration requires zero DRC errors and an LVS match, and runs the slice_rw
 bench on the extracted netlist at the five corners of the macro. The bench
 writes a 1 and a 0 into cells 0 and 15 and reads each back on Q, QB and DOUT.
-The figures of the last run are listed below, and doc/column_slice.png shows
-the drawing.
+`make rules` measures LU.b and the wide-metal spacing on the same GDS with
+scripts/rule_check.py. The figures below come from one `signoff run
+signoff/column_slice.toml` of the committed drawing, and doc/column_slice.png
+shows it.
 
 | Figure | Value |
 |---|---|
-| Slice size | 12.52 um x 49.26 um (617 um2) |
+| Slice size | 12.52 um x 48.86 um (611.7 um2) |
 | Bitcell size | 4.94 um x 1.53 um |
 | Extracted wiring of BL and BLB | 11.9 fF and 13.4 fF |
-| Extracted wiring, whole slice | 89.3 fF |
+| Extracted wiring, whole slice | 89.0 fF |
+| BL capacitance, wiring and devices, 1.1 V to 0.7 V at tt | 29.3 fF (budget 30 fF) |
 | slice_rw read errors | 0 at tt, ss, ff, sf and fs |
+| LU.b and wide-metal spacing (rule_check.py) | 0 violations |
 
-The macro's benches load each bitline with the extracted BL wiring of the
-slice (spice/bitline_load.sp), but still simulate the column schematic.
+The BL capacitance was taken by a hand run that sinks 10 uA from the
+precharged BL of the extracted slice, with the isolation devices on as in a
+read before sense enable. The macro's benches load each bitline and RBL with
+the extracted BL wiring (spice/bitline_load.sp, written by `make
+bitline-load`), but still simulate the column schematic. With the extracted
+slice in all 16 columns, the active run at tt gave 285.8 uW against 250 uW
+(doc/failures.rst, 4.12), so that step is listed in signoff/pending.
 
 ## 3. Simulator options
 
