@@ -198,8 +198,9 @@ CI's wall time on a clean clone was 74.8 minutes on eight cores (458 CPU-minutes
 The macro needs these tools on the path: ngspice 45, Yosys with the kit's
 standard cells, Python 3 with NumPy, and `signoff`, the project's sign-off
 command. The layout scripts and their tests run on the Python named by
-PYTHON_EXE (default /opt/eda/bin/python3), which must have the klayout module. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off.
-SIGNOFF OPEN means that every failing item is on the pending list.
+PYTHON_EXE (default /opt/eda/bin/python3), which must have the klayout module.
+Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN
+means that every failing item is on the pending list.
 
 Build the sequencer netlist and the generated benches, then run the whole macro at
 the typical corner in both modes:
@@ -215,9 +216,15 @@ Run the tests of the project's own scripts (CI runs this):
     make test
 
 Measure the kit's rules LU.b and the wide-metal spacing on the drawn column
-slice (build/layout/column_slice.gds), by scripts/rule_check.py:
+slice (build/layout/column_slice.gds), by scripts/rule_check.py. `make all`
+runs it too:
 
     make rules
+
+After a change to the slice drawing, write the replica's wire load again from
+the extracted slice and commit spice/bitline_load.sp:
+
+    make bitline-load
 
 Run the shortest bench of each block at the crossings of the ranges (ss at
 0 C and ff at 85 C, both at 0.95 V) and rewrite doc/crossings.rst. This takes
