@@ -152,10 +152,10 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    to 0.43 ns. The first drawing spread the periphery over 21 um against the
    cell's 4.94 um, so each sense-amp node carried 8 fF to 13 fF of wire and
    WREN 11 fF in every column, all switched in every cycle. The compact
-   drawing of 5.5 brought the figure to 285.8 uW, still over the limit, with
-   the latch nodes, ISO, SAEB and WREN at 4 fF to 5 fF each. The macro
-   simulates the column schematic, with the extracted BL wiring on every
-   bitline and on RBL, until the periphery draws less power.
+   drawing of 5.5 keeps the latch nodes, ISO, SAEB and WREN at 4 fF to 5 fF
+   each (failure 4.14 gives its runs). The macro simulates the column
+   schematic, with the extracted BL wiring on every bitline and on RBL, until
+   the extracted slice is shown within the limit.
 
 4.13 Offsets at the mean bitline level never switched
    The first take of the common mode for the offset sweep held the mean of
@@ -166,6 +166,17 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    offset arrives with both bitlines near the undischarged level. The sweep
    now sits 30 mV below the mean level of the undischarged bitlines at the
    read's own sense enable.
+
+4.14 No clean active figure for the compact slice
+   A hand run of the active deck with the compact slice in all 16 columns gave
+   285.8 uW, but its core still carried the wire estimate on every data
+   bitline beside the extracted wiring, so the figure counts about 12 fF a
+   bitline twice. The same run with the estimates taken out stopped at the
+   first CK rise, 4.08 ns, with "timestep too small" at the sequencer's cycle
+   flag (xctrl.act), and a second run that saved the flag's loop to diagnose
+   it did not finish in 10 minutes beside a full sign-off run. It was not
+   repeated, and no committed deck has stopped there. The extracted slice
+   stays out of the macro until a clean run shows its power.
 
 5. Column slice layout
 ----------------------
