@@ -116,9 +116,10 @@ The BL capacitance was taken by a hand run that sinks 10 uA from the
 precharged BL of the extracted slice, with the isolation devices on as in a
 read before sense enable. The macro's benches load each bitline and RBL with
 the extracted BL wiring (spice/bitline_load.sp, written by `make
-bitline-load`), but still simulate the column schematic. With the extracted
-slice in all 16 columns, the active run at tt gave 285.8 uW against 250 uW
-(doc/failures.rst, 4.12), so that step is listed in signoff/pending.
+bitline-load`), but still simulate the column schematic. With the first
+drawing in all 16 columns the active run at tt gave 379.5 uW against 250 uW,
+and the compact drawing has no clean figure yet (doc/failures.rst, 4.12 and
+4.14), so that step is listed in signoff/pending.
 
 ## 3. Simulator options
 
