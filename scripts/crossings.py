@@ -34,7 +34,7 @@ BENCHES = (
 # low-power mode must settle within one 20 MHz cycle.
 OWN_LIMITS = {"access_lp.tcq_ns": ("max", 50.0, "ns")}
 
-STAGES = ("ck_wlen_ns", "wlen_wl_ns", "wl_done_ns", "done_sae_ns", "sae_le_ns", "le_dout_ns")
+STAGES = ("ck_wlen_ns", "wlen_wl_ns", "wl_done_ns", "done_sae_ns", "sae_latch_ns", "latch_dout_ns")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*(?:[eE][-+]?\d+)?|nan|inf)"
 
@@ -195,8 +195,9 @@ def document(root, limits, row_figures, revision, rewritten=False):
         "with the low-power supply (vdd_lp) at 0.95 V. The rows of the cell benches and",
         "of the low-power sense bench already hold vdd_lp at 0.95 V at every corner, so",
         "those runs repeat sign-off conditions. The low-power read access has no row",
-        "and is run at the crossings only. Every figure is from the schematic with the",
-        "estimated wire loads, not from an extracted layout.",
+        "and is run at the crossings only. Every figure is from the schematic, with the",
+        "extracted BL wiring of the drawn slice on every bitline and on RBL, not from",
+        "the extracted slice itself.",
         "",
         "1. Runs",
         "-------",
@@ -231,8 +232,8 @@ def document(root, limits, row_figures, revision, rewritten=False):
                 "Limit", "Result"), results),
         "",
         "The stages of the last low-power read are given below in ns, from CK rise to",
-        "WLEN, WLEN to the word line, the word line to DONE, DONE to SAE, SAE to LE and",
-        "LE to DOUT.",
+        "WLEN, WLEN to the word line, the word line to DONE, DONE to SAE, SAE to the",
+        "output latch and the output latch to DOUT.",
         "",
         *table(("Process", "Temperature", *STAGES), stages),
         "",
