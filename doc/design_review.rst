@@ -152,7 +152,7 @@ The table lists every finding and where it stands.
      - WLEN follows act, a register clocked with the address flops, with no
        delay cell. LE rises with DONE, because the output latch loads only
        once its amp's Q or QB has risen. CK to WLEN is 0.82 ns at ss against
-       0.85 ns.
+       0.85 ns, and the 200 MHz stretch row reads with 0 bit errors at ss.
      - access prints each stage beside its budget; rw_200mhz_stretch.
    * - D6
      - PWL times printed to four digits collapsed the pin edges past 1 us.

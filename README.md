@@ -57,9 +57,10 @@ to VDD in use.
 
 The table below gives each row of the specification with its worst figure, the
 corner where it occurs and its margin to the limit. Every figure is from the
-schematic, with the estimated wire loads written in spice/core.sp. All come
-from one `signoff run signoff/wramlet.toml` of the committed benches on this
-machine, six runs in parallel, and the CI run on a clean clone repeats them.
+schematic, with the extracted BL wiring of the drawn slice on every bitline and
+on RBL and the estimated wire loads of spice/core.sp elsewhere. All come from
+one `signoff run signoff/wramlet.toml` of commit 5fff202 on this machine, eight
+runs in parallel.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 |---|---|---|---|---|---|
@@ -67,23 +68,55 @@ machine, six runs in parallel, and the CI run on a clean clone repeats them.
 | rw_fast | 0 bits | 0 bits | every corner | | met |
 | rw_lp_tt | 0 bits | 0 bits | tt, 1.0 V | | met |
 | rw_lp | 0 bits | 0 bits | every corner | | met |
-| access_ss | 4 ns or less | 3.32 ns (3.21 ns at 0 C) | ss, 1.08 V, 85 C | 0.68 ns | met on the schematic |
-| split_fast | 1.5x or more | 25.8x | sf, sample 1 | 24.3x | met |
-| split_lp | 1.5x or more | 22.4x | ss, 0.95 V, sample 1 | 20.9x | met |
+| access_ss | 4 ns or less | 2.51 ns (2.50 ns at 85 C) | ss, 1.08 V, 0 C | 1.49 ns | met on the schematic |
+| split_fast | 1.5x or more | 17.85x | ss, 1.08 V, sample 2 | 16.35x | met |
+| split_lp | 1.5x or more | 23.99x | ss, 0.95 V, sample 2 | 22.49x | met |
 | read_snm | 50 mV or more | 147.2 mV, worst of 32 | fs | 97.2 mV | met |
 | hold_snm | 50 mV or more | 341.3 mV, worst of 32 | ff | 291.3 mV | met |
 | write_margin | 120 mV or more | 195.3 mV, worst of 32 | sf | 75.3 mV | met |
-| standby_leakage | 3 uA or less | 1.99 uA | ff, 85 C, 1.05 V | 1.01 uA | met |
-| standby_leakage_stretch | 1 uA or less | 1.99 uA | ff, 85 C, 1.05 V | -0.99 uA | stretch, missed |
-| active_power | 250 uW or less | 244.1 uW | tt, 1.2 V, 27 C | 5.9 uW (2.4%) | met |
-| rw_200mhz_stretch | 0 bits | 80 bits | ss, 1.08 V | | stretch, missed |
+| standby_leakage | 3 uA or less | 1.88 uA | ff, 85 C, 1.05 V | 1.12 uA | met |
+| standby_leakage_stretch | 1 uA or less | 1.88 uA | ff, 85 C, 1.05 V | -0.88 uA | stretch, missed |
+| active_power | 250 uW or less | 209.5 uW | tt, 1.2 V, 27 C | 40.5 uW (16%) | met |
+| rw_200mhz_stretch | 0 bits | 0 bits | ss, 1.08 V | | stretch, met |
 
 The sense rows give the least bitline split at sense enable of 16 columns over
-the largest offset of 128 amps of the same draw. The splits are 564 mV to
-807 mV and the largest offsets 18 mV to 34 mV, so the replica fires sense
-enable much later than the split needs (design review D3, listed in
-signoff/pending). The logic supply drew a further 122.6 uW in the active run
-and 0.56 uA in standby, outside the rows. The rows model_access, the
+the largest offset of 128 amps of the same draw. The offsets are swept 30 mV
+below the held level of the undischarged bitlines at the read's own sense
+enable (common_mv, 1.063 V to 1.070 V at 1.08 V and 0.916 V to 0.923 V at
+0.95 V). The table below sets the two modes side by side at the same corner.
+sense_fast reads the row in fast mode and again in low-power mode at the same
+1.08 V, and sense_lp reads it in low-power mode at 0.95 V. Each figure is the
+first of the two samples.
+
+| Corner | Fast, WL to SAE | Fast, least split | Low power at 1.08 V, WL to SAE | Its least split | Low power at 0.95 V, WL to SAE | Its least split |
+|---|---|---|---|---|---|---|
+| tt | 0.246 ns | 569 mV | 0.406 ns | 917 mV | 0.585 ns | 806 mV |
+| ss | 0.322 ns | 567 mV | 0.533 ns | 936 mV | 0.837 ns | 821 mV |
+| ff | 0.189 ns | 543 mV | 0.316 ns | 863 mV | 0.419 ns | 763 mV |
+| sf | 0.243 ns | 495 mV | 0.417 ns | 861 mV | 0.623 ns | 744 mV |
+| fs | 0.250 ns | 632 mV | 0.402 ns | 942 mV | 0.553 ns | 839 mV |
+
+Fast mode fires 8 replica cells and low-power mode 2, so at the same supply
+SPD moves sense enable by 1.6 to 1.7 times and the split by about 1.6 times.
+The largest offsets are 26 mV and 34 mV, on the sweep's 4 mV grid.
+
+The access bench prints each stage of the last read at ss, 1.08 V, beside the
+plan's budget, as listed below for 0 C.
+
+| Stage | Figure | Budget |
+|---|---|---|
+| CK to WLEN | 0.816 ns | 0.85 ns |
+| WLEN to word line | 0.540 ns | 0.5 ns |
+| word line to DONE | 0.180 ns | 0.4 ns |
+| DONE to SAE | 0.155 ns | 0.1 ns |
+| SAE to output latch | 0.518 ns | 0.4 ns |
+| output latch to DOUT | 0.219 ns | 0.5 ns |
+| CK to DOUT, slowest bit | 2.511 ns | 4 ns |
+
+Three stages run over their share, by 40 ps, 55 ps and 118 ps, and the whole
+read is 1.49 ns inside the limit. The active bench gives 2.79 pJ for a read
+and 1.38 pJ for a write. The logic supply drew a further 114.7 uW in the active
+run and 0.55 uA in standby, outside the rows. The rows model_access, the
 sequencer's bench and reset test, both March rows and the flow rows have no
 bench yet.
 
@@ -169,30 +202,32 @@ result.
 
 ## 4. Run times
 
-Each bench was timed at one or two corners in the same `signoff run`, one
-ngspice thread a run, with six to ten runs sharing eight cores. The plan
+Each bench was timed in the `signoff run` of section 2, one ngspice thread a
+run, with eight runs and two crossing runs sharing eight cores. The plan
 budgets 12 minutes for a whole-macro run, 2 minutes for the access, active and
 standby runs and 4 minutes for a sense sample. Only the cell runs are within
 budget, and the rest stays open in signoff/pending. A Newton iteration of the
-whole macro (3,758 transistors) costs about 25 ms, nearly all of it in the
-transistor models, and a fast-mode pattern run needs about 54,000 iterations.
+whole macro (about 3,700 transistors) costs about 25 ms, nearly all of it in
+the transistor models, and a fast-mode pattern run needs about 54,000
+iterations.
 
 | Bench | Corner | Wall time |
 |---|---|---|
-| macro_fast | tt | 25.5 min |
-| macro_fast | ss | 26.6 min |
-| macro_lp | tt | 28.0 min |
-| macro_lp | ss | 27.4 min |
-| access | ss, 0 C / 85 C | 6.8 min / 6.4 min |
-| active | tt | 4.0 min |
+| macro_fast | tt / ss / ff / sf / fs | 27.0 / 26.7 / 25.4 / 27.6 / 24.9 min |
+| macro_lp | tt / ss / ff / sf / fs | 27.5 / 31.8 / 26.8 / 23.8 / 21.5 min |
+| access | ss, 0 C / 85 C | 6.6 min / 6.7 min |
+| active | tt | 3.8 min |
 | standby | ff, 85 C, 1.05 V | 4.8 min |
-| sense_fast | tt / ss, sample 1 | 8.8 min / 9.1 min |
-| sense_lp | tt / ss, sample 1 | 9.7 min / 9.4 min |
+| sense_fast | tt / ss, each sample | 10.1 to 10.3 min / 9.8 to 10.3 min |
+| sense_lp | tt / ss, each sample | 8.7 min / 8.9 min |
 | cell_snm, cell_write | every corner, one sample | about 1 s |
 | slice_rw (extracted slice) | each corner | about 55 s |
 | whole column_slice configuration | five corners, two cores | 2.6 min |
 
-CI's wall time on a clean clone was 74.8 minutes on eight cores (458 CPU-minutes), against the 30 minute aim.
+The sense_fast deck reads the row a second time in low-power mode, so it runs
+about a minute longer than before. CI's wall time on a clean clone, measured
+before the read-path changes, was 74.8 minutes on eight cores (458
+CPU-minutes), against the 30 minute aim.
 
 ## 5. Use
 
