@@ -131,8 +131,10 @@ The table lists every finding and where it stands.
      - high
      - Low-power mode fires 2 replica cells and fast mode 8, and the
        three-inverter detector is one inverter on RBL. In the sense_fast run
-       at tt, 1.08 V, WL to SAE is 0.27 ns in fast mode and 0.45 ns in
-       low-power mode, with least splits of 521 mV and 877 mV.
+       at tt, 1.08 V (sample 1 of the sign-off run), WL to SAE is 0.246 ns in
+       fast mode and 0.406 ns in low-power mode, with least splits of 569 mV
+       and 917 mV. The split stays near the rail in both modes, as the
+       review expected, so SPD shows in the time to sense enable.
      - sense_fast prints both modes' WL to SAE time and least split at the
        same corner and supply, and sense_lp its own at 0.95 V.
    * - D4
@@ -144,14 +146,16 @@ The table lists every finding and where it stands.
        word line still ends after the bitlines have swung most of the way,
        so the active-power margin was found in the sense amps (latch devices
        at half their area, isolation and tail at half width) and in the
-       control buffers (fourfold instead of eightfold).
+       control buffers (fourfold instead of eightfold). Active power is
+       209.5 uW (2.79 pJ a read, 1.38 pJ a write), 16% inside the limit.
      - active prints power_uw with read_pj and write_pj.
    * - D5
      - Fixed delay cells set CK to WLEN and SAE to LE, over budget at ss.
      - medium
      - WLEN follows act, a register clocked with the address flops, with no
        delay cell. LE rises with DONE, because the output latch loads only
-       once its amp's Q or QB has risen. CK to WLEN is 0.82 ns at ss against
+       once its amp's Q or QB has risen. Access at ss, 1.08 V fell from
+       3.32 ns to 2.51 ns. CK to WLEN is 0.82 ns at ss against
        0.85 ns, and the 200 MHz stretch row reads with 0 bit errors at ss.
      - access prints each stage beside its budget; rw_200mhz_stretch.
    * - D6
