@@ -225,9 +225,9 @@ iterations.
 | whole column_slice configuration | five corners, two cores | 2.6 min |
 
 The sense_fast deck reads the row a second time in low-power mode, so it runs
-about a minute longer than before. CI's wall time on a clean clone, measured
-before the read-path changes, was 74.8 minutes on eight cores (458
-CPU-minutes), against the 30 minute aim.
+about a minute longer than before. CI's wall time on a clean clone of commit
+84782e5 was 62.4 minutes on eight cores (395 CPU-minutes), against the
+30 minute aim, and it repeated every figure of section 2 exactly.
 
 ## 5. Use
 
