@@ -210,16 +210,10 @@ let wl_sae = (t_sae - t_wl)*1e9
 echo "tcq_ns = $&tcq_ns"
 echo "wl_sae_ns = $&wl_sae"
 echo "ck_wlen_ns = $&ck_wlen"
-echo "ck_wlen_budget_ns = 0.85"
 echo "wlen_wl_ns = $&wlen_wl"
-echo "wlen_wl_budget_ns = 0.5"
 echo "wl_done_ns = $&wl_done"
-echo "wl_done_budget_ns = 0.4"
 echo "done_sae_ns = $&done_sae"
-echo "done_sae_budget_ns = 0.1"
 echo "sae_latch_ns = $&sae_latch"
-echo "sae_latch_budget_ns = 0.4"
 echo "latch_dout_ns = $&latch_dout"
-echo "latch_dout_budget_ns = 0.5"
 .endc
 .end

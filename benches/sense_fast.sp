@@ -131,7 +131,6 @@ let common_mv = common*1e3
 echo "common_mv = $&common_mv"
 echo "* bitline splits at sense enable, volts" > splits.txt
 meas tran t_wl when v(xdut.xcore.wl5)=$&half rise=1 td=24n
-meas tran t_sae when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=24n
 let least = supply
 meas tran sae0 when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=24n
 let difference0 = v(xdut.xcore.bl0) - v(xdut.xcore.blb0)
@@ -213,12 +212,11 @@ let difference15 = v(xdut.xcore.blb15) - v(xdut.xcore.bl15)
 meas tran split15 find difference15 at=$&sae15
 let least = min(least, split15)
 echo "split15 = $&split15" >> splits.txt
-let wl_sae = (t_sae - t_wl)*1e9
+let wl_sae = (sae0 - t_wl)*1e9
 let split_mv = least*1e3
 echo "wl_sae_ns = $&wl_sae"
 echo "split_mv = $&split_mv"
 meas tran t_wl_lp when v(xdut.xcore.wl5)=$&half rise=1 td=34n
-meas tran t_sae_lp when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=34n
 let least_lp = supply
 meas tran sae_lp0 when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=34n
 let difference_lp0 = v(xdut.xcore.bl0) - v(xdut.xcore.blb0)
@@ -284,7 +282,7 @@ meas tran sae_lp15 when v(xdut.xcore.xcol15.xsa.sae)=$&half rise=1 td=34n
 let difference_lp15 = v(xdut.xcore.blb15) - v(xdut.xcore.bl15)
 meas tran split_lp15 find difference_lp15 at=$&sae_lp15
 let least_lp = min(least_lp, split_lp15)
-let wl_sae_lp = (t_sae_lp - t_wl_lp)*1e9
+let wl_sae_lp = (sae_lp0 - t_wl_lp)*1e9
 let split_mv_lp = least_lp*1e3
 echo "lp_wl_sae_ns = $&wl_sae_lp"
 echo "lp_split_mv = $&split_mv_lp"

@@ -131,7 +131,6 @@ let common_mv = common*1e3
 echo "common_mv = $&common_mv"
 echo "* bitline splits at sense enable, volts" > splits.txt
 meas tran t_wl when v(xdut.xcore.wl5)=$&half rise=1 td=104n
-meas tran t_sae when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=104n
 let least = supply
 meas tran sae0 when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=104n
 let difference0 = v(xdut.xcore.bl0) - v(xdut.xcore.blb0)
@@ -213,7 +212,7 @@ let difference15 = v(xdut.xcore.blb15) - v(xdut.xcore.bl15)
 meas tran split15 find difference15 at=$&sae15
 let least = min(least, split15)
 echo "split15 = $&split15" >> splits.txt
-let wl_sae = (t_sae - t_wl)*1e9
+let wl_sae = (sae0 - t_wl)*1e9
 let split_mv = least*1e3
 echo "wl_sae_ns = $&wl_sae"
 echo "split_mv = $&split_mv"

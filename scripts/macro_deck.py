@@ -257,8 +257,11 @@ def access_deck(name, title, period, spd, supply):
               "let sae_latch = (t_latch - t_sae)*1e9", f"let latch_dout = (q{last}b0 - t_latch)*1e9",
               "let tcq_ns = tcq*1e9",
               "let wl_sae = (t_sae - t_wl)*1e9", 'echo "tcq_ns = $&tcq_ns"', 'echo "wl_sae_ns = $&wl_sae"']
+    # the budgets are those of fast mode, so a low-power deck prints none
     for stage, budget in STAGE_BUDGET_NS:
-        lines += [f'echo "{stage}_ns = $&{stage}"', f'echo "{stage}_budget_ns = {budget}"']
+        lines.append(f'echo "{stage}_ns = $&{stage}"')
+        if spd:
+            lines.append(f'echo "{stage}_budget_ns = {budget}"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -297,7 +300,6 @@ def current_deck(name, title, accesses, period, spd, supply, window, figure):
 def split_measures(word, read, tag, splits_file=None):
     """Split of every column at its own SAE, the least of them, and WL to SAE of column 0."""
     lines = [f"meas tran t_wl{tag} when v(xdut.xcore.wl{word})=$&half rise=1 td={ns(read)}",
-             f"meas tran t_sae{tag} when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td={ns(read)}",
              f"let least{tag} = supply"]
     for column in range(BITS):
         high = (checkerboard(word) >> column) & 1
@@ -309,7 +311,7 @@ def split_measures(word, read, tag, splits_file=None):
                   f"let least{tag} = min(least{tag}, split{name})"]
         if splits_file:
             lines.append(f'echo "split{column} = $&split{name}" >> {splits_file}')
-    lines += [f"let wl_sae{tag} = (t_sae{tag} - t_wl{tag})*1e9", f"let split_mv{tag} = least{tag}*1e3"]
+    lines += [f"let wl_sae{tag} = (sae{tag}0 - t_wl{tag})*1e9", f"let split_mv{tag} = least{tag}*1e3"]
     return lines
 
 

@@ -69,7 +69,7 @@ def fragment():
     end_ns = START_NS + LEVELS * PERIOD_NS
     out = [BANNER.rstrip("\n"), ""]
     out += ["* The including deck sets sense_supply and sense_start, drives node",
-            "* so_common with the bitline common mode at sense enable, sets the",
+            "* so_common from its own bitlines at sense enable, sets the",
             "* control variable so_start to sense_start in seconds, runs the transient",
             "* to at least sense_start + %.1f ns in its own .control block, and" % end_ns,
             "* includes this file after that block, because the sampling below must",
@@ -80,8 +80,8 @@ def fragment():
             "* %d levels from %d mV to %d mV, one sense cycle each" % (LEVELS, LEVELS_MV[0], LEVELS_MV[-1]),
             "* SENSE is held high and DONE strobes, so SAE follows DONE alone.",
             "* Each level starts as the previous DONE falls, to save time steps.",
-            "* Both inputs sit either side of so_common, the common mode of the",
-            "* macro's bitlines at its own sense enable.",
+            "* Both inputs sit either side of so_common, which the including deck",
+            "* takes from the macro's bitlines at its own sense enable.",
             "VSO_VDD so_vdd 0 {sense_supply}"]
     out += pwl("VSO_HALF", "so_half", staircase())
     out += ["BSO_BL so_bl_source 0 V=v(so_common)+v(so_half)",

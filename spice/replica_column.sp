@@ -66,8 +66,8 @@ Xcwf  RWLF VSS cparasitic c=8f
 
 * ---------------------------------------------------------------- DONE detector
 * One inverter on RBL, so the replica's own discharge sets most of the delay
-* to sense enable. It drives 16 sense-amp gates, the sequencer and 60 um of
-* wire (about 60 fF) and adds about 8 fF to RBL.
+* to sense enable. It drives 16 sense-amp NAND inputs, the sequencer and
+* 60 um of wire, and adds about 8 fF to RBL.
 XN1 DONE RBL VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=1 as=0.464p ad=0.464p ps=3.78u pd=3.78u   $ holds DONE low while RBL is high
 XP1 DONE RBL VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u   $ strong P trips early, rising edge matters
 .ends replica_column
