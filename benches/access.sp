@@ -90,7 +90,7 @@ Rd15 d15_pin d15 100
 .tran 20p 84n 0 0.5n uic
 
 .control
-save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(ck) v(xdut.wlen_l) v(xdut.xcore.wlen) v(xdut.xcore.wl0) v(xdut.xcore.wl15) v(xdut.done) v(xdut.xcore.xcol0.xsa.sae) v(xdut.le_l) v(xdut.xcore.xout0.holdb)
+save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(ck) v(xdut.wlen_l) v(xdut.xcore.wlen) v(xdut.xcore.wl0) v(xdut.xcore.wl15) v(xdut.done) v(xdut.xcore.xcol0.xsa_sae) v(xdut.le_l) v(xdut.xcore.xout0.holdb)
 run
 meas tran supply find v(vdd) at=4n
 let half = supply/2
@@ -197,7 +197,7 @@ let tcq = max(tcq, q6b15 - ck6)
 meas tran t_wlen when v(xdut.xcore.wlen)=$&half rise=1 td=64n
 meas tran t_wl when v(xdut.xcore.wl15)=$&half rise=1 td=64n
 meas tran t_done when v(xdut.done)=$&half rise=1 td=64n
-meas tran t_sae when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=64n
+meas tran t_sae when v(xdut.xcore.xcol0.xsa_sae)=$&half rise=1 td=64n
 meas tran t_latch when v(xdut.xcore.xout0.holdb)=$&half cross=1 td=64n
 let ck_wlen = (t_wlen - ck6)*1e9
 let wlen_wl = (t_wl - t_wlen)*1e9

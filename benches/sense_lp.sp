@@ -93,7 +93,7 @@ Rd15 d15_pin d15 100
 
 * ---------------------------------------------------------------- common mode at sense enable
 Bso_track so_track 0 V=(max(v(xdut.xcore.bl0), v(xdut.xcore.blb0)) + max(v(xdut.xcore.bl1), v(xdut.xcore.blb1)) + max(v(xdut.xcore.bl2), v(xdut.xcore.blb2)) + max(v(xdut.xcore.bl3), v(xdut.xcore.blb3)) + max(v(xdut.xcore.bl4), v(xdut.xcore.blb4)) + max(v(xdut.xcore.bl5), v(xdut.xcore.blb5)) + max(v(xdut.xcore.bl6), v(xdut.xcore.blb6)) + max(v(xdut.xcore.bl7), v(xdut.xcore.blb7)) + max(v(xdut.xcore.bl8), v(xdut.xcore.blb8)) + max(v(xdut.xcore.bl9), v(xdut.xcore.blb9)) + max(v(xdut.xcore.bl10), v(xdut.xcore.blb10)) + max(v(xdut.xcore.bl11), v(xdut.xcore.blb11)) + max(v(xdut.xcore.bl12), v(xdut.xcore.blb12)) + max(v(xdut.xcore.bl13), v(xdut.xcore.blb13)) + max(v(xdut.xcore.bl14), v(xdut.xcore.blb14)) + max(v(xdut.xcore.bl15), v(xdut.xcore.blb15)))/16 - 0.03
-Bso_sae so_sae 0 V=v(xdut.xcore.xcol0.xsa.sae)
+Bso_sae so_sae 0 V=v(xdut.xcore.xcol0.xsa_sae)
 Dso_peak so_sae so_peak so_ideal
 Cso_peak so_peak 0 1p
 Bso_gate so_gate 0 V={vdd_lp/2} - v(so_peak)
@@ -104,22 +104,22 @@ Cso_common so_common 0 1p
 
 .save v(vdd)
 .save v(xdut.xcore.wl5)
-.save v(xdut.xcore.bl0) v(xdut.xcore.blb0) v(xdut.xcore.xcol0.xsa.sae)
-.save v(xdut.xcore.bl1) v(xdut.xcore.blb1) v(xdut.xcore.xcol1.xsa.sae)
-.save v(xdut.xcore.bl2) v(xdut.xcore.blb2) v(xdut.xcore.xcol2.xsa.sae)
-.save v(xdut.xcore.bl3) v(xdut.xcore.blb3) v(xdut.xcore.xcol3.xsa.sae)
-.save v(xdut.xcore.bl4) v(xdut.xcore.blb4) v(xdut.xcore.xcol4.xsa.sae)
-.save v(xdut.xcore.bl5) v(xdut.xcore.blb5) v(xdut.xcore.xcol5.xsa.sae)
-.save v(xdut.xcore.bl6) v(xdut.xcore.blb6) v(xdut.xcore.xcol6.xsa.sae)
-.save v(xdut.xcore.bl7) v(xdut.xcore.blb7) v(xdut.xcore.xcol7.xsa.sae)
-.save v(xdut.xcore.bl8) v(xdut.xcore.blb8) v(xdut.xcore.xcol8.xsa.sae)
-.save v(xdut.xcore.bl9) v(xdut.xcore.blb9) v(xdut.xcore.xcol9.xsa.sae)
-.save v(xdut.xcore.bl10) v(xdut.xcore.blb10) v(xdut.xcore.xcol10.xsa.sae)
-.save v(xdut.xcore.bl11) v(xdut.xcore.blb11) v(xdut.xcore.xcol11.xsa.sae)
-.save v(xdut.xcore.bl12) v(xdut.xcore.blb12) v(xdut.xcore.xcol12.xsa.sae)
-.save v(xdut.xcore.bl13) v(xdut.xcore.blb13) v(xdut.xcore.xcol13.xsa.sae)
-.save v(xdut.xcore.bl14) v(xdut.xcore.blb14) v(xdut.xcore.xcol14.xsa.sae)
-.save v(xdut.xcore.bl15) v(xdut.xcore.blb15) v(xdut.xcore.xcol15.xsa.sae)
+.save v(xdut.xcore.bl0) v(xdut.xcore.blb0) v(xdut.xcore.xcol0.xsa_sae)
+.save v(xdut.xcore.bl1) v(xdut.xcore.blb1) v(xdut.xcore.xcol1.xsa_sae)
+.save v(xdut.xcore.bl2) v(xdut.xcore.blb2) v(xdut.xcore.xcol2.xsa_sae)
+.save v(xdut.xcore.bl3) v(xdut.xcore.blb3) v(xdut.xcore.xcol3.xsa_sae)
+.save v(xdut.xcore.bl4) v(xdut.xcore.blb4) v(xdut.xcore.xcol4.xsa_sae)
+.save v(xdut.xcore.bl5) v(xdut.xcore.blb5) v(xdut.xcore.xcol5.xsa_sae)
+.save v(xdut.xcore.bl6) v(xdut.xcore.blb6) v(xdut.xcore.xcol6.xsa_sae)
+.save v(xdut.xcore.bl7) v(xdut.xcore.blb7) v(xdut.xcore.xcol7.xsa_sae)
+.save v(xdut.xcore.bl8) v(xdut.xcore.blb8) v(xdut.xcore.xcol8.xsa_sae)
+.save v(xdut.xcore.bl9) v(xdut.xcore.blb9) v(xdut.xcore.xcol9.xsa_sae)
+.save v(xdut.xcore.bl10) v(xdut.xcore.blb10) v(xdut.xcore.xcol10.xsa_sae)
+.save v(xdut.xcore.bl11) v(xdut.xcore.blb11) v(xdut.xcore.xcol11.xsa_sae)
+.save v(xdut.xcore.bl12) v(xdut.xcore.blb12) v(xdut.xcore.xcol12.xsa_sae)
+.save v(xdut.xcore.bl13) v(xdut.xcore.blb13) v(xdut.xcore.xcol13.xsa_sae)
+.save v(xdut.xcore.bl14) v(xdut.xcore.blb14) v(xdut.xcore.xcol14.xsa_sae)
+.save v(xdut.xcore.bl15) v(xdut.xcore.blb15) v(xdut.xcore.xcol15.xsa_sae)
 .save v(so_common)
 .control
 set so_start = 1.08e-07
@@ -132,82 +132,82 @@ echo "common_mv = $&common_mv"
 echo "* bitline splits at sense enable, volts" > splits.txt
 meas tran t_wl when v(xdut.xcore.wl5)=$&half rise=1 td=104n
 let least = supply
-meas tran sae0 when v(xdut.xcore.xcol0.xsa.sae)=$&half rise=1 td=104n
+meas tran sae0 when v(xdut.xcore.xcol0.xsa_sae)=$&half rise=1 td=104n
 let difference0 = v(xdut.xcore.bl0) - v(xdut.xcore.blb0)
 meas tran split0 find difference0 at=$&sae0
 let least = min(least, split0)
 echo "split0 = $&split0" >> splits.txt
-meas tran sae1 when v(xdut.xcore.xcol1.xsa.sae)=$&half rise=1 td=104n
+meas tran sae1 when v(xdut.xcore.xcol1.xsa_sae)=$&half rise=1 td=104n
 let difference1 = v(xdut.xcore.blb1) - v(xdut.xcore.bl1)
 meas tran split1 find difference1 at=$&sae1
 let least = min(least, split1)
 echo "split1 = $&split1" >> splits.txt
-meas tran sae2 when v(xdut.xcore.xcol2.xsa.sae)=$&half rise=1 td=104n
+meas tran sae2 when v(xdut.xcore.xcol2.xsa_sae)=$&half rise=1 td=104n
 let difference2 = v(xdut.xcore.bl2) - v(xdut.xcore.blb2)
 meas tran split2 find difference2 at=$&sae2
 let least = min(least, split2)
 echo "split2 = $&split2" >> splits.txt
-meas tran sae3 when v(xdut.xcore.xcol3.xsa.sae)=$&half rise=1 td=104n
+meas tran sae3 when v(xdut.xcore.xcol3.xsa_sae)=$&half rise=1 td=104n
 let difference3 = v(xdut.xcore.blb3) - v(xdut.xcore.bl3)
 meas tran split3 find difference3 at=$&sae3
 let least = min(least, split3)
 echo "split3 = $&split3" >> splits.txt
-meas tran sae4 when v(xdut.xcore.xcol4.xsa.sae)=$&half rise=1 td=104n
+meas tran sae4 when v(xdut.xcore.xcol4.xsa_sae)=$&half rise=1 td=104n
 let difference4 = v(xdut.xcore.bl4) - v(xdut.xcore.blb4)
 meas tran split4 find difference4 at=$&sae4
 let least = min(least, split4)
 echo "split4 = $&split4" >> splits.txt
-meas tran sae5 when v(xdut.xcore.xcol5.xsa.sae)=$&half rise=1 td=104n
+meas tran sae5 when v(xdut.xcore.xcol5.xsa_sae)=$&half rise=1 td=104n
 let difference5 = v(xdut.xcore.blb5) - v(xdut.xcore.bl5)
 meas tran split5 find difference5 at=$&sae5
 let least = min(least, split5)
 echo "split5 = $&split5" >> splits.txt
-meas tran sae6 when v(xdut.xcore.xcol6.xsa.sae)=$&half rise=1 td=104n
+meas tran sae6 when v(xdut.xcore.xcol6.xsa_sae)=$&half rise=1 td=104n
 let difference6 = v(xdut.xcore.bl6) - v(xdut.xcore.blb6)
 meas tran split6 find difference6 at=$&sae6
 let least = min(least, split6)
 echo "split6 = $&split6" >> splits.txt
-meas tran sae7 when v(xdut.xcore.xcol7.xsa.sae)=$&half rise=1 td=104n
+meas tran sae7 when v(xdut.xcore.xcol7.xsa_sae)=$&half rise=1 td=104n
 let difference7 = v(xdut.xcore.blb7) - v(xdut.xcore.bl7)
 meas tran split7 find difference7 at=$&sae7
 let least = min(least, split7)
 echo "split7 = $&split7" >> splits.txt
-meas tran sae8 when v(xdut.xcore.xcol8.xsa.sae)=$&half rise=1 td=104n
+meas tran sae8 when v(xdut.xcore.xcol8.xsa_sae)=$&half rise=1 td=104n
 let difference8 = v(xdut.xcore.bl8) - v(xdut.xcore.blb8)
 meas tran split8 find difference8 at=$&sae8
 let least = min(least, split8)
 echo "split8 = $&split8" >> splits.txt
-meas tran sae9 when v(xdut.xcore.xcol9.xsa.sae)=$&half rise=1 td=104n
+meas tran sae9 when v(xdut.xcore.xcol9.xsa_sae)=$&half rise=1 td=104n
 let difference9 = v(xdut.xcore.blb9) - v(xdut.xcore.bl9)
 meas tran split9 find difference9 at=$&sae9
 let least = min(least, split9)
 echo "split9 = $&split9" >> splits.txt
-meas tran sae10 when v(xdut.xcore.xcol10.xsa.sae)=$&half rise=1 td=104n
+meas tran sae10 when v(xdut.xcore.xcol10.xsa_sae)=$&half rise=1 td=104n
 let difference10 = v(xdut.xcore.bl10) - v(xdut.xcore.blb10)
 meas tran split10 find difference10 at=$&sae10
 let least = min(least, split10)
 echo "split10 = $&split10" >> splits.txt
-meas tran sae11 when v(xdut.xcore.xcol11.xsa.sae)=$&half rise=1 td=104n
+meas tran sae11 when v(xdut.xcore.xcol11.xsa_sae)=$&half rise=1 td=104n
 let difference11 = v(xdut.xcore.blb11) - v(xdut.xcore.bl11)
 meas tran split11 find difference11 at=$&sae11
 let least = min(least, split11)
 echo "split11 = $&split11" >> splits.txt
-meas tran sae12 when v(xdut.xcore.xcol12.xsa.sae)=$&half rise=1 td=104n
+meas tran sae12 when v(xdut.xcore.xcol12.xsa_sae)=$&half rise=1 td=104n
 let difference12 = v(xdut.xcore.bl12) - v(xdut.xcore.blb12)
 meas tran split12 find difference12 at=$&sae12
 let least = min(least, split12)
 echo "split12 = $&split12" >> splits.txt
-meas tran sae13 when v(xdut.xcore.xcol13.xsa.sae)=$&half rise=1 td=104n
+meas tran sae13 when v(xdut.xcore.xcol13.xsa_sae)=$&half rise=1 td=104n
 let difference13 = v(xdut.xcore.blb13) - v(xdut.xcore.bl13)
 meas tran split13 find difference13 at=$&sae13
 let least = min(least, split13)
 echo "split13 = $&split13" >> splits.txt
-meas tran sae14 when v(xdut.xcore.xcol14.xsa.sae)=$&half rise=1 td=104n
+meas tran sae14 when v(xdut.xcore.xcol14.xsa_sae)=$&half rise=1 td=104n
 let difference14 = v(xdut.xcore.bl14) - v(xdut.xcore.blb14)
 meas tran split14 find difference14 at=$&sae14
 let least = min(least, split14)
 echo "split14 = $&split14" >> splits.txt
-meas tran sae15 when v(xdut.xcore.xcol15.xsa.sae)=$&half rise=1 td=104n
+meas tran sae15 when v(xdut.xcore.xcol15.xsa_sae)=$&half rise=1 td=104n
 let difference15 = v(xdut.xcore.blb15) - v(xdut.xcore.bl15)
 meas tran split15 find difference15 at=$&sae15
 let least = min(least, split15)

@@ -167,16 +167,20 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    now sits 30 mV below the mean level of the undischarged bitlines at the
    read's own sense enable.
 
-4.14 No clean active figure for the compact slice
+4.14 Timestep too small in an instrumented copy of the active deck
    A hand run of the active deck with the compact slice in all 16 columns gave
    285.8 uW, but its core still carried the wire estimate on every data
    bitline beside the extracted wiring, so the figure counts about 12 fF a
-   bitline twice. The same run with the estimates taken out stopped at the
-   first CK rise, 4.08 ns, with "timestep too small" at the sequencer's cycle
-   flag (xctrl.act), and a second run that saved the flag's loop to diagnose
-   it did not finish in 10 minutes beside a full sign-off run. It was not
-   repeated, and no committed deck has stopped there. The extracted slice
-   stays out of the macro until a clean run shows its power.
+   bitline twice. A copy with the estimates taken out stopped at the first CK
+   rise, 4.09 ns, with "timestep too small" at the sequencer's inverter of
+   the cycle flag (xctrl.n59). Its waveforms show why it is not the circuit.
+   That copy fed the blocks through eight 0 V ammeters to split the array
+   current, and from about 1 ns on its step stayed at 2.5 ps to 20 ps while
+   every sequencer node and the flag's flip-flop were at rest, so it crawled
+   for 12 minutes to the first CK edge and failed there. The same deck
+   without the ammeters, as `signoff sim` writes it, ran past that edge with
+   steps up to 1 ns and finished in 3.8 minutes (256.9 uW). The supply split
+   by ammeters is no longer used for the extracted slice.
 
 5. Column slice layout
 ----------------------

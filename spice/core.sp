@@ -2,13 +2,13 @@
 * core.sp  decoder, array, replica and column periphery
 * ============================================================================
 
-.include column.sp
 .include replica_column.sp
 .include replica_wl_driver.sp
 
 * ---------------------------------------------------------------- bitline wire
-* Each data bitline and RBL take the extracted BL wiring of the drawn slice,
-* so the replica keeps pace with the columns.
+* The bit columns are the extracted slice, which carries its own bitline
+* wiring. RBL takes the same extracted BL wiring (bitline_load.sp), so the
+* replica keeps pace with the columns.
 .include bitline_load.sp
 
 .subckt core RA0 RA1 RA2 RA3 RAB0 RAB1 RAB2 RAB3
@@ -122,40 +122,6 @@ Xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PCHB WREN RD14 SENSE DONE Q14 QB14 BL14 BLB14 VDD VSS column
 Xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PCHB WREN RD15 SENSE DONE Q15 QB15 BL15 BLB15 VDD VSS column
-
-* ---------------------------------------------------------------- bitline wire
-Xcbl0   BL0   VSS cparasitic c={bitline_wire}
-Xcblb0  BLB0  VSS cparasitic c={bitline_wire}
-Xcbl1   BL1   VSS cparasitic c={bitline_wire}
-Xcblb1  BLB1  VSS cparasitic c={bitline_wire}
-Xcbl2   BL2   VSS cparasitic c={bitline_wire}
-Xcblb2  BLB2  VSS cparasitic c={bitline_wire}
-Xcbl3   BL3   VSS cparasitic c={bitline_wire}
-Xcblb3  BLB3  VSS cparasitic c={bitline_wire}
-Xcbl4   BL4   VSS cparasitic c={bitline_wire}
-Xcblb4  BLB4  VSS cparasitic c={bitline_wire}
-Xcbl5   BL5   VSS cparasitic c={bitline_wire}
-Xcblb5  BLB5  VSS cparasitic c={bitline_wire}
-Xcbl6   BL6   VSS cparasitic c={bitline_wire}
-Xcblb6  BLB6  VSS cparasitic c={bitline_wire}
-Xcbl7   BL7   VSS cparasitic c={bitline_wire}
-Xcblb7  BLB7  VSS cparasitic c={bitline_wire}
-Xcbl8   BL8   VSS cparasitic c={bitline_wire}
-Xcblb8  BLB8  VSS cparasitic c={bitline_wire}
-Xcbl9   BL9   VSS cparasitic c={bitline_wire}
-Xcblb9  BLB9  VSS cparasitic c={bitline_wire}
-Xcbl10  BL10  VSS cparasitic c={bitline_wire}
-Xcblb10 BLB10 VSS cparasitic c={bitline_wire}
-Xcbl11  BL11  VSS cparasitic c={bitline_wire}
-Xcblb11 BLB11 VSS cparasitic c={bitline_wire}
-Xcbl12  BL12  VSS cparasitic c={bitline_wire}
-Xcblb12 BLB12 VSS cparasitic c={bitline_wire}
-Xcbl13  BL13  VSS cparasitic c={bitline_wire}
-Xcblb13 BLB13 VSS cparasitic c={bitline_wire}
-Xcbl14  BL14  VSS cparasitic c={bitline_wire}
-Xcblb14 BLB14 VSS cparasitic c={bitline_wire}
-Xcbl15  BL15  VSS cparasitic c={bitline_wire}
-Xcblb15 BLB15 VSS cparasitic c={bitline_wire}
 
 * ---------------------------------------------------------------- output drivers
 Xout0  Q0 QB0 LE OEN DOUT0 VDD VSS output_driver
