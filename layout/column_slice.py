@@ -71,6 +71,9 @@ BLOCKS = [
         # same mirrored halves and dummies for the restoring pair
         "pmos": [("XMPQB", False), ("XMPIBL", True), (DUMMY_P, False), ("XMPLBL", False),
                  ("XMPLBB", True), (DUMMY_P, False), ("XMPIBB", False), ("XMPQ", True)],
+        # ISO runs between the latch tracks, so that both latch nodes see it
+        # alike and it screens them from each other.
+        "tracks": [["TAIL", "QB", "Q"], ["LATCHB"], ["ISO"], ["LATCH"], ["BL", "BLB"]],
     },
     {   # write driver and precharge, one block to keep the bitlines short
         "nmos": [("XMNINV", True), ("XMNBLD", False), ("XMNBLE", False), ("XMNBBE", True),
@@ -427,7 +430,24 @@ def block(canvas, base, rows, lines, uses, width):
             p_terminals[p_device[1]].remove(x)
             if not p_terminals[p_device[1]]:
                 del p_terminals[p_device[1]]
-    tracks, count = channel_tracks(n_terminals, p_terminals, lines)
+
+    # Terminals of one net facing each other across a device gap are joined
+    # on Metal1 at their landings, and only the left one drops to a track.
+    joins = {"nmos": [], "pmos": []}
+    for kind, terminals in (("nmos", n_terminals), ("pmos", p_terminals)):
+        for net, xs in terminals.items():
+            for x in sorted(xs):
+                if snap(x + DEVICE_GAP) in xs:
+                    joins[kind].append((x, snap(x + DEVICE_GAP)))
+                    xs.remove(snap(x + DEVICE_GAP))
+    for terminals, other in ((n_terminals, p_terminals), (p_terminals, n_terminals)):
+        for net in [net for net, xs in terminals.items() if len(xs) == 1 and net not in other and net not in lines]:
+            del terminals[net]
+    if rows.get("tracks"):
+        tracks = {net: index for index, nets in enumerate(rows["tracks"]) for net in nets}
+        count = len(rows["tracks"])
+    else:
+        tracks, count = channel_tracks(n_terminals, p_terminals, lines)
 
     # substrate tie and its rail
     canvas.box(ACTIV, x0, base + 0.12, x1, base + 0.42)
@@ -444,7 +464,7 @@ def block(canvas, base, rows, lines, uses, width):
     p_edge = n_edge + 2 * FIRST_TRACK + TRACK_PITCH * max(count - 1, 0)
     tie = p_edge + wp + 0.50
 
-    def row(devices, edge, outward, rail, rail_y, terminals):
+    def row(devices, edge, outward, rail, rail_y, terminals, kind):
         x = FIRST_DEVICE
         for placed in devices:
             if placed is None:
@@ -457,10 +477,12 @@ def block(canvas, base, rows, lines, uses, width):
                 elif snap(column) in terminals.get(net, []):
                     canvas.square(VIA1, column, landing, VIA_SIZE)
             x += DEVICE_PITCH
+        for left, right in joins[kind]:
+            canvas.box(METAL1, left - 0.105, landing - 0.145, right + 0.105, landing + 0.145)
         return landing
 
-    n_landing = row(nmos, n_edge, +1, "VSS", base + 0.27, n_terminals)
-    p_landing = row(pmos, p_edge, -1, "VDD", tie + 0.27, p_terminals)
+    n_landing = row(nmos, n_edge, +1, "VSS", base + 0.27, n_terminals, "nmos")
+    p_landing = row(pmos, p_edge, -1, "VDD", tie + 0.27, p_terminals, "pmos")
     for x in straps:
         canvas.box(GATPOLY, x - 0.08, n_edge + 0.30, x + 0.08, p_edge - 0.30)
 
@@ -538,6 +560,7 @@ def build(output):
                     sys.exit(f"column_slice: {dev} is not {kind}")
                 placed.append(dev)
                 rows[kind].append((s, g, d, w, l) if flipped else (d, g, s, w, l))
+        rows["tracks"] = placement.get("tracks")
         plans.append(rows)
 
     if sorted(placed) != sorted(devices):
