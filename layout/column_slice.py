@@ -71,9 +71,13 @@ BLOCKS = [
         # same mirrored halves and dummies for the restoring pair
         "pmos": [("XMPQB", False), ("XMPIBL", True), (DUMMY_P, False), ("XMPLBL", False),
                  ("XMPLBB", True), (DUMMY_P, False), ("XMPIBB", False), ("XMPQ", True)],
-        # ISO runs between the latch tracks, so that both latch nodes see it
-        # alike and it screens them from each other.
-        "tracks": [["TAIL", "QB", "Q"], ["LATCHB"], ["ISO"], ["LATCH"], ["BL", "BLB"]],
+        # Latch nodes on the middle tracks, with short gate drops beside the
+        # other node's drain. ISO sits below them: on the lowest tracks one
+        # latch node carries 0.5 fF more than the other.
+        "tracks": [["ISO"], ["LATCHB", "QB"], ["LATCH", "Q"], ["BL", "BLB"]],
+        # TAIL meets its Metal4 line in a via stack under the joined latch
+        # sources and takes no track.
+        "under": ["TAIL"],
     },
     {   # write driver and precharge, one block to keep the bitlines short
         "nmos": [("XMNINV", True), ("XMNBLD", False), ("XMNBLE", False), ("XMNBBE", True),
@@ -443,6 +447,10 @@ def block(canvas, base, rows, lines, uses, width):
     for terminals, other in ((n_terminals, p_terminals), (p_terminals, n_terminals)):
         for net in [net for net, xs in terminals.items() if len(xs) == 1 and net not in other and net not in lines]:
             del terminals[net]
+    under = {}
+    for net in rows.get("under") or []:
+        left = n_terminals.pop(net)[0]
+        under[net] = (left, snap(left + DEVICE_GAP))
     if rows.get("tracks"):
         tracks = {net: index for index, nets in enumerate(rows["tracks"]) for net in nets}
         count = len(rows["tracks"])
@@ -485,6 +493,11 @@ def block(canvas, base, rows, lines, uses, width):
     p_landing = row(pmos, p_edge, -1, "VDD", tie + 0.27, p_terminals, "pmos")
     for x in straps:
         canvas.box(GATPOLY, x - 0.08, n_edge + 0.30, x + 0.08, p_edge - 0.30)
+    for net, (left, right) in under.items():
+        y = n_edge - wn - 0.05
+        canvas.box(METAL1, left - 0.105, y - 0.145, right + 0.105, y + 0.145)
+        canvas.via_stack(lines[net], y, 4)
+        uses[net].append(y)
 
     # channel
     for net, index in tracks.items():
@@ -561,6 +574,7 @@ def build(output):
                 placed.append(dev)
                 rows[kind].append((s, g, d, w, l) if flipped else (d, g, s, w, l))
         rows["tracks"] = placement.get("tracks")
+        rows["under"] = placement.get("under")
         plans.append(rows)
 
     if sorted(placed) != sorted(devices):
