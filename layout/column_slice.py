@@ -66,15 +66,18 @@ BLOCKS = [
         # Latch pair as mirrored halves, sources (TAIL) meeting in the
         # middle, with a shorted dummy on each outer side so that both
         # devices see the same neighbours and the offset stays small.
-        "nmos": [("XMNQB", False), (None, False), (DUMMY_N, False), ("XMNLBL", False),
-                 ("XMNLBB", True), (DUMMY_N, False), (None, False), ("XMNQ", True)],
+        "nmos": [("XMNQB", True), (None, False), (DUMMY_N, False), ("XMNLBL", False),
+                 ("XMNLBB", True), (DUMMY_N, False), (None, False), ("XMNQ", False)],
         # same mirrored halves and dummies for the restoring pair
-        "pmos": [("XMPQB", False), ("XMPIBL", True), (DUMMY_P, False), ("XMPLBL", False),
-                 ("XMPLBB", True), (DUMMY_P, False), ("XMPIBB", False), ("XMPQ", True)],
+        "pmos": [("XMPQB", True), ("XMPIBL", True), (DUMMY_P, False), ("XMPLBL", False),
+                 ("XMPLBB", True), (DUMMY_P, False), ("XMPIBB", False), ("XMPQ", False)],
         # Latch nodes on the middle tracks, with short gate drops beside the
         # other node's drain. ISO sits below them: on the lowest tracks one
         # latch node carries 0.5 fF more than the other.
-        "tracks": [["ISO"], ["LATCHB", "QB"], ["LATCH", "Q"], ["BL", "BLB"]],
+        "tracks": [["LATCHB", "QB"], ["LATCH", "Q"], ["BL", "BLB"]],
+        # The isolation gates take ISO on the far side of the PMOS row, away
+        # from the latch tracks.
+        "over": ["ISO"],
         # TAIL meets its Metal4 line in a via stack under the joined latch
         # sources and takes no track.
         "under": ["TAIL"],
@@ -88,6 +91,10 @@ BLOCKS = [
 
 # Column ports other than the word lines, each labelled on its Metal4 line
 PORTS = ["BL", "VSS", "BLB", "VDD", "PCHB", "WREN", "Q", "RD", "SENSE", "QB", "DONE"]
+
+# BLB's line stands over its isolation PMOS rather than the write driver, so
+# that no BLB track runs along the latch nodes.
+PINNED_LINES = {"BLB": 8.1}
 WORDS = 16
 
 # ============================================================================
@@ -451,6 +458,7 @@ def block(canvas, base, rows, lines, uses, width):
     for net in rows.get("under") or []:
         left = n_terminals.pop(net)[0]
         under[net] = (left, snap(left + DEVICE_GAP))
+    over = {net: p_terminals.pop(net) for net in rows.get("over") or []}
     if rows.get("tracks"):
         tracks = {net: index for index, nets in enumerate(rows["tracks"]) for net in nets}
         count = len(rows["tracks"])
@@ -493,6 +501,17 @@ def block(canvas, base, rows, lines, uses, width):
     p_landing = row(pmos, p_edge, -1, "VDD", tie + 0.27, p_terminals, "pmos")
     for x in straps:
         canvas.box(GATPOLY, x - 0.08, n_edge + 0.30, x + 0.08, p_edge - 0.30)
+    for net, xs in over.items():
+        w = max(d[3] for d in pmos if d and d[1] == net)
+        y = p_edge + w + 0.22
+        for x in xs:
+            canvas.box(GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+            canvas.square(CONT, x, y, CONT_SIZE)
+            canvas.square(METAL1, x, y, 0.30)
+            canvas.via_stack(x, y, 3)
+        canvas.square(VIA3, lines[net], y, VIA_SIZE)
+        metal3_line(canvas, xs + [lines[net]], y)
+        uses[net].append(y)
     for net, (left, right) in under.items():
         y = n_edge - wn - 0.05
         canvas.box(METAL1, left - 0.105, y - 0.145, right + 0.105, y + 0.145)
@@ -575,6 +594,7 @@ def build(output):
                 rows[kind].append((s, g, d, w, l) if flipped else (d, g, s, w, l))
         rows["tracks"] = placement.get("tracks")
         rows["under"] = placement.get("under")
+        rows["over"] = placement.get("over")
         plans.append(rows)
 
     if sorted(placed) != sorted(devices):
@@ -603,8 +623,8 @@ def build(output):
     count = max(max(len(rows["nmos"]), len(rows["pmos"])) for rows in plans)
     width = max(count * DEVICE_PITCH, (len(names) + 1) * LINE_PITCH) + 0.3
     slots = [snap(0.60 + LINE_PITCH * index) for index in range(int((width - 0.6) / LINE_PITCH))]
-    lines = {}
-    for net in shared + PORTS:
+    lines = dict(PINNED_LINES)
+    for net in [net for net in shared + PORTS if net not in lines]:
         middle = sorted(places[net])[len(places[net]) // 2]
         taken = set(lines.values())
 
