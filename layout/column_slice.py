@@ -108,7 +108,7 @@ DEVICE_GAP = 0.55       # between the drain column of one device and the next so
 DEVICE_PITCH = 2 * TERMINAL_PITCH + DEVICE_GAP
 FIRST_DEVICE = 0.60     # left diffusion column of the first device in a row
 TRACK_PITCH = 0.50      # leaves M2.b between drops that meet end to end
-FIRST_TRACK = 0.65      # from the row edge to the first track centre
+FIRST_TRACK = 0.55      # from the row edge to the first track centre
 TRACK_END_SPACE = 0.25  # between two runs on one track
 LINE_PITCH = 0.50       # Metal4 lines
 
@@ -182,7 +182,7 @@ def contacts_along(length, start=0.0):
 # ============================================================================
 # Periphery device
 # ============================================================================
-def device(canvas, x, edge, outward, w, l):
+def device(canvas, x, edge, outward, w, l, gate_contact=True):
     """One transistor with its gate pad and terminal landings toward the channel.
 
     x is the left diffusion column, edge the row edge on the channel side and
@@ -207,8 +207,9 @@ def device(canvas, x, edge, outward, w, l):
     # gate and its pad toward the channel
     canvas.box(GATPOLY, gate_x - l / 2, y(-0.20), gate_x + l / 2, y(w + 0.18))
     canvas.box(GATPOLY, gate_x - 0.15, y(-0.37), gate_x + 0.15, y(-0.07))
-    canvas.square(CONT, gate_x, y(-0.22), CONT_SIZE)
-    canvas.box(METAL1, gate_x - 0.105, y(-0.60), gate_x + 0.105, y(-0.09))
+    if gate_contact:
+        canvas.square(CONT, gate_x, y(-0.22), CONT_SIZE)
+        canvas.box(METAL1, gate_x - 0.105, y(-0.60), gate_x + 0.105, y(-0.09))
 
     # source and drain columns
     for column in (x, right_x):
@@ -486,7 +487,10 @@ def block(canvas, base, rows, lines, uses, width):
             if placed is None:
                 x += DEVICE_PITCH
                 continue
-            columns, landing = device(canvas, x, edge, outward, *placed[3:])
+            # a gate reached by a strap or from the far side needs no contact here
+            gate_net = placed[1]
+            contact = gate_net == rail or snap(x + TERMINAL_PITCH) in terminals.get(gate_net, [])
+            columns, landing = device(canvas, x, edge, outward, *placed[3:], gate_contact=contact)
             for net, column in zip(placed[:3], columns):
                 if net == rail:
                     canvas.box(METAL1, column - 0.105, edge + outward * 0.30, column + 0.105, rail_y)
