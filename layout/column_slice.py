@@ -182,7 +182,7 @@ def contacts_along(length, start=0.0):
 # ============================================================================
 # Periphery device
 # ============================================================================
-def device(canvas, x, edge, outward, w, l, gate_contact=True):
+def device(canvas, x, edge, outward, w, l, gate_contact=True, rails=()):
     """One transistor with its gate pad and terminal landings toward the channel.
 
     x is the left diffusion column, edge the row edge on the channel side and
@@ -211,11 +211,12 @@ def device(canvas, x, edge, outward, w, l, gate_contact=True):
         canvas.square(CONT, gate_x, y(-0.22), CONT_SIZE)
         canvas.box(METAL1, gate_x - 0.105, y(-0.60), gate_x + 0.105, y(-0.09))
 
-    # source and drain columns
-    for column in (x, right_x):
+    # source and drain columns; a rail column stops at its contacts, clear of the gate pad
+    for index, column in enumerate((x, right_x)):
         for row in rows:
             canvas.square(CONT, column, y(row), CONT_SIZE)
-        canvas.box(METAL1, column - 0.105, y(-0.60), column + 0.105, y(rows[-1] + 0.13))
+        inner = rows[0] - 0.13 if index in rails else -0.60
+        canvas.box(METAL1, column - 0.105, y(inner), column + 0.105, y(rows[-1] + 0.13))
 
     return (x, gate_x, right_x), y(-0.455)
 
@@ -490,10 +491,12 @@ def block(canvas, base, rows, lines, uses, width):
             # a gate reached by a strap or from the far side needs no contact here
             gate_net = placed[1]
             contact = gate_net == rail or snap(x + TERMINAL_PITCH) in terminals.get(gate_net, [])
-            columns, landing = device(canvas, x, edge, outward, *placed[3:], gate_contact=contact)
-            for net, column in zip(placed[:3], columns):
+            rails = [index for index, net in enumerate((placed[0], placed[2])) if net == rail]
+            columns, landing = device(canvas, x, edge, outward, *placed[3:], gate_contact=contact, rails=rails)
+            for index, (net, column) in enumerate(zip(placed[:3], columns)):
                 if net == rail:
-                    canvas.box(METAL1, column - 0.105, edge + outward * 0.30, column + 0.105, rail_y)
+                    start = edge + outward * 0.30 if index == 1 else edge - outward * 0.02
+                    canvas.box(METAL1, column - 0.105, start, column + 0.105, rail_y)
                 elif snap(column) in terminals.get(net, []):
                     canvas.square(VIA1, column, landing, VIA_SIZE)
             x += DEVICE_PITCH
