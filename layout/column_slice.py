@@ -61,6 +61,9 @@ BLOCKS = [
                  ("XMNIS1", False), ("XMNIS2", False), ("XMNWRI", False)],
         "pmos": [("XMPSA1", True), ("XMPSA2", False), ("XMPSAE", True), (None, False),
                  ("XMPIS1", True), ("XMPIS2", False), ("XMPWRI", False)],
+        # The tail drain shares its column with the latch sources, so TAIL
+        # rises straight up on Metal2 past the empty PMOS slot.
+        "rise": ["TAIL"],
     },
     {   # latch, isolation and outputs
         # Latch pair as mirrored halves, sources (TAIL) meeting in the
@@ -71,15 +74,15 @@ BLOCKS = [
         # same mirrored halves and dummies for the restoring pair
         "pmos": [("XMPQB", True), ("XMPIBL", True), (DUMMY_P, False), ("XMPLBL", False),
                  ("XMPLBB", True), (DUMMY_P, False), ("XMPIBB", False), ("XMPQ", False)],
-        # Latch nodes on the middle tracks, with short gate drops beside the
-        # other node's drain. ISO sits below them: on the lowest tracks one
-        # latch node carries 0.5 fF more than the other.
+        # Latch nodes on the two tracks nearest the NMOS row, so that each
+        # gate drop stays short beside the other node's drain. LATCHB takes
+        # the lower one, which keeps the two nodes within 0.1 fF.
         "tracks": [["LATCHB", "QB"], ["LATCH", "Q"], ["BL", "BLB"]],
         # The isolation gates take ISO on the far side of the PMOS row, away
         # from the latch tracks.
         "over": ["ISO"],
-        # TAIL meets its Metal4 line in a via stack under the joined latch
-        # sources and takes no track.
+        # TAIL arrives under the NMOS row, on a Metal1 bar that joins the
+        # latch sources, and takes no track.
         "under": ["TAIL"],
     },
     {   # write driver and precharge, one block to keep the bitlines short
@@ -206,8 +209,8 @@ def device(canvas, x, edge, outward, w, l, gate_contact=True, rails=()):
 
     # gate and its pad toward the channel
     canvas.box(GATPOLY, gate_x - l / 2, y(-0.20), gate_x + l / 2, y(w + 0.18))
-    canvas.box(GATPOLY, gate_x - 0.15, y(-0.37), gate_x + 0.15, y(-0.07))
     if gate_contact:
+        canvas.box(GATPOLY, gate_x - 0.15, y(-0.37), gate_x + 0.15, y(-0.07))
         canvas.square(CONT, gate_x, y(-0.22), CONT_SIZE)
         canvas.box(METAL1, gate_x - 0.105, y(-0.60), gate_x + 0.105, y(-0.09))
 
@@ -418,7 +421,7 @@ def channel_tracks(n_terminals, p_terminals, lines):
     return tracks, count
 
 
-def block(canvas, base, rows, lines, uses, width):
+def block(canvas, base, rows, lines, uses, risers, width):
     """Draw one periphery block from `base` upwards; returns its top.
 
     rows maps nmos and pmos to lists of (left net, gate net, right net, w, l).
@@ -453,13 +456,14 @@ def block(canvas, base, rows, lines, uses, width):
                 if snap(x + DEVICE_GAP) in xs:
                     joins[kind].append((x, snap(x + DEVICE_GAP)))
                     xs.remove(snap(x + DEVICE_GAP))
-    for terminals, other in ((n_terminals, p_terminals), (p_terminals, n_terminals)):
-        for net in [net for net, xs in terminals.items() if len(xs) == 1 and net not in other and net not in lines]:
-            del terminals[net]
     under = {}
     for net in rows.get("under") or []:
         left = n_terminals.pop(net)[0]
         under[net] = (left, snap(left + DEVICE_GAP))
+    rise = {net: n_terminals.pop(net)[0] for net in rows.get("rise") or []}
+    for terminals, other in ((n_terminals, p_terminals), (p_terminals, n_terminals)):
+        for net in [net for net, xs in terminals.items() if len(xs) == 1 and net not in other and net not in lines]:
+            del terminals[net]
     over = {net: p_terminals.pop(net) for net in rows.get("over") or []}
     if rows.get("tracks"):
         tracks = {net: index for index, nets in enumerate(rows["tracks"]) for net in nets}
@@ -507,7 +511,7 @@ def block(canvas, base, rows, lines, uses, width):
     n_landing = row(nmos, n_edge, +1, "VSS", base + 0.27, n_terminals, "nmos")
     p_landing = row(pmos, p_edge, -1, "VDD", tie + 0.27, p_terminals, "pmos")
     for x in straps:
-        canvas.box(GATPOLY, x - 0.08, n_edge + 0.30, x + 0.08, p_edge - 0.30)
+        canvas.box(GATPOLY, x - 0.08, n_edge + 0.30, x + 0.08, p_edge - 0.15)
     for net, xs in over.items():
         w = max(d[3] for d in pmos if d and d[1] == net)
         y = p_edge + w + 0.22
@@ -522,8 +526,11 @@ def block(canvas, base, rows, lines, uses, width):
     for net, (left, right) in under.items():
         y = n_edge - wn - 0.05
         canvas.box(METAL1, left - 0.105, y - 0.145, right + 0.105, y + 0.145)
-        canvas.via_stack(lines[net], y, 4)
-        uses[net].append(y)
+        canvas.square(VIA1, left, y, VIA_SIZE)
+        risers[net].append((left, y))
+    for net, x in rise.items():
+        canvas.square(VIA1, x, n_landing, VIA_SIZE)
+        risers[net].append((x, n_landing))
 
     # channel
     for net, index in tracks.items():
@@ -601,6 +608,7 @@ def build(output):
                 rows[kind].append((s, g, d, w, l) if flipped else (d, g, s, w, l))
         rows["tracks"] = placement.get("tracks")
         rows["under"] = placement.get("under")
+        rows["rise"] = placement.get("rise")
         rows["over"] = placement.get("over")
         plans.append(rows)
 
@@ -618,7 +626,8 @@ def build(output):
                 for offset, net in enumerate(row[:3]):
                     places.setdefault(net, []).append(x + offset * TERMINAL_PITCH)
                     blocks.setdefault(net, set()).add(number)
-    shared = [net for net, seen in blocks.items() if len(seen) > 1 and net not in PORTS]
+    risers = {net: [] for rows in plans for net in rows["under"] or []}
+    shared = [net for net, seen in blocks.items() if len(seen) > 1 and net not in PORTS + list(risers)]
     for x, net in cell.metal2_lines():
         places[net].append(x)
     names = PORTS + shared
@@ -645,7 +654,12 @@ def build(output):
     # periphery blocks
     base = 0.0
     for rows in plans:
-        base = block(canvas, base, rows, lines, uses, width)
+        base = block(canvas, base, rows, lines, uses, risers, width)
+    for net, points in risers.items():
+        if len({x for x, _ in points}) != 1:
+            sys.exit(f"column_slice: {net} must rise in one column")
+        x = points[0][0]
+        canvas.box(METAL2, x - 0.10, min(y for _, y in points) - 0.145, x + 0.10, max(y for _, y in points) + 0.145)
 
     # bus from the array's Metal2 lines to the Metal4 lines
     array_base = snap(base + 0.21 + 0.10 + 3 * TRACK_PITCH + 1.0)
