@@ -448,14 +448,21 @@ def block(canvas, base, rows, lines, uses, risers, width):
                 del p_terminals[p_device[1]]
 
     # Terminals of one net facing each other across a device gap are joined
-    # on Metal1 at their landings, and only the left one drops to a track.
+    # on Metal1 at their landings, and only the one nearer the rest of the
+    # net drops to a track. A net arriving from under the row keeps the left.
     joins = {"nmos": [], "pmos": []}
     for kind, terminals in (("nmos", n_terminals), ("pmos", p_terminals)):
         for net, xs in terminals.items():
             for x in sorted(xs):
-                if snap(x + DEVICE_GAP) in xs:
-                    joins[kind].append((x, snap(x + DEVICE_GAP)))
-                    xs.remove(snap(x + DEVICE_GAP))
+                right = snap(x + DEVICE_GAP)
+                if right not in xs:
+                    continue
+                joins[kind].append((x, right))
+                rest = [other for row in (n_terminals, p_terminals) for other in row.get(net, [])
+                        if other not in (x, right)] + ([lines[net]] if net in lines else [])
+                middle = sum(rest) / len(rest) if rest else x
+                far = x if abs(right - middle) < abs(x - middle) and net not in (rows.get("under") or []) else right
+                xs.remove(far)
     under = {}
     for net in rows.get("under") or []:
         left = n_terminals.pop(net)[0]
