@@ -48,7 +48,10 @@ GRID = 0.005
 # empty. Blocks are stacked upwards from the sense amp, so the bitline devices
 # sit next to the array. Device names are unique over the periphery
 # schematics. Each NMOS is placed under the PMOS of its own gate where it can
-# be, so that both gates share one poly strap across the channel.
+# be, so that both gates share one poly strap across the channel. A block may
+# also fix its track order (tracks), reach PMOS gates from the far side of
+# their row (over), or take a net on Metal2 from its NMOS landing (rise) to a
+# bar under the NMOS row of a later block (under).
 DUMMY_N = "DUMMYN"
 DUMMY_P = "DUMMYP"
 PERIPHERY = ("precharge", "write_driver", "sense_amp")
@@ -94,11 +97,11 @@ BLOCKS = [
 
 # Column ports other than the word lines, each labelled on its Metal4 line
 PORTS = ["BL", "VSS", "BLB", "VDD", "PCHB", "WREN", "Q", "RD", "SENSE", "QB", "DONE"]
+WORDS = 16
 
 # BLB's line stands over its isolation PMOS rather than the write driver, so
 # that no BLB track runs along the latch nodes.
 PINNED_LINES = {"BLB": 8.1}
-WORDS = 16
 
 # ============================================================================
 # Drawing rules used below (um)
@@ -214,7 +217,9 @@ def device(canvas, x, edge, outward, w, l, gate_contact=True, rails=()):
         canvas.square(CONT, gate_x, y(-0.22), CONT_SIZE)
         canvas.box(METAL1, gate_x - 0.105, y(-0.60), gate_x + 0.105, y(-0.09))
 
-    # source and drain columns; a rail column stops at its contacts, clear of the gate pad
+    # source and drain columns
+    # A supply column stops at its contacts, so that it does not run beside
+    # the gate pad.
     for index, column in enumerate((x, right_x)):
         for row in rows:
             canvas.square(CONT, column, y(row), CONT_SIZE)
@@ -519,6 +524,8 @@ def block(canvas, base, rows, lines, uses, risers, width):
     p_landing = row(pmos, p_edge, -1, "VDD", tie + 0.27, p_terminals, "pmos")
     for x in straps:
         canvas.box(GATPOLY, x - 0.08, n_edge + 0.30, x + 0.08, p_edge - 0.15)
+
+    # gates on the far side of the PMOS row
     for net, xs in over.items():
         w = max(d[3] for d in pmos if d and d[1] == net)
         y = p_edge + w + 0.22
@@ -530,6 +537,8 @@ def block(canvas, base, rows, lines, uses, risers, width):
         canvas.square(VIA3, lines[net], y, VIA_SIZE)
         metal3_line(canvas, xs + [lines[net]], y)
         uses[net].append(y)
+
+    # ends of the Metal2 risers
     for net, (left, right) in under.items():
         y = n_edge - wn - 0.05
         canvas.box(METAL1, left - 0.105, y - 0.145, right + 0.105, y + 0.145)
@@ -662,6 +671,8 @@ def build(output):
     base = 0.0
     for rows in plans:
         base = block(canvas, base, rows, lines, uses, risers, width)
+
+    # Metal2 risers between blocks
     for net, points in risers.items():
         if len({x for x, _ in points}) != 1:
             sys.exit(f"column_slice: {net} must rise in one column")
