@@ -48,7 +48,10 @@ GRID = 0.005
 # empty. Blocks are stacked upwards from the sense amp, so the bitline devices
 # sit next to the array. Device names are unique over the periphery
 # schematics. Each NMOS is placed under the PMOS of its own gate where it can
-# be, so that both gates share one poly strap across the channel.
+# be, so that both gates share one poly strap across the channel. A block may
+# also fix its track order (tracks), reach PMOS gates from the far side of
+# their row (over), or take a net on Metal2 from its NMOS landing (rise) to a
+# bar under the NMOS row of a later block (under).
 DUMMY_N = "DUMMYN"
 DUMMY_P = "DUMMYP"
 PERIPHERY = ("precharge", "write_driver", "sense_amp")
@@ -61,16 +64,29 @@ BLOCKS = [
                  ("XMNIS1", False), ("XMNIS2", False), ("XMNWRI", False)],
         "pmos": [("XMPSA1", True), ("XMPSA2", False), ("XMPSAE", True), (None, False),
                  ("XMPIS1", True), ("XMPIS2", False), ("XMPWRI", False)],
+        # The tail drain shares its column with the latch sources, so TAIL
+        # rises straight up on Metal2 past the empty PMOS slot.
+        "rise": ["TAIL"],
     },
     {   # latch, isolation and outputs
         # Latch pair as mirrored halves, sources (TAIL) meeting in the
         # middle, with a shorted dummy on each outer side so that both
         # devices see the same neighbours and the offset stays small.
-        "nmos": [("XMNQB", False), (None, False), (DUMMY_N, False), ("XMNLBL", False),
-                 ("XMNLBB", True), (DUMMY_N, False), (None, False), ("XMNQ", True)],
+        "nmos": [("XMNQB", True), (None, False), (DUMMY_N, False), ("XMNLBL", False),
+                 ("XMNLBB", True), (DUMMY_N, False), (None, False), ("XMNQ", False)],
         # same mirrored halves and dummies for the restoring pair
-        "pmos": [("XMPQB", False), ("XMPIBL", True), (DUMMY_P, False), ("XMPLBL", False),
-                 ("XMPLBB", True), (DUMMY_P, False), ("XMPIBB", False), ("XMPQ", True)],
+        "pmos": [("XMPQB", True), ("XMPIBL", True), (DUMMY_P, False), ("XMPLBL", False),
+                 ("XMPLBB", True), (DUMMY_P, False), ("XMPIBB", False), ("XMPQ", False)],
+        # Latch nodes on the two tracks nearest the NMOS row, so that each
+        # gate drop stays short beside the other node's drain. LATCHB takes
+        # the lower one, which keeps the two nodes within 0.1 fF.
+        "tracks": [["LATCHB", "QB"], ["LATCH", "Q"], ["BL", "BLB"]],
+        # The isolation gates take ISO on the far side of the PMOS row, away
+        # from the latch tracks.
+        "over": ["ISO"],
+        # TAIL arrives under the NMOS row, on a Metal1 bar that joins the
+        # latch sources, and takes no track.
+        "under": ["TAIL"],
     },
     {   # write driver and precharge, one block to keep the bitlines short
         "nmos": [("XMNINV", True), ("XMNBLD", False), ("XMNBLE", False), ("XMNBBE", True),
@@ -83,6 +99,10 @@ BLOCKS = [
 PORTS = ["BL", "VSS", "BLB", "VDD", "PCHB", "WREN", "Q", "RD", "SENSE", "QB", "DONE"]
 WORDS = 16
 
+# BLB's line stands over its isolation PMOS rather than the write driver, so
+# that no BLB track runs along the latch nodes.
+PINNED_LINES = {"BLB": 8.1}
+
 # ============================================================================
 # Drawing rules used below (um)
 # ============================================================================
@@ -94,7 +114,7 @@ DEVICE_GAP = 0.55       # between the drain column of one device and the next so
 DEVICE_PITCH = 2 * TERMINAL_PITCH + DEVICE_GAP
 FIRST_DEVICE = 0.60     # left diffusion column of the first device in a row
 TRACK_PITCH = 0.50      # leaves M2.b between drops that meet end to end
-FIRST_TRACK = 0.65      # from the row edge to the first track centre
+FIRST_TRACK = 0.55      # from the row edge to the first track centre
 TRACK_END_SPACE = 0.25  # between two runs on one track
 LINE_PITCH = 0.50       # Metal4 lines
 
@@ -168,7 +188,7 @@ def contacts_along(length, start=0.0):
 # ============================================================================
 # Periphery device
 # ============================================================================
-def device(canvas, x, edge, outward, w, l):
+def device(canvas, x, edge, outward, w, l, gate_contact=True, rails=()):
     """One transistor with its gate pad and terminal landings toward the channel.
 
     x is the left diffusion column, edge the row edge on the channel side and
@@ -192,15 +212,19 @@ def device(canvas, x, edge, outward, w, l):
 
     # gate and its pad toward the channel
     canvas.box(GATPOLY, gate_x - l / 2, y(-0.20), gate_x + l / 2, y(w + 0.18))
-    canvas.box(GATPOLY, gate_x - 0.15, y(-0.37), gate_x + 0.15, y(-0.07))
-    canvas.square(CONT, gate_x, y(-0.22), CONT_SIZE)
-    canvas.box(METAL1, gate_x - 0.105, y(-0.60), gate_x + 0.105, y(-0.09))
+    if gate_contact:
+        canvas.box(GATPOLY, gate_x - 0.15, y(-0.37), gate_x + 0.15, y(-0.07))
+        canvas.square(CONT, gate_x, y(-0.22), CONT_SIZE)
+        canvas.box(METAL1, gate_x - 0.105, y(-0.60), gate_x + 0.105, y(-0.09))
 
     # source and drain columns
-    for column in (x, right_x):
+    # A supply column stops at its contacts, so that it does not run beside
+    # the gate pad.
+    for index, column in enumerate((x, right_x)):
         for row in rows:
             canvas.square(CONT, column, y(row), CONT_SIZE)
-        canvas.box(METAL1, column - 0.105, y(-0.60), column + 0.105, y(rows[-1] + 0.13))
+        inner = rows[0] - 0.13 if index in rails else -0.60
+        canvas.box(METAL1, column - 0.105, y(inner), column + 0.105, y(rows[-1] + 0.13))
 
     return (x, gate_x, right_x), y(-0.455)
 
@@ -402,7 +426,7 @@ def channel_tracks(n_terminals, p_terminals, lines):
     return tracks, count
 
 
-def block(canvas, base, rows, lines, uses, width):
+def block(canvas, base, rows, lines, uses, risers, width):
     """Draw one periphery block from `base` upwards; returns its top.
 
     rows maps nmos and pmos to lists of (left net, gate net, right net, w, l).
@@ -427,7 +451,37 @@ def block(canvas, base, rows, lines, uses, width):
             p_terminals[p_device[1]].remove(x)
             if not p_terminals[p_device[1]]:
                 del p_terminals[p_device[1]]
-    tracks, count = channel_tracks(n_terminals, p_terminals, lines)
+
+    # Terminals of one net facing each other across a device gap are joined
+    # on Metal1 at their landings, and only the one nearer the rest of the
+    # net drops to a track. A net arriving from under the row keeps the left.
+    joins = {"nmos": [], "pmos": []}
+    for kind, terminals in (("nmos", n_terminals), ("pmos", p_terminals)):
+        for net, xs in terminals.items():
+            for x in sorted(xs):
+                right = snap(x + DEVICE_GAP)
+                if right not in xs:
+                    continue
+                joins[kind].append((x, right))
+                rest = [other for row in (n_terminals, p_terminals) for other in row.get(net, [])
+                        if other not in (x, right)] + ([lines[net]] if net in lines else [])
+                middle = sum(rest) / len(rest) if rest else x
+                far = x if abs(right - middle) < abs(x - middle) and net not in (rows.get("under") or []) else right
+                xs.remove(far)
+    under = {}
+    for net in rows.get("under") or []:
+        left = n_terminals.pop(net)[0]
+        under[net] = (left, snap(left + DEVICE_GAP))
+    rise = {net: n_terminals.pop(net)[0] for net in rows.get("rise") or []}
+    for terminals, other in ((n_terminals, p_terminals), (p_terminals, n_terminals)):
+        for net in [net for net, xs in terminals.items() if len(xs) == 1 and net not in other and net not in lines]:
+            del terminals[net]
+    over = {net: p_terminals.pop(net) for net in rows.get("over") or []}
+    if rows.get("tracks"):
+        tracks = {net: index for index, nets in enumerate(rows["tracks"]) for net in nets}
+        count = len(rows["tracks"])
+    else:
+        tracks, count = channel_tracks(n_terminals, p_terminals, lines)
 
     # substrate tie and its rail
     canvas.box(ACTIV, x0, base + 0.12, x1, base + 0.42)
@@ -444,25 +498,55 @@ def block(canvas, base, rows, lines, uses, width):
     p_edge = n_edge + 2 * FIRST_TRACK + TRACK_PITCH * max(count - 1, 0)
     tie = p_edge + wp + 0.50
 
-    def row(devices, edge, outward, rail, rail_y, terminals):
+    def row(devices, edge, outward, rail, rail_y, terminals, kind):
         x = FIRST_DEVICE
         for placed in devices:
             if placed is None:
                 x += DEVICE_PITCH
                 continue
-            columns, landing = device(canvas, x, edge, outward, *placed[3:])
-            for net, column in zip(placed[:3], columns):
+            # a gate reached by a strap or from the far side needs no contact here
+            gate_net = placed[1]
+            contact = gate_net == rail or snap(x + TERMINAL_PITCH) in terminals.get(gate_net, [])
+            rails = [index for index, net in enumerate((placed[0], placed[2])) if net == rail]
+            columns, landing = device(canvas, x, edge, outward, *placed[3:], gate_contact=contact, rails=rails)
+            for index, (net, column) in enumerate(zip(placed[:3], columns)):
                 if net == rail:
-                    canvas.box(METAL1, column - 0.105, edge + outward * 0.30, column + 0.105, rail_y)
+                    start = edge + outward * 0.30 if index == 1 else edge - outward * 0.02
+                    canvas.box(METAL1, column - 0.105, start, column + 0.105, rail_y)
                 elif snap(column) in terminals.get(net, []):
                     canvas.square(VIA1, column, landing, VIA_SIZE)
             x += DEVICE_PITCH
+        for left, right in joins[kind]:
+            canvas.box(METAL1, left - 0.105, landing - 0.145, right + 0.105, landing + 0.145)
         return landing
 
-    n_landing = row(nmos, n_edge, +1, "VSS", base + 0.27, n_terminals)
-    p_landing = row(pmos, p_edge, -1, "VDD", tie + 0.27, p_terminals)
+    n_landing = row(nmos, n_edge, +1, "VSS", base + 0.27, n_terminals, "nmos")
+    p_landing = row(pmos, p_edge, -1, "VDD", tie + 0.27, p_terminals, "pmos")
     for x in straps:
-        canvas.box(GATPOLY, x - 0.08, n_edge + 0.30, x + 0.08, p_edge - 0.30)
+        canvas.box(GATPOLY, x - 0.08, n_edge + 0.30, x + 0.08, p_edge - 0.15)
+
+    # gates on the far side of the PMOS row
+    for net, xs in over.items():
+        w = max(d[3] for d in pmos if d and d[1] == net)
+        y = p_edge + w + 0.22
+        for x in xs:
+            canvas.box(GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+            canvas.square(CONT, x, y, CONT_SIZE)
+            canvas.square(METAL1, x, y, 0.30)
+            canvas.via_stack(x, y, 3)
+        canvas.square(VIA3, lines[net], y, VIA_SIZE)
+        metal3_line(canvas, xs + [lines[net]], y)
+        uses[net].append(y)
+
+    # ends of the Metal2 risers
+    for net, (left, right) in under.items():
+        y = n_edge - wn - 0.05
+        canvas.box(METAL1, left - 0.105, y - 0.145, right + 0.105, y + 0.145)
+        canvas.square(VIA1, left, y, VIA_SIZE)
+        risers[net].append((left, y))
+    for net, x in rise.items():
+        canvas.square(VIA1, x, n_landing, VIA_SIZE)
+        risers[net].append((x, n_landing))
 
     # channel
     for net, index in tracks.items():
@@ -538,6 +622,10 @@ def build(output):
                     sys.exit(f"column_slice: {dev} is not {kind}")
                 placed.append(dev)
                 rows[kind].append((s, g, d, w, l) if flipped else (d, g, s, w, l))
+        rows["tracks"] = placement.get("tracks")
+        rows["under"] = placement.get("under")
+        rows["rise"] = placement.get("rise")
+        rows["over"] = placement.get("over")
         plans.append(rows)
 
     if sorted(placed) != sorted(devices):
@@ -554,7 +642,8 @@ def build(output):
                 for offset, net in enumerate(row[:3]):
                     places.setdefault(net, []).append(x + offset * TERMINAL_PITCH)
                     blocks.setdefault(net, set()).add(number)
-    shared = [net for net, seen in blocks.items() if len(seen) > 1 and net not in PORTS]
+    risers = {net: [] for rows in plans for net in rows["under"] or []}
+    shared = [net for net, seen in blocks.items() if len(seen) > 1 and net not in PORTS + list(risers)]
     for x, net in cell.metal2_lines():
         places[net].append(x)
     names = PORTS + shared
@@ -566,8 +655,8 @@ def build(output):
     count = max(max(len(rows["nmos"]), len(rows["pmos"])) for rows in plans)
     width = max(count * DEVICE_PITCH, (len(names) + 1) * LINE_PITCH) + 0.3
     slots = [snap(0.60 + LINE_PITCH * index) for index in range(int((width - 0.6) / LINE_PITCH))]
-    lines = {}
-    for net in shared + PORTS:
+    lines = dict(PINNED_LINES)
+    for net in [net for net in shared + PORTS if net not in lines]:
         middle = sorted(places[net])[len(places[net]) // 2]
         taken = set(lines.values())
 
@@ -581,7 +670,14 @@ def build(output):
     # periphery blocks
     base = 0.0
     for rows in plans:
-        base = block(canvas, base, rows, lines, uses, width)
+        base = block(canvas, base, rows, lines, uses, risers, width)
+
+    # Metal2 risers between blocks
+    for net, points in risers.items():
+        if len({x for x, _ in points}) != 1:
+            sys.exit(f"column_slice: {net} must rise in one column")
+        x = points[0][0]
+        canvas.box(METAL2, x - 0.10, min(y for _, y in points) - 0.145, x + 0.10, max(y for _, y in points) + 0.145)
 
     # bus from the array's Metal2 lines to the Metal4 lines
     array_base = snap(base + 0.21 + 0.10 + 3 * TRACK_PITCH + 1.0)
