@@ -11,22 +11,20 @@ ranges allow with the slow and fast processes: ss at 0 C and ff at 85 C, each
 with the low-power supply (vdd_lp) at 0.95 V. The rows of the cell benches and
 of the low-power sense bench already hold vdd_lp at 0.95 V at every corner, so
 those runs repeat sign-off conditions. The low-power read access has no row
-and is run at the crossings only. Every figure is from the schematic, with the
-extracted BL wiring of the drawn slice on every bitline and on RBL, not from
-the extracted slice itself.
+and is run at the crossings only. The macro benches simulate the extracted
+column slice in all 16 columns and the schematic of every other block, with
+the slice's extracted BL wiring on RBL. The cell benches are schematic.
 
 1. Runs
 -------
 
-The runs were made from commit 5fff202 by ``make crossings``, which runs
+The runs were made from commit 0d28a38 by ``make crossings``, which runs
 scripts/crossings.py. That script calls ``signoff sim`` once for each bench and
 crossing, one ngspice thread a run and two runs at a time, and writes this page.
 The cell benches draw the 32 fixed-seed mismatch samples of their rows. The
 sense bench draws two samples, the fewest that ``signoff sim`` takes, and the
 low-power access bench runs once without mismatch. A run that exits with an
 error, prints no figure or reports a failed measure is written as failed.
-This page was written again from the logs of those runs by a later
-commit's ``scripts/crossings.py --from-logs``, with no simulation rerun.
 Each run is
 
     signoff sim signoff/wramlet.toml BENCH --corner PROCESS --at temp=TEMPERATURE
@@ -39,13 +37,13 @@ other simulations sharing the machine.
 Bench       Process  Temperature  Samples  Exit  Minutes
 ==========  =======  ===========  =======  ====  =======
 cell_snm    ss       0 C          32       0     0.5
-cell_snm    ff       85 C         32       0     0.6
+cell_snm    ff       85 C         32       0     0.5
 cell_write  ss       0 C          32       0     0.3
 cell_write  ff       85 C         32       0     0.3
-sense_lp    ss       0 C          2        0     24.5
-sense_lp    ff       85 C         2        0     22.7
-access_lp   ss       0 C          nominal  0     8.8
-access_lp   ff       85 C         nominal  0     7.5
+sense_lp    ss       0 C          2        0     21.7
+sense_lp    ff       85 C         2        0     20.1
+access_lp   ss       0 C          nominal  0     7.3
+access_lp   ff       85 C         nominal  0     6.1
 ==========  =======  ===========  =======  ====  =======
 
 2. Results
@@ -64,10 +62,10 @@ cell_snm    read_mv    ff       85 C         0.95 V  32       153.7 mV  at least
 cell_snm    hold_mv    ff       85 C         0.95 V  32       341.3 mV  at least 50 mV   pass
 cell_write  margin_mv  ss       0 C          0.95 V  32       221.9 mV  at least 120 mV  pass
 cell_write  margin_mv  ff       85 C         0.95 V  32       281.8 mV  at least 120 mV  pass
-sense_lp    ratio      ss       0 C          0.95 V  2        23.99 x   at least 1.5 x   pass
-sense_lp    ratio      ff       85 C         0.95 V  2        29.34 x   at least 1.5 x   pass
-access_lp   tcq_ns     ss       0 C          0.95 V  nominal  4.138 ns  at most 50 ns    pass
-access_lp   tcq_ns     ff       85 C         0.95 V  nominal  2.242 ns  at most 50 ns    pass
+sense_lp    ratio      ss       0 C          0.95 V  2        26.27 x   at least 1.5 x   pass
+sense_lp    ratio      ff       85 C         0.95 V  2        29.15 x   at least 1.5 x   pass
+access_lp   tcq_ns     ss       0 C          0.95 V  nominal  4.143 ns  at most 50 ns    pass
+access_lp   tcq_ns     ff       85 C         0.95 V  nominal  2.244 ns  at most 50 ns    pass
 ==========  =========  =======  ===========  ======  =======  ========  ===============  ======
 
 The stages of the last low-power read are given below in ns, from CK rise to
@@ -77,8 +75,8 @@ output latch and the output latch to DOUT.
 =======  ===========  ==========  ==========  ==========  ===========  ============  =============
 Process  Temperature  ck_wlen_ns  wlen_wl_ns  wl_done_ns  done_sae_ns  sae_latch_ns  latch_dout_ns
 =======  ===========  ==========  ==========  ==========  ===========  ============  =============
-ss       0 C          1.210       0.825       0.586       0.259        0.793         0.339
-ff       85 C         0.664       0.449       0.304       0.131        0.445         0.167
+ss       0 C          1.211       0.838       0.580       0.346        0.704         0.340
+ff       85 C         0.664       0.457       0.301       0.172        0.401         0.167
 =======  ===========  ==========  ==========  ==========  ===========  ============  =============
 
 Every figure met its limit.

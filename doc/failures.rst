@@ -153,9 +153,8 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    cell's 4.94 um, so each sense-amp node carried 8 fF to 13 fF of wire and
    WREN 11 fF in every column, all switched in every cycle. The compact
    drawing of 5.5 keeps the latch nodes, ISO, SAEB and WREN at 4 fF to 5 fF
-   each (failure 4.14 gives its runs). The macro simulates the column
-   schematic, with the extracted BL wiring on every bitline and on RBL, until
-   the extracted slice is shown within the limit.
+   each, and the third drawing of failure 5.6 brings the macro within the
+   limit with the extracted slice in every column.
 
 4.13 Offsets at the mean bitline level never switched
    The first take of the common mode for the offset sweep held the mean of
@@ -220,6 +219,22 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    and a reversed gate block were tried and dropped, because each raised the
    latch nodes, BLB or ISO.
 
+5.6 Active power over the limit with the compact slice in the macro
+   With the compact slice extracted in all 16 columns and the wire estimates
+   of the data bitlines taken out, the active bench at tt gave 256.9 uW
+   against 250 uW (3.39 pJ a read and 1.75 pJ a write, against 2.79 pJ and
+   1.38 pJ with the column schematic). The sense amp's switching nets (latch
+   nodes, ISO, SAEB, TAIL, SAE and WRENB) carried 24.6 fF of wire in each
+   column, every one switched in every read. The slice was redrawn: facing
+   terminals of one net join on Metal1, TAIL rises on Metal2 beside the latch
+   sources, ISO reaches the isolation gates from the far side of their row,
+   and the first channel track sits 0.1 um nearer its row. Those nets fell to
+   15.5 fF, BL and BLB to 11.13 fF each and the slice's wiring from 89.0 fF to
+   77.6 fF, and the active bench gave 235.9 uW (3.10 pJ a read, 1.56 pJ a
+   write). The rest of the wire is the edge and side capacitance of the device
+   drawing itself, which only a new device drawing (shared diffusion) would
+   cut.
+
 6. Rule check
 -------------
 
@@ -227,3 +242,34 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    The first wide-metal measurement skipped the space between two lines that
    were both wide, because the check shielded each edge pair. Shielding is
    off, and a test case holds two wide Metal2 lines 0.23 um apart.
+
+7. Run time
+-----------
+
+A whole-macro run needs about 54,000 Newton iterations in fast mode and
+58,000 in low-power mode at the decks' tolerances, and one iteration of the
+whole macro costs 25 ms to 32 ms, nearly all of it in the PSP model of about
+3,700 transistors. The 12 minute budget would need half the iterations. The
+steps are set by the edges of the 64 accesses, each with about ten switching
+events, which the pattern requires. Three changes of step control and
+integration were tried, each against the decks' own figures.
+
+7.1 Trapezoidal rule
+   It cut the iterations of the whole-macro runs by 28% but read every stage
+   late at reltol=1e-3 (failure 4.11). Not adopted.
+
+7.2 Gear order 3
+   ``.option maxord=3`` on the active deck at tt (hand run of this commit's
+   deck, extracted slice) gave the same 8,836 iterations, 1,997 timepoints
+   (442 rejected) and 235.934 uW as the default order, in 4.7 minutes with
+   ten runs sharing eight cores. The option left the step sequence
+   unchanged. Not adopted.
+
+7.3 Step bound of 10 ns in idle phases
+   macro_lp at tt with a 10 ns bound instead of 2 ns (hand run of this
+   commit's deck, extracted slice) read with 0 bit errors in 47,300
+   iterations, against 58,146 for the 2 ns bound on the schematic column.
+   It took 24.9 minutes with ten runs sharing eight cores, still twice the
+   budget, and its edges were not compared with the reference, so the decks
+   keep the 2 ns bound.
+
