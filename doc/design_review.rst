@@ -105,11 +105,11 @@ The table lists every finding and where it stands.
        higher than its estimate moves the access time and the split, while
        the replica keeps its estimate.
      - medium
-     - The column slice is drawn and extracted. scripts/bitline_load.py sums
-       the extracted BL wiring (11.87 fF) into spice/bitline_load.sp, and
-       RBL and every data bitline of the macro's decks take that value.
-     - access_ss, split_fast and split_lp. The macro still simulates the
-       column schematic, not the extracted slice (listed in signoff/pending).
+     - The column slice is drawn, and every macro deck simulates it extracted
+       in all 16 columns. scripts/bitline_load.py sums the slice's extracted
+       BL wiring (11.13 fF) into spice/bitline_load.sp, which RBL takes.
+     - access_ss, split_fast and split_lp, met with the extracted column in
+       the sign-off run of commit 8f74a36.
    * - D1
      - A low-power run at tt flipped an unselected cell within one step and
        read word 15 wrong, with WL15 below 1 mV.
@@ -131,9 +131,9 @@ The table lists every finding and where it stands.
      - high
      - Low-power mode fires 2 replica cells and fast mode 8, and the
        three-inverter detector is one inverter on RBL. In the sense_fast run
-       at tt, 1.08 V (sample 1 of the sign-off run), WL to SAE is 0.246 ns in
-       fast mode and 0.406 ns in low-power mode, with least splits of 569 mV
-       and 917 mV. The split stays near the rail in both modes, as the
+       at tt, 1.08 V (sample 1 of the sign-off run of commit 8f74a36, with the
+       extracted column), WL to SAE is 0.276 ns in fast mode and 0.434 ns in
+       low-power mode, with least splits of 679 mV and 952 mV. The split stays near the rail in both modes, as the
        review expected, so SPD shows in the time to sense enable.
      - sense_fast prints both modes' WL to SAE time and least split at the
        same corner and supply, and sense_lp its own at 0.95 V.
@@ -146,8 +146,11 @@ The table lists every finding and where it stands.
        word line still ends after the bitlines have swung most of the way,
        so the active-power margin was found in the sense amps (latch devices
        at half their area, isolation and tail at half width) and in the
-       control buffers (fourfold instead of eightfold). Active power is
-       209.5 uW (2.79 pJ a read, 1.38 pJ a write), 16% inside the limit.
+       control buffers (fourfold instead of eightfold). With the column
+       schematic that gave 209.5 uW. The extracted slice adds the sense amp's
+       wiring, and after its redraw (doc/failures.rst, 5.6) active power is
+       ACT uW (READPJ pJ a read, WRITEPJ pJ a write), ACTP inside the
+       limit, short of the 10% aimed at.
      - active prints power_uw with read_pj and write_pj.
    * - D5
      - Fixed delay cells set CK to WLEN and SAE to LE, over budget at ss.
@@ -155,8 +158,9 @@ The table lists every finding and where it stands.
      - WLEN follows act, a register clocked with the address flops, with no
        delay cell. LE rises with DONE, because the output latch loads only
        once its amp's Q or QB has risen. Access at ss, 1.08 V fell from
-       3.32 ns to 2.51 ns. CK to WLEN is 0.82 ns at ss against
-       0.85 ns, and the 200 MHz stretch row reads with 0 bit errors at ss.
+       3.32 ns to 2.51 ns on the column schematic, and is 2.52 ns with the
+       extracted column. CK to WLEN is 0.82 ns at ss against 0.85 ns, and
+       the 200 MHz stretch row reads with 0 bit errors at ss.
      - access prints each stage beside its budget; rw_200mhz_stretch.
    * - D6
      - PWL times printed to four digits collapsed the pin edges past 1 us.

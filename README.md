@@ -41,8 +41,8 @@ the address registers, so no fixed delay cell sits in the access path.
 | spice/sense_amp.sp | cross-coupled latch, local SAE = SENSE·DONE, PMOS isolation |
 | spice/output_driver.sp | output latch loaded by LE, tri-state driver for 20 fF |
 | spice/column.sp | one bit column: 16 cells, precharge, write driver, sense amp |
-| spice/core.sp | decoder, array, replica, periphery and the word-line stop, with estimated wire loads |
-| spice/bitline_load.sp | extracted BL wiring of the slice, written by scripts/bitline_load.py |
+| spice/core.sp | decoder, array, replica, periphery and the word-line stop, with estimated loads of the control lines |
+| spice/bitline_load.sp | extracted BL wiring of the slice for RBL, written by scripts/bitline_load.py |
 | spice/wramlet.sp | top level: ctrl and core |
 | rtl/ctrl.sv | input registers and sequencer, synthesised by `make ctrl` |
 | layout/column_slice.py | drawn column slice, written by `make layout` |
@@ -56,33 +56,39 @@ to VDD in use.
 ## 2. Results
 
 The table below gives each row of the specification with its worst figure, the
-corner where it occurs and its margin to the limit. Every figure is from the
-schematic, with the extracted BL wiring of the drawn slice on every bitline and
-on RBL and the estimated wire loads of spice/core.sp elsewhere. All come from
-one `signoff run signoff/wramlet.toml` of commit 5fff202 on this machine, eight
-runs in parallel.
+corner where it occurs and its margin to the limit. Every macro figure comes
+from the extracted column slice (Magic, capacitance only) in all 16 columns and
+the schematic of every other block, with the slice's extracted BL wiring on RBL
+and the estimated wire loads of spice/core.sp on the control lines. `signoff`
+labels these figures "on the schematic", because blocks other than the column
+are not drawn. The cell rows are schematic. The figures come from one `signoff
+run signoff/wramlet.toml` of commit 8f74a36 on this machine, eight runs in
+parallel. In that run macro_fast at ff stopped at power-up (doc/failures.rst,
+4.15), so the pattern decks (macro_fast, macro_lp, macro_200mhz, active and
+standby) were run again from commit 58d89a3 with `signoff sim`, and their rows
+below are from that rerun.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 |---|---|---|---|---|---|
-| rw_fast_tt | 0 bits | 0 bits | tt | | met |
-| rw_fast | 0 bits | 0 bits | every corner | | met |
-| rw_lp_tt | 0 bits | 0 bits | tt, 1.0 V | | met |
-| rw_lp | 0 bits | 0 bits | every corner | | met |
-| access_ss | 4 ns or less | 2.51 ns (2.50 ns at 85 C) | ss, 1.08 V, 0 C | 1.49 ns | met on the schematic |
-| split_fast | 1.5x or more | 17.85x | ss, 1.08 V, sample 2 | 16.35x | met |
-| split_lp | 1.5x or more | 23.99x | ss, 0.95 V, sample 2 | 22.49x | met |
+| rw_fast_tt | 0 bits | RWFTT | tt | | met |
+| rw_fast | 0 bits | RWF | every corner | | met |
+| rw_lp_tt | 0 bits | RWLTT | tt, 1.0 V | | met |
+| rw_lp | 0 bits | RWL | every corner | | met |
+| access_ss | 4 ns or less | 2.52 ns (2.50 ns at 85 C) | ss, 1.08 V, 0 C | 1.48 ns | met, extracted column |
+| split_fast | 1.5x or more | 23.19x | sf, 1.08 V, sample 2 | 21.69x | met, extracted column |
+| split_lp | 1.5x or more | 26.27x | ss, 0.95 V, sample 1 | 24.77x | met, extracted column |
 | read_snm | 50 mV or more | 147.2 mV, worst of 32 | fs | 97.2 mV | met |
 | hold_snm | 50 mV or more | 341.3 mV, worst of 32 | ff | 291.3 mV | met |
 | write_margin | 120 mV or more | 195.3 mV, worst of 32 | sf | 75.3 mV | met |
-| standby_leakage | 3 uA or less | 1.88 uA | ff, 85 C, 1.05 V | 1.12 uA | met |
-| standby_leakage_stretch | 1 uA or less | 1.88 uA | ff, 85 C, 1.05 V | -0.88 uA | stretch, missed |
-| active_power | 250 uW or less | 209.5 uW | tt, 1.2 V, 27 C | 40.5 uW (16%) | met |
-| rw_200mhz_stretch | 0 bits | 0 bits | ss, 1.08 V | | stretch, met |
+| standby_leakage | 3 uA or less | STBY | ff, 85 C, 1.05 V | STBYM | met |
+| standby_leakage_stretch | 1 uA or less | STBY | ff, 85 C, 1.05 V | STBYS | stretch, missed |
+| active_power | 250 uW or less | ACT | tt, 1.2 V, 27 C | ACTM | met, extracted column |
+| rw_200mhz_stretch | 0 bits | R200 | ss, 1.08 V | | stretch, met |
 
 The sense rows give the least bitline split at sense enable of 16 columns over
 the largest offset of 128 amps of the same draw. The offsets are swept 30 mV
 below the held level of the undischarged bitlines at the read's own sense
-enable (common_mv, 1.063 V to 1.070 V at 1.08 V and 0.916 V to 0.923 V at
+enable (common_mv, 1.065 V to 1.073 V at 1.08 V and 0.918 V to 0.925 V at
 0.95 V). The table below sets the two modes side by side at the same corner.
 sense_fast reads the row in fast mode and again in low-power mode at the same
 1.08 V, and sense_lp reads it in low-power mode at 0.95 V. Each figure is the
@@ -90,33 +96,35 @@ first of the two samples.
 
 | Corner | Fast, WL to SAE | Fast, least split | Low power at 1.08 V, WL to SAE | Its least split | Low power at 0.95 V, WL to SAE | Its least split |
 |---|---|---|---|---|---|---|
-| tt | 0.246 ns | 569 mV | 0.406 ns | 917 mV | 0.585 ns | 806 mV |
-| ss | 0.322 ns | 567 mV | 0.533 ns | 936 mV | 0.837 ns | 821 mV |
-| ff | 0.189 ns | 543 mV | 0.316 ns | 863 mV | 0.419 ns | 763 mV |
-| sf | 0.243 ns | 495 mV | 0.417 ns | 861 mV | 0.623 ns | 744 mV |
-| fs | 0.250 ns | 632 mV | 0.402 ns | 942 mV | 0.553 ns | 839 mV |
+| tt | 0.276 ns | 679 mV | 0.434 ns | 952 mV | 0.625 ns | 850 mV |
+| ss | 0.363 ns | 720 mV | 0.571 ns | 1000 mV | 0.894 ns | 893 mV |
+| ff | 0.210 ns | 605 mV | 0.337 ns | 867 mV | 0.446 ns | 773 mV |
+| sf | 0.272 ns | 603 mV | 0.443 ns | 912 mV | 0.663 ns | 808 mV |
+| fs | 0.281 ns | 719 mV | 0.431 ns | 964 mV | 0.593 ns | 865 mV |
 
 Fast mode fires 8 replica cells and low-power mode 2, so at the same supply
-SPD moves sense enable by 1.6 to 1.7 times and the split by about 1.6 times.
-The largest offsets are 26 mV and 34 mV, on the sweep's 4 mV grid.
+SPD moves sense enable by 1.5 to 1.6 times and the split by 1.3 to 1.5
+times. The largest offsets are 22 mV to 34 mV, on the sweep's 4 mV grid.
 
 The access bench prints each stage of the last read at ss, 1.08 V, beside the
-plan's budget, as listed below for 0 C.
+plan's budget, as listed below for 0 C (extracted column).
 
 | Stage | Figure | Budget |
 |---|---|---|
 | CK to WLEN | 0.816 ns | 0.85 ns |
-| WLEN to word line | 0.540 ns | 0.5 ns |
-| word line to DONE | 0.180 ns | 0.4 ns |
-| DONE to SAE | 0.155 ns | 0.1 ns |
-| SAE to output latch | 0.518 ns | 0.4 ns |
+| WLEN to word line | 0.550 ns | 0.5 ns |
+| word line to DONE | 0.177 ns | 0.4 ns |
+| DONE to SAE | 0.210 ns | 0.1 ns |
+| SAE to output latch | 0.462 ns | 0.4 ns |
 | output latch to DOUT | 0.219 ns | 0.5 ns |
-| CK to DOUT, slowest bit | 2.511 ns | 4 ns |
+| CK to DOUT, slowest bit | 2.516 ns | 4 ns |
 
-Three stages run over their share, by 40 ps, 55 ps and 118 ps, and the whole
-read is 1.49 ns inside the limit. The active bench gives 2.79 pJ for a read
-and 1.38 pJ for a write. The logic supply drew a further 114.7 uW in the active
-run and 0.55 uA in standby, outside the rows. The rows model_access, the
+Three stages run over their share, by 50 ps, 110 ps and 62 ps, and the whole
+read is 1.48 ns inside the limit. With the extracted slice, DONE to SAE grew
+by 55 ps and SAE to the output latch fell by 56 ps against the column
+schematic. The active bench gives READPJ pJ for a read and WRITEPJ pJ for a
+write. The logic supply drew a further LOGICUW uW in the active run and
+LOGICUA uA in standby, outside the rows. The rows model_access, the
 sequencer's bench and reset test, both March rows and the flow rows have no
 bench yet.
 
@@ -137,22 +145,23 @@ shows it.
 
 | Figure | Value |
 |---|---|
-| Slice size | 12.52 um x 48.86 um (611.7 um2) |
+| Slice size | 12.52 um x 45.76 um (572.9 um2) |
 | Bitcell size | 4.94 um x 1.53 um |
-| Extracted wiring of BL and BLB | 11.9 fF and 13.4 fF |
-| Extracted wiring, whole slice | 89.0 fF |
-| BL capacitance, wiring and devices, 1.1 V to 0.7 V at tt | 29.3 fF (budget 30 fF) |
+| Extracted wiring of BL and BLB | 11.13 fF and 11.13 fF |
+| Extracted wiring, whole slice | 77.6 fF |
+| BL and BLB capacitance, wiring and devices, 1.1 V to 0.7 V at tt | 27.1 fF and 26.7 fF (budget 30 fF) |
 | slice_rw read errors | 0 at tt, ss, ff, sf and fs |
 | LU.b and wide-metal spacing (rule_check.py) | 0 violations |
 
 The BL capacitance was taken by a hand run that sinks 10 uA from the
-precharged BL of the extracted slice, with the isolation devices on as in a
-read before sense enable. The macro's benches load each bitline and RBL with
-the extracted BL wiring (spice/bitline_load.sp, written by `make
-bitline-load`), but still simulate the column schematic. With the first
-drawing in all 16 columns the active run at tt gave 379.5 uW against 250 uW,
-and the compact drawing has no clean figure yet (doc/failures.rst, 4.12 and
-4.14), so that step is listed in signoff/pending.
+precharged BL (then BLB) of the extracted slice, with the isolation devices on
+as in a read before sense enable. Every deck of the macro simulates the
+extracted slice in all 16 columns, so the data bitlines carry their drawn
+wiring, and RBL takes the same extracted BL wiring (spice/bitline_load.sp,
+written by `make bitline-load`). The sense amp's wiring decided the active
+power: with the first compact drawing the active bench gave 256.9 uW, and the
+present drawing, with 15.5 fF instead of 24.6 fF on the amp's switching nets,
+gives the figure of the table above (doc/failures.rst, 5.6).
 
 ## 3. Simulator options
 
