@@ -87,7 +87,7 @@ Rd15 d15_pin d15 100
 
 * reltol=1e-3 with a relaxed abstol and vntol, trtol at its default
 .option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
-.tran 1p 1455n 0 2n uic
+.tran 20p 1455n 0 2n uic
 
 .control
 save v(vdd) i(varray) i(vlogic)

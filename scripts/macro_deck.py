@@ -139,12 +139,10 @@ HEADER = """\
 # judge levels at strobes or average a current run at reltol=1e-3; decks that
 # time edges or measure a split run at the configuration's own tolerances.
 # rshunt (1 pA/V a node) lets the power-up ramp through its undefined states.
-# The pattern decks start with a 0.1 ps step (a 1 ps print step), because
-# with 2 ps the power-up reset of the cycle flag collapsed the step at ff.
 SIMULATOR = {
     "levels": ["* reltol=1e-3 with a relaxed abstol and vntol, trtol at its default",
                ".option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12",
-               ".tran 1p {stop} 0 2n uic"],
+               ".tran 20p {stop} 0 2n uic"],
     "edges": ["* the configuration's tolerances",
               ".option klu rshunt=1e12",
               ".tran 20p {stop} 0 0.5n uic"],
