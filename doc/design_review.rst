@@ -149,7 +149,7 @@ The table lists every finding and where it stands.
        control buffers (fourfold instead of eightfold). With the column
        schematic that gave 209.5 uW. The extracted slice adds the sense amp's
        wiring, and after its redraw (doc/failures.rst, 5.6) active power is
-       ACT uW (READPJ pJ a read, WRITEPJ pJ a write), ACTP inside the
+       235.9 uW (3.10 pJ a read, 1.56 pJ a write), 5.6% inside the
        limit, short of the 10% aimed at.
      - active prints power_uw with read_pj and write_pj.
    * - D5

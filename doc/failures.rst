@@ -171,15 +171,37 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    285.8 uW, but its core still carried the wire estimate on every data
    bitline beside the extracted wiring, so the figure counts about 12 fF a
    bitline twice. A copy with the estimates taken out stopped at the first CK
-   rise, 4.09 ns, with "timestep too small" at the sequencer's inverter of
-   the cycle flag (xctrl.n59). Its waveforms show why it is not the circuit.
-   That copy fed the blocks through eight 0 V ammeters to split the array
-   current, and from about 1 ns on its step stayed at 2.5 ps to 20 ps while
-   every sequencer node and the flag's flip-flop were at rest, so it crawled
-   for 12 minutes to the first CK edge and failed there. The same deck
-   without the ammeters, as `signoff sim` writes it, ran past that edge with
-   steps up to 1 ns and finished in 3.8 minutes (256.9 uW). The supply split
-   by ammeters is no longer used for the extracted slice.
+   rise, 4.09 ns, with "timestep too small" at the sequencer's inverter of the
+   cycle flag (xctrl.n59). Its waveforms point at the instrumentation. That
+   copy fed the blocks through eight 0 V ammeters to split the array current,
+   and from about 1 ns on its step stayed at 2.5 ps to 20 ps while the saved
+   sequencer nodes and the flag's flip-flop were at rest, so it crawled for 12
+   minutes to the first CK edge and failed there. The same deck without the
+   ammeters, as `signoff sim` writes it, ran past that edge with steps up to 1
+   ns and finished in 3.8 minutes (256.9 uW). The supply split by ammeters is
+   no longer used for the extracted slice. The uninstrumented macro_fast deck
+   later stopped at the same node at power-up (4.15).
+
+4.15 Timestep too small as the cycle flag cleared at power-up
+   In the sign-off run with the extracted slice, macro_fast at ff, 85 C
+   stopped at 0.224 ns, just after the 0.2 ns supply ramp, with "timestep too
+   small" at the inverter of the cycle flag (xctrl.n59). Its waveforms show
+   the flag's flip-flop powering up half set and being cleared by its own
+   reset loop: act was falling through 0.32 V, reset_n rising through 0.90 V
+   and fin falling when the step collapsed. The same deck passed power-up with
+   a 1 ps print step instead of 20 ps, which makes ngspice's first step 0.1 ps
+   instead of 2 ps, and also with a 0.1 ns or 0.4 ns ramp (hand runs to 1.5
+   ns). With the 1 ps print step in every pattern deck, macro_fast gave 0 bit
+   errors at all five corners, but macro_lp at sf, which had passed with 20
+   ps, stopped at 0.775 ns at the same node. Its waveforms show the same slow
+   clearing at 0.95 V: act fell from 0.49 V to 0.03 V over 0.25 ns while
+   reset_n rose through the middle of the supply, and a copy that saved more
+   nodes passed that point. The cause is the half-set flag at power-up, whose
+   clearing drifts through mid-supply for a few hundred picoseconds, and the
+   first step only moves where ngspice gives up. The decks keep the 20 ps
+   print step, whose runs are known at every corner, and rw_fast at ff stays
+   open in signoff/pending until the flag comes up in a defined state, for
+   example a flag that the reset loop clears in one sharp edge.
 
 5. Column slice layout
 ----------------------

@@ -63,27 +63,26 @@ and the estimated wire loads of spice/core.sp on the control lines. `signoff`
 labels these figures "on the schematic", because blocks other than the column
 are not drawn. The cell rows are schematic. The figures come from one `signoff
 run signoff/wramlet.toml` of commit 8f74a36 on this machine, eight runs in
-parallel. In that run macro_fast at ff stopped at power-up (doc/failures.rst,
-4.15), so the pattern decks (macro_fast, macro_lp, macro_200mhz, active and
-standby) were run again from commit 58d89a3 with `signoff sim`, and their rows
-below are from that rerun.
+parallel. In that run macro_fast at ff stopped with "timestep too small" as the
+cycle flag cleared at power-up (doc/failures.rst, 4.15), so rw_fast has no
+figure at ff and stays open in signoff/pending.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 |---|---|---|---|---|---|
-| rw_fast_tt | 0 bits | RWFTT | tt | | met |
-| rw_fast | 0 bits | RWF | every corner | | met |
-| rw_lp_tt | 0 bits | RWLTT | tt, 1.0 V | | met |
-| rw_lp | 0 bits | RWL | every corner | | met |
+| rw_fast_tt | 0 bits | 0 bits | tt | | met |
+| rw_fast | 0 bits | 0 bits at tt, ss, sf and fs; no figure at ff | ff | | open, the run stopped at power-up |
+| rw_lp_tt | 0 bits | 0 bits | tt, 1.0 V | | met |
+| rw_lp | 0 bits | 0 bits | every corner | | met |
 | access_ss | 4 ns or less | 2.52 ns (2.50 ns at 85 C) | ss, 1.08 V, 0 C | 1.48 ns | met, extracted column |
 | split_fast | 1.5x or more | 23.19x | sf, 1.08 V, sample 2 | 21.69x | met, extracted column |
 | split_lp | 1.5x or more | 26.27x | ss, 0.95 V, sample 1 | 24.77x | met, extracted column |
 | read_snm | 50 mV or more | 147.2 mV, worst of 32 | fs | 97.2 mV | met |
 | hold_snm | 50 mV or more | 341.3 mV, worst of 32 | ff | 291.3 mV | met |
 | write_margin | 120 mV or more | 195.3 mV, worst of 32 | sf | 75.3 mV | met |
-| standby_leakage | 3 uA or less | STBY | ff, 85 C, 1.05 V | STBYM | met |
-| standby_leakage_stretch | 1 uA or less | STBY | ff, 85 C, 1.05 V | STBYS | stretch, missed |
-| active_power | 250 uW or less | ACT | tt, 1.2 V, 27 C | ACTM | met, extracted column |
-| rw_200mhz_stretch | 0 bits | R200 | ss, 1.08 V | | stretch, met |
+| standby_leakage | 3 uA or less | 1.88 uA | ff, 85 C, 1.05 V | 1.12 uA | met |
+| standby_leakage_stretch | 1 uA or less | 1.88 uA | ff, 85 C, 1.05 V | -0.88 uA | stretch, missed |
+| active_power | 250 uW or less | 235.9 uW | tt, 1.2 V, 27 C | 14.1 uW (5.6%) | met, extracted column |
+| rw_200mhz_stretch | 0 bits | 0 bits | ss, 1.08 V | | stretch, met |
 
 The sense rows give the least bitline split at sense enable of 16 columns over
 the largest offset of 128 amps of the same draw. The offsets are swept 30 mV
@@ -122,9 +121,9 @@ plan's budget, as listed below for 0 C (extracted column).
 Three stages run over their share, by 50 ps, 110 ps and 62 ps, and the whole
 read is 1.48 ns inside the limit. With the extracted slice, DONE to SAE grew
 by 55 ps and SAE to the output latch fell by 56 ps against the column
-schematic. The active bench gives READPJ pJ for a read and WRITEPJ pJ for a
-write. The logic supply drew a further LOGICUW uW in the active run and
-LOGICUA uA in standby, outside the rows. The rows model_access, the
+schematic. The active bench gives 3.10 pJ for a read and 1.56 pJ for a
+write. The logic supply drew a further 116.8 uW in the active run and
+0.55 uA in standby, outside the rows. The rows model_access, the
 sequencer's bench and reset test, both March rows and the flow rows have no
 bench yet.
 
@@ -212,31 +211,31 @@ result.
 ## 4. Run times
 
 Each bench was timed in the `signoff run` of section 2, one ngspice thread a
-run, with eight runs and two crossing runs sharing eight cores. The plan
-budgets 12 minutes for a whole-macro run, 2 minutes for the access, active and
-standby runs and 4 minutes for a sense sample. Only the cell runs are within
-budget, and the rest stays open in signoff/pending. A Newton iteration of the
-whole macro (about 3,700 transistors) costs about 25 ms, nearly all of it in
-the transistor models, and a fast-mode pattern run needs about 54,000
-iterations.
+run, with eight runs of that run and up to three runs of other work sharing
+eight cores. The plan budgets 12 minutes for a whole-macro run, 2 minutes for
+the access, active and standby runs and 4 minutes for a sense sample. Only the
+cell runs are within budget, and the rest stays open in signoff/pending as out
+of reach. A Newton iteration of the whole macro (about 3,700 transistors)
+costs 25 ms to 32 ms, nearly all of it in the transistor models, a fast-mode
+pattern run needs about 54,000 iterations, and the three changes of step
+control and integration that were tried are in doc/failures.rst, section 7.
 
 | Bench | Corner | Wall time |
 |---|---|---|
-| macro_fast | tt / ss / ff / sf / fs | 27.0 / 26.7 / 25.4 / 27.6 / 24.9 min |
-| macro_lp | tt / ss / ff / sf / fs | 27.5 / 31.8 / 26.8 / 23.8 / 21.5 min |
-| access | ss, 0 C / 85 C | 6.6 min / 6.7 min |
-| active | tt | 3.8 min |
-| standby | ff, 85 C, 1.05 V | 4.8 min |
-| sense_fast | tt / ss, each sample | 10.1 to 10.3 min / 9.8 to 10.3 min |
-| sense_lp | tt / ss, each sample | 8.7 min / 8.9 min |
+| macro_fast | tt / ss / sf / fs | 24.2 / 25.0 / 23.6 / 22.4 min (ff stopped at power-up after 0.6 min) |
+| macro_lp | tt / ss / ff / sf / fs | 26.2 / 28.6 / 24.1 / 26.9 / 21.3 min |
+| macro_200mhz | ss | 16.2 min |
+| access | ss, 0 C / 85 C | 6.7 min / 6.2 min |
+| active | tt | 3.7 min |
+| standby | ff, 85 C, 1.05 V | 4.7 min |
+| sense_fast | every corner, each sample | 8.1 to 10.9 min |
+| sense_lp | every corner, each sample | 7.6 to 8.4 min |
 | cell_snm, cell_write | every corner, one sample | about 1 s |
-| slice_rw (extracted slice) | each corner | about 55 s |
-| whole column_slice configuration | five corners, two cores | 2.6 min |
+| whole column_slice configuration | five corners | under 1 minute |
 
 The sense_fast deck reads the row a second time in low-power mode, so it runs
-about a minute longer than before. CI's wall time on a clean clone of commit
-84782e5 was 62.4 minutes on eight cores (395 CPU-minutes), against the
-30 minute aim, and it repeated every figure of section 2 exactly.
+about a minute longer than sense_lp. CI's wall time on a clean clone is given
+in section 5.
 
 ## 5. Use
 
