@@ -234,8 +234,11 @@ control and integration that were tried are in doc/failures.rst, section 7.
 | whole column_slice configuration | five corners | under 1 minute |
 
 The sense_fast deck reads the row a second time in low-power mode, so it runs
-about a minute longer than sense_lp. CI's wall time on a clean clone is given
-in section 5.
+about a minute longer than sense_lp. CI (.ci/run) on a clean clone of commit
+4d8b939, with an empty HOME, took 61.3 minutes on eight cores (388
+CPU-minutes), against the 30 minute aim. It ended in SIGNOFF PASS for
+column_slice and SIGNOFF OPEN for wramlet, and its values.csv equals that of
+the sign-off run of section 2.
 
 ## 5. Use
 
