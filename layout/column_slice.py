@@ -466,18 +466,18 @@ def block(canvas, base, rows, lines, uses, risers, width):
                 rest = [other for row in (n_terminals, p_terminals) for other in row.get(net, [])
                         if other not in (x, right)] + ([lines[net]] if net in lines else [])
                 middle = sum(rest) / len(rest) if rest else x
-                far = x if abs(right - middle) < abs(x - middle) and net not in (rows.get("under") or []) else right
+                far = x if abs(right - middle) < abs(x - middle) and net not in rows["under"] else right
                 xs.remove(far)
     under = {}
-    for net in rows.get("under") or []:
+    for net in rows["under"]:
         left = n_terminals.pop(net)[0]
         under[net] = (left, snap(left + DEVICE_GAP))
-    rise = {net: n_terminals.pop(net)[0] for net in rows.get("rise") or []}
+    rise = {net: n_terminals.pop(net)[0] for net in rows["rise"]}
     for terminals, other in ((n_terminals, p_terminals), (p_terminals, n_terminals)):
         for net in [net for net, xs in terminals.items() if len(xs) == 1 and net not in other and net not in lines]:
             del terminals[net]
-    over = {net: p_terminals.pop(net) for net in rows.get("over") or []}
-    if rows.get("tracks"):
+    over = {net: p_terminals.pop(net) for net in rows["over"]}
+    if rows["tracks"]:
         tracks = {net: index for index, nets in enumerate(rows["tracks"]) for net in nets}
         count = len(rows["tracks"])
     else:
@@ -622,10 +622,8 @@ def build(output):
                     sys.exit(f"column_slice: {dev} is not {kind}")
                 placed.append(dev)
                 rows[kind].append((s, g, d, w, l) if flipped else (d, g, s, w, l))
-        rows["tracks"] = placement.get("tracks")
-        rows["under"] = placement.get("under")
-        rows["rise"] = placement.get("rise")
-        rows["over"] = placement.get("over")
+        for key in ("tracks", "under", "rise", "over"):
+            rows[key] = placement.get(key, [])
         plans.append(rows)
 
     if sorted(placed) != sorted(devices):
@@ -642,7 +640,7 @@ def build(output):
                 for offset, net in enumerate(row[:3]):
                     places.setdefault(net, []).append(x + offset * TERMINAL_PITCH)
                     blocks.setdefault(net, set()).add(number)
-    risers = {net: [] for rows in plans for net in rows["under"] or []}
+    risers = {net: [] for rows in plans for net in rows["under"]}
     shared = [net for net, seen in blocks.items() if len(seen) > 1 and net not in PORTS + list(risers)]
     for x, net in cell.metal2_lines():
         places[net].append(x)

@@ -127,6 +127,11 @@ def schedule(accesses, period, spd, clock_stops=False, spd_from=None):
 
 
 # ---------------------------------------------------------------- deck text
+def sae(column):
+    """Sense enable of one column, by its name in the extracted slice."""
+    return f"v(xdut.xcore.xcol{column}.xsa_sae)"
+
+
 HEADER = """\
 * ============================================================================
 * {name}.sp  {title}
@@ -234,7 +239,7 @@ def access_deck(name, title, period, spd, supply):
     lines, rises = netlist(name, title, accesses, period, spd, supply,
                            FIRST_EDGE + len(accesses) * period, accuracy="edges")
     probes = ["v(ck)", "v(xdut.wlen_l)", "v(xdut.xcore.wlen)", "v(xdut.xcore.wl0)", "v(xdut.xcore.wl15)",
-              "v(xdut.done)", "v(xdut.xcore.xcol0.xsa_sae)", "v(xdut.le_l)", "v(xdut.xcore.xout0.holdb)"]
+              "v(xdut.done)", sae(0), "v(xdut.le_l)", "v(xdut.xcore.xout0.holdb)"]
     lines += [".control", "save v(vdd) " + " ".join(f"v(dout{bit})" for bit in range(BITS)) + " " + " ".join(probes), "run",
               f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}", "let half = supply/2", "let tcq = 0"]
     # The first read only sets DOUT; the next three toggle every bit.
@@ -250,7 +255,7 @@ def access_deck(name, title, period, spd, supply):
     lines += [f"meas tran t_wlen when v(xdut.xcore.wlen)=$&half rise=1 td={start}",
               f"meas tran t_wl when {word_line}=$&half rise=1 td={start}",
               f"meas tran t_done when v(xdut.done)=$&half rise=1 td={start}",
-              f"meas tran t_sae when v(xdut.xcore.xcol0.xsa_sae)=$&half rise=1 td={start}",
+              f"meas tran t_sae when {sae(0)}=$&half rise=1 td={start}",
               f"meas tran t_latch when v(xdut.xcore.xout0.holdb)=$&half cross=1 td={start}",
               f"let ck_wlen = (t_wlen - ck{last})*1e9", "let wlen_wl = (t_wl - t_wlen)*1e9",
               "let wl_done = (t_done - t_wl)*1e9", "let done_sae = (t_sae - t_done)*1e9",
@@ -305,7 +310,7 @@ def split_measures(word, read, tag, splits_file=None):
         high = (checkerboard(word) >> column) & 1
         bitline, other = ("bl", "blb") if high else ("blb", "bl")
         name = f"{tag}{column}"
-        lines += [f"meas tran sae{name} when v(xdut.xcore.xcol{column}.xsa_sae)=$&half rise=1 td={ns(read)}",
+        lines += [f"meas tran sae{name} when {sae(column)}=$&half rise=1 td={ns(read)}",
                   f"let difference{name} = v(xdut.xcore.{bitline}{column}) - v(xdut.xcore.{other}{column})",
                   f"meas tran split{name} find difference{name} at=$&sae{name}",
                   f"let least{tag} = min(least{tag}, split{name})"]
@@ -343,7 +348,7 @@ def sense_deck(name, title, period, spd, supply):
     high = " + ".join(f"max(v(xdut.xcore.bl{column}), v(xdut.xcore.blb{column}))" for column in range(BITS))
     lines += ["* ---------------------------------------------------------------- common mode at sense enable",
               f"Bso_track so_track 0 V=({high})/{BITS} - 0.03",
-              "Bso_sae so_sae 0 V=v(xdut.xcore.xcol0.xsa_sae)",
+              f"Bso_sae so_sae 0 V={sae(0)}",
               "Dso_peak so_sae so_peak so_ideal",
               "Cso_peak so_peak 0 1p",
               f"Bso_gate so_gate 0 V={{{supply}/2}} - v(so_peak)",
@@ -351,7 +356,7 @@ def sense_deck(name, title, period, spd, supply):
               "Cso_common so_common 0 1p",
               ".model so_ideal d(is=1e-12 n=0.1)",
               ".model so_switch sw vt=0 vh=0.01 ron=100 roff=1e15", ""]
-    saved = [f"v(xdut.xcore.bl{column}) v(xdut.xcore.blb{column}) v(xdut.xcore.xcol{column}.xsa_sae)"
+    saved = [f"v(xdut.xcore.bl{column}) v(xdut.xcore.blb{column}) {sae(column)}"
              for column in range(BITS)]
     # .save cards, since a save command would drop the sweep's own .save list
     lines += [".save v(vdd)", f".save v(xdut.xcore.wl{word})", *(f".save {probes}" for probes in saved),
