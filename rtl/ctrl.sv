@@ -110,8 +110,15 @@ module ctrl (
   // fin holds itself until act has fallen. Without the hold, a DONE that
   // rises just after the CK fall removes ~DONE while the reset is under
   // way, and the runt pulse can leave act half cleared.
-  (* keep *) sg13g2_o21ai_1 fin_gate     (.A1(fin), .A2(fin_start), .B1(act), .Y(reset_n));
-  (* keep *) sg13g2_inv_1   fin_inverter (.A(reset_n), .Y(fin));
+  // The hold is released by a delayed copy of act, so the reset stays
+  // asserted until the flop has fully cleared. Released by act itself, it
+  // let go while act was still near mid-supply, and a flag that powered up
+  // half set drifted there for hundreds of picoseconds.
+  logic act_late;
+
+  (* keep *) sg13g2_dlygate4sd3_1 act_delay    (.A(act), .X(act_late));
+  (* keep *) sg13g2_o21ai_1       fin_gate     (.A1(fin), .A2(fin_start), .B1(act_late), .Y(reset_n));
+  (* keep *) sg13g2_inv_1         fin_inverter (.A(reset_n), .Y(fin));
 
   // --------------------------------------------------------------------------
   // Output buffers
