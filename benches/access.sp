@@ -90,7 +90,7 @@ Rd15 d15_pin d15 100
 .tran 20p 84n 0 0.5n uic
 
 .control
-save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(ck) v(xdut.wlen_l) v(xdut.xcore.wlen) v(xdut.xcore.wl0) v(xdut.xcore.wl15) v(xdut.done) v(xdut.xcore.xcol0.xsa_sae) v(xdut.le_l) v(xdut.xcore.xout0.holdb)
+save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(ck) v(xdut.wlen_l) v(xdut.xcore.wlen) v(xdut.xcore.wl0) v(xdut.xcore.wl15) v(xdut.done) v(xdut.xcore.xcol0.xsa_sae) v(xdut.le_l) v(xdut.xcore.xout0.holdb) v(xdut.xcore.rbl)
 run
 meas tran supply find v(vdd) at=4n
 let half = supply/2
@@ -221,5 +221,8 @@ echo "sae_latch_ns = $&sae_latch"
 echo "sae_latch_budget_ns = 0.4"
 echo "latch_dout_ns = $&latch_dout"
 echo "latch_dout_budget_ns = 0.5"
+set wr_singlescale
+set wr_vecnames
+wrdata read_wave.dat v(dout0) v(ck) v(xdut.wlen_l) v(xdut.xcore.wlen) v(xdut.xcore.wl0) v(xdut.xcore.wl15) v(xdut.done) v(xdut.xcore.xcol0.xsa_sae) v(xdut.le_l) v(xdut.xcore.xout0.holdb) v(xdut.xcore.rbl)
 .endc
 .end

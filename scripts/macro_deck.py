@@ -239,7 +239,7 @@ def access_deck(name, title, period, spd, supply):
     lines, rises = netlist(name, title, accesses, period, spd, supply,
                            FIRST_EDGE + len(accesses) * period, accuracy="edges")
     probes = ["v(ck)", "v(xdut.wlen_l)", "v(xdut.xcore.wlen)", "v(xdut.xcore.wl0)", "v(xdut.xcore.wl15)",
-              "v(xdut.done)", sae(0), "v(xdut.le_l)", "v(xdut.xcore.xout0.holdb)"]
+              "v(xdut.done)", sae(0), "v(xdut.le_l)", "v(xdut.xcore.xout0.holdb)", "v(xdut.xcore.rbl)"]
     lines += [".control", "save v(vdd) " + " ".join(f"v(dout{bit})" for bit in range(BITS)) + " " + " ".join(probes), "run",
               f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}", "let half = supply/2", "let tcq = 0"]
     # The first read only sets DOUT; the next three toggle every bit.
@@ -267,6 +267,8 @@ def access_deck(name, title, period, spd, supply):
         lines.append(f'echo "{stage}_ns = $&{stage}"')
         if spd:
             lines.append(f'echo "{stage}_budget_ns = {budget}"')
+    # waveforms of the probes for the datasheet's read plot, in the run's folder only
+    lines += ["set wr_singlescale", "set wr_vecnames", "wrdata read_wave.dat " + " ".join(["v(dout0)"] + probes)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
