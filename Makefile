@@ -14,7 +14,7 @@ SLICE_GDS   := build/layout/column_slice.gds
 PYTHON_EXE  ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all ctrl decks ctrl-sim test typical layout plot bitline-load crossings rules klayout-python
+.PHONY: all ctrl decks ctrl-sim flow test typical layout plot bitline-load crossings rules klayout-python
 
 all: ctrl decks layout rules
 
@@ -38,6 +38,10 @@ ctrl-sim: rtl/ctrl.sv tests/ctrl_tb.sv
 	mkdir -p $(CTRL_DIR)
 	iverilog -g2012 -o $(CTRL_DIR)/ctrl_tb.vvp -s ctrl_tb tests/ctrl_tb.sv rtl/ctrl.sv $(CELL_VLOG) $(STDCELL)/verilog/sg13g2_udp.v
 	vvp -n $(CTRL_DIR)/ctrl_tb.vvp
+
+# Stock OpenROAD flow, routed and timed at the slow and fast Liberty corners
+flow:
+	flow/run_flow.sh
 
 # ----------------------------------------------------------------------------
 # Column slice layout
