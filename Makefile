@@ -14,7 +14,7 @@ SLICE_GDS   := build/layout/column_slice.gds
 PYTHON_EXE  ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all ctrl decks ctrl-sim sequencer-tb test typical layout plot bitline-load crossings rules klayout-python
+.PHONY: all ctrl decks ctrl-sim sequencer-tb flow test typical layout plot bitline-load crossings rules klayout-python
 
 all: ctrl decks layout rules
 
@@ -42,6 +42,9 @@ ctrl-sim: rtl/ctrl.sv tests/ctrl_tb.sv
 # Self-checking bench and reset test, as sign-off runs them
 sequencer-tb: rtl/ctrl.sv tb/sequencer_tb.sv tb/sequencer_tb.sdf scripts/sequencer_tb.py
 	PDK_ROOT=$(PDK_ROOT) python3 scripts/sequencer_tb.py
+# Stock OpenROAD flow, routed and timed at the slow and fast Liberty corners
+flow:
+	flow/run_flow.sh
 
 # ----------------------------------------------------------------------------
 # Column slice layout
