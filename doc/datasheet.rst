@@ -1,0 +1,432 @@
+.. ============================================================================
+.. datasheet.rst  wramlet macro datasheet
+.. ============================================================================
+
+wramlet datasheet
+=================
+
+wramlet is a 256-bit synchronous single-port static RAM of 16 words by 16 bits
+on IHP SG13G2, built from sg13_lv devices only. It holds the equalizer taps and
+link-training state of one lane of an optical-link transceiver. The macro runs
+in a fast mode (1.08 V to 1.32 V, 100 MHz) or a low-power mode (0.95 V to
+1.05 V, 20 MHz), chosen by pin SPD, and keeps its data in standby at the
+low-power supply.
+
+The figures of this datasheet come from one ``signoff run
+signoff/wramlet.toml`` of commit 8f74a36 (the sign-off run) unless a table
+names another run. In that run every deck of the macro simulated the extracted
+column slice (Magic, capacitance only) in all 16 columns and the schematic of
+every other block, with the slice's extracted BL wiring on the replica
+bitline, and such figures are said to be on the extracted column. The cell
+benches are schematic. Each figure that will be refreshed from the final
+sign-off run is prefixed with ``@@``, and ``@@TBD`` stands for a figure not
+yet measured.
+
+1. Design
+---------
+
+The array has 16 rows and 16 bit columns with no column mux, and one replica
+column that times every read. An access starts at the rising edge of CK, when
+the control block registers A, D, WEN, CSN and SPD, and ends in the low phase
+of the clock. Between accesses every bitline is precharged and equalized to
+VDD.
+
+A read turns on one word line and, with it, a replica word line. The replica
+cells discharge the replica bitline (RBL), which is loaded like a data bitline,
+and one inverter on RBL makes DONE. A gate in each sense amp makes the sense
+enable (SAE) from SENSE and DONE, DONE also ends the word line through a gate
+in the core, and the output latch enable (LE) rises with DONE. SPD sets how
+many replica cells fire (8 in fast mode, 2 in low-power mode). In low-power
+mode the replica discharge is then most of the time from word line to sense
+enable, so sense enable comes later where the supply and the cell current are
+lowest. The word-line enable (WLEN) follows a cycle register clocked with the
+address registers, so the access path holds no fixed delay cell.
+
+The block diagram is shown below.
+
+::
+
+    CK CSN WEN SPD A D --> ctrl: input registers and sequencer (sg13g2_stdcell) <---- DONE
+                             | RA/RAB  RD  RSPD  RREAD  PCHB  WLEN  WREN  SENSE  LE     |
+                             v                                                          |
+    RA/RAB --> 2:4 predecoders x2 --> NAND2 and inverter word-line drivers x16 --> array 16 x 16
+    WLEN RSPD RREAD --> replica word-line drivers --> replica column (RBL, 8 or 2 cells) --> DONE
+    BL/BLB --> precharge, write driver (RD, WREN), sense amp (SAE = SENSE.DONE)
+           --> output latch (LE) --> tri-state driver (OEN) --> DOUT[15:0]
+
+2. Pins
+-------
+
+The pins are listed below. The pin set follows Design of a 6T SRAM cell and
+driver for a memory compiler in 65 nm technology, chapter 5.
+
+==========  =========  ==========================================================
+Pin         Direction  Function
+==========  =========  ==========================================================
+CK          input      Clock. An access starts at the rising edge, and the
+                       bitlines precharge while CK is low.
+CSN         input      Chip select, active low, sampled at the CK rising edge.
+                       High at an edge idles the macro and resets the sequencer.
+WEN         input      Write enable, active low, sampled at the CK rising edge.
+OEN         input      Output enable, active low and asynchronous. High leaves
+                       DOUT at high impedance.
+SPD         input      Mode, sampled at the CK rising edge. High selects fast
+                       mode and low selects low-power mode.
+A[3:0]      input      Word address, sampled at the CK rising edge.
+D[15:0]     input      Write data, sampled at the CK rising edge.
+DOUT[15:0]  output     Data of the last read, held through writes and standby,
+                       rated for 20 fF on each pin.
+VDD, VSS    supply     One supply for the array, periphery and control logic.
+==========  =========  ==========================================================
+
+The top-level subcircuit brings the control logic's supply out as VDDL so that
+benches can measure the analog blocks alone. VDDL is tied to VDD in use.
+
+3. Modes and standby
+--------------------
+
+The operating modes are listed below. The corners of sign-off take the fast
+supply at 1.08 V (ss, sf, fs), 1.20 V (tt) and 1.32 V (ff), and the low-power
+supply at 0.95 V, 1.00 V and 1.05 V on the same corners.
+
+=========  =====  ================  =======  =============  ===========
+Mode       SPD    VDD               Clock    Replica cells  Temperature
+=========  =====  ================  =======  =============  ===========
+Fast       high   1.08 V to 1.32 V  100 MHz  8              0 C to 85 C
+Low power  low    0.95 V to 1.05 V  20 MHz   2              0 C to 85 C
+Standby    any    0.95 V to 1.05 V  stopped  none           0 C to 85 C
+=========  =====  ================  =======  =============  ===========
+
+SPD is registered at the CK rising edge with the address, so the mode can
+change from one access to the next with no idle cycle. Low-power mode also
+works at any fast-mode supply, while fast mode is not rated below 1.08 V. SPD
+must therefore be low before VDD falls below 1.08 V, and it may rise only once
+VDD is above 1.08 V again.
+
+Standby is entered by one CK rising edge with CSN high, after which the clock
+can stop at either level and VDD can be lowered to the low-power range. The
+sequencer then holds PCHB low, so every bitline stays precharged, and WLEN,
+WREN, SENSE and LE stay low. DOUT keeps the last read while OEN is low. Note
+that a clock stopped high after a write edge is not standby, because the word
+line of a write stays on until CK falls.
+
+The macro has no reset pin. After power-up, at least one CK rising edge with
+CSN high must be given before the first access, and that edge brings every
+sequencer output to a known level.
+
+4. Timing
+---------
+
+4.1 Clock
+~~~~~~~~~
+
+The clock requirements are listed below. A read whose DONE has not arrived by
+the CK falling edge is ended by that edge with the word line off and DOUT
+unchanged, so the minimum CK high time is the time that a read needs to load
+its output latch.
+
+========================================  =========  ==============
+Parameter                                 Fast mode  Low-power mode
+========================================  =========  ==============
+Clock period                              10 ns      50 ns
+Minimum CK high time, lowest supply, ss   @@TBD      @@TBD
+========================================  =========  ==============
+
+4.2 Read access
+~~~~~~~~~~~~~~~
+
+Read access is taken from the CK rising edge to the slowest DOUT bit at half
+the supply, with 20 fF on every DOUT pin. The table below gives every access
+figure measured so far, each on the extracted column. The fast-mode figures
+come from the access bench in the sign-off run, and the low-power figures from
+the access_lp bench in the crossing runs of commit 0d28a38 (doc/crossings.rst),
+which no row holds.
+
+=========  ==============  ============  ============  ==========  ====================
+Mode       Process         Temperature   VDD           CK to DOUT  Run
+=========  ==============  ============  ============  ==========  ====================
+fast       ss              0 C           1.08 V        @@2.516 ns  sign-off, access
+fast       ss              85 C          1.08 V        @@2.50 ns   sign-off, access
+fast       tt, ff, sf, fs  corner's own  corner's own  @@TBD       not run
+low power  ss              0 C           0.95 V        @@4.143 ns  crossings, access_lp
+low power  ff              85 C          0.95 V        @@2.244 ns  crossings, access_lp
+low power  tt, sf, fs      corner's own  corner's own  @@TBD       not run
+=========  ==============  ============  ============  ==========  ====================
+
+4.3 Read stages
+~~~~~~~~~~~~~~~
+
+The access and access_lp benches print each stage of their last read, and the
+table below sets the stages beside their budget. The fast-mode column is the
+sign-off run at ss, 1.08 V, 0 C, and the low-power columns are the crossing
+runs at 0.95 V, all on the extracted column.
+
+=====================================  =======  =============  ==================  ===================
+Stage                                  Budget   Fast, ss, 0 C  Low power, ss, 0 C  Low power, ff, 85 C
+=====================================  =======  =============  ==================  ===================
+CK to WLEN                             0.85 ns  @@0.816 ns     @@1.211 ns          @@0.664 ns
+WLEN to word line                      0.5 ns   @@0.550 ns     @@0.838 ns          @@0.457 ns
+word line to DONE                      0.4 ns   @@0.177 ns     @@0.580 ns          @@0.301 ns
+DONE to SAE                            0.1 ns   @@0.210 ns     @@0.346 ns          @@0.172 ns
+SAE to output latch (sense and latch)  0.4 ns   @@0.462 ns     @@0.704 ns          @@0.401 ns
+output latch to DOUT                   0.5 ns   @@0.219 ns     @@0.340 ns          @@0.167 ns
+=====================================  =======  =============  ==================  ===================
+
+In fast mode, three stages run over their share of the budget (WLEN to word
+line, DONE to SAE and the sense and latch stage), and the whole read stays
+@@1.48 ns inside the specification's 4 ns. The budget applies to fast mode only.
+The read at ss is shown below.
+
+.. image:: read_ss.png
+   :alt: CK, WL15, RBL, DONE, SAE and DOUT0 of a read at ss, 1.08 V, 0 C
+
+The plot is made by scripts/plot_read.py from the read_wave.dat that the access
+bench writes in its run folder at ss, 1.08 V, 0 C.
+
+4.4 Input setup and hold
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every input except OEN is captured by a register of the control block at the
+CK rising edge. The setup and hold times below are to be filled from the
+OpenROAD flow run of the sequencer, at the flow's slow and fast Liberty
+corners with a 5% derate. The flow has not been run yet.
+
+=======  ===========  ==========  ===========  ==========
+Input    Setup, slow  Hold, slow  Setup, fast  Hold, fast
+=======  ===========  ==========  ===========  ==========
+A[3:0]   @@TBD        @@TBD       @@TBD        @@TBD
+D[15:0]  @@TBD        @@TBD       @@TBD        @@TBD
+WEN      @@TBD        @@TBD       @@TBD        @@TBD
+CSN      @@TBD        @@TBD       @@TBD        @@TBD
+SPD      @@TBD        @@TBD       @@TBD        @@TBD
+=======  ===========  ==========  ===========  ==========
+
+5. Power
+--------
+
+Active power and energy were taken by the active bench in the sign-off run at
+tt, 1.2 V, 27 C and 100 MHz, with reads and writes alternating and 20 fF on
+every DOUT pin, on the extracted column. The analog blocks are measured on
+their own supply, as the specification counts them, and the control logic's
+supply (VDDL) is given beside them.
+
+=====================================  ============  ================
+Figure                                 Analog        Control logic
+=====================================  ============  ================
+Active power, alternating read/write   @@235.9 uW    @@116.8 uW
+Energy per read                        @@3.10 pJ     @@TBD
+Energy per write                       @@1.56 pJ     @@TBD
+=====================================  ============  ================
+
+Standby leakage is taken with CSN high and the clock stopped, after the array
+has been written with a checkerboard and read once. Only the ff corner is run
+in sign-off. The table below gives it, with the other corners left to be
+measured by the same bench.
+
+=======  ===========  =======  ==============  ===============
+Process  Temperature  VDD      Analog          Control logic
+=======  ===========  =======  ==============  ===============
+ff       85 C         1.05 V   @@1.88 uA       @@0.55 uA
+tt       27 C         1.00 V   @@TBD           @@TBD
+ss       0 C          0.95 V   @@TBD           @@TBD
+sf       0 C          0.95 V   @@TBD           @@TBD
+fs       85 C         0.95 V   @@TBD           @@TBD
+=======  ===========  =======  ==============  ===============
+
+The 272 cells of the array and replica take about 0.84 uA of the ff figure, at
+3.07 nA a cell in a schematic run of one cell at the same corner
+(doc/failures.rst, 1.1), and the
+periphery takes the rest. The figure meets the specification's 3 uA and misses
+the 1 uA stretch goal.
+
+6. Cell stability
+-----------------
+
+The bitcell has a pull-down to pass-gate ratio of 1.5 and a pass-gate to
+pull-up ratio of 1.5, at twice the minimum width and minimum length. Read SNM
+and hold SNM are the smaller lobe of the butterfly, and the write margin is the
+highest bitline voltage that still flips the cell, worse of the two sides, as
+in Design of a 6T SRAM cell and driver for a memory compiler in 65 nm
+technology, chapter 2. Each figure is the worst of 32 fixed-seed mismatch
+samples at 0.95 V on the schematic cell. The worst over all corners comes from
+the sign-off run, and the ss and ff rows from the crossing runs of commit
+0d28a38, which repeat the sign-off conditions at those corners.
+
+=======  ===========  ============  ============  ============  ==========
+Process  Temperature  Read SNM      Hold SNM      Write margin  Run
+=======  ===========  ============  ============  ============  ==========
+tt       27 C         @@TBD         @@TBD         @@TBD         sign-off
+ss       0 C          @@195.8 mV    @@401.8 mV    @@221.9 mV    crossings
+ff       85 C         @@153.7 mV    @@341.3 mV    @@281.8 mV    crossings
+sf       0 C          @@TBD         @@TBD         @@195.3 mV    sign-off
+fs       85 C         @@147.2 mV    @@TBD         @@TBD         sign-off
+limit                 50 mV         50 mV         120 mV
+=======  ===========  ============  ============  ============  ==========
+
+The worst read SNM (fs), hold SNM (ff) and write margin (sf) of the sign-off
+run are those given above. The butterflies at 0.95 V are shown below at tt and
+fs for the first mismatch sample.
+
+.. image:: butterfly.png
+   :alt: read and hold butterflies of the bitcell at 0.95 V, tt and fs
+
+The plot is made by scripts/plot_butterfly.py, which runs the cell_snm bench
+through ``signoff sim`` at both corners.
+
+7. Sense margin
+---------------
+
+The sense margin is the least bitline split at sense enable over a 16-column
+read, divided by the largest offset of 128 untrimmed sense amps of the same
+mismatch draw. The offsets are swept 30 mV below the held level of the
+undischarged bitlines at the read's own sense enable. Fast mode is held at
+1.08 V and low-power mode at 0.95 V, and each row of the specification needs
+1.5 times or more at every corner. The table below gives the word line to SAE
+time and the least split of sample 1 in the sign-off run, with the largest
+offset and the worse ratio of the two samples, on the extracted column.
+
+======  ==========  =====  ======  =========  ==========  =====  ======  =========
+Mode    Fast mode at 1.08 V                   Low-power mode at 0.95 V
+------  ------------------------------------  ------------------------------------
+Corner  WL to SAE   Split  Offset  Ratio      WL to SAE   Split  Offset  Ratio
+======  ==========  =====  ======  =========  ==========  =====  ======  =========
+tt      @@0.276 ns  @@679  @@TBD   @@TBD      @@0.625 ns  @@850  @@TBD   @@TBD
+ss      @@0.363 ns  @@720  @@TBD   @@TBD      @@0.894 ns  @@893  @@TBD   @@26.27 x
+ff      @@0.210 ns  @@605  @@TBD   @@TBD      @@0.446 ns  @@773  @@TBD   @@TBD
+sf      @@0.272 ns  @@603  @@TBD   @@23.19 x  @@0.663 ns  @@808  @@TBD   @@TBD
+fs      @@0.281 ns  @@719  @@TBD   @@TBD      @@0.593 ns  @@865  @@TBD   @@TBD
+======  ==========  =====  ======  =========  ==========  =====  ======  =========
+
+Splits and offsets are in mV. The two ratios given are the worst of each row
+in the sign-off run, at sf in sample 2 (fast mode) and at ss in sample 1
+(low-power mode). The largest offsets of that run lie between @@22 mV and
+@@34 mV on the sweep's 4 mV grid.
+
+SPD moves sense enable by changing the number of replica cells. The sense_fast
+bench reads the same row a second time in low-power mode at 1.08 V, and the
+table below gives that read, to be set beside the fast-mode columns above
+(sign-off run, sample 1, extracted column).
+
+======  ==================  =============
+Corner  WL to SAE, 1.08 V   Split, 1.08 V
+======  ==================  =============
+tt      @@0.434 ns          @@952 mV
+ss      @@0.571 ns          @@1000 mV
+ff      @@0.337 ns          @@867 mV
+sf      @@0.443 ns          @@912 mV
+fs      @@0.431 ns          @@964 mV
+======  ==================  =============
+
+At the same supply, low-power mode fires sense enable later and gives a larger
+split. The splits and 1.5 times the largest
+offset are plotted against corner below for both modes.
+
+.. image:: split.png
+   :alt: least split and 1.5 times the largest offset against corner, both modes
+
+The plot is made by scripts/plot_split.py from the sense_fast and sense_lp runs
+of a sign-off run folder.
+
+8. Area
+-------
+
+The column slice (16 cells, precharge, write driver and sense amp) is drawn by
+layout/column_slice.py, and it passed DRC and LVS in the sign-off run of the
+column_slice configuration. The rest of the macro is not drawn, so the macro's area is a
+floorplan estimate, built up as the table below shows.
+
+=======================================  ==========  ==============================================
+Part                                     Area        Basis
+=======================================  ==========  ==============================================
+bitcell                                  7.56 um2    drawn, 4.94 um x 1.53 um
+column slice                             572.9 um2   drawn, 12.52 um x 45.76 um
+16 data columns                          9,167 um2   16 slices side by side, 200.3 um x 45.76 um
+replica column                           754 um2     one slice for RBL, its replica cells and
+                                                     periphery copy, and 24 word-line load cells
+                                                     at the bitcell's area
+row decoder and word-line drivers        1,807 um2   224 transistors at 8.07 um2 each
+replica word-line drivers                742 um2     92 transistors at 8.07 um2 each
+output drivers                           1,807 um2   224 transistors at 8.07 um2 each
+control-line buffers, word-line stop     87 um2      seven kit cells at their LEF sizes
+sequencer (ctrl)                         @@TBD       placed and routed block of the OpenROAD flow
+macro, estimate                          @@TBD       14,365 um2 plus the sequencer
+=======================================  ==========  ==============================================
+
+The undrawn blocks are counted at the density of the drawn periphery, which
+holds 32 transistors in the 12.52 um by 20.62 um below the array, or 8.07 um2
+a transistor. The estimate leaves out wiring channels between blocks, a supply
+ring and pin access, and the word-line drivers' wide last stages (up to
+7.7 um) will take more than the average. The slice is 2.5 cell pitches wide,
+because its periphery is wider than the cell, so a row of 16 abutted slices is
+about 200 um long. That is longer than the wire assumed for the loads in
+spice/core.sp (40 um on each word line and 60 um on the control lines), so
+those loads must be taken again once the floorplan is drawn. The drawn slice
+is shown below.
+
+.. image:: column_slice.png
+   :alt: drawn column slice, array above and periphery below
+
+The picture is made by layout/plot_slice.py (``make plot``) from the GDS that
+``make layout`` writes.
+
+9. Timed model
+--------------
+
+The timed SystemVerilog model gives the read access time, the energy of each
+access and the standby leakage as real values, with its parameters taken from
+block runs at each corner. The model_check bench compares its read access with
+that of the transistors at the same corner, and the specification requires
+agreement within 15% at every corner. The model is not built yet, and the
+table below is to be filled from its sign-off run.
+
+=======  ================  ===========  ===========
+Corner   Transistors       Model        Error
+=======  ================  ===========  ===========
+tt       @@TBD             @@TBD        @@TBD
+ss       @@TBD             @@TBD        @@TBD
+ff       @@TBD             @@TBD        @@TBD
+sf       @@TBD             @@TBD        @@TBD
+fs       @@TBD             @@TBD        @@TBD
+limit                                   15%
+=======  ================  ===========  ===========
+
+10. Verification summary
+------------------------
+
+The table below lists every row of the locked sign-off limits with its limit,
+the corners it runs at, and the worst figure of the sign-off run where one
+exists. Stretch rows are printed and gate nothing.
+
+=======================  ==============  =============================  ==========================  ======
+Row                      Limit           Corners                        Worst figure                Status
+=======================  ==============  =============================  ==========================  ======
+rw_fast_tt               0 bits          tt                             @@0 bits                    @@TBD
+rw_lp_tt                 0 bits          tt, vdd_lp                     @@0 bits                    @@TBD
+rw_fast                  0 bits          all five                       @@0 bits, no figure at ff   @@TBD
+rw_lp                    0 bits          all five, vdd_lp               @@0 bits                    @@TBD
+access_ss                4 ns or less    ss, 1.08 V, 0 C and 85 C       @@2.52 ns                   @@TBD
+split_fast               1.5 x or more   all five, 1.08 V, 2 samples    @@23.19 x                   @@TBD
+split_lp                 1.5 x or more   all five, 0.95 V, 2 samples    @@26.27 x                   @@TBD
+read_snm                 50 mV or more   all five, 0.95 V, 32 samples   @@147.2 mV                  @@TBD
+hold_snm                 50 mV or more   all five, 0.95 V, 32 samples   @@341.3 mV                  @@TBD
+write_margin             120 mV or more  all five, 0.95 V, 32 samples   @@195.3 mV                  @@TBD
+standby_leakage          3 uA or less    ff, 85 C, 1.05 V               @@1.88 uA                   @@TBD
+active_power             250 uW or less  tt, 1.2 V, 27 C                @@235.9 uW                  @@TBD
+model_access             15% or less     all five                       @@TBD                       @@TBD
+sequencer_bench          0 checks        none, logic                    @@TBD                       @@TBD
+sequencer_reset          0 bits          none, logic                    @@TBD                       @@TBD
+march_fast               0 reads         none, model                    @@TBD                       @@TBD
+march_lp                 0 reads         none, model                    @@TBD                       @@TBD
+flow_routing             0 violations    flow's own                     @@TBD                       @@TBD
+flow_setup_slow          0 ns or more    flow's slow, 5% derate         @@TBD                       @@TBD
+flow_hold_slow           0 ns or more    flow's slow, 5% derate         @@TBD                       @@TBD
+flow_setup_fast          0 ns or more    flow's fast, 5% derate         @@TBD                       @@TBD
+flow_hold_fast           0 ns or more    flow's fast, 5% derate         @@TBD                       @@TBD
+standby_leakage_stretch  1 uA or less    ff, 85 C, 1.05 V               @@1.88 uA                   @@TBD
+rw_200mhz_stretch        0 bits          ss, 1.08 V                     @@0 bits                    @@TBD
+=======================  ==============  =============================  ==========================  ======
+
+In the sign-off run, macro_fast at ff stopped at power-up with "timestep too
+small" (doc/failures.rst, 4.15), so rw_fast has no figure at that corner. The
+rows from model_access down to flow_hold_fast had no bench in that run. Rows
+still open are listed in signoff/pending.
