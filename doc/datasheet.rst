@@ -332,8 +332,8 @@ of a sign-off run folder.
 
 The column slice (16 cells, precharge, write driver and sense amp) is drawn by
 layout/column_slice.py, and it passed DRC and LVS in the sign-off run of the
-column_slice configuration. The rest of the macro is not drawn, so the macro's area is a
-floorplan estimate, built up as the table below shows.
+column_slice configuration. The rest of the macro is not drawn, so the macro's
+area is a floorplan estimate, built up as the table below shows.
 
 =======================================  ==========  ==============================================
 Part                                     Area        Basis
