@@ -203,6 +203,16 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    open in signoff/pending until the flag comes up in a defined state, for
    example a flag that the reset loop clears in one sharp edge.
 
+   Fix: the hold of the clear (the o21ai's B1) now takes act through a delay
+   gate, act_late, so the reset stays asserted until the flop has fully
+   cleared instead of letting go as act passes mid-supply. A hand run of the
+   macro_fast deck at ff to 3 ns, written by `signoff sim` with the new
+   sequencer, shows the flag powering up at 0.52 V at the end of the ramp,
+   reset_n held at 0 V while act falls to 4 mV by 0.29 ns, and reset_n rising
+   at about 0.4 ns with act at 0 V. The whole deck then ran through with 0 bit
+   errors at ff (15.6 minutes), and macro_lp at sf with 0 bit errors (18.7
+   minutes), both with the 20 ps print step.
+
 5. Column slice layout
 ----------------------
 
