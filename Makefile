@@ -14,7 +14,7 @@ SLICE_GDS   := build/layout/column_slice.gds
 PYTHON_EXE  ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all ctrl decks ctrl-sim test typical layout plot bitline-load crossings rules klayout-python
+.PHONY: all ctrl decks ctrl-sim test typical layout plot bitline-load crossings rules klayout-python model march
 
 all: ctrl decks layout rules
 
@@ -77,6 +77,18 @@ $(MACRO_DECKS) &: scripts/macro_deck.py
 
 typical: all
 	signoff sim signoff/wramlet.toml macro_fast macro_lp --corner tt --out build/signoff/typical -j 2
+
+# ----------------------------------------------------------------------------
+# Timed model: its check against the transistors, and March C-
+# ----------------------------------------------------------------------------
+
+MODEL_CORNER ?= tt
+
+model: all
+	signoff sim signoff/wramlet.toml model_check --corner $(MODEL_CORNER) --out build/runs/model_$(MODEL_CORNER) -j 2
+
+march:
+	python3 scripts/march.py --out build/march
 
 # ----------------------------------------------------------------------------
 # Kit rules LU.b and wide-metal spacing, measured by the project's own script

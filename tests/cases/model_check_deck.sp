@@ -1,0 +1,4 @@
+nested deck
+.include model_check_part.sp
+Xdut a b top
+.end
