@@ -208,12 +208,13 @@ def row_deck(mode, header, netlist, kit_cells):
 ROW_FIGURES = ["ck_wlen_ns", "wlen_wl_ns", "wl_done_ns", "done_le_ns", "done_sae_ns", "wl_rwl_ns", "row_driver_ns"]
 
 
-def column_deck(mode, header, netlist, kit_cells, row):
+def column_deck(mode, header, netlist, kit_cells, row, extracted=True):
     """The drawn column, its output latch and driver into 20 fF: write 0 and 1, then read 0, 1, 0.
 
     DONE and LE follow the word line by the row run's own delays at this corner.
     """
     period = PERIOD_NS[mode]
+    sae = "v(xcol.xsa_sae)" if extracted else "v(xcol.xsa.sae)"
     starts = [2.0 + cycle * period for cycle in range(5)]
     plan = [("write", 0, 0), ("write", 15, 1), ("read", 0, 0), ("read", 15, 1), ("read", 0, 0)]
     steps = {name: [] for name in ("pchb", "wren", "rd", "sense", "done", "le", "pa0", "pa15")}
@@ -254,13 +255,13 @@ def column_deck(mode, header, netlist, kit_cells, row):
 
     stop = starts[-1] + period
     figures = []
-    control = [".control", "save v(vdd) v(done) v(xcol.xsa_sae) v(xout.holdb) v(dout) v(wl0) v(wl15)", "run",
+    control = [".control", f"save v(vdd) v(done) {sae} v(xout.holdb) v(dout) v(wl0) v(wl15)", "run",
                "meas tran supply find v(vdd) at=1n", "let half = supply/2"]
     for cycle, edge in ((3, "rise"), (4, "fall")):
         start = ns(starts[cycle])
         control += [f"meas tran wl_{edge} when v(wl{plan[cycle][1]})=$&half rise=1 td={start}",
                     f"meas tran done_{edge} when v(done)=$&half rise=1 td={start}",
-                    f"meas tran sae_{edge} when v(xcol.xsa_sae)=$&half rise=1 td={start}",
+                    f"meas tran sae_{edge} when {sae}=$&half rise=1 td={start}",
                     f"meas tran latch_{edge} when v(xout.holdb)=$&half cross=1 td={start}",
                     f"meas tran dout_{edge} when v(dout)=$&half cross=1 td={start}",
                     f"let wl_done_{edge}_ns = (done_{edge} - wl_{edge})*1e9",
@@ -407,6 +408,8 @@ def main():
     try:
         netlist_text = pathlib.Path(netlist).read_text()
         own_cells = set(subcircuits(netlist_text))
+        # a drawn column's inner nets are flattened by the extraction
+        extracted = bool(re.search(r"(?m)^\S+ .*\bxsa_sae\b", netlist_text))
         access_text = access_deck(header, netlist, folder / "kit_cells.spice", own_cells)
         rows = {mode: row_deck(mode, header, netlist, folder / "kit_cells.spice") for mode in PERIOD_NS}
         probe_row = {"row_driver_ns": 0.2, "wl_done_ns": 0.2, "done_le_ns": 0.2}
@@ -419,7 +422,7 @@ def main():
         stages, checks = {}, 0
         for mode in PERIOD_NS:
             row = run_deck(folder, f"row_{mode}", rows[mode], ROW_FIGURES)
-            text, names = column_deck(mode, header, netlist, folder / "kit_cells.spice", row)
+            text, names = column_deck(mode, header, netlist, folder / "kit_cells.spice", row, extracted)
             column = run_deck(folder, f"column_{mode}", text, names)
             for cycle, bit in ((2, 0), (3, 1), (4, 0)):
                 level = column[f"dout_{cycle}_bit"]

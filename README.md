@@ -123,8 +123,8 @@ read is 1.48 ns inside the limit. With the extracted slice, DONE to SAE grew
 by 55 ps and SAE to the output latch fell by 56 ps against the column
 schematic. The active bench gives 3.10 pJ for a read and 1.56 pJ for a
 write. The logic supply drew a further 116.8 uW in the active run and
-0.55 uA in standby, outside the rows. The rows model_access, the
-sequencer's bench and reset test, both March rows and the flow rows have no
+0.55 uA in standby, outside the rows. The timed model and its rows are in
+section 5. The sequencer's bench and reset test and the flow rows have no
 bench yet.
 
 Every figure at every corner is in build/signoff/wramlet/spec/table.md after
@@ -240,12 +240,95 @@ CPU-minutes), against the 30 minute aim. It ended in SIGNOFF PASS for
 column_slice and SIGNOFF OPEN for wramlet, and its values.csv equals that of
 the sign-off run of section 2.
 
-## 5. Use
+## 5. Timed model
+
+rtl/wramlet_model.sv is a behavioural SystemVerilog model of the macro with
+its pins, both modes, standby and OEN. A read's access time is the sum of six
+stage delays of the mode that SPD selects at the CK rise: CK to WLEN, WLEN to
+word line, word line to DONE, DONE to SAE, sense amp to output latch, and
+output latch to DOUT into 20 fF. DOUT is unknown from the CK rise of a read
+until that time has passed, holds the last word read otherwise, and is at high
+impedance while OEN is high. The model adds the energy of each read and write
+to `energy_pj` and gives the standby leakage of its mode in `leakage_ua`.
+The defaults of every parameter are in rtl/wramlet_timing.svh, which names
+the run that made them.
+
+The bench model_check (scripts/model_check.py) runs once a corner. It
+simulates the blocks in two short decks for each mode, fast mode at the
+corner's vdd and low-power mode at its vdd_lp. The row deck holds the
+sequencer's gate netlist, the word-line stop, both predecoders, the 16 row
+drivers with one row of cells, the replica word-line driver and the replica
+column, with 16 sense amps and output latches as the load of DONE, SENSE and
+LE. It reads word 15 after one CSN-high edge and gives the first three
+stages. The column deck holds the extracted column slice with one output
+driver into 20 fF, and the other 15 columns as loads. Its control lines come
+through kit buffers, with DONE and LE placed after the word line by the row
+deck's own delays. It writes 0 and 1, reads 0, 1 and 0, checks DOUT after
+each read, and gives the last three stages of the slower DOUT edge. The
+model is then compiled in Icarus with that corner's stages and reads one word
+in each mode, and the access deck of the access bench runs at the same corner
+beside the block decks. access_error_pct is the difference of the model's
+fast-mode access from the deck's tcq_ns, in percent.
+
+The figures below come from `signoff sim signoff/wramlet.toml model_check
+--corner tt` and `--corner ss` of this model (fast mode; the transistor
+figures are from the access deck with the extracted column slice).
+
+| Stage | tt, model | tt, transistors | ss, model | ss, transistors |
+|---|---|---|---|---|
+| CK to WLEN | 0.514 ns | 0.512 ns | 0.809 ns | 0.807 ns |
+| WLEN to word line | 0.336 ns | 0.342 ns | 0.544 ns | 0.550 ns |
+| word line to DONE | 0.111 ns | 0.110 ns | 0.179 ns | 0.177 ns |
+| DONE to SAE | 0.110 ns | 0.123 ns | 0.185 ns | 0.210 ns |
+| SAE to output latch | 0.392 ns | 0.291 ns | 0.622 ns | 0.462 ns |
+| output latch to DOUT | 0.116 ns | 0.133 ns | 0.185 ns | 0.219 ns |
+| CK to DOUT | 1.578 ns | 1.564 ns | 2.524 ns | 2.508 ns |
+| access_error_pct | 0.89 % | | 0.65 % | |
+
+The transistors' stages are those of bit 0 in the last read, while CK to
+DOUT is the slowest bit of three reads, so their stages need not add up to
+it. The model's SAE-to-latch stage is longer because the column deck takes
+the slower DOUT edge, and its latch-to-DOUT stage is shorter. The model's
+low-power access is 2.63 ns at tt (1.0 V) and 4.15 ns at ss (0.95 V, 0 C).
+The run took 4.5 minutes at tt and 4.7 minutes at ss, nearly all of it in
+the access deck. ff, sf and fs have not been run.
+
+Fast-mode read and write energies are the active bench's (3.10 pJ and
+1.56 pJ at tt). No low-power energy run exists, so those defaults are the
+fast figures scaled by the square of the supply, an estimate. Both standby
+figures are the standby bench's 1.88 uA, because standby runs from the
+low-power supply in either mode.
+
+tb/march_tb.sv runs March C- over the 16 words on the model with the
+committed defaults, in fast mode at 100 MHz and in low-power mode at 20 MHz,
+and reads DOUT 50 ps after the model's access time. `make march` runs it
+(scripts/march.py) and gives 0 failures in each mode. With `python3
+scripts/march.py --early` it reads 0.1 ns before the access time instead,
+and all 80 reads of each mode fail, so the bench cannot pass by reading
+early.
+
+The planted fault tests/faults/wl_driver_long_channel.patch types the
+channel length of the word-line driver's last two inverters as 1.30u instead
+of 0.13u. A hand run of `signoff sim signoff/wramlet.toml model_check
+--corner ss` on a patched copy gave the figures below, beside those of the
+product (fast mode, ss, 1.08 V, 0 C). The access deck then misses the 4 ns
+limit of access_ss, and the model moves with it.
+
+| Figure | Product | Patched copy |
+|---|---|---|
+| WLEN to word line, model | 0.544 ns | 2.009 ns |
+| word line to DONE, model | 0.179 ns | 0.363 ns |
+| CK to DOUT, model | 2.524 ns | 4.177 ns |
+| CK to DOUT, transistors (tcq_ns) | 2.508 ns | 4.158 ns |
+| access_error_pct | 0.65 % | 0.46 % |
+| low-power CK to DOUT, model | 4.149 ns | 6.338 ns |
+
+## 6. Use
 
 The macro needs these tools on the path: ngspice 45, Yosys with the kit's
-standard cells, Python 3 with NumPy, and `signoff`, the project's sign-off
-command. The layout scripts and their tests run on the Python named by
-PYTHON_EXE (default /opt/eda/bin/python3), which must have the klayout module.
+standard cells, Icarus Verilog, Python 3 with NumPy, and `signoff`, the
+project's sign-off command. The layout scripts and their tests run on the
+Python named by PYTHON_EXE (default /opt/eda/bin/python3), which must have the klayout module.
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN
 means that every failing item is on the pending list.
 
@@ -257,6 +340,12 @@ the typical corner in both modes:
 Draw the column slice and its picture (KLayout's Python module is needed):
 
     make layout plot
+
+Check the timed model against the transistors at one corner (about five
+minutes on two cores), and run March C- on the model:
+
+    make model MODEL_CORNER=ss
+    make march
 
 Run the tests of the project's own scripts (CI runs this):
 
@@ -282,7 +371,7 @@ about 30 minutes on two cores and is not part of CI:
 CI (.ci/run) builds everything, runs the tests, runs `signoff run` on every
 configuration in signoff/, and prints signoff/pending.
 
-## 6. Documents
+## 7. Documents
 
 doc/design_review.rst keeps the review findings and the runs that cover them.
 doc/failures.rst keeps each design failure met, with its cause and fix.
