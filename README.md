@@ -323,6 +323,11 @@ limit of access_ss, and the model moves with it.
 | access_error_pct | 0.65 % | 0.46 % |
 | low-power CK to DOUT, model | 4.149 ns | 6.338 ns |
 
+At the other end of the row's temperature range, `signoff sim
+signoff/wramlet.toml access --corner ss --at temp=85` on the patched copy
+gave 4.604 ns against 2.50 ns for the product. The fault's own check by
+`signoff run` was not run here.
+
 ## 6. Use
 
 The macro needs these tools on the path: ngspice 45, Yosys with the kit's
