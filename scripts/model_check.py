@@ -382,7 +382,10 @@ def model_access(folder, stages, corner):
     (folder / "wramlet_timing_corner.svh").write_text(
         f"// stage delays of corner {corner}, from the block runs of model_check\n"
         + "\n".join(f"parameter real {line};" for line in parameter_lines(stages)) + "\n")
-    bench = (ROOT / "tb" / "model_read_tb.sv").read_text().replace("wramlet_model dut", f"wramlet_model #(\n    {overrides}) dut")
+    bench = (ROOT / "tb" / "model_read_tb.sv").read_text()
+    if bench.count("wramlet_model dut") != 1:
+        raise CheckError("tb/model_read_tb.sv has no single instance 'wramlet_model dut' to give this corner's stages")
+    bench = bench.replace("wramlet_model dut", f"wramlet_model #(\n    {overrides}) dut")
     (folder / "model_read_tb.sv").write_text(bench)
     build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(folder / "model_read.vvp"),
                             "-s", "model_read_tb", str(folder / "model_read_tb.sv"), str(ROOT / "rtl" / "wramlet_model.sv")],
@@ -405,6 +408,7 @@ def main():
     except KeyError as missing:
         print(f"model_check: environment variable {missing} is not set", file=sys.stderr)
         return 2
+    access_run = None
     try:
         netlist_text = pathlib.Path(netlist).read_text()
         own_cells = set(subcircuits(netlist_text))
@@ -419,7 +423,7 @@ def main():
         # the access deck runs beside the block decks, one ngspice thread each
         access_run = start_ngspice(folder, "access", access_text)
 
-        stages, checks = {}, 0
+        stages = {}
         for mode in PERIOD_NS:
             row = run_deck(folder, f"row_{mode}", rows[mode], ROW_FIGURES)
             text, names = column_deck(mode, header, netlist, folder / "kit_cells.spice", row, extracted)
@@ -428,7 +432,6 @@ def main():
                 level = column[f"dout_{cycle}_bit"]
                 if abs(level - bit) > 0.1:
                     raise CheckError(f"column_{mode}: DOUT is {level:.2f} of the supply after a read of {bit}")
-                checks += 1
             edges = {edge: {stage: column[f"{stage}_{edge}_ns"] for stage in ("done_sae", "sae_latch", "latch_dout")}
                      for edge in COLUMN_EDGES}
             stages[mode] = {"ck_wlen": row["ck_wlen_ns"], "wlen_wl": row["wlen_wl_ns"], "wl_done": row["wl_done_ns"],
@@ -451,6 +454,11 @@ def main():
     except (CheckError, OSError) as problem:
         print(f"model_check: {problem}", file=sys.stderr)
         return 1
+    finally:
+        # a failed block run must not leave the access deck running
+        if access_run and access_run[0].poll() is None:
+            access_run[0].kill()
+            access_run[0].wait()
     return 0
 
 
