@@ -232,6 +232,8 @@ control and integration that were tried are in doc/failures.rst, section 7.
 | sense_lp | every corner, each sample | 7.6 to 8.4 min |
 | cell_snm, cell_write | every corner, one sample | about 1 s |
 | whole column_slice configuration | five corners | under 1 minute |
+| model_check | every corner, hand runs of section 5 | 4.3 to 4.7 min, two ngspice runs at once |
+| march | no corner | about 1 s |
 
 The sense_fast deck reads the row a second time in low-power mode, so it runs
 about a minute longer than sense_lp. CI (.ci/run) on a clean clone of commit
@@ -270,9 +272,20 @@ in each mode, and the access deck of the access bench runs at the same corner
 beside the block decks. access_error_pct is the difference of the model's
 fast-mode access from the deck's tcq_ns, in percent.
 
-The figures below come from `signoff sim signoff/wramlet.toml model_check
---corner tt` and `--corner ss` of this model (fast mode; the transistor
-figures are from the access deck with the extracted column slice).
+The table below gives the fast-mode figures of `signoff sim
+signoff/wramlet.toml model_check --corner C` at each corner, one run each on
+two cores. The transistor figure is the access deck's tcq_ns with the
+extracted column slice.
+
+| Corner | Model | Transistors | access_error_pct | Model, low-power mode | Run time |
+|---|---|---|---|---|---|
+| tt, 1.2 V / 1.0 V, 27 C | 1.578 ns | 1.564 ns | 0.89 % | 2.630 ns | 4.5 min |
+| ss, 1.08 V / 0.95 V, 0 C | 2.524 ns | 2.508 ns | 0.65 % | 4.149 ns | 4.7 min |
+| ff, 1.32 V / 1.05 V, 85 C | 1.127 ns | 1.115 ns | 1.04 % | 1.821 ns | 4.4 min |
+| sf, 1.08 V / 0.95 V, 0 C | 1.999 ns | 1.988 ns | 0.57 % | 3.145 ns | 4.5 min |
+| fs, 1.08 V / 0.95 V, 85 C | 2.018 ns | 1.999 ns | 0.96 % | 2.942 ns | 4.3 min |
+
+The stages at tt and ss are listed below beside the access deck's own.
 
 | Stage | tt, model | tt, transistors | ss, model | ss, transistors |
 |---|---|---|---|---|
@@ -282,16 +295,15 @@ figures are from the access deck with the extracted column slice).
 | DONE to SAE | 0.110 ns | 0.123 ns | 0.185 ns | 0.210 ns |
 | SAE to output latch | 0.392 ns | 0.291 ns | 0.622 ns | 0.462 ns |
 | output latch to DOUT | 0.116 ns | 0.133 ns | 0.185 ns | 0.219 ns |
-| CK to DOUT | 1.578 ns | 1.564 ns | 2.524 ns | 2.508 ns |
-| access_error_pct | 0.89 % | | 0.65 % | |
 
 The transistors' stages are those of bit 0 in the last read, while CK to
 DOUT is the slowest bit of three reads, so their stages need not add up to
-it. The model's SAE-to-latch stage is longer because the column deck takes
-the slower DOUT edge, and its latch-to-DOUT stage is shorter. The model's
-low-power access is 2.63 ns at tt (1.0 V) and 4.15 ns at ss (0.95 V, 0 C).
-The run took 4.5 minutes at tt and 4.7 minutes at ss, nearly all of it in
-the access deck. ff, sf and fs have not been run.
+it. The model's SAE-to-latch stage is longer than bit 0's, partly because
+the column deck takes the slower DOUT edge (0.392 ns falling against
+0.319 ns rising at tt), and its latch-to-DOUT stage is shorter. Nearly all of
+each run is the access deck. model_check runs no low-power access deck, but
+the model's 4.149 ns at ss is within 0.2 % of the 4.143 ns that access_lp
+gave at the same corner and supply in the crossings run (doc/crossings.rst).
 
 Fast-mode read and write energies are the active bench's (3.10 pJ and
 1.56 pJ at tt). No low-power energy run exists, so those defaults are the
