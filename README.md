@@ -340,7 +340,66 @@ signoff/wramlet.toml access --corner ss --at temp=85` on the patched copy
 gave 4.604 ns against 2.50 ns for the product. The fault's own check by
 `signoff run` was not run here.
 
-## 6. Use
+## 6. Sequencer bench and flow
+
+tb/sequencer_tb.sv is a self-checking testbench of rtl/ctrl.sv in Icarus,
+with a behavioural array, replica, sense amps and output latch around it.
+DONE rises after the word line's delay of the mode (WLEN to word line plus
+word line to DONE, from rtl/wramlet_timing.svh) and falls after PCHB. The
+kit's Verilog cells have zero delay, so tb/sequencer_tb.sdf gives the
+hand-placed gates typical delays rounded from the kit's typical Liberty, and
+the order of the enables shows in time. The bench checks the following and
+prints each failure:
+
+- the order of the enables in a read and a write (WLEN only once the address
+  registers hold the cycle's values, WLEN falling at DONE in a read, then LE,
+  SAE and PCHB in that order, and the write word line held until the CK
+  fall);
+- the CK-fall backstop of a read whose DONE never comes;
+- a CSN-high edge, a change of SPD between cycles, and A, D and WEN changing
+  in the high phase and at the falling edge;
+- DOUT against a reference memory after every read.
+
+The reset test runs the same bench from power-up with every register unknown,
+gives one CK edge with CSN high, and counts the sequencer outputs that are
+still X or Z after it. `make sequencer-tb` (scripts/sequencer_tb.py) gives
+`failures = 0` and `unknown_outputs = 0`. With the planted logic fault
+tests/faults/pchb_ahead_of_sense.patch, which drops SENSE and LE from the
+terms that hold PCHB, a hand run gave `failures = 27`. Dropping only LE is not
+a fault that any bench can see, because SENSE already holds until LE falls.
+Zero-delay flops mean that the bench shows only that RA, RAB and RREAD hold
+the cycle's values before WLEN rises. The margin itself comes from the
+transistor runs (CK to WLEN against the address).
+
+flow/run_flow.sh runs the kit's stock OpenROAD-flow-scripts flow on ctrl
+with CORNERS = slow fast (the kit's slow_1p08V_125C and fast_1p32V_m40C
+Liberty), a 5% early and late derate on cells and nets in flow/ctrl.sdc, and a
+10 ns clock. It reads the router's violation count and the worst setup and
+hold slack of each corner from the flow's own reports (scripts/flow_report.py)
+and checks that every hand-placed cell is in the final netlist with its own
+type. The flow's `make lvs` is not called, because it fails as installed. The
+table below gives the figures of `signoff sim signoff/wramlet.toml flow`,
+which takes about one minute.
+
+| Figure | Value |
+|---|---|
+| Routing violations | 0 |
+| Setup slack, slow corner | 2.530 ns (DONE to PCHB) |
+| Hold slack, slow corner | 0.362 ns (CK to the cycle flag's reset, removal) |
+| Setup slack, fast corner | 3.282 ns |
+| Hold slack, fast corner | 0.112 ns (CK to the cycle flag's reset, removal) |
+| Standard-cell area | 2346 um2 |
+| Core area / die area | 4349 um2 / 10613 um2 |
+
+The die is mostly the stock flow's margin for its power ring. To build the
+clock tree, the flow's tree builder is kept off the flag's reset nets
+(flow/cts.tcl), and the address and read flops are left free to be resized,
+since marking them fixed stopped the tree builder. The flow inserts hold
+buffers on the input paths, because the input delays count from the clock at
+the port. The macro's own simulations use the Yosys netlist of `make ctrl`,
+not the flow's.
+
+## 7. Use
 
 The macro needs these tools on the path: ngspice 45, Yosys with the kit's
 standard cells, Icarus Verilog, Python 3 with NumPy, and `signoff`, the
@@ -388,7 +447,7 @@ about 30 minutes on two cores and is not part of CI:
 CI (.ci/run) builds everything, runs the tests, runs `signoff run` on every
 configuration in signoff/, and prints signoff/pending.
 
-## 7. Documents
+## 8. Documents
 
 doc/design_review.rst keeps the review findings and the runs that cover them.
 doc/failures.rst keeps each design failure met, with its cause and fix.
