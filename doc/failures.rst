@@ -305,3 +305,23 @@ integration were tried, each against the decks' own figures.
    budget, and its edges were not compared with the reference, so the decks
    keep the 2 ns bound.
 
+
+8. Sequencer flow
+-----------------
+
+8.1 The clock tree builder took the flag's reset for a clock
+   The stock flow's clock tree synthesis followed CK through fin_start into
+   the flag's reset gate and tried to buffer reset_n, and stopped with
+   ODB-0370. Marking the address and read flops as fixed stopped it in the
+   same way, because the tree must reconnect their clock pins. The tree
+   builder now skips fin_start and reset_n (flow/cts.tcl), the flops are left
+   free and the flow's report reader checks that each is still in the final
+   netlist as the same cell. Latency balancing then crashed, and the tree is
+   built without insertion delay.
+
+8.2 Order checks that rested on Icarus's event order
+   The kit's Verilog cells have zero delay, so the first sequencer bench saw
+   LE, SAE and PCHB fall at the same time and its order checks passed or
+   failed by the simulator's event order. The bench now annotates the
+   hand-placed gates with typical delays (tb/sequencer_tb.sdf) and fails if
+   the annotation is missing.
