@@ -319,9 +319,9 @@ integration were tried, each against the decks' own figures.
    netlist as the same cell. Latency balancing then crashed, and the tree is
    built without insertion delay.
 
-8.2 Order checks that rested on Icarus's event order
-   The kit's Verilog cells have zero delay, so the first sequencer bench saw
-   LE, SAE and PCHB fall at the same time and its order checks passed or
-   failed by the simulator's event order. The bench now annotates the
-   hand-placed gates with typical delays (tb/sequencer_tb.sdf) and fails if
-   the annotation is missing.
+8.2 Order checks that would rest on Icarus's event order
+   The kit's Verilog cells have zero delay, so LE, SAE and PCHB fall in the
+   same time step and an order check could only pass or fail by the
+   simulator's event order. The bench annotates the hand-placed gates with
+   typical delays (tb/sequencer_tb.sdf) and fails if the annotation is
+   missing.
