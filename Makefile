@@ -14,7 +14,7 @@ SLICE_GDS   := build/layout/column_slice.gds
 PYTHON_EXE  ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all ctrl decks ctrl-sim sequencer-tb flow test typical layout plot bitline-load crossings rules klayout-python
+.PHONY: all ctrl decks patterns ctrl-sim sequencer-tb flow test typical layout plot bitline-load crossings rules klayout-python
 
 all: ctrl decks layout rules
 
@@ -71,7 +71,8 @@ doc/column_slice.png: $(SLICE_GDS) layout/plot_slice.py
 # ----------------------------------------------------------------------------
 
 MACRO_DECKS := benches/macro_fast.sp benches/macro_lp.sp benches/macro_200mhz.sp benches/access.sp \
-               benches/access_lp.sp benches/standby.sp benches/active.sp benches/sense_fast.sp benches/sense_lp.sp
+               benches/access_lp.sp benches/standby.sp benches/active.sp benches/sense_fast.sp benches/sense_lp.sp \
+               benches/powerup.sp benches/pattern2_fast.sp benches/pattern2_lp.sp
 
 decks: $(MACRO_DECKS)
 
@@ -84,6 +85,15 @@ $(MACRO_DECKS) &: scripts/macro_deck.py
 
 typical: all
 	signoff sim signoff/wramlet.toml macro_fast macro_lp --corner tt --out build/signoff/typical -j 2
+
+# ----------------------------------------------------------------------------
+# Second pattern at every corner, both modes, outside CI
+# ----------------------------------------------------------------------------
+
+# A failed run still gets its line on the page, whose script then exits non-zero.
+patterns: all
+	-signoff sim signoff/wramlet.toml pattern2_fast pattern2_lp --corner tt,ss,ff,sf,fs --out build/runs/patterns -j 4
+	python3 scripts/patterns_page.py build/runs/patterns -o doc/patterns.rst
 
 # ----------------------------------------------------------------------------
 # Kit rules LU.b and wide-metal spacing, measured by the project's own script

@@ -11,6 +11,7 @@ decks are committed beside this script and remade by `make decks`.
 """
 
 import pathlib
+import random
 import sys
 
 WORDS, BITS = 16, 16
@@ -20,6 +21,7 @@ LOAD_FF = 20             # DOUT load
 POWER_UP = 0.2e-9        # supply ramp from 0 V
 FIRST_EDGE = 4e-9        # first CK rise
 BAND = 0.1               # a bit is right only within 10% of its rail
+SEED = 20241             # second pattern's values and read order
 
 
 def checkerboard(word):
@@ -40,6 +42,24 @@ def pattern_accesses():
     for word in range(WORDS):
         accesses += [("read", word, 0), ("write", word, checkerboard(word) ^ 0xFFFF)]
     accesses += [("read", word, 0) for word in range(WORDS)]
+    accesses += [("idle", 0, 0), ("idle", 0, 0)]
+    return accesses
+
+
+def random_accesses(seed=SEED):
+    """Distinct words in a seeded read order, then half of them rewritten and all read again.
+
+    Every value differs from every other written, so a read of the wrong row or
+    a stale word cannot pass.
+    """
+    generator = random.Random(seed)
+    values = generator.sample(range(1 << BITS), WORDS + WORDS // 2)
+    accesses = [("idle", 0, 0)]
+    accesses += [("write", word, values[word]) for word in range(WORDS)]
+    accesses += [("read", word, 0) for word in generator.sample(range(WORDS), WORDS)]
+    rewritten = generator.sample(range(WORDS), WORDS // 2)
+    accesses += [("write", word, value) for word, value in zip(rewritten, values[WORDS:])]
+    accesses += [("read", word, 0) for word in generator.sample(range(WORDS), WORDS)]
     accesses += [("idle", 0, 0), ("idle", 0, 0)]
     return accesses
 
@@ -66,17 +86,25 @@ def standby_accesses():
 
 # ---------------------------------------------------------------- stimulus
 class Pins:
-    """Piecewise-linear pin waveforms as (time, level) steps, level 0 or 1."""
+    """Piecewise-linear pin waveforms as (time, level) steps, level 0 or 1.
 
-    def __init__(self):
+    Pins in powered rise with the supply ramp and take their steps after it.
+    """
+
+    def __init__(self, powered=()):
         self.steps = {}
+        self.powered = set(powered)
 
     def set(self, pin, time, level):
         self.steps.setdefault(pin, [(0.0, 0)]).append((time, level))
 
     def source(self, pin, supply):
-        points, level = [(0.0, 0)], 0
+        points, level, after = [(0.0, 0)], 0, -1.0
+        if pin in self.powered:
+            points, level, after = [(0.0, 0), (POWER_UP, 1)], 1, POWER_UP
         for time, new in sorted(self.steps[pin], key=lambda step: step[0]):
+            if time <= after:
+                continue
             if new != level:
                 points += [(time, level), (time + EDGE, new)]
                 level = new
@@ -208,8 +236,8 @@ def judged_reads(accesses, rises, period, supply):
     return lines, terms
 
 
-def pattern_deck(name, title, period, spd, supply):
-    accesses = pattern_accesses()
+def pattern_deck(name, title, period, spd, supply, accesses=None):
+    accesses = accesses or pattern_accesses()
     lines, rises = netlist(name, title, accesses, period, spd, supply, FIRST_EDGE + len(accesses) * period)
     # The terms scale by the measured supply vector, not by the deck's parameter.
     measures, terms = judged_reads(accesses, rises, period, "supply")
@@ -220,6 +248,78 @@ def pattern_deck(name, title, period, spd, supply):
         chunk = " + ".join(terms[start:start + 8])
         lines.append(f"let errors = errors + {chunk}")
     lines += ['echo "bit_errors = $&errors"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- power-up
+# Sequencer outputs at the top level of the macro
+SEQUENCER = ["pchb_l", "wlen_l", "wren_l", "sense_l", "le_l"]
+POWERUP_PERIOD = 10e-9
+SETTLE = 2.5e-9          # from a CK edge to the sample
+
+
+def powerup_deck(name, title, spd, supply):
+    """Two macros ramped from 0 V, one with CK low and one with CK high, then one deselected cycle.
+
+    Each macro has its own supply and pins, so both power up from the cold
+    state of uic. Every sequencer output and DOUT bit is sampled after the CK
+    rise and after the fall, and counted where it is not within 10% of a rail.
+    """
+    rise, fall = FIRST_EDGE, FIRST_EDGE + POWERUP_PERIOD / 2
+    stop = fall + SETTLE + 1e-9
+    samples = {"rise": rise + SETTLE, "fall": fall + SETTLE}
+    macros = {"low": False, "high": True}
+    pin_names = ["ck", "csn", "wen", "oen", "spd"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
+
+    lines = [f"{name} whole macro", HEADER.format(name=name, title=title)]
+    saved = []
+    for macro, ck_high in macros.items():
+        # CSN, WEN and SPD in fast mode rise with the supply; in the CK-high
+        # macro CK does too, and falls before the one rise.
+        powered = {f"{macro}_csn", f"{macro}_wen"} | ({f"{macro}_spd"} if spd else set())
+        if ck_high:
+            powered.add(f"{macro}_ck")
+        pins = Pins(powered)
+        for pin in pin_names:
+            pins.set(f"{macro}_{pin}", 0.0, 0)
+        if ck_high:
+            pins.set(f"{macro}_ck", rise / 2, 0)
+        pins.set(f"{macro}_ck", rise, 1)
+        pins.set(f"{macro}_ck", fall, 0)
+        lines += [f"* ---------------------------------------------------------------- CK {macro} at power-up",
+                  f"X{macro} " + " ".join(f"{macro}_{pin}" for pin in pin_names[:9]),
+                  "+ " + " ".join(f"{macro}_d{bit}" for bit in range(BITS)),
+                  "+ " + " ".join(f"{macro}_dout{bit}" for bit in range(BITS)),
+                  f"+ {macro}_vdd {macro}_vdd 0 wramlet",
+                  *(f"C{macro}_load{bit} {macro}_dout{bit} 0 {LOAD_FF}f" for bit in range(BITS)),
+                  f"V{macro}_supply {macro}_vdd 0 pwl(0 0 {POWER_UP * 1e9:g}n {{{supply}}})",
+                  *(pins.source(f"{macro}_{pin}", supply) for pin in pin_names), ""]
+        saved += [f"v({macro}_vdd)", f"v({macro}_ck)"] + [f"v(x{macro}.{net})" for net in SEQUENCER]
+        saved += [f"v({macro}_dout{bit})" for bit in range(BITS)]
+        saved += [f"v(x{macro}.xctrl.{net})" for net in ("act", "act_late", "reset_n")] + [f"v(x{macro}.done)"]
+    lines[2:2] = ["* ---------------------------------------------------------------- macro",
+                  ".include ../spice/wramlet.sp", ""]
+    lines += [*(line.format(stop=ns(stop)) for line in SIMULATOR["levels"]), ""]
+
+    lines += [".control", "save " + " ".join(saved), "run", "let not_at_rail = 0"]
+    for macro in macros:
+        lines.append(f"let {macro}_not_at_rail = 0")
+        for edge, at in samples.items():
+            count = f"{macro}_{edge}"
+            lines += [f"meas tran {count}_supply find v({macro}_vdd) at={ns(at)}", f"let {count} = 0"]
+            nets = [f"x{macro}.{net}" for net in SEQUENCER] + [f"{macro}_dout{bit}" for bit in range(BITS)]
+            for index, net in enumerate(nets):
+                level = f"{count}_{index}"
+                lines += [f"meas tran {level} find v({net}) at={ns(at)}",
+                          f"let {count} = {count} + ({level} gt {BAND}*{count}_supply)*({level} lt {1 - BAND}*{count}_supply)"]
+            lines += [f"let {macro}_not_at_rail = {macro}_not_at_rail + {count}",
+                      f'echo "{count}_not_at_rail = $&{count}"']
+        lines += [f"let not_at_rail = not_at_rail + {macro}_not_at_rail",
+                  f'echo "ck_{macro}_not_at_rail = $&{macro}_not_at_rail"']
+    lines += ['echo "not_at_rail = $&not_at_rail"',
+              "* waveforms in the run's folder, for a failing corner",
+              "set wr_singlescale", "set wr_vecnames", "wrdata powerup_wave.dat " + " ".join(saved),
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -379,9 +479,15 @@ def sense_deck(name, title, period, spd, supply):
 def main(folder):
     folder = pathlib.Path(folder)
     decks = {
+        "powerup": powerup_deck("powerup", "power-up with CK low and with CK high, then a deselected cycle",
+                                1, "vdd"),
         "macro_fast": pattern_deck("macro_fast", "fast mode, 100 MHz, checkerboard and inverse", 10e-9, 1, "vdd"),
         "macro_lp": pattern_deck("macro_lp", "low-power mode, 20 MHz, checkerboard and inverse", 50e-9, 0, "vdd_lp"),
         "macro_200mhz": pattern_deck("macro_200mhz", "fast mode, 200 MHz, checkerboard and inverse", 5e-9, 1, "vdd"),
+        "pattern2_fast": pattern_deck("pattern2_fast", "fast mode, 100 MHz, distinct words in a seeded order",
+                                      10e-9, 1, "vdd", random_accesses()),
+        "pattern2_lp": pattern_deck("pattern2_lp", "low-power mode, 20 MHz, distinct words in a seeded order",
+                                    50e-9, 0, "vdd_lp", random_accesses()),
         "access": access_deck("access", "fast-mode read access and its stages", 10e-9, 1, "vdd"),
         "access_lp": access_deck("access_lp", "low-power read access and its stages", 50e-9, 0, "vdd_lp"),
         "standby": current_deck("standby", "standby current of the analog blocks", standby_accesses(), 50e-9, 0,

@@ -61,6 +61,86 @@ class Pattern(unittest.TestCase):
         self.assertEqual(replay(plain, lambda word: word & 0x7), 0)
 
 
+class SecondPattern(unittest.TestCase):
+
+    def setUp(self):
+        self.accesses = macro_deck.random_accesses()
+
+    def test_values_distinct(self):
+        written = [data for kind, _, data in self.accesses if kind == "write"]
+        self.assertEqual(len(written), 24)
+        self.assertEqual(len(set(written)), 24)
+        first = {word: data for kind, word, data in self.accesses[:17] if kind == "write"}
+        self.assertEqual(sorted(first), list(range(16)))
+
+    def test_order_fixed_by_seed(self):
+        reads = [word for kind, word, _ in self.accesses if kind == "read"]
+        self.assertEqual(reads[:6], [8, 6, 15, 12, 14, 0])
+        self.assertEqual(sorted(reads[:16]), list(range(16)))
+        self.assertEqual(sorted(reads[16:]), list(range(16)))
+        self.assertNotEqual(reads[:16], list(range(16)))
+        self.assertEqual(macro_deck.random_accesses(), self.accesses)
+        self.assertNotEqual(macro_deck.random_accesses(macro_deck.SEED + 1), self.accesses)
+
+    def test_half_rewritten(self):
+        writes = [word for kind, word, _ in self.accesses if kind == "write"]
+        self.assertEqual(len(set(writes[16:])), 8)
+
+    def test_written_before_read(self):
+        written = set()
+        for kind, word, _ in self.accesses:
+            if kind == "write":
+                written.add(word)
+            elif kind == "read":
+                self.assertIn(word, written)
+
+    def test_aliased_words_read_wrong(self):
+        self.assertEqual(replay(self.accesses, lambda word: word), 0)
+        self.assertGreater(replay(self.accesses, lambda word: word & 0x7), 0)
+        self.assertGreater(replay(self.accesses, lambda word: word | 0x1), 0)
+
+    def test_decks_judge_every_read(self):
+        for name in ("pattern2_fast", "pattern2_lp"):
+            text = pathlib.Path(ROOT, "benches", f"{name}.sp").read_text()
+            self.assertEqual(len(re.findall(r"^meas tran r\d+b\d+ find", text, re.M)), 32 * 16)
+            self.assertIn('echo "bit_errors = $&errors"', text)
+            self.assertIn(".option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12", text)
+
+
+class PowerUp(unittest.TestCase):
+
+    def setUp(self):
+        self.text = macro_deck.powerup_deck("powerup", "power-up", 1, "vdd")
+
+    def source(self, name):
+        return next(line for line in self.text.splitlines() if line.startswith(f"V{name} "))
+
+    def test_clock_during_the_ramp(self):
+        # CK low stays at 0 through the ramp; CK high rises with the supply
+        self.assertEqual(pwl_times(self.source("low_ck"))[:2], [0.0, 4e-9])
+        self.assertIn("pwl(0n 0 0.2n {vdd} 2n {vdd}", self.source("high_ck"))
+        self.assertIn("pwl(0 0 0.2n {vdd})", self.source("high_supply"))
+        self.assertIn("pwl(0n 0 0.2n {vdd})", self.source("low_csn"))
+
+    def test_samples_after_each_edge(self):
+        for macro in ("low", "high"):
+            for edge, at in (("rise", "6.5n"), ("fall", "11.5n")):
+                found = re.findall(rf"^meas tran {macro}_{edge}_\d+ find v\((\S+)\) at={at}$", self.text, re.M)
+                self.assertEqual(len(found), 21)
+                self.assertIn(f"x{macro}.le_l", found)
+                self.assertIn(f"{macro}_dout15", found)
+
+    def test_count_is_outside_both_bands(self):
+        self.assertIn("let low_rise = low_rise + (low_rise_0 gt 0.1*low_rise_supply)*(low_rise_0 lt 0.9*low_rise_supply)",
+                      self.text)
+        self.assertIn('echo "not_at_rail = $&not_at_rail"', self.text)
+
+    def test_committed_deck_is_current(self):
+        self.assertEqual(pathlib.Path(ROOT, "benches", "powerup.sp").read_text(),
+                         macro_deck.powerup_deck("powerup", "power-up with CK low and with CK high, then a deselected cycle",
+                                                 1, "vdd"))
+
+
 class Judging(unittest.TestCase):
 
     def test_read_expects_written_levels(self):
