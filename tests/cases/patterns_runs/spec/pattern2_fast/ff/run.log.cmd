@@ -1,0 +1,1 @@
+cd pattern2_fast/ff && ngspice -b run.sp

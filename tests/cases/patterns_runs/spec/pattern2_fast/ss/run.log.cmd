@@ -1,0 +1,1 @@
+cd pattern2_fast/ss && ngspice -b run.sp

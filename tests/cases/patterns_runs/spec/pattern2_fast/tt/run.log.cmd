@@ -1,0 +1,1 @@
+cd pattern2_fast/tt && ngspice -b run.sp

@@ -1,0 +1,1 @@
+cd pattern2_lp/ff && ngspice -b run.sp

@@ -1,0 +1,1 @@
+cd pattern2_lp/sf && ngspice -b run.sp

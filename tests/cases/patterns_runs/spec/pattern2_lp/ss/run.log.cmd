@@ -1,0 +1,1 @@
+cd pattern2_lp/ss && ngspice -b run.sp

@@ -1,0 +1,1 @@
+cd pattern2_lp/tt && ngspice -b run.sp
