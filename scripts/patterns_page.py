@@ -120,7 +120,7 @@ def document(rows, failures, revision, seed):
         "every other block.",
         "",
         "1. Runs",
-        "--------",
+        "-------",
         "",
         f"The runs were made from commit {revision} by ``make patterns``, which runs",
         "",
