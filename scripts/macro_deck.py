@@ -258,24 +258,27 @@ POWERUP_PERIOD = 10e-9
 SETTLE = 2.5e-9          # from a CK edge to the sample
 
 
-def powerup_deck(name, title, spd, supply):
-    """Two macros ramped from 0 V, one with CK low and one with CK high, then one deselected cycle.
+def powerup_deck(name, title):
+    """Macros ramped from 0 V with CK low and with CK high, then one deselected cycle.
 
-    Each macro has its own supply and pins, so both power up from the cold
-    state of uic. Every sequencer output and DOUT bit is sampled after the CK
-    rise and after the fall, and counted where it is not within 10% of a rail.
+    Each mode is powered up both ways: fast mode to vdd, and low-power mode
+    to vdd_lp, where the half-set cycle flag once cleared slowest. Each macro
+    has its own supply and pins, so every one powers up from the cold state of
+    uic. Every sequencer output and DOUT bit is sampled after the CK rise and
+    after the fall, and counted where it is not within 10% of a rail.
     """
     rise, fall = FIRST_EDGE, FIRST_EDGE + POWERUP_PERIOD / 2
     stop = fall + SETTLE + 1e-9
     samples = {"rise": rise + SETTLE, "fall": fall + SETTLE}
-    macros = {"low": False, "high": True}
+    macros = {"fast_low": (1, "vdd", False), "fast_high": (1, "vdd", True),
+              "lp_low": (0, "vdd_lp", False), "lp_high": (0, "vdd_lp", True)}
     pin_names = ["ck", "csn", "wen", "oen", "spd"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
 
     lines = [f"{name} whole macro", HEADER.format(name=name, title=title)]
     saved = []
-    for macro, ck_high in macros.items():
-        # CSN, WEN and SPD in fast mode rise with the supply; in the CK-high
-        # macro CK does too, and falls before the one rise.
+    for macro, (spd, supply, ck_high) in macros.items():
+        # CSN, WEN and SPD in fast mode rise with the supply; with CK high
+        # CK does too, and falls before the one rise.
         powered = {f"{macro}_csn", f"{macro}_wen"} | ({f"{macro}_spd"} if spd else set())
         if ck_high:
             powered.add(f"{macro}_ck")
@@ -286,7 +289,8 @@ def powerup_deck(name, title, spd, supply):
             pins.set(f"{macro}_ck", rise / 2, 0)
         pins.set(f"{macro}_ck", rise, 1)
         pins.set(f"{macro}_ck", fall, 0)
-        lines += [f"* ---------------------------------------------------------------- CK {macro} at power-up",
+        mode = "fast mode" if spd else "low-power mode"
+        lines += [f"* ---------------------------------------------------------------- {mode}, CK {'high' if ck_high else 'low'} at power-up",
                   f"X{macro} " + " ".join(f"{macro}_{pin}" for pin in pin_names[:9]),
                   "+ " + " ".join(f"{macro}_d{bit}" for bit in range(BITS)),
                   "+ " + " ".join(f"{macro}_dout{bit}" for bit in range(BITS)),
@@ -315,7 +319,7 @@ def powerup_deck(name, title, spd, supply):
             lines += [f"let {macro}_not_at_rail = {macro}_not_at_rail + {count}",
                       f'echo "{count}_not_at_rail = $&{count}"']
         lines += [f"let not_at_rail = not_at_rail + {macro}_not_at_rail",
-                  f'echo "ck_{macro}_not_at_rail = $&{macro}_not_at_rail"']
+                  f'echo "{macro}_not_at_rail = $&{macro}_not_at_rail"']
     lines += ['echo "not_at_rail = $&not_at_rail"',
               "* waveforms in the run's folder, for a failing corner",
               "set wr_singlescale", "set wr_vecnames", "wrdata powerup_wave.dat " + " ".join(saved),
@@ -479,8 +483,7 @@ def sense_deck(name, title, period, spd, supply):
 def main(folder):
     folder = pathlib.Path(folder)
     decks = {
-        "powerup": powerup_deck("powerup", "power-up with CK low and with CK high, then a deselected cycle",
-                                1, "vdd"),
+        "powerup": powerup_deck("powerup", "power-up in both modes with CK low and high, one deselected cycle"),
         "macro_fast": pattern_deck("macro_fast", "fast mode, 100 MHz, checkerboard and inverse", 10e-9, 1, "vdd"),
         "macro_lp": pattern_deck("macro_lp", "low-power mode, 20 MHz, checkerboard and inverse", 50e-9, 0, "vdd_lp"),
         "macro_200mhz": pattern_deck("macro_200mhz", "fast mode, 200 MHz, checkerboard and inverse", 5e-9, 1, "vdd"),

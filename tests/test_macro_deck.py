@@ -110,20 +110,26 @@ class SecondPattern(unittest.TestCase):
 class PowerUp(unittest.TestCase):
 
     def setUp(self):
-        self.text = macro_deck.powerup_deck("powerup", "power-up", 1, "vdd")
+        self.text = macro_deck.powerup_deck("powerup", "power-up")
 
     def source(self, name):
         return next(line for line in self.text.splitlines() if line.startswith(f"V{name} "))
 
     def test_clock_during_the_ramp(self):
         # CK low stays at 0 through the ramp; CK high rises with the supply
-        self.assertEqual(pwl_times(self.source("low_ck"))[:2], [0.0, 4e-9])
-        self.assertIn("pwl(0n 0 0.2n {vdd} 2n {vdd}", self.source("high_ck"))
-        self.assertIn("pwl(0 0 0.2n {vdd})", self.source("high_supply"))
-        self.assertIn("pwl(0n 0 0.2n {vdd})", self.source("low_csn"))
+        self.assertEqual(pwl_times(self.source("fast_low_ck"))[:2], [0.0, 4e-9])
+        self.assertIn("pwl(0n 0 0.2n {vdd} 2n {vdd}", self.source("fast_high_ck"))
+        self.assertIn("pwl(0 0 0.2n {vdd})", self.source("fast_high_supply"))
+        self.assertIn("pwl(0n 0 0.2n {vdd})", self.source("fast_low_csn"))
+
+    def test_low_power_ramp(self):
+        self.assertIn("pwl(0 0 0.2n {vdd_lp})", self.source("lp_low_supply"))
+        self.assertIn("pwl(0n 0 0.2n {vdd_lp} 2n {vdd_lp}", self.source("lp_high_ck"))
+        self.assertEqual(self.source("lp_high_spd"), "Vlp_high_spd lp_high_spd_pin 0 pwl(0n 0)")
+        self.assertIn("pwl(0n 0 0.2n {vdd})", self.source("fast_high_spd"))
 
     def test_samples_after_each_edge(self):
-        for macro in ("low", "high"):
+        for macro in ("fast_low", "fast_high", "lp_low", "lp_high"):
             for edge, at in (("rise", "6.5n"), ("fall", "11.5n")):
                 found = re.findall(rf"^meas tran {macro}_{edge}_\d+ find v\((\S+)\) at={at}$", self.text, re.M)
                 self.assertEqual(len(found), 21)
@@ -131,14 +137,14 @@ class PowerUp(unittest.TestCase):
                 self.assertIn(f"{macro}_dout15", found)
 
     def test_count_is_outside_both_bands(self):
-        self.assertIn("let low_rise = low_rise + (low_rise_0 gt 0.1*low_rise_supply)*(low_rise_0 lt 0.9*low_rise_supply)",
-                      self.text)
+        self.assertIn("let lp_low_rise = lp_low_rise + (lp_low_rise_0 gt 0.1*lp_low_rise_supply)"
+                      "*(lp_low_rise_0 lt 0.9*lp_low_rise_supply)", self.text)
+        self.assertIn("let not_at_rail = not_at_rail + lp_high_not_at_rail", self.text)
         self.assertIn('echo "not_at_rail = $&not_at_rail"', self.text)
 
     def test_committed_deck_is_current(self):
         self.assertEqual(pathlib.Path(ROOT, "benches", "powerup.sp").read_text(),
-                         macro_deck.powerup_deck("powerup", "power-up with CK low and with CK high, then a deselected cycle",
-                                                 1, "vdd"))
+                         macro_deck.powerup_deck("powerup", "power-up in both modes with CK low and high, one deselected cycle"))
 
 
 class Judging(unittest.TestCase):
