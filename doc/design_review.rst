@@ -11,7 +11,11 @@ case, its severity, the fix taken and the test or run that now covers it.
 Entries R1 to R9 come from that review. Entries C1 and C2 come from a second
 reading of the plan, in which nothing was simulated. Entries D1 to D8 come
 from the review of the first whole circuit, which read every netlist and
-probed runs of the sense, access and whole-macro benches.
+probed runs of the sense, access and whole-macro benches. Entry E1 comes from
+the review of the drawn slice. Its other findings (E2 to E11: the slice at the
+cell pitch, the symmetric sense amp, the replica's load, energy and standby,
+and the late DONE near the CK fall) are not taken up yet and are not listed
+here.
 
 1. Findings
 -----------
@@ -185,3 +189,19 @@ The table lists every finding and where it stands.
        is the replica predecoders' address bit, and the word-line stop of D4
        ignores DONE while RREAD is low.
      - macro_fast and macro_lp at ss and sf, which write after reads.
+   * - E1
+     - Whole-macro runs stopped on the cycle flag. macro_fast at ff stopped
+       at 0.224 ns with "timestep too small" as the flag, powered up half
+       set, was cleared by its own reset loop, which let go while act was
+       still near mid-supply (failure 4.15).
+     - high
+     - The hold of the flag's clear is released by a delayed copy of act
+       (act_late), so the reset stays asserted until the flop has fully
+       cleared. The flag still powers up half set, at 0.50 V to 0.65 V at
+       the end of the ramp, and now falls to 0 V in one clean edge before
+       the reset lets go. Flag and clear were kept, so the gate netlist and
+       the sequencer's bench are unchanged apart from the delay gate.
+     - rw_fast and rw_lp at every corner; the project's row powerup_outputs
+       (supply ramps from 0 V in each mode with CK low and high, every
+       corner); the second pattern of doc/patterns.rst at every corner in
+       both modes.
