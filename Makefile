@@ -102,9 +102,22 @@ march:
 # Second pattern at every corner, both modes, outside CI
 # ----------------------------------------------------------------------------
 
-# A failed run still gets its line on the page, whose script then exits non-zero.
+# signoff sim takes these benches one corner at a time, since they hold no
+# row to say that pattern2_lp runs from vdd_lp. Each corner gets its own run
+# folder, linked into one tree for the page. A failed run still gets its line
+# on the page, whose script then exits non-zero.
+PATTERN_CORNERS := tt ss ff sf fs
+
 patterns: all
-	-signoff sim signoff/wramlet.toml pattern2_fast pattern2_lp --corner tt,ss,ff,sf,fs --out build/runs/patterns -j 4
+	rm -rf build/runs/patterns
+	for corner in $(PATTERN_CORNERS); do \
+	  signoff sim signoff/wramlet.toml pattern2_fast pattern2_lp --corner $$corner \
+	    --out build/runs/patterns_$$corner -j 2 > build/runs/patterns_$$corner.log 2>&1 & \
+	done; wait
+	for corner in $(PATTERN_CORNERS); do for bench in pattern2_fast pattern2_lp; do \
+	  mkdir -p build/runs/patterns/spec/$$bench; \
+	  ln -s ../../../patterns_$$corner/spec/$$bench/$$corner build/runs/patterns/spec/$$bench/$$corner; \
+	done; done
 	python3 scripts/patterns_page.py build/runs/patterns -o doc/patterns.rst
 
 # ----------------------------------------------------------------------------
