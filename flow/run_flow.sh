@@ -37,4 +37,5 @@ python3 "$root/scripts/flow_report.py" \
   --logs    "$work/logs/ihp-sg13g2/ctrl/base" \
   --reports "$work/reports/ihp-sg13g2/ctrl/base" \
   --rtl     "$root/rtl/ctrl.sv" \
-  --netlist "$work/results/ihp-sg13g2/ctrl/base/6_final.v"
+  --netlist "$work/results/ihp-sg13g2/ctrl/base/6_final.v" \
+  --sdc     "$root/flow/ctrl.sdc"
