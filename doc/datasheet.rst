@@ -187,19 +187,28 @@ bench writes in its run folder at ss, 1.08 V, 0 C.
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every input except OEN is captured by a register of the control block at the
-CK rising edge. The setup and hold times below are to be filled from the
-OpenROAD flow run of the sequencer, at the flow's slow and fast Liberty
-corners with a 5% derate. The flow has not been run yet.
+CK rising edge. The setup and hold times at the pins below come from the
+stock OpenROAD flow's own timing of the routed control block (``signoff sim
+signoff/wramlet.toml flow``), at the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5% derate and the clock uncertainty of
+flow/ctrl.sdc (0.20 ns for setup, 0.05 ns for hold). Each figure is the worst
+input of its group, in ns. A negative hold time means that the input may
+change that long before the CK edge.
 
 =======  ===========  ==========  ===========  ==========
 Input    Setup, slow  Hold, slow  Setup, fast  Hold, fast
 =======  ===========  ==========  ===========  ==========
-A[3:0]   @@TBD        @@TBD       @@TBD        @@TBD
-D[15:0]  @@TBD        @@TBD       @@TBD        @@TBD
-WEN      @@TBD        @@TBD       @@TBD        @@TBD
-CSN      @@TBD        @@TBD       @@TBD        @@TBD
-SPD      @@TBD        @@TBD       @@TBD        @@TBD
+A[3:0]   0.804        -0.278      0.449        -0.095
+D[15:0]  0.840        -0.274      0.469        -0.092
+WEN      0.796        -0.286      0.446        -0.097
+CSN      0.851        -0.293      0.471        -0.109
+SPD      0.784        -0.284      0.447        -0.096
 =======  ===========  ==========  ===========  ==========
+
+These figures hold for the flow's netlist, whose hold repair put delay gates on
+the inputs. The transistor-level runs of the macro use the control block as
+synthesized by Yosys without that repair, and there the address registers
+must settle before WLEN, which the access bench shows as CK to WLEN.
 
 5. Power
 --------
