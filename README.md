@@ -203,6 +203,15 @@ and 3.554 ns with the trapezoidal rule (7% long), which is why it runs at
 reltol=1e-4 (doc/failures.rst, 4.11). No sense_lp run at reltol=1e-5 was
 made.
 
+The power-up deck (powerup) runs at the pattern decks' options. Its
+reference run at ff (a hand run of the deck that `signoff sim` wrote, at
+reltol=1e-4 with the default abstol and vntol and a 0.5 ns step bound, on the
+extracted column) gave the same count, 0 nets off the rails, and the cycle
+flag of each of its four macros fell below 10% of 1.32 V within 34 ps of the
+deck's own run (0.224 ns and 0.303 ns in the deck, 0.247 ns to 0.332 ns in the
+reference, whose print points are about 20 ps apart). The deck took 0.6
+minutes and the reference 3.6 minutes.
+
 In the low-power reference, the probed cell of word 15 powered up in the
 other state, so its first crossings differ until word 15 is first written at
 805 ns. That is the arbitrary power-up state of a symmetric cell, not a
