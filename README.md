@@ -209,7 +209,7 @@ reltol=1e-4 with the default abstol and vntol and a 0.5 ns step bound, on the
 extracted column) gave the same count, 0 nets off the rails, and the cycle
 flag of each of its four macros fell below 10% of 1.32 V within 34 ps of the
 deck's own run (0.224 ns and 0.303 ns in the deck, 0.247 ns to 0.332 ns in the
-reference, whose print points are about 20 ps apart). The deck took 2.4
+reference, whose print points are about 20 ps apart). The deck took 2.0
 minutes and the reference 3.6 minutes, each sharing the machine with ten
 other simulations.
 
