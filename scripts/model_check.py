@@ -104,26 +104,25 @@ def ns(value):
     return f"{value:.7g}n"
 
 
-def pwl(name, node, steps, supply):
-    """A pin source with EDGE_NS ramps at the given (time in ns, level) steps, through SOURCE_OHMS."""
+def pwl_points(steps, supply):
+    """PWL points with EDGE_NS ramps at the given (time in ns, level) steps."""
     points, level = ["0 0"], 0
     for time, new in steps:
         if new != level:
             points += [f"{ns(time)} {'{' + supply + '}' if level else '0'}",
                        f"{ns(time + EDGE_NS)} {'{' + supply + '}' if new else '0'}"]
             level = new
-    return [f"V{name} {node}_src 0 pwl({' '.join(points)})", f"R{name} {node}_src {node} {SOURCE_OHMS}"]
+    return " ".join(points)
+
+
+def pwl(name, node, steps, supply):
+    """A pin source through SOURCE_OHMS."""
+    return [f"V{name} {node}_src 0 pwl({pwl_points(steps, supply)})", f"R{name} {node}_src {node} {SOURCE_OHMS}"]
 
 
 def driven(name, node, steps, supply):
     """A control line through a kit buffer, so that it has a gate's edge and source impedance."""
-    points, level = ["0 0"], 0
-    for time, new in steps:
-        if new != level:
-            points += [f"{ns(time)} {'{' + supply + '}' if level else '0'}",
-                       f"{ns(time + EDGE_NS)} {'{' + supply + '}' if new else '0'}"]
-            level = new
-    return [f"V{name} {node}_in 0 pwl({' '.join(points)})", f"X{name} {node} {node}_in vdd 0 sg13g2_buf_4"]
+    return [f"V{name} {node}_in 0 pwl({pwl_points(steps, supply)})", f"X{name} {node} {node}_in vdd 0 sg13g2_buf_4"]
 
 
 def preamble(title, mode, header, netlist, kit_cells):

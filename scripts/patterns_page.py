@@ -5,7 +5,6 @@
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 
 BENCHES = (("pattern2_fast", "fast, 100 MHz", "vdd"), ("pattern2_lp", "low-power, 20 MHz", "vdd_lp"))
@@ -142,17 +141,6 @@ def document(rows, failures, revision, seed):
     return "\n".join(lines)
 
 
-def revision():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                                check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return commit + (" with uncommitted changes" if dirty else "")
-
-
 # ---------------------------------------------------------------- main
 def main():
     parser = argparse.ArgumentParser(description="Write the page of the second pattern's runs.")
@@ -165,6 +153,7 @@ def main():
         sys.exit(f"patterns_page: no run folder {root}")
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
     import macro_deck
+    from crossings import revision
     rows, failures = results(root)
     pathlib.Path(arguments.output).write_text(document(rows, failures, revision(),
                                                        macro_deck.SEED))
