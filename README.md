@@ -203,6 +203,13 @@ and 3.554 ns with the trapezoidal rule (7% long), which is why it runs at
 reltol=1e-4 (doc/failures.rst, 4.11). No sense_lp run at reltol=1e-5 was
 made.
 
+The pattern decks' options were also run on a second pattern of the
+project's own (pattern2_fast and pattern2_lp: 16 distinct words from a fixed
+seed, read in a seeded order, half of them rewritten and read again). `make
+patterns` ran both decks at every corner, and every run read 0 bits wrong
+with no stop (doc/patterns.rst). The options did not change, so no new
+reference run was made for them.
+
 The power-up deck (powerup) runs at the pattern decks' options. Its
 reference run at ff (a hand run of the deck that `signoff sim` wrote, at
 reltol=1e-4 with the default abstol and vntol and a 0.5 ns step bound, on the
@@ -447,6 +454,11 @@ After a change to the slice drawing, write the replica's wire load again from
 the extracted slice and commit spice/bitline_load.sp:
 
     make bitline-load
+
+Run the second pattern in both modes at every corner and rewrite
+doc/patterns.rst (about 25 minutes on eight cores, not part of CI):
+
+    make patterns
 
 Run the shortest bench of each block at the crossings of the ranges (ss at
 0 C and ff at 85 C, both at 0.95 V) and rewrite doc/crossings.rst. This takes
