@@ -471,9 +471,12 @@ configuration in signoff/, and prints signoff/pending.
 
 ## 8. Documents
 
+doc/datasheet.rst is the macro's datasheet, with its plots (doc/*.png, each
+made by a committed script named beside it).
 doc/design_review.rst keeps the review findings and the runs that cover them.
 doc/failures.rst keeps each design failure met, with its cause and fix.
 doc/crossings.rst gives the figures of the crossing runs.
+doc/patterns.rst gives the runs of the second pattern.
 The references are cited by title and section: Design of a 6T SRAM cell and
 driver for a memory compiler in 65 nm technology (chapters 2 to 5), and Memory
 chip design using Cadence.
