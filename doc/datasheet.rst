@@ -357,8 +357,9 @@ row decoder and word-line drivers        1,807 um2   224 transistors at 8.07 um2
 replica word-line drivers                742 um2     92 transistors at 8.07 um2 each
 output drivers                           1,807 um2   224 transistors at 8.07 um2 each
 control-line buffers, word-line stop     87 um2      seven kit cells at their LEF sizes
-sequencer (ctrl)                         @@TBD       placed and routed block of the OpenROAD flow
-macro, estimate                          @@TBD       14,365 um2 plus the sequencer
+sequencer (ctrl)                         4,349 um2   core of the OpenROAD flow's routed block
+                                                     (2,346 um2 of standard cells)
+macro, estimate                          18,714 um2  sum of the rows above the bitcell and slice
 =======================================  ==========  ==============================================
 
 The undrawn blocks are counted at the density of the drawn periphery, which
@@ -381,12 +382,18 @@ The picture is made by layout/plot_slice.py (``make plot``) from the GDS that
 9. Timed model
 --------------
 
-The timed SystemVerilog model gives the read access time, the energy of each
-access and the standby leakage as real values, with its parameters taken from
-block runs at each corner. The model_check bench compares its read access with
-that of the transistors at the same corner, and the specification requires
-agreement within 15% at every corner. The model is not built yet, and the
-table below is to be filled from its sign-off run.
+The timed SystemVerilog model (rtl/wramlet_model.sv) gives the read access
+time, the energy of each access and the standby leakage as real values. Its
+access time is the sum of six stage delays of the mode that SPD selects (CK to
+WLEN, WLEN to word line, word line to DONE, DONE to SAE, sense and latch,
+output latch to DOUT). DOUT is unknown from the CK rise of a read until that
+time has passed. The model_check bench simulates the blocks at each corner
+(the row path with the sequencer's gate netlist, predecoders, row drivers and
+replica, and the extracted column slice with its output latch and driver into
+20 fF), writes the six stages of each mode, runs the model in Icarus with them
+and compares its fast-mode access with the access deck's at the same corner.
+The specification requires agreement within 15% at every corner. The table
+below gives the sign-off run's figures, transistors on the extracted column.
 
 =======  ================  ===========  ===========
 Corner   Transistors       Model        Error
