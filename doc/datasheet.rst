@@ -12,15 +12,13 @@ in a fast mode (1.08 V to 1.32 V, 100 MHz) or a low-power mode (0.95 V to
 1.05 V, 20 MHz), chosen by pin SPD, and keeps its data in standby at the
 low-power supply.
 
-The figures of this datasheet come from one ``signoff run
-signoff/wramlet.toml`` of commit 8f74a36 (the sign-off run) unless a table
-names another run. In that run every deck of the macro simulated the extracted
-column slice (Magic, capacitance only) in all 16 columns and the schematic of
-every other block, with the slice's extracted BL wiring on the replica
-bitline, and such figures are said to be on the extracted column. The cell
-benches are schematic. Each figure that will be refreshed from the final
-sign-off run is prefixed with ``@@``, and ``@@TBD`` stands for a figure not
-yet measured.
+The figures of this datasheet come from the ``signoff run
+signoff/wramlet.toml`` that CI (.ci/run) made on a clean clone of commit
+57cc3e6 (the sign-off run) unless a table names another run. In that run
+every deck of the macro simulated the extracted column slice (Magic,
+capacitance only) in all 16 columns and the schematic of every other block,
+with the slice's extracted BL wiring on the replica bitline, and such figures
+are said to be on the extracted column. The cell benches are schematic.
 
 1. Design
 ---------
@@ -120,38 +118,45 @@ sequencer output to a known level.
 4.1 Clock
 ~~~~~~~~~
 
-The clock requirements are listed below. A read whose DONE has not arrived by
-the CK falling edge is ended by that edge with the word line off and DOUT
-unchanged, so the minimum CK high time is the time that a read needs to load
-its output latch.
+The clock requirements are listed below. A read must have its DONE and its
+output latch enable before the CK falling edge. A read whose DONE has not
+arrived by the falling edge is ended by that edge with the word line off and
+DOUT unchanged, but a DONE that comes within about 0.4 ns after the falling
+edge can give a short latch enable and leave DOUT as neither word. No bench
+measures the minimum CK high time yet, so only the specified clocks are rated.
+At those clocks DONE comes at least 0.9 ns before the falling edge.
 
-========================================  =========  ==============
-Parameter                                 Fast mode  Low-power mode
-========================================  =========  ==============
-Clock period                              10 ns      50 ns
-Minimum CK high time, lowest supply, ss   @@TBD      @@TBD
-========================================  =========  ==============
+=========================  =========  ==============
+Parameter                  Fast mode  Low-power mode
+=========================  =========  ==============
+Clock period               10 ns      50 ns
+CK high time, least rated  5 ns       25 ns
+=========================  =========  ==============
 
 4.2 Read access
 ~~~~~~~~~~~~~~~
 
 Read access is taken from the CK rising edge to the slowest DOUT bit at half
-the supply, with 20 fF on every DOUT pin. The table below gives every access
-figure measured so far, each on the extracted column. The fast-mode figures
-come from the access bench in the sign-off run, and the low-power figures from
-the access_lp bench in the crossing runs of commit 0d28a38 (doc/crossings.rst),
-which no row holds.
+the supply, with 20 fF on every DOUT pin, on the extracted column. The table
+below gives the access bench at ss (the row access_ss) and the access deck
+that model_check runs at each corner, all in fast mode at the corner's own
+supply and temperature, from the sign-off run. The low-power figures are the
+timed model's at each corner, from the same model_check runs, and the
+access_lp bench's at ss from the crossing runs of commit 0d28a38
+(doc/crossings.rst), which no row holds.
 
-=========  ==============  ============  ============  ==========  ====================
-Mode       Process         Temperature   VDD           CK to DOUT  Run
-=========  ==============  ============  ============  ==========  ====================
-fast       ss              0 C           1.08 V        @@2.516 ns  sign-off, access
-fast       ss              85 C          1.08 V        @@2.50 ns   sign-off, access
-fast       tt, ff, sf, fs  corner's own  corner's own  @@TBD       not run
-low power  ss              0 C           0.95 V        @@4.143 ns  crossings, access_lp
-low power  ff              85 C          0.95 V        @@2.244 ns  crossings, access_lp
-low power  tt, sf, fs      corner's own  corner's own  @@TBD       not run
-=========  ==============  ============  ============  ==========  ====================
+========  =======================  =====================  ===========================
+Corner    Fast mode, transistors   Low-power mode, model  Low-power mode, transistors
+========  =======================  =====================  ===========================
+tt        1.564 ns at 1.20 V       2.630 ns at 1.00 V     not run
+ss        2.508 ns at 1.08 V, 0 C  4.149 ns at 0.95 V     4.143 ns at 0.95 V
+ss, 85 C  2.495 ns at 1.08 V       not run                not run
+ff        1.115 ns at 1.32 V       1.821 ns at 1.05 V     not run
+sf        1.988 ns at 1.08 V       3.145 ns at 0.95 V     not run
+fs        1.999 ns at 1.08 V       2.942 ns at 0.95 V     not run
+========  =======================  =====================  ===========================
+
+The specification limits the fast-mode access to 4 ns at ss, 1.08 V.
 
 4.3 Read stages
 ~~~~~~~~~~~~~~~
@@ -159,29 +164,35 @@ low power  tt, sf, fs      corner's own  corner's own  @@TBD       not run
 The access and access_lp benches print each stage of their last read, and the
 table below sets the stages beside their budget. The fast-mode column is the
 sign-off run at ss, 1.08 V, 0 C, and the low-power columns are the crossing
-runs at 0.95 V, all on the extracted column.
+runs of commit 0d28a38 at 0.95 V (doc/crossings.rst), all on the extracted
+column.
 
 =====================================  =======  =============  ==================  ===================
 Stage                                  Budget   Fast, ss, 0 C  Low power, ss, 0 C  Low power, ff, 85 C
 =====================================  =======  =============  ==================  ===================
-CK to WLEN                             0.85 ns  @@0.816 ns     @@1.211 ns          @@0.664 ns
-WLEN to word line                      0.5 ns   @@0.550 ns     @@0.838 ns          @@0.457 ns
-word line to DONE                      0.4 ns   @@0.177 ns     @@0.580 ns          @@0.301 ns
-DONE to SAE                            0.1 ns   @@0.210 ns     @@0.346 ns          @@0.172 ns
-SAE to output latch (sense and latch)  0.4 ns   @@0.462 ns     @@0.704 ns          @@0.401 ns
-output latch to DOUT                   0.5 ns   @@0.219 ns     @@0.340 ns          @@0.167 ns
+CK to WLEN                             0.85 ns  0.807 ns       1.211 ns            0.664 ns
+WLEN to word line                      0.5 ns   0.550 ns       0.838 ns            0.457 ns
+word line to DONE                      0.4 ns   0.177 ns       0.580 ns            0.301 ns
+DONE to SAE                            0.1 ns   0.210 ns       0.346 ns            0.172 ns
+SAE to output latch (sense and latch)  0.4 ns   0.462 ns       0.704 ns            0.401 ns
+output latch to DOUT                   0.5 ns   0.219 ns       0.340 ns            0.167 ns
 =====================================  =======  =============  ==================  ===================
 
 In fast mode, three stages run over their share of the budget (WLEN to word
-line, DONE to SAE and the sense and latch stage), and the whole read stays
-@@1.48 ns inside the specification's 4 ns. The budget applies to fast mode only.
-The read at ss is shown below.
+line by 50 ps, DONE to SAE by 110 ps and the sense and latch stage by 62 ps),
+and the whole read stays 1.49 ns inside the specification's 4 ns. The budget
+applies to fast mode only. The stages are those of bit 0 in the last read,
+while CK to DOUT is the slowest bit of three reads. The read at ss is shown
+below.
 
 .. image:: read_ss.png
    :alt: CK, WL15, RBL, DONE, SAE and DOUT0 of a read at ss, 1.08 V, 0 C
 
 The plot is made by scripts/plot_read.py from the read_wave.dat that the access
-bench writes in its run folder at ss, 1.08 V, 0 C.
+bench writes in its run folder at ss, 1.08 V, 0 C (the sign-off run's access
+run at that corner, extracted column). The word line ends about 0.9 ns after
+it rises, once DONE has stopped it, and RBL stays low until the precharge of
+the CK low phase.
 
 4.4 Input setup and hold
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -217,70 +228,74 @@ Active power and energy were taken by the active bench in the sign-off run at
 tt, 1.2 V, 27 C and 100 MHz, with reads and writes alternating and 20 fF on
 every DOUT pin, on the extracted column. The analog blocks are measured on
 their own supply, as the specification counts them, and the control logic's
-supply (VDDL) is given beside them.
+supply (VDDL) is given beside them. The energies are those of the analog
+blocks, averaged over the bench's reads and writes.
 
-=====================================  ============  ================
-Figure                                 Analog        Control logic
-=====================================  ============  ================
-Active power, alternating read/write   @@235.9 uW    @@116.8 uW
-Energy per read                        @@3.10 pJ     @@TBD
-Energy per write                       @@1.56 pJ     @@TBD
-=====================================  ============  ================
+========================================  =============  =============
+Figure                                    Analog blocks  Control logic
+========================================  =============  =============
+Active power, alternating read and write  235.5 uW       121.0 uW
+Energy per read                           3.10 pJ        not measured
+Energy per write                          1.56 pJ        not measured
+========================================  =============  =============
+
+The specification allows 250 uW of active power for the analog blocks, so
+the margin is 14.5 uW (5.8%). No energy run in low-power mode has been made.
 
 Standby leakage is taken with CSN high and the clock stopped, after the array
-has been written with a checkerboard and read once. Only the ff corner is run
-in sign-off. The table below gives it, with the other corners left to be
-measured by the same bench.
+has been written and read. The row standby_leakage runs at ff, 85 C, 1.05 V in
+the sign-off run. The other corners come from ``signoff sim
+signoff/wramlet.toml standby --corner C`` at the corner's own temperature and
+low-power supply, run by hand on commit 4c14363, whose analog blocks and
+sequencer are those of the sign-off run.
 
-=======  ===========  =======  ==============  ===============
-Process  Temperature  VDD      Analog          Control logic
-=======  ===========  =======  ==============  ===============
-ff       85 C         1.05 V   @@1.88 uA       @@0.55 uA
-tt       27 C         1.00 V   @@TBD           @@TBD
-ss       0 C          0.95 V   @@TBD           @@TBD
-sf       0 C          0.95 V   @@TBD           @@TBD
-fs       85 C         0.95 V   @@TBD           @@TBD
-=======  ===========  =======  ==============  ===============
+=======  ===========  ======  =============  =============  ========
+Process  Temperature  Supply  Analog blocks  Control logic  Run
+=======  ===========  ======  =============  =============  ========
+ff       85 C         1.05 V  1.877 uA       0.557 uA       sign-off
+fs       85 C         0.95 V  0.331 uA       0.072 uA       hand run
+tt       27 C         1.00 V  0.035 uA       0.010 uA       hand run
+sf       0 C          0.95 V  0.023 uA       0.007 uA       hand run
+ss       0 C          0.95 V  0.008 uA       0.002 uA       hand run
+=======  ===========  ======  =============  =============  ========
 
-The 272 cells of the array and replica take about 0.84 uA of the ff figure, at
-3.07 nA a cell in a schematic run of one cell at the same corner
-(doc/failures.rst, 1.1), and the
-periphery takes the rest. The figure meets the specification's 3 uA and misses
-the 1 uA stretch goal.
+The 272 cells of the array and replica take about 0.84 uA of the ff figure,
+at 3.07 nA a cell in a schematic run of one cell at the same corner
+(doc/failures.rst, 1.1), and the periphery takes the rest. The ff figure meets
+the specification's 3 uA and misses the 1 uA stretch goal.
 
 6. Cell stability
 -----------------
 
 The bitcell has a pull-down to pass-gate ratio of 1.5 and a pass-gate to
-pull-up ratio of 1.5, at twice the minimum width and minimum length. Read SNM
-and hold SNM are the smaller lobe of the butterfly, and the write margin is the
-highest bitline voltage that still flips the cell, worse of the two sides, as
-in Design of a 6T SRAM cell and driver for a memory compiler in 65 nm
-technology, chapter 2. Each figure is the worst of 32 fixed-seed mismatch
-samples at 0.95 V on the schematic cell. The worst over all corners comes from
-the sign-off run, and the ss and ff rows from the crossing runs of commit
-0d28a38, which repeat the sign-off conditions at those corners.
+pull-up ratio of 1.5 (pull-up 0.30/0.13 um, pass gate 0.45/0.13 um, pull-down
+0.675/0.13 um). Read SNM and hold SNM are the smaller lobe of the butterfly,
+and the write margin is the highest bitline voltage that still flips the
+cell, worse of the two sides, as in Design of a 6T SRAM cell and driver for a
+memory compiler in 65 nm technology, chapter 2. Each figure below is the worst
+of 32 fixed-seed mismatch samples at 0.95 V on the schematic cell, from the
+sign-off run.
 
-=======  ===========  ============  ============  ============  ==========
-Process  Temperature  Read SNM      Hold SNM      Write margin  Run
-=======  ===========  ============  ============  ============  ==========
-tt       27 C         @@TBD         @@TBD         @@TBD         sign-off
-ss       0 C          @@195.8 mV    @@401.8 mV    @@221.9 mV    crossings
-ff       85 C         @@153.7 mV    @@341.3 mV    @@281.8 mV    crossings
-sf       0 C          @@TBD         @@TBD         @@195.3 mV    sign-off
-fs       85 C         @@147.2 mV    @@TBD         @@TBD         sign-off
-limit                 50 mV         50 mV         120 mV
-=======  ===========  ============  ============  ============  ==========
+=======  ===========  ========  ========  ============
+Process  Temperature  Read SNM  Hold SNM  Write margin
+=======  ===========  ========  ========  ============
+tt       27 C         181.5 mV  378.3 mV  249.5 mV
+ss       0 C          195.8 mV  401.8 mV  221.9 mV
+ff       85 C         153.7 mV  341.3 mV  281.8 mV
+sf       0 C          205.9 mV  390.6 mV  195.3 mV
+fs       85 C         147.2 mV  341.8 mV  313.1 mV
+limit                 50 mV     50 mV     120 mV
+=======  ===========  ========  ========  ============
 
-The worst read SNM (fs), hold SNM (ff) and write margin (sf) of the sign-off
-run are those given above. The butterflies at 0.95 V are shown below at tt and
-fs for the first mismatch sample.
+The worst figures are the read SNM at fs, the hold SNM at ff and the write
+margin at sf. The butterflies at 0.95 V are shown below at tt and fs for the
+first mismatch sample.
 
 .. image:: butterfly.png
    :alt: read and hold butterflies of the bitcell at 0.95 V, tt and fs
 
 The plot is made by scripts/plot_butterfly.py, which runs the cell_snm bench
-through ``signoff sim`` at both corners.
+through ``signoff sim`` at both corners (schematic cell).
 
 7. Sense margin
 ---------------
@@ -288,53 +303,51 @@ through ``signoff sim`` at both corners.
 The sense margin is the least bitline split at sense enable over a 16-column
 read, divided by the largest offset of 128 untrimmed sense amps of the same
 mismatch draw. The offsets are swept 30 mV below the held level of the
-undischarged bitlines at the read's own sense enable. Fast mode is held at
-1.08 V and low-power mode at 0.95 V, and each row of the specification needs
-1.5 times or more at every corner. The table below gives the word line to SAE
-time and the least split of sample 1 in the sign-off run, with the largest
-offset and the worse ratio of the two samples, on the extracted column.
+undischarged bitlines at the read's own sense enable, on a 4 mV grid. Fast
+mode is held at 1.08 V and low-power mode at 0.95 V, and the specification
+needs 1.5 times or more at every corner. The table below gives the word line
+to SAE time and the least split of sample 1, and the largest offset and the
+least ratio of the two samples, from the sign-off run on the extracted column
+(splits and offsets in mV).
 
-======  ==========  =====  ======  =========  ==========  =====  ======  =========
-Mode    Fast mode at 1.08 V                   Low-power mode at 0.95 V
-------  ------------------------------------  ------------------------------------
-Corner  WL to SAE   Split  Offset  Ratio      WL to SAE   Split  Offset  Ratio
-======  ==========  =====  ======  =========  ==========  =====  ======  =========
-tt      @@0.276 ns  @@679  @@TBD   @@TBD      @@0.625 ns  @@850  @@TBD   @@TBD
-ss      @@0.363 ns  @@720  @@TBD   @@TBD      @@0.894 ns  @@893  @@TBD   @@26.27 x
-ff      @@0.210 ns  @@605  @@TBD   @@TBD      @@0.446 ns  @@773  @@TBD   @@TBD
-sf      @@0.272 ns  @@603  @@TBD   @@23.19 x  @@0.663 ns  @@808  @@TBD   @@TBD
-fs      @@0.281 ns  @@719  @@TBD   @@TBD      @@0.593 ns  @@865  @@TBD   @@TBD
-======  ==========  =====  ======  =========  ==========  =====  ======  =========
+======  ===============  =====  ======  =======  ====================  =====  ======  =======
+Corner  Fast, WL to SAE  Split  Offset  Ratio    Low power, WL to SAE  Split  Offset  Ratio
+======  ===============  =====  ======  =======  ====================  =====  ======  =======
+tt      0.299 ns         708    34      19.62 x  0.667 ns              866    26      32.42 x
+ss      0.389 ns         733    34      20.82 x  0.944 ns              900    34      25.98 x
+ff      0.230 ns         640    34      17.51 x  0.480 ns              799    34      22.68 x
+sf      0.295 ns         618    34      17.51 x  0.711 ns              827    26      30.60 x
+fs      0.303 ns         753    34      20.75 x  0.630 ns              880    34      25.39 x
+======  ===============  =====  ======  =======  ====================  =====  ======  =======
 
-Splits and offsets are in mV. The two ratios given are the worst of each row
-in the sign-off run, at sf in sample 2 (fast mode) and at ss in sample 1
-(low-power mode). The largest offsets of that run lie between @@22 mV and
-@@34 mV on the sweep's 4 mV grid.
+The least ratios are 17.51 x in fast mode (ff and sf, sample 2) and 22.68 x
+in low-power mode (ff, sample 2). The largest offsets lie between 26 mV and
+34 mV.
 
 SPD moves sense enable by changing the number of replica cells. The sense_fast
 bench reads the same row a second time in low-power mode at 1.08 V, and the
-table below gives that read, to be set beside the fast-mode columns above
-(sign-off run, sample 1, extracted column).
+table below sets that read beside the fast-mode read at the same supply
+(sample 1, sign-off run, extracted column).
 
-======  ==================  =============
-Corner  WL to SAE, 1.08 V   Split, 1.08 V
-======  ==================  =============
-tt      @@0.434 ns          @@952 mV
-ss      @@0.571 ns          @@1000 mV
-ff      @@0.337 ns          @@867 mV
-sf      @@0.443 ns          @@912 mV
-fs      @@0.431 ns          @@964 mV
-======  ==================  =============
+======  ===============  ====================  ===========  ================
+Corner  Fast, WL to SAE  Low power, WL to SAE  Fast, split  Low power, split
+======  ===============  ====================  ===========  ================
+tt      0.299 ns         0.463 ns              708 mV       974 mV
+ss      0.389 ns         0.603 ns              733 mV       1013 mV
+ff      0.230 ns         0.362 ns              640 mV       898 mV
+sf      0.295 ns         0.474 ns              618 mV       938 mV
+fs      0.303 ns         0.458 ns              753 mV       983 mV
+======  ===============  ====================  ===========  ================
 
-At the same supply, low-power mode fires sense enable later and gives a larger
-split. The splits and 1.5 times the largest
-offset are plotted against corner below for both modes.
+At the same supply, low-power mode fires sense enable 1.5 to 1.6 times later
+and gives a split 1.3 to 1.5 times larger. The splits and 1.5 times the
+largest offset are plotted against corner below for both modes.
 
 .. image:: split.png
    :alt: least split and 1.5 times the largest offset against corner, both modes
 
 The plot is made by scripts/plot_split.py from the sense_fast and sense_lp runs
-of a sign-off run folder.
+of the sign-off run's folder.
 
 8. Area
 -------
@@ -395,16 +408,25 @@ and compares its fast-mode access with the access deck's at the same corner.
 The specification requires agreement within 15% at every corner. The table
 below gives the sign-off run's figures, transistors on the extracted column.
 
-=======  ================  ===========  ===========
-Corner   Transistors       Model        Error
-=======  ================  ===========  ===========
-tt       @@TBD             @@TBD        @@TBD
-ss       @@TBD             @@TBD        @@TBD
-ff       @@TBD             @@TBD        @@TBD
-sf       @@TBD             @@TBD        @@TBD
-fs       @@TBD             @@TBD        @@TBD
-limit                                   15%
-=======  ================  ===========  ===========
+======  =================  ===========  =====  ================
+Corner  Transistors, fast  Model, fast  Error  Model, low power
+======  =================  ===========  =====  ================
+tt      1.564 ns           1.578 ns     0.89%  2.630 ns
+ss      2.508 ns           2.524 ns     0.65%  4.149 ns
+ff      1.115 ns           1.127 ns     1.04%  1.821 ns
+sf      1.988 ns           1.999 ns     0.57%  3.145 ns
+fs      1.999 ns           2.018 ns     0.96%  2.942 ns
+======  =================  ===========  =====  ================
+
+The model's SAE-to-latch stage is longer than bit 0's in the access deck,
+partly because the column deck takes the slower DOUT edge, and its
+latch-to-DOUT stage is shorter, so the two partly cancel. The model's energy
+per access and standby leakage are parameters from the active and standby
+benches at tt and ff. The low-power energies are the fast-mode figures scaled
+by the square of the supply, an estimate, because no low-power energy run
+exists. March C- on the model over the 16 words gives 0 failures in fast mode
+at 100 MHz and in low-power mode at 20 MHz, reading DOUT 50 ps after the
+model's access time, and every read fails when DOUT is read 0.1 ns before it.
 
 10. Verification summary
 ------------------------

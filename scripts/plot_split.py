@@ -55,9 +55,11 @@ def main():
     parser.add_argument("-o", "--output", default="doc/split.png")
     args = parser.parse_args()
 
-    figure_, axes = plt.subplots(1, 2, figsize=(7.0, 3.2), sharey=True)
+    figure_, axes = plt.subplots(1, 2, figsize=(7.0, 3.2))
+    top = 0.0
     for axis, (bench, label) in zip(axes, BENCHES):
         data = runs(args.folder, bench)
+        top = max([top] + [split for _, _, split, _ in data])
         for sample, marker in ((1, "o"), (2, "s")):
             points = [(CORNERS.index(c), split, offset) for c, s, split, offset in data if s == sample]
             if not points:
@@ -68,10 +70,11 @@ def main():
                       label=f"1.5 x largest offset, sample {sample}")
         axis.set_xticks(range(len(CORNERS)), CORNERS)
         axis.set_title(label)
-        axis.set_ylim(0, None)
         axis.grid(alpha=0.3)
+    for axis in axes:
+        axis.set_ylim(0, 1.1 * top)
     axes[0].set_ylabel("mV")
-    axes[1].legend(fontsize=7, loc="lower right")
+    axes[1].legend(fontsize=7, loc="center")
     figure_.tight_layout()
     figure_.savefig(args.output, dpi=110)
     print(f"wrote {args.output}")
