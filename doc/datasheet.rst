@@ -431,40 +431,52 @@ model's access time, and every read fails when DOUT is read 0.1 ns before it.
 10. Verification summary
 ------------------------
 
-The table below lists every row of the locked sign-off limits with its limit,
-the corners it runs at, and the worst figure of the sign-off run where one
-exists. Stretch rows are printed and gate nothing.
+The table below lists every row of the locked sign-off limits, and the
+project's own power-up row, with its limit, the corners it runs at and the
+worst figure of the sign-off run. Stretch rows are printed and gate nothing.
 
-=======================  ==============  =============================  ==========================  ======
-Row                      Limit           Corners                        Worst figure                Status
-=======================  ==============  =============================  ==========================  ======
-rw_fast_tt               0 bits          tt                             @@0 bits                    @@TBD
-rw_lp_tt                 0 bits          tt, vdd_lp                     @@0 bits                    @@TBD
-rw_fast                  0 bits          all five                       @@0 bits, no figure at ff   @@TBD
-rw_lp                    0 bits          all five, vdd_lp               @@0 bits                    @@TBD
-access_ss                4 ns or less    ss, 1.08 V, 0 C and 85 C       @@2.52 ns                   @@TBD
-split_fast               1.5 x or more   all five, 1.08 V, 2 samples    @@23.19 x                   @@TBD
-split_lp                 1.5 x or more   all five, 0.95 V, 2 samples    @@26.27 x                   @@TBD
-read_snm                 50 mV or more   all five, 0.95 V, 32 samples   @@147.2 mV                  @@TBD
-hold_snm                 50 mV or more   all five, 0.95 V, 32 samples   @@341.3 mV                  @@TBD
-write_margin             120 mV or more  all five, 0.95 V, 32 samples   @@195.3 mV                  @@TBD
-standby_leakage          3 uA or less    ff, 85 C, 1.05 V               @@1.88 uA                   @@TBD
-active_power             250 uW or less  tt, 1.2 V, 27 C                @@235.9 uW                  @@TBD
-model_access             15% or less     all five                       @@TBD                       @@TBD
-sequencer_bench          0 checks        none, logic                    @@TBD                       @@TBD
-sequencer_reset          0 bits          none, logic                    @@TBD                       @@TBD
-march_fast               0 reads         none, model                    @@TBD                       @@TBD
-march_lp                 0 reads         none, model                    @@TBD                       @@TBD
-flow_routing             0 violations    flow's own                     @@TBD                       @@TBD
-flow_setup_slow          0 ns or more    flow's slow, 5% derate         @@TBD                       @@TBD
-flow_hold_slow           0 ns or more    flow's slow, 5% derate         @@TBD                       @@TBD
-flow_setup_fast          0 ns or more    flow's fast, 5% derate         @@TBD                       @@TBD
-flow_hold_fast           0 ns or more    flow's fast, 5% derate         @@TBD                       @@TBD
-standby_leakage_stretch  1 uA or less    ff, 85 C, 1.05 V               @@1.88 uA                   @@TBD
-rw_200mhz_stretch        0 bits          ss, 1.08 V                     @@0 bits                    @@TBD
-=======================  ==============  =============================  ==========================  ======
+=======================  ==============  ============================  ============  =================
+Row                      Limit           Corners                       Worst figure  Status
+=======================  ==============  ============================  ============  =================
+rw_fast_tt               0 bits          tt                            0 bits        met
+rw_lp_tt                 0 bits          tt, vdd_lp                    0 bits        met
+rw_fast                  0 bits          all five                      0 bits        met
+rw_lp                    0 bits          all five, vdd_lp              0 bits        met
+access_ss                4 ns or less    ss, 1.08 V, 0 C and 85 C      2.508 ns      met
+split_fast               1.5 x or more   all five, 1.08 V, 2 samples   17.51 x       met
+split_lp                 1.5 x or more   all five, 0.95 V, 2 samples   22.68 x       met
+read_snm                 50 mV or more   all five, 0.95 V, 32 samples  147.2 mV      met
+hold_snm                 50 mV or more   all five, 0.95 V, 32 samples  341.3 mV      met
+write_margin             120 mV or more  all five, 0.95 V, 32 samples  195.3 mV      met
+standby_leakage          3 uA or less    ff, 85 C, 1.05 V              1.877 uA      met
+active_power             250 uW or less  tt, 1.2 V, 27 C               235.5 uW      met
+model_access             15% or less     all five                      1.04%         met
+sequencer_bench          0 checks        none, logic                   0             met
+sequencer_reset          0 bits          none, logic                   0             met
+march_fast               0 reads         none, model                   0             met
+march_lp                 0 reads         none, model                   0             met
+flow_routing             0 violations    flow's own                    0             met
+flow_setup_slow          0 ns or more    flow's slow, 5% derate        2.530 ns      met
+flow_hold_slow           0 ns or more    flow's slow, 5% derate        0.362 ns      met
+flow_setup_fast          0 ns or more    flow's fast, 5% derate        3.282 ns      met
+flow_hold_fast           0 ns or more    flow's fast, 5% derate        0.112 ns      met
+standby_leakage_stretch  1 uA or less    ff, 85 C, 1.05 V              1.877 uA      stretch, missed
+rw_200mhz_stretch        0 bits          ss, 1.08 V                    0 bits        stretch, met
+powerup_outputs          0 nets          all five, both modes          0 nets        met (project row)
+=======================  ==============  ============================  ============  =================
 
-In the sign-off run, macro_fast at ff stopped at power-up with "timestep too
-small" (doc/failures.rst, 4.15), so rw_fast has no figure at that corner. The
-rows from model_access down to flow_hold_fast had no bench in that run. Rows
-still open are listed in signoff/pending.
+The sign-off run ended in SIGNOFF PASS for the macro's configuration and
+for the column slice's configuration (DRC, LVS, extraction and slice_rw at
+every corner). The project's open items, listed in signoff/pending, are the
+run times of the benches, which are out of reach against the plan's budgets,
+and the missed standby stretch row. The three planted faults
+of the macro's configuration (a bitcell with its pass-gate and pull-up widths
+exchanged, precharge released ahead of the sense enables, and a word-line
+driver with a tenfold channel length) and the layout fault of the slice's
+configuration were each caught by their rows.
+
+The design is not finished in the following respects, which users of this
+datasheet should know. The slice is wider than the cell, so the floorplan and
+the core's wire loads are estimates. The drawn sense amp's own offset is not
+counted in the split rows. A DONE that comes just after the CK falling edge
+is not arbitrated, and the minimum CK high time is not measured.

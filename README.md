@@ -61,33 +61,42 @@ from the extracted column slice (Magic, capacitance only) in all 16 columns and
 the schematic of every other block, with the slice's extracted BL wiring on RBL
 and the estimated wire loads of spice/core.sp on the control lines. `signoff`
 labels these figures "on the schematic", because blocks other than the column
-are not drawn. The cell rows are schematic. The figures come from one `signoff
-run signoff/wramlet.toml` of commit 8f74a36 on this machine, eight runs in
-parallel. In that run macro_fast at ff stopped with "timestep too small" as the
-cycle flag cleared at power-up (doc/failures.rst, 4.15), so rw_fast has no
-figure at ff and stays open in signoff/pending.
+are not drawn. The cell rows are schematic. The figures come from the `signoff
+run signoff/wramlet.toml` that CI (.ci/run) made on a clean clone of commit
+57cc3e6 with an empty HOME, eight runs in parallel (the sign-off run).
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 |---|---|---|---|---|---|
 | rw_fast_tt | 0 bits | 0 bits | tt | | met |
-| rw_fast | 0 bits | 0 bits at tt, ss, sf and fs; no figure at ff | ff | | open, the run stopped at power-up |
+| rw_fast | 0 bits | 0 bits | every corner | | met |
 | rw_lp_tt | 0 bits | 0 bits | tt, 1.0 V | | met |
 | rw_lp | 0 bits | 0 bits | every corner | | met |
-| access_ss | 4 ns or less | 2.52 ns (2.50 ns at 85 C) | ss, 1.08 V, 0 C | 1.48 ns | met, extracted column |
-| split_fast | 1.5x or more | 23.19x | sf, 1.08 V, sample 2 | 21.69x | met, extracted column |
-| split_lp | 1.5x or more | 26.27x | ss, 0.95 V, sample 1 | 24.77x | met, extracted column |
+| access_ss | 4 ns or less | 2.508 ns (2.495 ns at 85 C) | ss, 1.08 V, 0 C | 1.49 ns | met, extracted column |
+| split_fast | 1.5x or more | 17.51x | ff and sf, 1.08 V, sample 2 | 16.01x | met, extracted column |
+| split_lp | 1.5x or more | 22.68x | ff, 0.95 V, sample 2 | 21.18x | met, extracted column |
 | read_snm | 50 mV or more | 147.2 mV, worst of 32 | fs | 97.2 mV | met |
 | hold_snm | 50 mV or more | 341.3 mV, worst of 32 | ff | 291.3 mV | met |
 | write_margin | 120 mV or more | 195.3 mV, worst of 32 | sf | 75.3 mV | met |
-| standby_leakage | 3 uA or less | 1.88 uA | ff, 85 C, 1.05 V | 1.12 uA | met |
-| standby_leakage_stretch | 1 uA or less | 1.88 uA | ff, 85 C, 1.05 V | -0.88 uA | stretch, missed |
-| active_power | 250 uW or less | 235.9 uW | tt, 1.2 V, 27 C | 14.1 uW (5.6%) | met, extracted column |
+| standby_leakage | 3 uA or less | 1.877 uA | ff, 85 C, 1.05 V | 1.12 uA | met |
+| active_power | 250 uW or less | 235.5 uW | tt, 1.2 V, 27 C | 14.5 uW (5.8%) | met, extracted column |
+| model_access | 15% or less | 1.04% | ff | 13.96% | met, model against the extracted column |
+| sequencer_bench | 0 checks | 0 | logic, Icarus | | met |
+| sequencer_reset | 0 bits | 0 | logic, Icarus | | met |
+| march_fast | 0 reads | 0 | model, 100 MHz | | met |
+| march_lp | 0 reads | 0 | model, 20 MHz | | met |
+| flow_routing | 0 violations | 0 | flow | | met |
+| flow_setup_slow | 0 ns or more | 2.530 ns | slow Liberty, 5% derate | 2.530 ns | met |
+| flow_hold_slow | 0 ns or more | 0.362 ns | slow Liberty, 5% derate | 0.362 ns | met |
+| flow_setup_fast | 0 ns or more | 3.282 ns | fast Liberty, 5% derate | 3.282 ns | met |
+| flow_hold_fast | 0 ns or more | 0.112 ns | fast Liberty, 5% derate | 0.112 ns | met |
+| powerup_outputs (project row) | 0 nets | 0 nets | every corner | | met |
+| standby_leakage_stretch | 1 uA or less | 1.877 uA | ff, 85 C, 1.05 V | -0.88 uA | stretch, missed |
 | rw_200mhz_stretch | 0 bits | 0 bits | ss, 1.08 V | | stretch, met |
 
 The sense rows give the least bitline split at sense enable of 16 columns over
 the largest offset of 128 amps of the same draw. The offsets are swept 30 mV
 below the held level of the undischarged bitlines at the read's own sense
-enable (common_mv, 1.065 V to 1.073 V at 1.08 V and 0.918 V to 0.925 V at
+enable (common_mv, 1.065 V to 1.073 V at 1.08 V and 0.917 V to 0.926 V at
 0.95 V). The table below sets the two modes side by side at the same corner.
 sense_fast reads the row in fast mode and again in low-power mode at the same
 1.08 V, and sense_lp reads it in low-power mode at 0.95 V. Each figure is the
@@ -95,37 +104,43 @@ first of the two samples.
 
 | Corner | Fast, WL to SAE | Fast, least split | Low power at 1.08 V, WL to SAE | Its least split | Low power at 0.95 V, WL to SAE | Its least split |
 |---|---|---|---|---|---|---|
-| tt | 0.276 ns | 679 mV | 0.434 ns | 952 mV | 0.625 ns | 850 mV |
-| ss | 0.363 ns | 720 mV | 0.571 ns | 1000 mV | 0.894 ns | 893 mV |
-| ff | 0.210 ns | 605 mV | 0.337 ns | 867 mV | 0.446 ns | 773 mV |
-| sf | 0.272 ns | 603 mV | 0.443 ns | 912 mV | 0.663 ns | 808 mV |
-| fs | 0.281 ns | 719 mV | 0.431 ns | 964 mV | 0.593 ns | 865 mV |
+| tt | 0.299 ns | 708 mV | 0.463 ns | 974 mV | 0.668 ns | 866 mV |
+| ss | 0.389 ns | 733 mV | 0.603 ns | 1013 mV | 0.944 ns | 900 mV |
+| ff | 0.230 ns | 640 mV | 0.362 ns | 898 mV | 0.480 ns | 799 mV |
+| sf | 0.295 ns | 618 mV | 0.474 ns | 938 mV | 0.711 ns | 827 mV |
+| fs | 0.303 ns | 753 mV | 0.458 ns | 983 mV | 0.630 ns | 880 mV |
 
 Fast mode fires 8 replica cells and low-power mode 2, so at the same supply
 SPD moves sense enable by 1.5 to 1.6 times and the split by 1.3 to 1.5
-times. The largest offsets are 22 mV to 34 mV, on the sweep's 4 mV grid.
+times. The largest offsets are 26 mV to 34 mV, on the sweep's 4 mV grid.
+Against the previous sign-off run (commit 8f74a36), the splits and offsets
+moved by up to 35 mV and the worst fast ratio fell from 23.19x to 17.51x.
+The sequencer gained one delay gate in the same decks, and ngspice draws each
+device's mismatch in turn from the fixed seed, which is the likely reason that
+the amps took other draws. No run was made to confirm it.
 
 The access bench prints each stage of the last read at ss, 1.08 V, beside the
 plan's budget, as listed below for 0 C (extracted column).
 
 | Stage | Figure | Budget |
 |---|---|---|
-| CK to WLEN | 0.816 ns | 0.85 ns |
+| CK to WLEN | 0.807 ns | 0.85 ns |
 | WLEN to word line | 0.550 ns | 0.5 ns |
 | word line to DONE | 0.177 ns | 0.4 ns |
 | DONE to SAE | 0.210 ns | 0.1 ns |
 | SAE to output latch | 0.462 ns | 0.4 ns |
 | output latch to DOUT | 0.219 ns | 0.5 ns |
-| CK to DOUT, slowest bit | 2.516 ns | 4 ns |
+| CK to DOUT, slowest bit | 2.508 ns | 4 ns |
 
 Three stages run over their share, by 50 ps, 110 ps and 62 ps, and the whole
-read is 1.48 ns inside the limit. With the extracted slice, DONE to SAE grew
-by 55 ps and SAE to the output latch fell by 56 ps against the column
-schematic. The active bench gives 3.10 pJ for a read and 1.56 pJ for a
-write. The logic supply drew a further 116.8 uW in the active run and
-0.55 uA in standby, outside the rows. The timed model and its rows are in
-section 5. The sequencer's bench and reset test and the flow rows have no
-bench yet.
+read is 1.49 ns inside the limit. The active bench gives 3.10 pJ for a read
+and 1.56 pJ for a write. The logic supply drew a further 121.0 uW in the
+active run and 0.557 uA in standby, outside the rows. The timed model is in
+section 5, and the sequencer's bench and flow in section 6. The power-up row
+and the second pattern are the project's own checks of the cycle flag's
+power-up (doc/failures.rst, 4.15): the powerup bench ramps the supply from
+0 V in each mode with CK low and with CK high, gives one CSN-high cycle and
+counts the sequencer outputs and DOUT bits that are not within 10% of a rail.
 
 Every figure at every corner is in build/signoff/wramlet/spec/table.md after
 `signoff run`. The stretch rows are printed by `signoff run` and gate nothing.
@@ -227,37 +242,41 @@ result.
 
 ## 4. Run times
 
-Each bench was timed in the `signoff run` of section 2, one ngspice thread a
-run, with eight runs of that run and up to three runs of other work sharing
-eight cores. The plan budgets 12 minutes for a whole-macro run, 2 minutes for
-the access, active and standby runs and 4 minutes for a sense sample. Only the
-cell runs are within budget, and the rest stays open in signoff/pending as out
-of reach. A Newton iteration of the whole macro (about 3,700 transistors)
-costs 25 ms to 32 ms, nearly all of it in the transistor models, a fast-mode
-pattern run needs about 54,000 iterations, and the three changes of step
-control and integration that were tried are in doc/failures.rst, section 7.
+Each bench was timed in the sign-off run of section 2, one ngspice thread a
+run, eight runs sharing eight cores, from the start of each run to the last
+write of its log. The plan budgets 12 minutes for a whole-macro run, 2 minutes
+for the access, active and standby runs and 4 minutes for a sense sample. Only
+the cell runs and the logic benches are within budget, and the rest stays open
+in signoff/pending as out of reach. A Newton iteration of the whole macro
+(about 3,700 transistors) costs 25 ms to 32 ms, nearly all of it in the
+transistor models, a fast-mode pattern run needs about 54,000 iterations, and
+the three changes of step control and integration that were tried are in
+doc/failures.rst, section 7.
 
 | Bench | Corner | Wall time |
 |---|---|---|
-| macro_fast | tt / ss / sf / fs | 24.2 / 25.0 / 23.6 / 22.4 min (ff stopped at power-up after 0.6 min) |
-| macro_lp | tt / ss / ff / sf / fs | 26.2 / 28.6 / 24.1 / 26.9 / 21.3 min |
-| macro_200mhz | ss | 16.2 min |
-| access | ss, 0 C / 85 C | 6.7 min / 6.2 min |
-| active | tt | 3.7 min |
-| standby | ff, 85 C, 1.05 V | 4.7 min |
-| sense_fast | every corner, each sample | 8.1 to 10.9 min |
-| sense_lp | every corner, each sample | 7.6 to 8.4 min |
+| macro_fast | tt / ss / ff / sf / fs | 17.2 / 17.4 / 16.4 / 17.4 / 16.8 min |
+| macro_lp | tt / ss / ff / sf / fs | 18.4 / 19.8 / 17.1 / 19.5 / 17.6 min |
+| macro_200mhz | ss | about 16 min |
+| access | ss, 0 C / 85 C | 4.7 min / 4.4 min |
+| active | tt | 4.7 min |
+| standby | ff, 85 C, 1.05 V | 5.7 min |
+| sense_fast | every corner, each sample | 7.1 to 8.3 min |
+| sense_lp | every corner, each sample | 6.9 to 8.0 min |
+| model_check | every corner | 5.6 to 6.2 min, two ngspice runs at once |
+| powerup | every corner | 1.4 to 2.2 min |
 | cell_snm, cell_write | every corner, one sample | about 1 s |
+| sequencer_tb, march | no corner | about 1 s each |
+| flow | no corner | about 1 min |
 | whole column_slice configuration | five corners | under 1 minute |
-| model_check | every corner, hand runs of section 5 | 4.3 to 4.7 min, two ngspice runs at once |
-| march | no corner | about 1 s |
 
-The sense_fast deck reads the row a second time in low-power mode, so it runs
-about a minute longer than sense_lp. CI (.ci/run) on a clean clone of commit
-4d8b939, with an empty HOME, took 61.3 minutes on eight cores (388
-CPU-minutes), against the 30 minute aim. It ended in SIGNOFF PASS for
-column_slice and SIGNOFF OPEN for wramlet, and its values.csv equals that of
-the sign-off run of section 2.
+CI (.ci/run) on a clean clone of commit 57cc3e6, with an empty HOME, took
+67.4 minutes on eight cores (418 CPU-minutes), against the 30 minute aim and
+within the 120 minutes allowed. It ended in SIGNOFF PASS for column_slice and
+for wramlet, with all 23 rows and the three planted faults of the macro met or
+caught. Its planted faults took 4.6 minutes. The second-pattern runs of `make
+patterns` (doc/patterns.rst) took 20.5 to 23.5 minutes each, ten runs sharing
+eight cores.
 
 ## 5. Timed model
 
