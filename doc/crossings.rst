@@ -18,7 +18,7 @@ the slice's extracted BL wiring on RBL. The cell benches are schematic.
 1. Runs
 -------
 
-The runs were made from commit 0d28a38 by ``make crossings``, which runs
+The runs were made from commit abcb753 by ``make crossings``, which runs
 scripts/crossings.py. That script calls ``signoff sim`` once for each bench and
 crossing, one ngspice thread a run and two runs at a time, and writes this page.
 The cell benches draw the 32 fixed-seed mismatch samples of their rows. The
@@ -36,14 +36,14 @@ other simulations sharing the machine.
 ==========  =======  ===========  =======  ====  =======
 Bench       Process  Temperature  Samples  Exit  Minutes
 ==========  =======  ===========  =======  ====  =======
-cell_snm    ss       0 C          32       0     0.5
-cell_snm    ff       85 C         32       0     0.5
-cell_write  ss       0 C          32       0     0.3
-cell_write  ff       85 C         32       0     0.3
-sense_lp    ss       0 C          2        0     21.7
-sense_lp    ff       85 C         2        0     20.1
-access_lp   ss       0 C          nominal  0     7.3
-access_lp   ff       85 C         nominal  0     6.1
+cell_snm    ss       0 C          32       0     0.4
+cell_snm    ff       85 C         32       0     0.4
+cell_write  ss       0 C          32       0     0.2
+cell_write  ff       85 C         32       0     0.2
+sense_lp    ss       0 C          2        0     14.5
+sense_lp    ff       85 C         2        0     13.5
+access_lp   ss       0 C          nominal  0     4.9
+access_lp   ff       85 C         nominal  0     4.1
 ==========  =======  ===========  =======  ====  =======
 
 2. Results
@@ -62,10 +62,10 @@ cell_snm    read_mv    ff       85 C         0.95 V  32       153.7 mV  at least
 cell_snm    hold_mv    ff       85 C         0.95 V  32       341.3 mV  at least 50 mV   pass
 cell_write  margin_mv  ss       0 C          0.95 V  32       221.9 mV  at least 120 mV  pass
 cell_write  margin_mv  ff       85 C         0.95 V  32       281.8 mV  at least 120 mV  pass
-sense_lp    ratio      ss       0 C          0.95 V  2        26.27 x   at least 1.5 x   pass
-sense_lp    ratio      ff       85 C         0.95 V  2        29.15 x   at least 1.5 x   pass
-access_lp   tcq_ns     ss       0 C          0.95 V  nominal  4.143 ns  at most 50 ns    pass
-access_lp   tcq_ns     ff       85 C         0.95 V  nominal  2.244 ns  at most 50 ns    pass
+sense_lp    ratio      ss       0 C          0.95 V  2        25.98 x   at least 1.5 x   pass
+sense_lp    ratio      ff       85 C         0.95 V  2        22.68 x   at least 1.5 x   pass
+access_lp   tcq_ns     ss       0 C          0.95 V  nominal  4.13 ns   at most 50 ns    pass
+access_lp   tcq_ns     ff       85 C         0.95 V  nominal  2.237 ns  at most 50 ns    pass
 ==========  =========  =======  ===========  ======  =======  ========  ===============  ======
 
 The stages of the last low-power read are given below in ns, from CK rise to
@@ -75,8 +75,8 @@ output latch and the output latch to DOUT.
 =======  ===========  ==========  ==========  ==========  ===========  ============  =============
 Process  Temperature  ck_wlen_ns  wlen_wl_ns  wl_done_ns  done_sae_ns  sae_latch_ns  latch_dout_ns
 =======  ===========  ==========  ==========  ==========  ===========  ============  =============
-ss       0 C          1.211       0.838       0.580       0.346        0.704         0.340
-ff       85 C         0.664       0.457       0.301       0.172        0.401         0.167
+ss       0 C          1.199       0.839       0.580       0.346        0.703         0.340
+ff       85 C         0.657       0.458       0.302       0.171        0.401         0.167
 =======  ===========  ==========  ==========  ==========  ===========  ============  =============
 
 Every figure met its limit.
