@@ -142,16 +142,16 @@ below gives the access bench at ss (the row access_ss) and the access deck
 that model_check runs at each corner, all in fast mode at the corner's own
 supply and temperature, from the sign-off run. The low-power figures are the
 timed model's at each corner, from the same model_check runs, and the
-access_lp bench's at ss from the crossing runs of commit 0d28a38
+access_lp bench's at ss from the crossing runs of commit abcb753
 (doc/crossings.rst), which no row holds.
 
 ========  =======================  =====================  ===========================
 Corner    Fast mode, transistors   Low-power mode, model  Low-power mode, transistors
 ========  =======================  =====================  ===========================
 tt        1.564 ns at 1.20 V       2.630 ns at 1.00 V     not run
-ss        2.508 ns at 1.08 V, 0 C  4.149 ns at 0.95 V     4.143 ns at 0.95 V
+ss        2.508 ns at 1.08 V, 0 C  4.149 ns at 0.95 V     4.130 ns at 0.95 V
 ss, 85 C  2.495 ns at 1.08 V       not run                not run
-ff        1.115 ns at 1.32 V       1.821 ns at 1.05 V     not run
+ff        1.115 ns at 1.32 V       1.821 ns at 1.05 V     2.237 ns at 0.95 V, 85 C
 sf        1.988 ns at 1.08 V       3.145 ns at 0.95 V     not run
 fs        1.999 ns at 1.08 V       2.942 ns at 0.95 V     not run
 ========  =======================  =====================  ===========================
@@ -164,17 +164,17 @@ The specification limits the fast-mode access to 4 ns at ss, 1.08 V.
 The access and access_lp benches print each stage of their last read, and the
 table below sets the stages beside their budget. The fast-mode column is the
 sign-off run at ss, 1.08 V, 0 C, and the low-power columns are the crossing
-runs of commit 0d28a38 at 0.95 V (doc/crossings.rst), all on the extracted
+runs of commit abcb753 at 0.95 V (doc/crossings.rst), all on the extracted
 column.
 
 =====================================  =======  =============  ==================  ===================
 Stage                                  Budget   Fast, ss, 0 C  Low power, ss, 0 C  Low power, ff, 85 C
 =====================================  =======  =============  ==================  ===================
-CK to WLEN                             0.85 ns  0.807 ns       1.211 ns            0.664 ns
-WLEN to word line                      0.5 ns   0.550 ns       0.838 ns            0.457 ns
-word line to DONE                      0.4 ns   0.177 ns       0.580 ns            0.301 ns
-DONE to SAE                            0.1 ns   0.210 ns       0.346 ns            0.172 ns
-SAE to output latch (sense and latch)  0.4 ns   0.462 ns       0.704 ns            0.401 ns
+CK to WLEN                             0.85 ns  0.807 ns       1.199 ns            0.657 ns
+WLEN to word line                      0.5 ns   0.550 ns       0.839 ns            0.458 ns
+word line to DONE                      0.4 ns   0.177 ns       0.580 ns            0.302 ns
+DONE to SAE                            0.1 ns   0.210 ns       0.346 ns            0.171 ns
+SAE to output latch (sense and latch)  0.4 ns   0.462 ns       0.703 ns            0.401 ns
 output latch to DOUT                   0.5 ns   0.219 ns       0.340 ns            0.167 ns
 =====================================  =======  =============  ==================  ===================
 

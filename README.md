@@ -338,8 +338,9 @@ it. The model's SAE-to-latch stage is longer than bit 0's, partly because
 the column deck takes the slower DOUT edge (0.392 ns falling against
 0.319 ns rising at tt), and its latch-to-DOUT stage is shorter. Nearly all of
 each run is the access deck. model_check runs no low-power access deck, but
-the model's 4.149 ns at ss is within 0.2 % of the 4.143 ns that access_lp
-gave at the same corner and supply in the crossings run (doc/crossings.rst).
+the model's 4.149 ns at ss is within 0.5 % of the 4.130 ns that access_lp
+gave at the same corner and supply in the crossing runs of commit abcb753
+(doc/crossings.rst).
 
 Fast-mode read and write energies are the active bench's (3.10 pJ and
 1.56 pJ at tt). No low-power energy run exists, so those defaults are the
