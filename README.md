@@ -482,7 +482,7 @@ doc/patterns.rst (about 25 minutes on eight cores, not part of CI):
 
 Run the shortest bench of each block at the crossings of the ranges (ss at
 0 C and ff at 85 C, both at 0.95 V) and rewrite doc/crossings.rst. This takes
-about 30 minutes on two cores and is not part of CI:
+about 20 minutes on two cores and is not part of CI:
 
     make crossings
 
