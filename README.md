@@ -144,8 +144,9 @@ counts the sequencer outputs and DOUT bits that are not within 10% of a rail.
 
 Every figure at every corner is in build/signoff/wramlet/spec/table.md after
 `signoff run`. The stretch rows are printed by `signoff run` and gate nothing.
-Rows not yet met, and parts not yet built, are listed in signoff/pending, which
-CI prints.
+The open items (the bench run times, out of reach against the plan's budgets,
+and the missed standby stretch row) are listed in signoff/pending, which CI
+prints.
 
 The column slice (16 cells, precharge, write driver and sense amp) is drawn by
 layout/column_slice.py and judged by signoff/column_slice.toml. That
