@@ -33,6 +33,20 @@ Vsupply vdd 0 pwl(0 0 0.2n {vdd_lp})
 Varray vdd vdd_array 0
 Vlogic vdd vdd_logic 0
 
+* ---------------------------------------------------------------- cells in hold
+* The array's cells sit on the column's supply, so their own standby current
+* comes from this bank, scaled by the count of each kind. The low bitline of
+* each cell is pulled to VSS through its own supply's source for the write.
+Vcell_one vdd cell_one 0
+Vcell_zero vdd cell_zero 0
+Vcell_replica vdd cell_replica 0
+Vwrite_one cell_one one_low pwl(0 0 0.5n 0 0.58n {vdd_lp} 2.5n {vdd_lp} 2.58n 0)
+Vwrite_zero cell_zero zero_low pwl(0 0 0.5n 0 0.58n {vdd_lp} 2.5n {vdd_lp} 2.58n 0)
+Vcell_wl cell_wl 0 pwl(0 0 1n 0 1.08n {vdd_lp} 2n {vdd_lp} 2.08n 0)
+Xcell_one cell_one one_low cell_wl cell_one 0 bitcell
+Xcell_zero zero_low cell_zero cell_wl cell_zero 0 bitcell
+Xcell_replica cell_replica 0 cell_replica 0 replica_cell
+
 * ---------------------------------------------------------------- pins
 Vck ck_pin 0 pwl(0n 0 4n 0 4.08n {vdd_lp} 29n {vdd_lp} 29.08n 0 54n 0 54.08n {vdd_lp} 79n {vdd_lp} 79.08n 0 104n 0 104.08n {vdd_lp} 129n {vdd_lp} 129.08n 0 154n 0 154.08n {vdd_lp} 179n {vdd_lp} 179.08n 0 204n 0 204.08n {vdd_lp} 229n {vdd_lp} 229.08n 0 254n 0 254.08n {vdd_lp} 279n {vdd_lp} 279.08n 0 304n 0 304.08n {vdd_lp} 329n {vdd_lp} 329.08n 0 354n 0 354.08n {vdd_lp} 379n {vdd_lp} 379.08n 0 404n 0 404.08n {vdd_lp} 429n {vdd_lp} 429.08n 0 454n 0 454.08n {vdd_lp} 479n {vdd_lp} 479.08n 0 504n 0 504.08n {vdd_lp} 529n {vdd_lp} 529.08n 0 554n 0 554.08n {vdd_lp} 579n {vdd_lp} 579.08n 0 604n 0 604.08n {vdd_lp} 629n {vdd_lp} 629.08n 0 654n 0 654.08n {vdd_lp} 679n {vdd_lp} 679.08n 0 704n 0 704.08n {vdd_lp} 729n {vdd_lp} 729.08n 0 754n 0 754.08n {vdd_lp} 779n {vdd_lp} 779.08n 0 804n 0 804.08n {vdd_lp} 829n {vdd_lp} 829.08n 0 854n 0 854.08n {vdd_lp} 879n {vdd_lp} 879.08n 0 904n 0 904.08n {vdd_lp} 929n {vdd_lp} 929.08n 0)
 Rck ck_pin ck 100
@@ -90,14 +104,21 @@ Rd15 d15_pin d15 100
 .tran 20p 1455n 0 2n uic
 
 .control
-save v(vdd) i(varray) i(vlogic)
+save v(vdd) i(varray) i(vlogic) i(vcell_one) i(vcell_zero) i(vcell_replica)
 run
 meas tran supply find v(vdd) at=4n
 meas tran array_amps avg i(varray) from=1254n to=1454n
 meas tran logic_amps avg i(vlogic) from=1254n to=1454n
+meas tran one_amps avg i(vcell_one) from=1254n to=1454n
+meas tran zero_amps avg i(vcell_zero) from=1254n to=1454n
+meas tran replica_amps avg i(vcell_replica) from=1254n to=1454n
 let leakage_ua = array_amps*1e6
 let logic_ua = logic_amps*1e6
+let cells_ua = (128*one_amps + 128*zero_amps + 16*replica_amps)*1e6
+let periphery_ua = leakage_ua - cells_ua
 echo "leakage_ua = $&leakage_ua"
 echo "logic_ua = $&logic_ua"
+echo "cells_ua = $&cells_ua"
+echo "periphery_ua = $&periphery_ua"
 .endc
 .end

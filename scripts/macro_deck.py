@@ -377,6 +377,36 @@ def access_deck(name, title, period, spd, supply):
     return "\n".join(lines) + "\n"
 
 
+# Cells held in the standby deck's bank, with the number of each in the macro:
+# the checkerboard's ones and zeros, and the cells on the replica bitline.
+HELD_CELLS = {"one": WORDS * BITS // 2, "zero": WORDS * BITS // 2, "replica": 16}
+
+
+def held_cells(supply):
+    """One cell of each kind in hold, each on an ammeter of its own.
+
+    The array and replica cells share the drawn column's VDD with the
+    precharge, write driver and sense amp, so their part of the standby
+    current cannot be taken from the macro's own supply without redrawing
+    the slice. The bank is written once, before the first CK edge, and then
+    holds with its word line at VSS and its bitlines at the supply, as the
+    precharged columns are in standby.
+    """
+    write = f"pwl(0 0 {ns(0.5e-9)} 0 {ns(0.5e-9 + EDGE)} {{{supply}}} {ns(2.5e-9)} {{{supply}}} {ns(2.5e-9 + EDGE)} 0)"
+    word_line = f"pwl(0 0 {ns(1e-9)} 0 {ns(1e-9 + EDGE)} {{{supply}}} {ns(2e-9)} {{{supply}}} {ns(2e-9 + EDGE)} 0)"
+    return ["* ---------------------------------------------------------------- cells in hold",
+            "* The array's cells sit on the column's supply, so their own standby current",
+            "* comes from this bank, scaled by the count of each kind. The low bitline of",
+            "* each cell is pulled to VSS through its own supply's source for the write.",
+            *(f"Vcell_{cell} vdd cell_{cell} 0" for cell in HELD_CELLS),
+            f"Vwrite_one cell_one one_low {write}",
+            f"Vwrite_zero cell_zero zero_low {write}",
+            f"Vcell_wl cell_wl 0 {word_line}",
+            "Xcell_one cell_one one_low cell_wl cell_one 0 bitcell",
+            "Xcell_zero zero_low cell_zero cell_wl cell_zero 0 bitcell",
+            "Xcell_replica cell_replica 0 cell_replica 0 replica_cell", ""]
+
+
 def current_deck(name, title, accesses, period, spd, supply, window, figure):
     """Average analog and logic supply current over a window after the last access."""
     stop_clock = name == "standby"
@@ -386,13 +416,22 @@ def current_deck(name, title, accesses, period, spd, supply, window, figure):
         start = FIRST_EDGE + 3 * period
     stop = start + window
     lines, rises = netlist(name, title, accesses, period, spd, supply, stop + 1e-9, clock_stops=stop_clock)
-    lines += [".control", "save v(vdd) i(varray) i(vlogic)", "run",
+    saved = "v(vdd) i(varray) i(vlogic)"
+    if figure == "leakage_ua":
+        at = lines.index("* ---------------------------------------------------------------- pins")
+        lines[at:at] = held_cells(supply)
+        saved += " " + " ".join(f"i(vcell_{cell})" for cell in HELD_CELLS)
+    lines += [".control", f"save {saved}", "run",
               f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}",
               f"meas tran array_amps avg i(varray) from={ns(start)} to={ns(stop)}",
               f"meas tran logic_amps avg i(vlogic) from={ns(start)} to={ns(stop)}"]
     if figure == "leakage_ua":
+        lines += [f"meas tran {cell}_amps avg i(vcell_{cell}) from={ns(start)} to={ns(stop)}" for cell in HELD_CELLS]
+        total = " + ".join(f"{count}*{cell}_amps" for cell, count in HELD_CELLS.items())
         lines += ["let leakage_ua = array_amps*1e6", "let logic_ua = logic_amps*1e6",
-                  'echo "leakage_ua = $&leakage_ua"', 'echo "logic_ua = $&logic_ua"']
+                  f"let cells_ua = ({total})*1e6", "let periphery_ua = leakage_ua - cells_ua",
+                  'echo "leakage_ua = $&leakage_ua"', 'echo "logic_ua = $&logic_ua"',
+                  'echo "cells_ua = $&cells_ua"', 'echo "periphery_ua = $&periphery_ua"']
     else:
         lines += ["let power_uw = array_amps*supply*1e6", "let logic_uw = logic_amps*supply*1e6",
                   'echo "power_uw = $&power_uw"', 'echo "logic_uw = $&logic_uw"']

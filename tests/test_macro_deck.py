@@ -254,6 +254,35 @@ class PwlTimes(unittest.TestCase):
             pwl_times("v1 a 0 pwl(0n 0 12x7n 1)")
 
 
+class StandbyCells(unittest.TestCase):
+
+    def setUp(self):
+        self.text = pathlib.Path(ROOT, "benches", "standby.sp").read_text()
+
+    def test_bank_counts_array_and_replica(self):
+        self.assertEqual(sum(macro_deck.HELD_CELLS.values()), 272)
+
+    def test_each_kind_weighted_by_its_count(self):
+        line = next(line for line in self.text.splitlines() if line.startswith("let cells_ua"))
+        currents = {"one_amps": 1e-9, "zero_amps": 2e-9, "replica_amps": 5e-9}
+        expression = line.split("=", 1)[1]
+        for name, value in currents.items():
+            expression = expression.replace(name, repr(value))
+        self.assertAlmostEqual(eval(expression), (128 * 1 + 128 * 2 + 16 * 5) * 1e-3, places=9)
+
+    def test_cells_written_to_opposite_states(self):
+        self.assertIn("Xcell_one cell_one one_low cell_wl cell_one 0 bitcell", self.text)
+        self.assertIn("Xcell_zero zero_low cell_zero cell_wl cell_zero 0 bitcell", self.text)
+
+    def test_cells_averaged_over_the_leakage_window(self):
+        window = re.search(r"avg i\(varray\) (from=\S+ to=\S+)", self.text).group(1)
+        for cell in macro_deck.HELD_CELLS:
+            self.assertIn(f"meas tran {cell}_amps avg i(vcell_{cell}) {window}", self.text)
+
+    def test_only_the_standby_deck_holds_cells(self):
+        self.assertNotIn("cell_one", pathlib.Path(ROOT, "benches", "active.sp").read_text())
+
+
 class Command(unittest.TestCase):
 
     def test_no_folder_fails(self):
