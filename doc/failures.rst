@@ -213,6 +213,25 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    errors at ff (15.6 minutes), and macro_lp at sf with 0 bit errors (18.7
    minutes), both with the 20 ps print step.
 
+4.16 Row drivers leaked in standby
+   The standby bench gave 1.877 uA at ff, 85 C and 1.05 V, of which the 16
+   row drivers took 0.47 uA. With the word line low, the driver's first and
+   last PMOS (XP1, XP3) and its middle NMOS (XN2) are off, as is the output
+   PMOS of every predecoder line. At the minimum length the lv PMOS leaks
+   3.5 nA per um there against 1.6 nA for the NMOS. Every off PMOS at
+   0.18 um was tried first, in hand runs of a row path (two predecoders, one
+   driver, a row of 16 cells and the other drivers' inputs): WLEN to word
+   line grew by 97 ps at ss, 0 C, and a row path took 11 fJ more at tt,
+   about 1.5 uW of active power once the replica lines are counted.
+
+   Fix: the lengths follow each device's share of the leakage. XP3 is
+   0.16 um long and 7.2 um wide (was 7.7 um), XP1 and the predecoders'
+   output PMOS are 0.15 um long, and XN2 stays at the minimum, since a
+   longer lv NMOS leaks more (1.2). The row path then took 3.7 fJ more.
+   The standby bench gives 1.582 uA, of which the 272 cells of the array
+   and replica take 0.837 uA, read access at ss is 2.561 ns (WLEN to word
+   line 0.600 ns against 0.550 ns) and active power 236.05 uW.
+
 5. Column slice layout
 ----------------------
 
