@@ -14,7 +14,7 @@ XP0a pb0 A1B VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.
 XP0b pb0 A0B VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XP0c pb0 WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XN0i P0 pb0 VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u   $ 2.2x the NAND3 pin
-XP0i P0 pb0 VDD VDD sg13_lv_pmos w=1.65u l=0.15u ng=1 as=0.479p ad=0.479p ps=3.88u pd=3.88u   $ P/N 2.2, L 0.15 since it is off in standby (0.56x leakage)
+XP0i P0 pb0 VDD VDD sg13_lv_pmos w=1.65u l=0.13u ng=1 as=0.479p ad=0.479p ps=3.88u pd=3.88u   $ P/N 2.2
 
 * ---------------------------------------------------------------- P1 = A1B A0
 XN1a n1a A1B VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
@@ -24,7 +24,7 @@ XP1a pb1 A1B VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.
 XP1b pb1 A0 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XP1c pb1 WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XN1i P1 pb1 VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u
-XP1i P1 pb1 VDD VDD sg13_lv_pmos w=1.65u l=0.15u ng=1 as=0.479p ad=0.479p ps=3.88u pd=3.88u
+XP1i P1 pb1 VDD VDD sg13_lv_pmos w=1.65u l=0.13u ng=1 as=0.479p ad=0.479p ps=3.88u pd=3.88u
 
 * ---------------------------------------------------------------- P2 = A1 A0B
 XN2a n2a A1 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
@@ -34,7 +34,7 @@ XP2a pb2 A1 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.5
 XP2b pb2 A0B VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XP2c pb2 WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XN2i P2 pb2 VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u
-XP2i P2 pb2 VDD VDD sg13_lv_pmos w=1.65u l=0.15u ng=1 as=0.479p ad=0.479p ps=3.88u pd=3.88u
+XP2i P2 pb2 VDD VDD sg13_lv_pmos w=1.65u l=0.13u ng=1 as=0.479p ad=0.479p ps=3.88u pd=3.88u
 
 * ---------------------------------------------------------------- P3 = A1 A0
 XN3a n3a A1 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
@@ -44,5 +44,5 @@ XP3a pb3 A1 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.5
 XP3b pb3 A0 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XP3c pb3 WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XN3i P3 pb3 VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u
-XP3i P3 pb3 VDD VDD sg13_lv_pmos w=1.65u l=0.15u ng=1 as=0.479p ad=0.479p ps=3.88u pd=3.88u
+XP3i P3 pb3 VDD VDD sg13_lv_pmos w=1.65u l=0.13u ng=1 as=0.479p ad=0.479p ps=3.88u pd=3.88u
 .ends predecoder
