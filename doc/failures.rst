@@ -218,19 +218,26 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    row drivers took 0.47 uA. With the word line low, the driver's first and
    last PMOS (XP1, XP3) and its middle NMOS (XN2) are off, as is the output
    PMOS of every predecoder line. At the minimum length the lv PMOS leaks
-   3.5 nA per um there against 1.6 nA for the NMOS. Every off PMOS at
-   0.18 um was tried first, in hand runs of a row path (two predecoders, one
-   driver, a row of 16 cells and the other drivers' inputs): WLEN to word
-   line grew by 97 ps at ss, 0 C, and a row path took 11 fJ more at tt,
-   about 1.5 uW of active power once the replica lines are counted.
+   3.5 nA per um there against 1.6 nA for the NMOS, and XP3 alone is 7.7 um
+   wide. Every off PMOS at 0.18 um was tried first, in hand runs of a row
+   path (two predecoders, one driver, a row of 16 cells and the other
+   drivers' inputs). WLEN to word line grew by 97 ps at ss, 0 C, and a row
+   path took 11 fJ more at tt, about 1.5 uW of active power once the replica
+   lines are counted. A second try, with XP3 at 0.16 um and XP1 and the
+   predecoders' output PMOS at 0.15 um, gave 1.582 uA in the standby bench,
+   but read access at ss grew by 53 ps, all of it from WLEN to the word
+   line, a stage already 50 ps over its budget. XP1 and the predecoders took
+   35 ps of that for 79 nA.
 
-   Fix: the lengths follow each device's share of the leakage. XP3 is
-   0.16 um long and 7.2 um wide (was 7.7 um), XP1 and the predecoders'
-   output PMOS are 0.15 um long, and XN2 stays at the minimum, since a
-   longer lv NMOS leaks more (1.2). The row path then took 3.7 fJ more.
-   The standby bench gives 1.582 uA, of which the 272 cells of the array
-   and replica take 0.837 uA, read access at ss is 2.561 ns (WLEN to word
-   line 0.600 ns against 0.550 ns) and active power 236.05 uW.
+   Fix: only XP3 is longer, 0.18 um by 7.0 um (was 0.13 um by 7.7 um). XN2
+   stays at the minimum, since a longer lv NMOS leaks more (1.2). The
+   standby bench gives 1.618 uA, of which the 272 cells of the array and
+   replica take 0.837 uA, and read access at ss is 2.537 ns (WLEN to word
+   line 0.573 ns against 0.550 ns before). A read takes 3.111 pJ and a write
+   1.566 pJ against 3.102 pJ and 1.557 pJ before, about 0.9 uW at 100 MHz.
+   The active bench prints 237.29 uW against 235.52 uW, since its average
+   ends at the last time point before the window's end, which moves with
+   any change to the circuit.
 
 5. Column slice layout
 ----------------------
