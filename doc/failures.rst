@@ -225,9 +225,9 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    path took 11 fJ more at tt, about 1.5 uW of active power once the replica
    lines are counted. A second try, with XP3 at 0.16 um and XP1 and the
    predecoders' output PMOS at 0.15 um, gave 1.582 uA in the standby bench,
-   but read access at ss grew by 53 ps, all of it from WLEN to the word
-   line, a stage already 50 ps over its budget. XP1 and the predecoders took
-   35 ps of that for 79 nA.
+   but read access at ss grew by 53 ps, nearly all of it from WLEN to the
+   word line, a stage already 50 ps over its budget. XP1 and the
+   predecoders took about 30 ps of that for about 80 nA.
 
    Fix: only XP3 is longer, 0.18 um by 7.0 um (was 0.13 um by 7.7 um). XN2
    stays at the minimum, since a longer lv NMOS leaks more (1.2). The

@@ -8,7 +8,7 @@
 * own drain. P/N 2.2 so that the word line rises as fast as it falls.
 * In standby the word line is low, so XP1, XN2 and XP3 are off and leak. XP3 is
 * longer than the minimum because it carries most of that leakage. XP1 and the
-* predecoders' output PMOS at 0.15 um would save 79 nA over the macro for 35 ps
+* predecoders' output PMOS at 0.15 um would save about 80 nA for about 30 ps
 * more from WLEN to the word line, so they stay at the minimum, and so does XN2,
 * since a longer lv NMOS leaks more.
 
