@@ -93,8 +93,10 @@ Rd15 d15_pin d15 100
 save v(vdd) i(varray) i(vlogic)
 run
 meas tran supply find v(vdd) at=4n
-meas tran array_amps avg i(varray) from=34n to=134n
-meas tran logic_amps avg i(vlogic) from=34n to=134n
+meas tran array_charge integ i(varray) from=34n to=134n
+meas tran logic_charge integ i(vlogic) from=34n to=134n
+let array_amps = array_charge/1e-07
+let logic_amps = logic_charge/1e-07
 let power_uw = array_amps*supply*1e6
 let logic_uw = logic_amps*supply*1e6
 echo "power_uw = $&power_uw"

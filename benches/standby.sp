@@ -93,8 +93,10 @@ Rd15 d15_pin d15 100
 save v(vdd) i(varray) i(vlogic)
 run
 meas tran supply find v(vdd) at=4n
-meas tran array_amps avg i(varray) from=1254n to=1454n
-meas tran logic_amps avg i(vlogic) from=1254n to=1454n
+meas tran array_charge integ i(varray) from=1254n to=1454n
+meas tran logic_charge integ i(vlogic) from=1254n to=1454n
+let array_amps = array_charge/2e-07
+let logic_amps = logic_charge/2e-07
 let leakage_ua = array_amps*1e6
 let logic_ua = logic_amps*1e6
 echo "leakage_ua = $&leakage_ua"

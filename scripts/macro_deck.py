@@ -386,10 +386,13 @@ def current_deck(name, title, accesses, period, spd, supply, window, figure):
         start = FIRST_EDGE + 3 * period
     stop = start + window
     lines, rises = netlist(name, title, accesses, period, spd, supply, stop + 1e-9, clock_stops=stop_clock)
+    # The averages are charge over the window, because meas avg ends at the
+    # last time point before to= while meas integ interpolates up to it.
     lines += [".control", "save v(vdd) i(varray) i(vlogic)", "run",
               f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}",
-              f"meas tran array_amps avg i(varray) from={ns(start)} to={ns(stop)}",
-              f"meas tran logic_amps avg i(vlogic) from={ns(start)} to={ns(stop)}"]
+              f"meas tran array_charge integ i(varray) from={ns(start)} to={ns(stop)}",
+              f"meas tran logic_charge integ i(vlogic) from={ns(start)} to={ns(stop)}",
+              f"let array_amps = array_charge/{window:g}", f"let logic_amps = logic_charge/{window:g}"]
     if figure == "leakage_ua":
         lines += ["let leakage_ua = array_amps*1e6", "let logic_ua = logic_amps*1e6",
                   'echo "leakage_ua = $&leakage_ua"', 'echo "logic_ua = $&logic_ua"']

@@ -6,18 +6,30 @@
 * ---------------------------------------------------------------- load stacks
 * Q and QB are both low until the sense amp resolves, so the
 * latch is set or reset only by a resolved read while LE is high.
-* 1.0 um pairs, overpower the 0.4 um keeper PMOS by about 3x at ss
-XMNSET HOLDB   Q     SETMID VSS sg13_lv_nmos w=1.0u  l=0.13u ng=1 as=0.29p   ad=0.29p   ps=2.58u pd=2.58u
-XMNSLE SETMID  LE    VSS    VSS sg13_lv_nmos w=1.0u  l=0.13u ng=1 as=0.29p   ad=0.29p   ps=2.58u pd=2.58u
-XMNRST HOLD    QB    RSTMID VSS sg13_lv_nmos w=1.0u  l=0.13u ng=1 as=0.29p   ad=0.29p   ps=2.58u pd=2.58u
-XMNRLE RSTMID  LE    VSS    VSS sg13_lv_nmos w=1.0u  l=0.13u ng=1 as=0.29p   ad=0.29p   ps=2.58u pd=2.58u
+XMNSET HOLDB   Q     SETMID VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u   $ no keeper to overpower, sized for the HOLDB edge
+XMNSLE SETMID  LE    VSS    VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+XMNRST HOLD    QB    RSTMID VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u   $ mirror of the set stack
+XMNRLE RSTMID  LE    VSS    VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
 
 * ---------------------------------------------------------------- keeper
-* HOLD is the last read, HOLDB its complement
-XMNKH  HOLD    HOLDB VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
-XMPKH  HOLD    HOLDB VDD    VDD sg13_lv_pmos w=0.4u  l=0.13u ng=1 as=0.116p  ad=0.116p  ps=1.38u pd=1.38u
-XMNKB  HOLDB   HOLD  VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
-XMPKB  HOLDB   HOLD  VDD    VDD sg13_lv_pmos w=0.4u  l=0.13u ng=1 as=0.116p  ad=0.116p  ps=1.38u pd=1.38u
+* Each node is an AOI21 of the other, HOLDB = not (Q and LE or HOLD). A
+* node's pull-up opens exactly while its own stack pulls down, so the stacks
+* never fight a keeper, and while LE is low both nodes are driven whatever
+* Q and QB do.
+XMNKB  HOLDB   HOLD  VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.087p  ad=0.087p  ps=1.18u pd=1.18u   $ holds only
+XMPKB  HOLDB   HOLD  KBMID  VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u   $ 2-stack, lifts HOLDB and so ends DOUT's fall
+XMPKBQ KBMID   Q     VDD    VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+XMPKBL KBMID   LE    VDD    VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+XMNKH  HOLD    HOLDB VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.087p  ad=0.087p  ps=1.18u pd=1.18u   $ mirror of the HOLDB side
+XMPKH  HOLD    HOLDB KHMID  VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+XMPKHQ KHMID   QB    VDD    VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+XMPKHL KHMID   LE    VDD    VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+
+* ---------------------------------------------------------------- HOLD load
+* The gates of the DOUT driver's data pair, copied onto HOLD, so that a short
+* LE moves both nodes alike. Drains and sources sit on the rails.
+XMDP   VDD     HOLD  VDD    VDD sg13_lv_pmos w=1.6u  l=0.13u ng=1 as=0.464p  ad=0.464p  ps=3.78u pd=3.78u   $ as XMPDAT
+XMDN   VSS     HOLD  VSS    VSS sg13_lv_nmos w=1.0u  l=0.13u ng=1 as=0.29p   ad=0.29p   ps=2.58u pd=2.58u   $ as XMNDAT
 
 * ---------------------------------------------------------------- tri-state
 * enable inverter, minimum

@@ -1,24 +1,24 @@
 * ============================================================================
 * replica_column.sp  replica bitline, its loads and the DONE detector
 * ============================================================================
-* Fast mode fires n_fast = 8 cells (RWLF and RWLL), low-power mode n_lp = 2
-* (RWLL alone). RBL's discharge is then most of word line to sense enable in
-* low-power mode, so SPD sets how long the data bitlines run before sensing.
+* Fast mode fires n_fast = 8 cells on RWLF, low-power mode n_lp = 2 on RWLL,
+* one line a read. RBL's discharge is then most of word line to sense enable
+* in low-power mode, so SPD sets how long the data bitlines run before sensing.
 
 .subckt replica_column RBL PCHB RWLF RWLL DONE VDD VSS
 
 * ---------------------------------------------------------------- replica cells on RBL
-Xrc0  RBL RWLL VDD VSS replica_cell    $ fires in both modes
+Xrc0  RBL RWLL VDD VSS replica_cell    $ low-power mode
 Xrc1  RBL RWLL VDD VSS replica_cell
-Xrc2  RBL RWLF VDD VSS replica_cell    $ fires in fast mode only
+Xrc2  RBL RWLF VDD VSS replica_cell    $ fast mode
 Xrc3  RBL RWLF VDD VSS replica_cell
 Xrc4  RBL RWLF VDD VSS replica_cell
 Xrc5  RBL RWLF VDD VSS replica_cell
 Xrc6  RBL RWLF VDD VSS replica_cell
 Xrc7  RBL RWLF VDD VSS replica_cell
-Xrc8  RBL VSS  VDD VSS replica_cell    $ off, bitline load only
-Xrc9  RBL VSS  VDD VSS replica_cell
-Xrc10 RBL VSS  VDD VSS replica_cell
+Xrc8  RBL RWLF VDD VSS replica_cell
+Xrc9  RBL RWLF VDD VSS replica_cell
+Xrc10 RBL VSS  VDD VSS replica_cell    $ off, bitline load only
 Xrc11 RBL VSS  VDD VSS replica_cell
 Xrc12 RBL VSS  VDD VSS replica_cell
 Xrc13 RBL VSS  VDD VSS replica_cell
@@ -59,8 +59,6 @@ Xdf4  VSS RWLF VDD VSS replica_cell
 Xdf5  VSS RWLF VDD VSS replica_cell
 Xdf6  VSS RWLF VDD VSS replica_cell
 Xdf7  VSS RWLF VDD VSS replica_cell
-Xdf8  VSS RWLF VDD VSS replica_cell
-Xdf9  VSS RWLF VDD VSS replica_cell
 Xcwl  RWLL VSS cparasitic c=8f         $ 40 um of Metal1, as a row
 Xcwf  RWLF VSS cparasitic c=8f
 

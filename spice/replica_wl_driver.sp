@@ -3,15 +3,22 @@
 * ============================================================================
 * Each replica word line runs through a predecoder and a row driver of its own,
 * so RWLF and RWLL rise as a real word line does over corners. RSPD takes the
-* place of an address bit in the fast path, so RWLF fires only in fast mode.
-* RREAD, the registered WEN, takes the place of the other address bit, so the
-* replica stays idle in a write. It comes from a flop like the row address,
-* so WLEN covers it and no replica line can fire at the start of a write.
+* place of an address bit, so RWLF fires only in fast mode and RWLL only in
+* low-power mode, one line a read. RREAD, the registered WEN, takes the place
+* of the other address bit, so the replica stays idle in a write. Both come
+* from flops like the row address, so WLEN covers them and no replica line can
+* fire at the start of a write.
 
 .subckt replica_wl_driver WLEN RSPD RREAD RWLF RWLL VDD VSS
 
-* ---------------------------------------------------------------- low-power line, fired in every read
-Xpre_l VDD VSS RREAD VSS WLEN pl0 pl1 pl2 pll VDD VSS predecoder
+* ---------------------------------------------------------------- mode select
+* RSPDB trails RSPD by this one gate, well inside the margin of the address
+* on WLEN, so a mode change settles before either line can fire.
+XNsp RSPDB RSPD VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   $ one 1.1 um predecoder pin
+XPsp RSPDB RSPD VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u   $ P/N 2
+
+* ---------------------------------------------------------------- low-power line, RSPDB as address bit
+Xpre_l RSPDB VSS RREAD VSS WLEN pl0 pl1 pl2 pll VDD VSS predecoder
 Xrow_l pll pll RWLL VDD VSS wl_driver
 
 * ---------------------------------------------------------------- fast line, RSPD as address bit
