@@ -213,6 +213,33 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    errors at ff (15.6 minutes), and macro_lp at sf with 0 bit errors (18.7
    minutes), both with the 20 ps print step.
 
+4.16 Active power averaged over a short window
+   The active deck took its supply currents with ``meas avg`` from 34 ns to
+   134 ns. ngspice ends such an average at the last time point at or before
+   the window's end, 132.77 ns in one run, and divides by the span it
+   covered, so the quiet end of the last write cycle was left out.
+   ``meas integ`` interpolates at both ends, so the decks now integrate each
+   supply current over the window and divide the charge by the window's
+   length. With the extracted column at tt, the same circuit gave 235.5 uW
+   with the average and 233.0 uW with the charge (`signoff sim` of the
+   active bench, one run each). The standby deck, written by the same
+   function, changed with it.
+
+4.17 Output latch driven from both nodes drew more than the fight it replaced
+   The set stacks of the output latch overpowered a 0.4 um keeper PMOS in
+   every read. In the first fix the keeper became a pair of AOI21 gates, and
+   DOUT's pull-down was driven from HOLD through a NOR with OEN, so that each
+   latch node drove one device of the output stage. A trial deck of one
+   driver into 20 fF (ss, 1.08 V, 0 C, ideal Q, QB and LE) gave 32.2 fJ a
+   toggling read against 25.6 fJ for the old latch, and DOUT rose 155 ps
+   later. Each output device was then turned off through the node that the
+   keeper lifts, which is the slow one, so the pull-up and pull-down
+   conducted together through most of each edge. The output stage stays a
+   tri-state inverter of HOLDB, and HOLD carries a copy of its gates instead.
+   The same deck then gave 23.7 fJ, with DOUT rising 17 ps later and falling
+   112 ps later than with the old latch, because HOLDB now rises through a
+   stack of two PMOS.
+
 5. Column slice layout
 ----------------------
 
