@@ -107,11 +107,16 @@ Rd15 d15_pin d15 100
 save v(vdd) i(varray) i(vlogic) i(vcell_one) i(vcell_zero) i(vcell_replica)
 run
 meas tran supply find v(vdd) at=4n
-meas tran array_amps avg i(varray) from=1254n to=1454n
-meas tran logic_amps avg i(vlogic) from=1254n to=1454n
-meas tran one_amps avg i(vcell_one) from=1254n to=1454n
-meas tran zero_amps avg i(vcell_zero) from=1254n to=1454n
-meas tran replica_amps avg i(vcell_replica) from=1254n to=1454n
+meas tran array_charge integ i(varray) from=1254n to=1454n
+meas tran logic_charge integ i(vlogic) from=1254n to=1454n
+let array_amps = array_charge/2e-07
+let logic_amps = logic_charge/2e-07
+meas tran one_charge integ i(vcell_one) from=1254n to=1454n
+meas tran zero_charge integ i(vcell_zero) from=1254n to=1454n
+meas tran replica_charge integ i(vcell_replica) from=1254n to=1454n
+let one_amps = one_charge/2e-07
+let zero_amps = zero_charge/2e-07
+let replica_amps = replica_charge/2e-07
 let leakage_ua = array_amps*1e6
 let logic_ua = logic_amps*1e6
 let cells_ua = (128*one_amps + 128*zero_amps + 16*replica_amps)*1e6

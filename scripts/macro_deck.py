@@ -421,12 +421,17 @@ def current_deck(name, title, accesses, period, spd, supply, window, figure):
         at = lines.index("* ---------------------------------------------------------------- pins")
         lines[at:at] = held_cells(supply)
         saved += " " + " ".join(f"i(vcell_{cell})" for cell in HELD_CELLS)
+
+    # The averages are charge over the window, because meas avg ends at the
+    # last time point before to= while meas integ interpolates up to it.
     lines += [".control", f"save {saved}", "run",
               f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}",
-              f"meas tran array_amps avg i(varray) from={ns(start)} to={ns(stop)}",
-              f"meas tran logic_amps avg i(vlogic) from={ns(start)} to={ns(stop)}"]
+              f"meas tran array_charge integ i(varray) from={ns(start)} to={ns(stop)}",
+              f"meas tran logic_charge integ i(vlogic) from={ns(start)} to={ns(stop)}",
+              f"let array_amps = array_charge/{window:g}", f"let logic_amps = logic_charge/{window:g}"]
     if figure == "leakage_ua":
-        lines += [f"meas tran {cell}_amps avg i(vcell_{cell}) from={ns(start)} to={ns(stop)}" for cell in HELD_CELLS]
+        lines += [f"meas tran {cell}_charge integ i(vcell_{cell}) from={ns(start)} to={ns(stop)}" for cell in HELD_CELLS]
+        lines += [f"let {cell}_amps = {cell}_charge/{window:g}" for cell in HELD_CELLS]
         total = " + ".join(f"{count}*{cell}_amps" for cell, count in HELD_CELLS.items())
         lines += ["let leakage_ua = array_amps*1e6", "let logic_ua = logic_amps*1e6",
                   f"let cells_ua = ({total})*1e6", "let periphery_ua = leakage_ua - cells_ua",

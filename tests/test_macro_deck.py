@@ -275,9 +275,11 @@ class StandbyCells(unittest.TestCase):
         self.assertIn("Xcell_zero zero_low cell_zero cell_wl cell_zero 0 bitcell", self.text)
 
     def test_cells_averaged_over_the_leakage_window(self):
-        window = re.search(r"avg i\(varray\) (from=\S+ to=\S+)", self.text).group(1)
+        window = re.search(r"integ i\(varray\) (from=\S+ to=\S+)", self.text).group(1)
+        length = re.search(r"let array_amps = array_charge/(\S+)", self.text).group(1)
         for cell in macro_deck.HELD_CELLS:
-            self.assertIn(f"meas tran {cell}_amps avg i(vcell_{cell}) {window}", self.text)
+            self.assertIn(f"meas tran {cell}_charge integ i(vcell_{cell}) {window}", self.text)
+            self.assertIn(f"let {cell}_amps = {cell}_charge/{length}", self.text)
 
     def test_only_the_standby_deck_holds_cells(self):
         self.assertNotIn("cell_one", pathlib.Path(ROOT, "benches", "active.sp").read_text())
