@@ -72,7 +72,8 @@ doc/column_slice.png: $(SLICE_GDS) layout/plot_slice.py
 
 MACRO_DECKS := benches/macro_fast.sp benches/macro_lp.sp benches/macro_200mhz.sp benches/access.sp \
                benches/access_lp.sp benches/standby.sp benches/active.sp benches/sense_fast.sp benches/sense_lp.sp \
-               benches/powerup.sp benches/pattern2_fast.sp benches/pattern2_lp.sp
+               benches/powerup.sp benches/pattern2_fast.sp benches/pattern2_lp.sp \
+               benches/late_done_fast.sp benches/late_done_lp.sp
 
 decks: $(MACRO_DECKS)
 

@@ -3,5 +3,6 @@
 # ============================================================================
 
 # The tree builder follows CK through the reset gate of the cycle flag and
-# would rebuffer reset_n, which is a self-timed pulse and no clock.
-set_cts_config -skip_nets {fin_start reset_n}
+# the mutex's end request, and would rebuffer reset_n and END_REQUEST,
+# which are no clocks.
+set_cts_config -skip_nets {fin_start reset_n END_REQUEST}

@@ -3,10 +3,13 @@
 # ============================================================================
 
 # The address and read flops are left free, because the clock tree must
-# reconnect their clock pins. No other cell of the kit matches them.
+# reconnect their clock pins. No other cell of the kit matches them. The
+# mutex's end request gate takes CK as well and is left free for the same
+# reason.
 set kept_patterns {
   {^le_delay$}
   {^act_delay$}
+  {^le_request$}
   {^fin_gate$}
   {^fin_inverter$}
   {^wlen_buffer$}

@@ -10,6 +10,8 @@ module ctrl (
   input  logic [3:0]  A,
   input  logic [15:0] D,
   input  logic        DONE,
+  input  logic        LE_GRANT,
+  input  logic        END_GRANT,
   output logic [3:0]  RA,
   output logic [3:0]  RAB,
   output logic [15:0] RD,
@@ -19,7 +21,9 @@ module ctrl (
   output logic        WLEN,
   output logic        WREN,
   output logic        SENSE,
-  output logic        LE
+  output logic        LE,
+  output logic        LE_REQUEST,
+  output logic        END_REQUEST
 );
 
   // --------------------------------------------------------------------------
@@ -75,8 +79,19 @@ module ctrl (
   // The cycle may end only once the output latch has had LE for a while.
   // This delay is outside the access path.
   logic le_late;
+  logic act_late;
 
-  (* keep *) sg13g2_dlygate4sd3_1 le_delay (.A(LE), .X(le_late));
+  (* keep *) sg13g2_dlygate4sd3_1 le_delay  (.A(LE),  .X(le_late));
+  (* keep *) sg13g2_dlygate4sd3_1 act_delay (.A(act), .X(act_late));
+
+  // A DONE and the CK fall that come together are arbitrated by the mutex
+  // in the core, which grants LE_REQUEST (load the output latch) or
+  // END_REQUEST (end the read without it), never both. The end request is
+  // held by act_late, so when act clears it is released only after the LE
+  // request, which act holds, has fallen. A lost LE request therefore never
+  // gets its grant later in the same cycle.
+  (* keep *) sg13g2_and3_1  le_request  (.A(DONE), .B(act), .C(RREAD), .X(LE_REQUEST));
+  (* keep *) sg13g2_nor2b_1 end_request (.A(CK), .B_N(act_late), .Y(END_REQUEST));
 
   // --------------------------------------------------------------------------
   // Enables
@@ -94,29 +109,25 @@ module ctrl (
   assign write = act & ~RREAD;
   assign read  = act &  RREAD;
 
-  // LE rises with sense enable. The output latch loads only once its sense
-  // amp's Q or QB has risen, so LE needs no delay after DONE.
+  // LE rises with the grant of DONE. The output latch loads only once its
+  // sense amp's Q or QB has risen, so LE needs no delay after the grant.
   assign wlen_next  = act & (write | ~DONE);
   assign wren_next  = write;
-  assign le_next    = read & DONE;
+  assign le_next    = read & LE_GRANT;
 
   // SENSE and PCHB take the buffered enables back in, so each falls only
   // after the signals it covers, and synthesis cannot fold them into act.
   assign sense_next = RREAD & (LE | act);
   assign pchb_next  = act | WLEN | WREN | SENSE | LE;
 
-  assign fin_start = ~CK & (write | ~DONE | le_late);
+  assign fin_start = ~CK & (write | END_GRANT | le_late);
 
-  // fin holds itself until act has fallen. Without the hold, a DONE that
-  // rises just after the CK fall removes ~DONE while the reset is under
-  // way, and the runt pulse can leave act half cleared.
-  // The hold is released by a delayed copy of act, so the reset stays
-  // asserted until the flop has fully cleared. Released by act itself, it
-  // let go while act was still near mid-supply, and a flag that powered up
-  // half set drifted there for hundreds of picoseconds.
-  logic act_late;
-
-  (* keep *) sg13g2_dlygate4sd3_1 act_delay    (.A(act), .X(act_late));
+  // fin holds itself until act has fallen, so that a grant that drops
+  // while the reset is under way cannot leave act half cleared.
+  // The hold is released by act_late, so the reset stays asserted until the
+  // flop has fully cleared. Released by act itself, it let go while act was
+  // still near mid-supply, and a flag that powered up half set drifted there
+  // for hundreds of picoseconds.
   (* keep *) sg13g2_o21ai_1       fin_gate     (.A1(fin), .A2(fin_start), .B1(act_late), .Y(reset_n));
   (* keep *) sg13g2_inv_1         fin_inverter (.A(reset_n), .Y(fin));
 

@@ -480,6 +480,185 @@ def sense_deck(name, title, period, spd, supply):
     return "\n".join(lines) + "\n"
 
 
+# ---------------------------------------------------------------- late DONE
+# CK high times of the two sweeps, and the cycles around them
+LATE_COARSE_FIRST = 0.9e-9     # first CK high time of the coarse sweep
+LATE_COARSE_STEP = 0.1e-9
+LATE_FINE_STEP = 2e-12
+LATE_FINE_READS = 49           # the 2 ps points strictly inside one coarse step
+LATE_SAMPLE = 50e-12           # DOUT is sampled this long before each CK rise
+LATE_FULL_WIDTH = 0.3e-9       # a full LE stays above half supply this long
+LATE_TAU = 0.02                # volts, width of the address feedback's switch
+
+
+def late_done_deck(name, title, spd, supply, coarse_reads, low, setup_period, half_period):
+    """Reads whose CK high time steps across the point where DONE meets the CK fall.
+
+    Every read returns the complement of what DOUT holds: the address pins
+    follow the inverse of DOUT0 (word 0 holds 0x0000 and word 15 0xFFFF), so
+    a read that loads its word changes every bit, and one that does not
+    leaves DOUT as it was. The first run sweeps the CK high time in
+    LATE_COARSE_STEP steps; the second, after alterparam and reset, steps it
+    by LATE_FINE_STEP over the coarse step where DOUT first took the new
+    word. Each run counts two kinds of failure: a read whose DOUT is neither
+    the old nor the new word, and an LE pulse that is neither full nor
+    absent.
+    """
+    reads = max(coarse_reads, LATE_FINE_READS)
+    setup = [("idle", 0, 0), ("write", 0, 0x0000), ("write", 15, 0xFFFF), ("read", 0, 0)]
+    start = FIRST_EDGE + len(setup) * setup_period
+
+    # set-up cycles from the schedule; the address follows DOUT0 from the read on
+    pins = Pins()
+    for pin in ("spd", "oen", "csn", "wen", "asched", "select"):
+        pins.set(pin, 0.0, 0)
+    pins.set("spd", POWER_UP, spd)
+    pins.set("csn", POWER_UP + 1e-9, 1)
+    points, high = [("0", "0")], f"{{{supply}}}"
+    for index in range(len(setup)):
+        rise = FIRST_EDGE + index * setup_period
+        points += [(ns(rise), "0"), (ns(rise + EDGE), high),
+                   (ns(rise + setup_period / 2), high), (ns(rise + setup_period / 2 + EDGE), "0")]
+        change = rise + setup_period / 2
+        kind, word, data = setup[index + 1] if index + 1 < len(setup) else ("read", 0, 0)
+        pins.set("csn", change, int(kind == "idle"))
+        pins.set("wen", change, int(kind != "write"))
+        pins.set("asched", change, int(word == 15))
+        for bit in range(BITS):
+            pins.set(f"d{bit}", change, (data >> bit) & 1)
+        if kind == "read":
+            pins.set("select", change, 1)
+
+    # swept cycles, each a CK high time of high_first + k*high_step and a
+    # fixed low phase; cycles past the run's own count keep CK low
+    rises = []
+    for read in range(reads + 1):
+        rise = f"{ns(start)} + {read}*({ns(low)} + high_first) + {read * (read - 1) // 2}*high_step"
+        rises.append(rise)
+        if read == reads:
+            break
+        high = f"high_first + {read}*high_step"
+        level = f"{{({read} < swept_reads) ? {supply} : 0}}"
+        points += [(f"{{{rise}}}", "0"), (f"{{{rise} + {ns(EDGE)}}}", level),
+                   (f"{{{rise} + {high}}}", level), (f"{{{rise} + {high} + {ns(EDGE)}}}", "0")]
+    longest = LATE_COARSE_FIRST + (reads - 1) * LATE_COARSE_STEP
+    stop = start + reads * low + reads * LATE_COARSE_FIRST + reads * (reads - 1) // 2 * LATE_COARSE_STEP
+    stop = max(stop, start + reads * (low + longest)) + 1e-9
+
+    pin_names = ["csn", "wen", "oen", "spd", "asched", "select"] + [f"d{bit}" for bit in range(BITS)]
+    le, done = "v(xdut.xcore.le)", "v(xdut.done)"
+    lines = [f"{name} whole macro", HEADER.format(name=name, title=title)]
+    lines += ["* ---------------------------------------------------------------- sweep",
+              "* The first run's values; the control block sets the second run's.",
+              f".param high_first = {ns(LATE_COARSE_FIRST)}",
+              f".param high_step = {ns(LATE_COARSE_STEP)}",
+              f".param swept_reads = {coarse_reads}", "",
+              "* ---------------------------------------------------------------- macro",
+              ".include ../spice/wramlet.sp",
+              "Xdut ck csn wen oen spd addr addr addr addr",
+              "+ " + " ".join(f"d{bit}" for bit in range(BITS)),
+              "+ " + " ".join(f"dout{bit}" for bit in range(BITS)),
+              "+ vdd_array vdd_logic 0 wramlet",
+              *(f"Cload{bit} dout{bit} 0 {LOAD_FF}f" for bit in range(BITS)), "",
+              "* ---------------------------------------------------------------- supplies",
+              f"Vsupply vdd 0 pwl(0 0 {POWER_UP * 1e9:g}n {{{supply}}})",
+              "Varray vdd vdd_array 0",
+              "Vlogic vdd vdd_logic 0", "",
+              "* ---------------------------------------------------------------- pins",
+              "Vck ck_pin 0 pwl(" + " ".join(f"{time} {level}" for time, level in points) + ")",
+              f"Rck ck_pin ck {SOURCE_OHMS}",
+              *(pins.source(pin, supply) for pin in pin_names), "",
+              "* ---------------------------------------------------------------- address",
+              "* A bench part that draws no current from the macro. From the set-up read",
+              "* on, every address pin takes the inverse of DOUT0, so each read asks for",
+              "* the complement of the word that DOUT holds. The RC gives the pin an edge",
+              "* of about 80 ps through the usual source resistance.",
+              f"Baddr addr_source 0 V=v(asched)*(1 - v(select)/{{{supply}}}) + "
+              f"v(select)*0.5*(1 - tanh((v(dout0) - {{{supply}}}/2)/{LATE_TAU}))",
+              f"Raddr addr_source addr {SOURCE_OHMS}",
+              "Caddr addr 0 0.36p", "",
+              ".option klu reltol=1e-3 rshunt=1e12",
+              f".tran 20p {ns(stop)} 0 0.5n uic", ""]
+
+    # LE is full when it peaks within 10% of the supply and stays above half
+    # supply for LATE_FULL_WIDTH or longer, which the latch needs to load and
+    # which the sequencer's LE hold delay exceeds at every corner; it is
+    # absent when it stays below 10% of the supply. Anything else is a runt.
+    def measures(tag, times):
+        out = [f"let {tag}_bad = 0", f"let {tag}_runt = 0"]
+        for read in range(len(times)):
+            out.append(f"let {tag}t{read} = {times[read]} - {LATE_SAMPLE:g}")
+            for bit in range(BITS):
+                out.append(f"meas tran {tag}s{read}b{bit} find v(dout{bit}) at=$&{tag}t{read}")
+        for read in range(len(times) - 1):
+            sample, after = f"{tag}s{read}", f"{tag}s{read + 1}"
+            changed = " + ".join(f"(({sample}b{bit} gt half) ne ({after}b{bit} gt half))" for bit in range(BITS))
+            between = " + ".join(f"({after}b{bit} gt band)*({after}b{bit} lt supply - band)" for bit in range(BITS))
+            out += [f"let {tag}c{read} = {changed}", f"let {tag}o{read} = {between}",
+                    f"let {tag}new{read} = ({tag}c{read} eq {BITS})*({tag}o{read} eq 0)",
+                    f"let {tag}_bad = {tag}_bad + 1 - ({tag}c{read} eq 0)*({tag}o{read} eq 0) - {tag}new{read}",
+                    f"let {tag}u{read} = {times[read]} + {LATE_SAMPLE:g}",
+                    f"meas tran {tag}pk{read} max {le} from=$&{tag}u{read} to=$&{tag}t{read + 1}",
+                    f"meas tran {tag}w{read} integ le_above from=$&{tag}u{read} to=$&{tag}t{read + 1}",
+                    f"let {tag}full{read} = ({tag}pk{read} gt supply - band)*({tag}w{read} ge {LATE_FULL_WIDTH:g})",
+                    f"let {tag}_runt = {tag}_runt + 1 - {tag}full{read} - ({tag}pk{read} lt band)"]
+        return out
+
+    def times_of(reads_here):
+        return [f"({rise.replace('high_first', 'first').replace('high_step', 'step').replace('n', 'e-9')})"
+                for rise in rises[:reads_here + 1]]
+
+    lines += [".control",
+              f"save v(vdd) v(ck) {le} {done} v(addr) " + " ".join(f"v(dout{bit})" for bit in range(BITS)),
+              "run",
+              f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}",
+              "let half = supply/2", "let band = 0.1*supply",
+              f"let le_above = {le} gt half",
+              f"let first = {LATE_COARSE_FIRST:g}", f"let step = {LATE_COARSE_STEP:g}"]
+    lines += measures("c", times_of(coarse_reads))
+    # first coarse read that loads the new word
+    lines += ["let found = 0", "let newest = 0"]
+    for read in range(coarse_reads):
+        high = LATE_COARSE_FIRST + read * LATE_COARSE_STEP
+        lines += [f"let take = (found eq 0)*cnew{read}", f"let newest = newest + take*{high:g}",
+                  "let found = found + take"]
+    lines += ["set coarse_bad = \"$&c_bad\"", "set coarse_runt = \"$&c_runt\"",
+              "set coarse_found = \"$&found\"", "set coarse_newest = \"$&newest\"",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata late_coarse.dat v(ck) {le} {done} v(dout0) v(dout15) v(addr)",
+              f"let fine_first = newest - {LATE_COARSE_STEP:g} + {LATE_FINE_STEP:g}",
+              "if found eq 0",
+              "  let fine_first = first",
+              "end",
+              "alterparam high_first = $&fine_first",
+              f"alterparam high_step = {ns(LATE_FINE_STEP)}",
+              f"alterparam swept_reads = {LATE_FINE_READS}",
+              "reset", "run",
+              f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}",
+              "let half = supply/2", "let band = 0.1*supply",
+              f"let le_above = {le} gt half",
+              "let first = $coarse_newest", f"let first = first - {LATE_COARSE_STEP:g} + {LATE_FINE_STEP:g}",
+              f"let step = {LATE_FINE_STEP:g}"]
+    lines += measures("f", times_of(LATE_FINE_READS))
+    # least CK high time from which every read of the fine sweep loads the new word
+    lines += ["let every = 1", "let least = $coarse_newest"]
+    for read in reversed(range(LATE_FINE_READS)):
+        lines += [f"let every = every*fnew{read}", f"let least = every*(first + {read}*step) + (1 - every)*least"]
+    lines += ["wrdata late_fine.dat v(ck) " + f"{le} {done} v(dout0) v(dout15) v(addr)",
+              "let found = $coarse_found",
+              "let bad_reads = $coarse_bad + f_bad", "let runt_le = $coarse_runt + f_runt",
+              "let min_high_ns = least*1e9", f"let margin_ns = {half_period * 1e9:g} - min_high_ns",
+              "if found eq 0",
+              "  echo \"no coarse read loaded the new word\"",
+              "else",
+              "  echo \"bad_reads = $&bad_reads\"",
+              "  echo \"runt_le = $&runt_le\"",
+              "  echo \"min_high_ns = $&min_high_ns\"",
+              "  echo \"margin_ns = $&margin_ns\"",
+              "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def main(folder):
     folder = pathlib.Path(folder)
     decks = {
@@ -499,6 +678,10 @@ def main(folder):
                                "vdd", 100e-9, "power_uw"),
         "sense_fast": sense_deck("sense_fast", "fast-mode bitline split against sense-amp offsets", 10e-9, 1, "vdd"),
         "sense_lp": sense_deck("sense_lp", "low-power bitline split against sense-amp offsets", 50e-9, 0, "vdd_lp"),
+        "late_done_fast": late_done_deck("late_done_fast", "fast-mode reads with DONE stepped across the CK fall",
+                                         1, "vdd", 10, 2.5e-9, 6e-9, 5e-9),
+        "late_done_lp": late_done_deck("late_done_lp", "low-power reads with DONE stepped across the CK fall",
+                                       0, "vdd_lp", 26, 3.5e-9, 10e-9, 25e-9),
     }
     for name, text in decks.items():
         (folder / f"{name}.sp").write_text(text)

@@ -151,9 +151,12 @@ def row_deck(mode, header, netlist, kit_cells):
     lines.append("")
 
     # sequencer and core control lines
-    lines += ["Xctrl ck csn wen spd a0 a1 a2 a3 " + " ".join(["dpin"] * 16) + " done",
+    lines += ["Xctrl ck csn wen spd a0 a1 a2 a3 " + " ".join(["dpin"] * 16) + " done le_grant end_grant",
               "+ ra0 ra1 ra2 ra3 rab0 rab1 rab2 rab3 " + " ".join(f"rd{bit}" for bit in range(16)),
-              "+ rspd rread pchb_l wlen_l wren_l sense_l le_l vdd 0 ctrl",
+              "+ rspd rread pchb_l wlen_l wren_l sense_l le_l le_request end_request vdd 0 ctrl",
+              "Xmtx le_request end_request le_grant end_grant vdd 0 mutex",
+              "Xcmrl le_request 0 cparasitic c=2f", "Xcmre end_request 0 cparasitic c=2f",
+              "Xcmgl le_grant 0 cparasitic c=2f", "Xcmge end_grant 0 cparasitic c=2f",
               "Xbpch pchb  pchb_l  vdd 0 sg13g2_buf_4", "Xbwre wren  wren_l  vdd 0 sg13g2_buf_4",
               "Xbsen sense sense_l vdd 0 sg13g2_buf_4", "Xble  le    le_l    vdd 0 sg13g2_buf_4",
               "Xwst1 wstop done rread vdd 0 sg13g2_nand2_1", "Xwst2 wlenb wlen_l wstop vdd 0 sg13g2_nand2_2",

@@ -13,7 +13,7 @@
 
 .subckt core RA0 RA1 RA2 RA3 RAB0 RAB1 RAB2 RAB3
 + RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
-+ RSPD RREAD pchb_l wlen_l wren_l sense_l le_l DONE OEN
++ RSPD RREAD pchb_l wlen_l wren_l sense_l le_l le_request end_request le_grant end_grant DONE OEN
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + VDD VSS
 
@@ -25,6 +25,15 @@ Xbpch PCHB  pchb_l  VDD VSS sg13g2_buf_4
 Xbwre WREN  wren_l  VDD VSS sg13g2_buf_4
 Xbsen SENSE sense_l VDD VSS sg13g2_buf_4
 Xble  LE    le_l    VDD VSS sg13g2_buf_4
+
+* ---------------------------------------------------------------- read end arbiter
+* A DONE that comes with the CK fall gets either a whole LE or none. The
+* kit has no mutual-exclusion cell, so the pair is hand-drawn (mutex.sp).
+Xmtx le_request end_request le_grant end_grant VDD VSS mutex
+Xcmrl le_request  VSS cparasitic c=2f     $ 10 um each way to the sequencer
+Xcmre end_request VSS cparasitic c=2f
+Xcmgl le_grant    VSS cparasitic c=2f
+Xcmge end_grant   VSS cparasitic c=2f
 
 * ---------------------------------------------------------------- word-line stop
 * A read's word lines end here at DONE rather than through the sequencer,

@@ -18,6 +18,10 @@ module sequencer_tb;
   localparam real SETTLE_NS      = 0.2;
   localparam real FOLLOW_NS      = 0.5;
   localparam real SAME_NS        = 0.002;
+  localparam real MUTEX_NS       = 0.05;
+  localparam real FULL_LE_NS     = 0.3;
+  localparam real LATE_BEFORE_NS = -0.05;
+  localparam real LATE_AFTER_NS  = 0.02;
   localparam real WATCHDOG_NS    = 5000.0;
 
   // --------------------------------------------------------------------------
@@ -32,6 +36,8 @@ module sequencer_tb;
   logic [3:0]  RA, RAB;
   logic [15:0] RD;
   logic        RSPD, RREAD, PCHB, WLEN, WREN, SENSE, LE;
+  logic        LE_REQUEST, END_REQUEST;
+  logic        LE_GRANT = 1'b0, END_GRANT = 1'b0;
 
   ctrl dut (.*);
 
@@ -147,6 +153,30 @@ module sequencer_tb;
   always @(negedge SAE) if (armed && LE !== 1'b0) DOUT = 16'bx;
 
   // --------------------------------------------------------------------------
+  // Behavioural mutex of the core
+  // --------------------------------------------------------------------------
+
+  // The first request to rise owns the mutex until it falls, and each grant
+  // follows its owner by MUTEX_NS. An unknown request never wins.
+  logic le_owner  = 1'b0;
+  logic end_owner = 1'b0;
+
+  always @(LE_REQUEST or END_REQUEST) begin
+    if (le_owner  && LE_REQUEST  !== 1'b1) le_owner  = 1'b0;
+    if (end_owner && END_REQUEST !== 1'b1) end_owner = 1'b0;
+    if (!le_owner && !end_owner) begin
+      if      (LE_REQUEST  === 1'b1) le_owner  = 1'b1;
+      else if (END_REQUEST === 1'b1) end_owner = 1'b1;
+    end
+  end
+
+  always @(le_owner)  LE_GRANT  <= #(MUTEX_NS) le_owner;
+  always @(end_owner) END_GRANT <= #(MUTEX_NS) end_owner;
+
+  always @(LE_GRANT or END_GRANT)
+    if (LE_GRANT === 1'b1 && END_GRANT === 1'b1) fail("both grants high");
+
+  // --------------------------------------------------------------------------
   // Registered outputs
   // --------------------------------------------------------------------------
 
@@ -228,9 +258,10 @@ module sequencer_tb;
     if (armed && !(CK === 1'b0 && fall_time >= 0.0)) fail("LE fell before the CK fall");
   end
 
+  // A read that lost the mutex senses with no LE, and SAE falls alone.
   always @(negedge SAE) begin
     sae_fall = $realtime;
-    if (armed && !(LE === 1'b0 && le_fall >= 0.0 && le_fall < sae_fall - SAME_NS / 2.0))
+    if (armed && le_rise >= 0.0 && !(LE === 1'b0 && le_fall >= 0.0 && le_fall < sae_fall - SAME_NS / 2.0))
       fail("SAE fell before LE");
   end
 
@@ -269,15 +300,20 @@ module sequencer_tb;
 
   // Pins are set in the low phase, scrambled in the high phase and again at
   // the CK fall, so only the registers can carry the cycle's values.
+  // late_ns places DONE that long after the CK fall (before it if
+  // negative) in place of the replica's own.
   task automatic access(string label, logic csn, logic wen, logic spd, logic [3:0] address,
-                        logic [15:0] data, bit replica = 1, bit stray = 0);
+                        logic [15:0] data, bit replica = 1, bit stray = 0, bit late = 0,
+                        real late_ns = 0.0);
     real half;
     real done_expected;
+    logic [15:0] dout_before;
 
     half = (spd ? FAST_PERIOD_NS : LP_PERIOD_NS) / 2.0;
     CSN = csn; WEN = wen; SPD = spd; A = address; D = data;
-    replica_alive = replica;
+    replica_alive = replica && !late;
     stray_done    = stray;
+    dout_before   = DOUT;
     #(half / 2.0);
 
     cycle_number++;
@@ -291,6 +327,13 @@ module sequencer_tb;
     writing  = !csn && !wen;
     rise_time = $realtime;
     CK = 1'b1;
+    if (late)
+      fork
+        begin
+          #(half + late_ns);
+          if (PCHB === 1'b1) DONE = 1'b1;
+        end
+      join_none
 
     #(SETTLE_NS);
     expect_registers("after the CK rise");
@@ -326,7 +369,25 @@ module sequencer_tb;
       if (stray && done_rise < 0.0) fail("stray DONE never came");
     end
 
-    if (reading && replica) begin
+    if (reading && late && late_ns < 0.0) begin
+      expected_dout = expected_word[address];
+      if (done_rise < 0.0 || !(done_rise < fall_time)) fail("late DONE did not come before the CK fall");
+      if (le_rise < 0.0) fail("DONE before the CK fall gave no LE");
+      else if (!(le_fall - le_rise >= FULL_LE_NS))
+        fail($sformatf("DONE before the CK fall gave an LE of %0.3f ns", le_fall - le_rise));
+      if (!(fall_time >= 0.0 && le_fall > fall_time && sae_fall - le_fall > SAME_NS / 2.0 &&
+            pchb_fall - sae_fall > SAME_NS / 2.0))
+        fail("read end out of order after a DONE just before the CK fall");
+    end
+
+    if (reading && late && late_ns >= 0.0) begin
+      if (done_rise < 0.0 || !(done_rise > fall_time)) fail("late DONE did not come after the CK fall");
+      if (le_rise >= 0.0) fail("DONE after the CK fall gave an LE");
+      if (DOUT !== dout_before) fail("DONE after the CK fall changed DOUT");
+      if (!(fall_time >= 0.0 && pchb_fall > fall_time)) fail("precharge did not return after a late DONE");
+    end
+
+    if (reading && replica && !late) begin
       expected_dout = expected_word[address];
       done_expected = spd ? WLEN_TO_WL_FAST_NS + WL_TO_DONE_FAST_NS : WLEN_TO_WL_LP_NS + WL_TO_DONE_LP_NS;
       if (done_rise < 0.0) fail("DONE never rose in a read");
@@ -434,6 +495,12 @@ module sequencer_tb;
     access("read fast",                 0, 1, 1, 4'h9, 16'h0000);
     access("write with a stray DONE",   0, 0, 0, 4'hA, 16'h7531, 1, 1);
     access("read low power",            0, 1, 0, 4'hA, 16'h0000);
+    access("DONE just before the fall", 0, 1, 1, 4'h3, 16'h0000, 1, 0, 1, LATE_BEFORE_NS);
+    access("DONE just after the fall",  0, 1, 1, 4'h9, 16'h0000, 1, 0, 1, LATE_AFTER_NS);
+    access("read after a late DONE",    0, 1, 1, 4'h9, 16'h0000);
+    access("DONE just before, low power", 0, 1, 0, 4'hF, 16'h0000, 1, 0, 1, LATE_BEFORE_NS);
+    access("DONE just after, low power",  0, 1, 0, 4'h6, 16'h0000, 1, 0, 1, LATE_AFTER_NS);
+    access("read low power",            0, 1, 0, 4'h6, 16'h0000);
     access("standby",                   1, 1, 0, 4'h0, 16'h0000);
 
     $display("failures = %0d", failures);
