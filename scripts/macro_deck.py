@@ -491,6 +491,36 @@ LATE_FULL_WIDTH = 0.3e-9       # a full LE stays above half supply this long
 LATE_TAU = 0.02                # volts, width of the address feedback's switch
 
 
+# LE is full when it peaks within 10% of the supply and stays above half
+# supply for LATE_FULL_WIDTH or longer, which the latch needs to load and
+# which the sequencer's LE hold delay exceeds at every corner; it is
+# absent when it stays below 10% of the supply. Anything else is a runt.
+def late_measures(tag, times, le):
+    """Control lines that count bad reads and runt LE pulses between CK rises at times.
+
+    The counts are {tag}_bad and {tag}_runt, and {tag}new{k} is 1 where read k
+    loaded the complement of the word before it.
+    """
+    out = [f"let le_above = {le} gt half", f"let {tag}_bad = 0", f"let {tag}_runt = 0"]
+    for read in range(len(times)):
+        out.append(f"let {tag}t{read} = {times[read]} - {LATE_SAMPLE:g}")
+        for bit in range(BITS):
+            out.append(f"meas tran {tag}s{read}b{bit} find v(dout{bit}) at=$&{tag}t{read}")
+    for read in range(len(times) - 1):
+        sample, after = f"{tag}s{read}", f"{tag}s{read + 1}"
+        changed = " + ".join(f"(({sample}b{bit} gt half) ne ({after}b{bit} gt half))" for bit in range(BITS))
+        between = " + ".join(f"({after}b{bit} gt band)*({after}b{bit} lt supply - band)" for bit in range(BITS))
+        out += [f"let {tag}c{read} = {changed}", f"let {tag}o{read} = {between}",
+                f"let {tag}new{read} = ({tag}c{read} eq {BITS})*({tag}o{read} eq 0)",
+                f"let {tag}_bad = {tag}_bad + 1 - ({tag}c{read} eq 0)*({tag}o{read} eq 0) - {tag}new{read}",
+                f"let {tag}u{read} = {times[read]} + {LATE_SAMPLE:g}",
+                f"meas tran {tag}pk{read} max {le} from=$&{tag}u{read} to=$&{tag}t{read + 1}",
+                f"meas tran {tag}w{read} integ le_above from=$&{tag}u{read} to=$&{tag}t{read + 1}",
+                f"let {tag}full{read} = ({tag}pk{read} gt supply - band)*({tag}w{read} ge {LATE_FULL_WIDTH:g})",
+                f"let {tag}_runt = {tag}_runt + 1 - {tag}full{read} - ({tag}pk{read} lt band)"]
+    return out
+
+
 def late_done_deck(name, title, spd, supply, coarse_reads, low, setup_period, half_period):
     """Reads whose CK high time steps across the point where DONE meets the CK fall.
 
@@ -580,30 +610,6 @@ def late_done_deck(name, title, spd, supply, coarse_reads, low, setup_period, ha
               ".option klu reltol=1e-3 rshunt=1e12",
               f".tran 20p {ns(stop)} 0 0.5n uic", ""]
 
-    # LE is full when it peaks within 10% of the supply and stays above half
-    # supply for LATE_FULL_WIDTH or longer, which the latch needs to load and
-    # which the sequencer's LE hold delay exceeds at every corner; it is
-    # absent when it stays below 10% of the supply. Anything else is a runt.
-    def measures(tag, times):
-        out = [f"let {tag}_bad = 0", f"let {tag}_runt = 0"]
-        for read in range(len(times)):
-            out.append(f"let {tag}t{read} = {times[read]} - {LATE_SAMPLE:g}")
-            for bit in range(BITS):
-                out.append(f"meas tran {tag}s{read}b{bit} find v(dout{bit}) at=$&{tag}t{read}")
-        for read in range(len(times) - 1):
-            sample, after = f"{tag}s{read}", f"{tag}s{read + 1}"
-            changed = " + ".join(f"(({sample}b{bit} gt half) ne ({after}b{bit} gt half))" for bit in range(BITS))
-            between = " + ".join(f"({after}b{bit} gt band)*({after}b{bit} lt supply - band)" for bit in range(BITS))
-            out += [f"let {tag}c{read} = {changed}", f"let {tag}o{read} = {between}",
-                    f"let {tag}new{read} = ({tag}c{read} eq {BITS})*({tag}o{read} eq 0)",
-                    f"let {tag}_bad = {tag}_bad + 1 - ({tag}c{read} eq 0)*({tag}o{read} eq 0) - {tag}new{read}",
-                    f"let {tag}u{read} = {times[read]} + {LATE_SAMPLE:g}",
-                    f"meas tran {tag}pk{read} max {le} from=$&{tag}u{read} to=$&{tag}t{read + 1}",
-                    f"meas tran {tag}w{read} integ le_above from=$&{tag}u{read} to=$&{tag}t{read + 1}",
-                    f"let {tag}full{read} = ({tag}pk{read} gt supply - band)*({tag}w{read} ge {LATE_FULL_WIDTH:g})",
-                    f"let {tag}_runt = {tag}_runt + 1 - {tag}full{read} - ({tag}pk{read} lt band)"]
-        return out
-
     def times_of(reads_here):
         return [f"({rise.replace('high_first', 'first').replace('high_step', 'step').replace('n', 'e-9')})"
                 for rise in rises[:reads_here + 1]]
@@ -613,9 +619,8 @@ def late_done_deck(name, title, spd, supply, coarse_reads, low, setup_period, ha
               "run",
               f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}",
               "let half = supply/2", "let band = 0.1*supply",
-              f"let le_above = {le} gt half",
               f"let first = {LATE_COARSE_FIRST:g}", f"let step = {LATE_COARSE_STEP:g}"]
-    lines += measures("c", times_of(coarse_reads))
+    lines += late_measures("c", times_of(coarse_reads), le)
     # first coarse read that loads the new word
     lines += ["let found = 0", "let newest = 0"]
     for read in range(coarse_reads):
@@ -636,10 +641,9 @@ def late_done_deck(name, title, spd, supply, coarse_reads, low, setup_period, ha
               "reset", "run",
               f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}",
               "let half = supply/2", "let band = 0.1*supply",
-              f"let le_above = {le} gt half",
               "let first = $coarse_newest", f"let first = first - {LATE_COARSE_STEP:g} + {LATE_FINE_STEP:g}",
               f"let step = {LATE_FINE_STEP:g}"]
-    lines += measures("f", times_of(LATE_FINE_READS))
+    lines += late_measures("f", times_of(LATE_FINE_READS), le)
     # least CK high time from which every read of the fine sweep loads the new word
     lines += ["let every = 1", "let least = $coarse_newest"]
     for read in reversed(range(LATE_FINE_READS)):
