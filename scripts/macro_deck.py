@@ -533,6 +533,11 @@ def late_done_deck(name, title, spd, supply, coarse_reads, low, setup_period, ha
     word. Each run counts two kinds of failure: a read whose DOUT is neither
     the old nor the new word, and an LE pulse that is neither full nor
     absent.
+
+    The low phase must outlast the slowest read end, that of a grant that
+    resolves after the CK fall, so that DONE is low before the next rise.
+    With a shorter one the next read starts with DONE still high and takes a
+    short LE that the runt count reports.
     """
     reads = max(coarse_reads, LATE_FINE_READS)
     setup = [("idle", 0, 0), ("write", 0, 0x0000), ("write", 15, 0xFFFF), ("read", 0, 0)]
@@ -571,9 +576,11 @@ def late_done_deck(name, title, spd, supply, coarse_reads, low, setup_period, ha
         level = f"{{({read} < swept_reads) ? {supply} : 0}}"
         points += [(f"{{{rise}}}", "0"), (f"{{{rise} + {ns(EDGE)}}}", level),
                    (f"{{{rise} + {high}}}", level), (f"{{{rise} + {high} + {ns(EDGE)}}}", "0")]
-    longest = LATE_COARSE_FIRST + (reads - 1) * LATE_COARSE_STEP
-    stop = start + reads * low + reads * LATE_COARSE_FIRST + reads * (reads - 1) // 2 * LATE_COARSE_STEP
-    stop = max(stop, start + reads * (low + longest)) + 1e-9
+    # each run stops 1 ns after its last read's cycle
+    stop = start + coarse_reads * (low + LATE_COARSE_FIRST) + coarse_reads * (coarse_reads - 1) // 2 * LATE_COARSE_STEP
+    stop += 1e-9
+    fine_stop = (f"{start:g} + {LATE_FINE_READS}*({low:g} + fine_first) + "
+                 f"{LATE_FINE_READS * (LATE_FINE_READS - 1) // 2}*{LATE_FINE_STEP:g} + 1e-9")
 
     pin_names = ["csn", "wen", "oen", "spd", "asched", "select"] + [f"d{bit}" for bit in range(BITS)]
     le, done = "v(xdut.xcore.le)", "v(xdut.done)"
@@ -638,7 +645,8 @@ def late_done_deck(name, title, spd, supply, coarse_reads, low, setup_period, ha
               "alterparam high_first = $&fine_first",
               f"alterparam high_step = {ns(LATE_FINE_STEP)}",
               f"alterparam swept_reads = {LATE_FINE_READS}",
-              "reset", "run",
+              f"let fine_stop = {fine_stop}",
+              "reset", "tran 20p $&fine_stop 0 0.5n uic",
               f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}",
               "let half = supply/2", "let band = 0.1*supply",
               "let first = $coarse_newest", f"let first = first - {LATE_COARSE_STEP:g} + {LATE_FINE_STEP:g}",
@@ -683,9 +691,9 @@ def main(folder):
         "sense_fast": sense_deck("sense_fast", "fast-mode bitline split against sense-amp offsets", 10e-9, 1, "vdd"),
         "sense_lp": sense_deck("sense_lp", "low-power bitline split against sense-amp offsets", 50e-9, 0, "vdd_lp"),
         "late_done_fast": late_done_deck("late_done_fast", "fast-mode reads with DONE stepped across the CK fall",
-                                         1, "vdd", 10, 2.5e-9, 6e-9, 5e-9),
+                                         1, "vdd", 14, 5e-9, 6e-9, 5e-9),
         "late_done_lp": late_done_deck("late_done_lp", "low-power reads with DONE stepped across the CK fall",
-                                       0, "vdd_lp", 26, 3.5e-9, 10e-9, 25e-9),
+                                       0, "vdd_lp", 28, 7e-9, 10e-9, 25e-9),
     }
     for name, text in decks.items():
         (folder / f"{name}.sp").write_text(text)
