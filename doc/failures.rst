@@ -325,3 +325,12 @@ integration were tried, each against the decks' own figures.
    simulator's event order. The bench annotates the hand-placed gates with
    typical delays (tb/sequencer_tb.sdf) and fails if the annotation is
    missing.
+
+8.3 The clock tree builder stopped at the mutex's end request
+   The end request to the read-end mutex is the NOR of CK and the inverse of
+   act_late (sg13g2_nor2b_1), so CK reaches it directly. With the gate marked
+   dont_touch, clock tree synthesis stopped with ODB-0370 as it tried to
+   reconnect its A pin to a clock buffer. The gate is now left free, like the
+   address flops, the tree builder skips END_REQUEST (flow/cts.tcl) and the
+   constraints stop the clock at its A pin. The flow's report reader found
+   it in the final netlist as the same cell.
