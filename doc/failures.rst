@@ -65,6 +65,29 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    Q. The flag is again a plain register that synthesis maps, so the check
    orders the events as the netlist does.
 
+3.5 A DONE at the CK fall gave a runt LE
+   With LE taken from DONE and the read ended by the CK fall unless DONE had
+   come, a DONE 0.25 ns to 0.35 ns after the fall (ss, 1.08 V, 0 C, CK high
+   about 1.3 ns) raised LE to 0.955 V for 0.3 ns, and DOUT held neither the
+   old word nor the new one. The two events now go to a hand-drawn mutex in
+   the core (spice/mutex.sp), a cross-coupled NAND pair with a metastability
+   filter, since the kit has no such cell. The sequencer requests the LE
+   with DONE, act and RREAD and the end of the read with CK low and
+   act_late, and takes LE and the read's end from the grants. A started LE
+   then completes, or none starts.
+
+3.6 The read end overran a short low phase
+   The first late-DONE bench at ss, 1.08 V, 0 C gave CK low phases of
+   2.5 ns and counted 10 LE pulses that were neither full nor absent, with
+   no read left at neither word. Where the grant came just before the CK
+   fall, LE rose about 1.2 ns after the fall and the read ended late, so
+   DONE was still high at the next CK rise and fell only 1.3 ns to 1.5 ns
+   into the next cycle. The next read's LE request was then granted at once
+   and gave a pulse of up to 0.2 ns. The bench's low phases are now 5 ns in
+   fast mode, that of the specified clock, and 7 ns in low-power mode, and
+   it reads 0 runt pulses at ss. A clock whose low phase is shorter than the
+   slowest read end can still give this pulse.
+
 4. Macro
 --------
 
