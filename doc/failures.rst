@@ -236,6 +236,18 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    errors at ff (15.6 minutes), and macro_lp at sf with 0 bit errors (18.7
    minutes), both with the 20 ps print step.
 
+4.16 The late-DONE deck timed DONE late at reltol=1e-3
+   The late-DONE decks run at reltol=1e-3 with the default abstol and vntol.
+   A hand run of late_done_fast's first sweep at ss, 1.08 V, 0 C with
+   reltol=1e-4 (the deck that `signoff sim` wrote, otherwise unchanged)
+   counted the same 0 reads at neither word and 0 runt LE pulses, and every
+   CK crossing agreed within 1 ps. DONE, however, rose 55 ps to 68 ps
+   earlier in every read, so the reference already loaded the new word at a
+   CK high time of 1.7 ns, which the deck's own run reached only at 1.732 ns.
+   The counts are level figures and agree, but the deck's minimum CK high
+   time (min_high_ns) reads about 2% to 4% long at these options, so the
+   datasheet's figure must come from a run at reltol=1e-4.
+
 5. Column slice layout
 ----------------------
 
