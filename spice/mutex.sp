@@ -7,8 +7,8 @@
 * NA is low once REQA has won, NB once REQB has won. Each request drives
 * the device next to VSS and the cross-coupled input the device next to the
 * output, so the regenerative loop sees the smaller internal node.
-* 0.6 um NMOS stacks, each as strong as a 0.3 um single device, pull a
-* node of about 3 fF down within 40 ps at ss
+* 0.6 um NMOS stacks, each as strong as a 0.3 um single device, pull the
+* node down about 0.1 ns after its request at ss, 1.08 V
 XMNA1  NA    NB    NAMID VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
 XMNA2  NAMID REQA  VSS   VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
 XMNB1  NB    NA    NBMID VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
@@ -43,7 +43,7 @@ XMNIB  FBB   FB    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0
 XMPIB  FBB   FB    VDD   VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
 
 * 0.5 / 1.0 um, a stage ratio of about 3, drive 10 um of wire and one
-* kit gate input within 50 ps at ss
+* kit gate input; the two inverters take about 0.1 ns at ss, 1.08 V
 XMNGA  GRANTA FAB  VSS   VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.145p  ad=0.145p  ps=1.58u pd=1.58u
 XMPGA  GRANTA FAB  VDD   VDD sg13_lv_pmos w=1.0u  l=0.13u ng=1 as=0.29p   ad=0.29p   ps=2.58u pd=2.58u
 XMNGB  GRANTB FBB  VSS   VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.145p  ad=0.145p  ps=1.58u pd=1.58u
