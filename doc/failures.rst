@@ -65,6 +65,29 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    Q. The flag is again a plain register that synthesis maps, so the check
    orders the events as the netlist does.
 
+3.5 A DONE at the CK fall gave a runt LE
+   With LE taken from DONE and the read ended by the CK fall unless DONE had
+   come, a DONE 0.25 ns to 0.35 ns after the fall (ss, 1.08 V, 0 C, CK high
+   about 1.3 ns) raised LE to 0.955 V for 0.3 ns, and DOUT held neither the
+   old word nor the new one. The two events now go to a hand-drawn mutex in
+   the core (spice/mutex.sp), a cross-coupled NAND pair with a metastability
+   filter, since the kit has no such cell. The sequencer requests the LE
+   with DONE, act and RREAD and the end of the read with CK low and
+   act_late, and takes LE and the read's end from the grants. A started LE
+   then completes, or none starts.
+
+3.6 The read end overran a short low phase
+   The first late-DONE bench at ss, 1.08 V, 0 C gave CK low phases of
+   2.5 ns and counted 10 LE pulses that were neither full nor absent, with
+   no read left at neither word. Where the grant came just before the CK
+   fall, LE rose about 1.2 ns after the fall and the read ended late, so
+   DONE was still high at the next CK rise and fell only 1.3 ns to 1.5 ns
+   into the next cycle. The next read's LE request was then granted at once
+   and gave a pulse of up to 0.2 ns. The bench's low phases are now 5 ns in
+   fast mode, that of the specified clock, and 7 ns in low-power mode, and
+   it reads 0 runt pulses at ss. A clock whose low phase is shorter than the
+   slowest read end can still give this pulse.
+
 4. Macro
 --------
 
@@ -266,6 +289,18 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    112 ps later than with the old latch, because HOLDB now rises through a
    stack of two PMOS.
 
+4.19 The late-DONE deck timed DONE late at reltol=1e-3
+   The late-DONE decks run at reltol=1e-3 with the default abstol and vntol.
+   A hand run of late_done_fast's first sweep at ss, 1.08 V, 0 C with
+   reltol=1e-4 (the deck that `signoff sim` wrote, otherwise unchanged)
+   counted the same 0 reads at neither word and 0 runt LE pulses, and every
+   CK crossing agreed within 1 ps. DONE, however, rose 55 ps to 68 ps
+   earlier in every read, so the reference already loaded the new word at a
+   CK high time of 1.7 ns, which the deck's own run reached only at 1.732 ns.
+   The counts are level figures and agree, but the deck's minimum CK high
+   time (min_high_ns) reads about 2% to 4% long at these options, so the
+   datasheet's figure must come from a run at reltol=1e-4.
+
 5. Column slice layout
 ----------------------
 
@@ -378,3 +413,12 @@ integration were tried, each against the decks' own figures.
    simulator's event order. The bench annotates the hand-placed gates with
    typical delays (tb/sequencer_tb.sdf) and fails if the annotation is
    missing.
+
+8.3 The clock tree builder stopped at the mutex's end request
+   The end request to the read-end mutex is the NOR of CK and the inverse of
+   act_late (sg13g2_nor2b_1), so CK reaches it directly. With the gate marked
+   dont_touch, clock tree synthesis stopped with ODB-0370 as it tried to
+   reconnect its A pin to a clock buffer. The gate is now left free, like the
+   address flops, the tree builder skips END_REQUEST (flow/cts.tcl) and the
+   constraints stop the clock at its A pin. The flow's report reader found
+   it in the final netlist as the same cell.
