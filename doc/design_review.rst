@@ -11,11 +11,11 @@ case, its severity, the fix taken and the test or run that now covers it.
 Entries R1 to R9 come from that review. Entries C1 and C2 come from a second
 reading of the plan, in which nothing was simulated. Entries D1 to D8 come
 from the review of the first whole circuit, which read every netlist and
-probed runs of the sense, access and whole-macro benches. Entry E1 comes from
-the review of the drawn slice. Its other findings (E2 to E11: the slice at the
-cell pitch, the symmetric sense amp, the replica's load, energy and standby,
-and the late DONE near the CK fall) are not taken up yet and are not listed
-here.
+probed runs of the sense, access and whole-macro benches. Entries E1 and E6
+to E9 come from the review of the drawn slice. Its other findings (E2 to E5,
+E10 and E11: the slice at the cell pitch, the symmetric sense amp, the
+replica's load, equal bitline contacts and the floorplan) are not taken up
+yet and are not listed here.
 
 1. Findings
 -----------
@@ -205,3 +205,52 @@ The table lists every finding and where it stands.
        (supply ramps from 0 V in each mode with CK low and high, every
        corner); the second pattern of doc/patterns.rst at every corner in
        both modes.
+   * - E6
+     - Energy and standby. Both replica word lines fired in every fast-mode
+       read, the output latch's set stacks fought its keeper in every read,
+       and the active deck's average ended at the last time point before
+       the window's end. In standby at ff, 85 C, 1.05 V the 16 row drivers
+       leaked 0.47 of 1.88 uA.
+     - medium
+     - RWLF carries the 8 fast-mode cells and fires in fast mode only, RWLL
+       the 2 low-power cells and fires in low-power mode only, each line
+       with a row's load of 16 cells. Each output latch node is an AOI21 of
+       the other, so a node's pull-up is off while its own stack pulls down.
+       The active and standby decks integrate each supply current over the
+       whole window (failure 4.17). The row driver's last PMOS, off in
+       standby, is 0.18 um long (failure 4.16). The standby bench prints the
+       array and replica cells apart from the periphery.
+     - active_power (active bench at tt, with read and write energy);
+       standby_leakage (standby bench at ff, with cells_ua and periphery_ua).
+   * - E7
+     - A read whose DONE came 0.25 to 0.35 ns after the CK fall (ss, 1.08 V,
+       0 C) gave a runt LE, so DOUT held neither the old nor the new word
+       (failure 3.5). The output latch's two nodes had unequal loads.
+     - low
+     - DONE and the CK fall are arbitrated by the mutex of E8, so a read
+       either loads the whole word or leaves DOUT unchanged. HOLD carries a
+       copy of the DOUT driver's gates, so both latch nodes see equal loads.
+     - The project's rows late_done_fast_reads and late_done_lp_reads (reads
+       at neither word, every corner, 0 allowed).
+   * - E8
+     - The kit's standard cells hold no mutual-exclusion element, so an
+       arbitration in the synthesised sequencer would race two gates.
+     - medium
+     - A hand-drawn mutex in the core (cross-coupled NAND pair, metastability
+       filter and grant inverters). The sequencer requests LE with DONE, act
+       and RREAD, and the end of the read with CK low and the delayed act,
+       and takes LE and the end of the cycle from the two grants.
+     - The project's rows late_done_fast_le and late_done_lp_le (LE pulses
+       neither full nor absent as the CK high time is stepped in 2 ps across
+       the point where DONE meets the CK fall, every corner, 0 allowed); the
+       sequencer bench's forced-DONE reads just before and just after the
+       fall, and its check that the two grants are never high together.
+   * - E9
+     - The minimum CK high time depends on the mode and the supply, so a
+       figure taken in fast mode at 1.08 V does not hold in low-power mode.
+     - medium
+     - The late-DONE bench runs in each mode at its lowest supply, 0 C, and
+       prints the shortest CK high time at which DOUT takes the new word,
+       with its margin to the specified clock. The datasheet gives one
+       figure a mode.
+     - late_done_fast and late_done_lp (min_high_ns, margin_ns).

@@ -9,12 +9,15 @@ a fast mode (1.08 V to 1.32 V, 100 MHz) or a low-power mode (0.95 V to 1.05 V,
 Read timing comes from a replica column. Its replica cells discharge a replica
 bitline (RBL) that is loaded like a data bitline, one inverter on RBL makes
 DONE, and DONE enables the sense amplifiers through one local gate in each amp.
-SPD sets how many replica cells fire (8 in fast mode, 2 in low-power mode). The
+SPD chooses the replica word line that fires, RWLF with 8 cells in fast mode
+or RWLL with 2 cells in low-power mode. The
 replica's discharge is then most of the time from word line to sense enable in
 low-power mode, so sense enable comes later and the bitline split is larger
 where the supply and the cell current are lowest. DONE also ends the word line
-of a read through a gate in the core, and the output latch enable rises with
-DONE. The word-line enable follows the cycle register, which is clocked with
+of a read through a gate in the core. A mutex in the core arbitrates DONE
+against the CK fall, so the output latch enable (LE) either rises in full with
+DONE or not at all, and a read whose DONE loses to the fall leaves DOUT as it
+was. The word-line enable follows the cycle register, which is clocked with
 the address registers, so no fixed delay cell sits in the access path.
 
 ## 1. Block diagram
@@ -22,6 +25,7 @@ the address registers, so no fixed delay cell sits in the access path.
 ```
  CK CSN WEN SPD A D ─► ctrl (registers + sequencer, sg13g2_stdcell) ◄──────────── DONE
                           │ RA/RAB  RD  RSPD RREAD  PCHB WLEN WREN SENSE LE         │
+                          │ LE and end requests ─► mutex ─► LE and end grants ─► ctrl
                           ▼                                                         │
  RA/RAB ─► predecoders 2:4 ×2 ─► NAND2 + inverter word-line drivers ×16 ─► array 16×16
  WLEN RSPD RREAD ─► replica word-line driver ─► replica column (RBL, 8 or 2 cells) ─► DONE
@@ -33,13 +37,14 @@ the address registers, so no fixed delay cell sits in the access path.
 | spice/bitcell.sp | 6T cell, pull-down/pass-gate and pass-gate/pull-up W/L ratios of 1.5 |
 | spice/replica_cell.sp | bitcell with QB tied to VDD, reads a 0 |
 | spice/replica_column.sp | 16 replica cells on RBL, dummy periphery, word-line loads, DONE detector |
-| spice/replica_wl_driver.sp | RWLF and RWLL through a predecoder and row driver of their own |
+| spice/replica_wl_driver.sp | RWLF (fast mode) and RWLL (low-power mode), one a read, each through a predecoder and row driver of its own |
 | spice/predecoder.sp | 2-to-4 NAND3 predecoder with WLEN |
 | spice/wl_driver.sp | row NAND2 and three inverters, stage ratio 2.1, P/N 2.2 |
 | spice/precharge.sp | two pull-up PMOS and an equalizer |
 | spice/write_driver.sp | NMOS stacks on BL and BLB |
 | spice/sense_amp.sp | cross-coupled latch, local SAE = SENSE·DONE, PMOS isolation |
-| spice/output_driver.sp | output latch loaded by LE, tri-state driver for 20 fF |
+| spice/output_driver.sp | output latch of two AOI21 gates loaded by LE, equal loads on both nodes, tri-state driver for 20 fF |
+| spice/mutex.sp | cross-coupled NAND pair with metastability filter, grants LE or the end of a late read |
 | spice/column.sp | one bit column: 16 cells, precharge, write driver, sense amp |
 | spice/core.sp | decoder, array, replica, periphery and the word-line stop, with estimated loads of the control lines |
 | spice/bitline_load.sp | extracted BL wiring of the slice for RBL, written by scripts/bitline_load.py |
