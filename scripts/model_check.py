@@ -187,15 +187,17 @@ def row_deck(mode, header, netlist, kit_cells):
                   f"Cload{column} dout{column} 0 {LOAD_FF}f"]
     lines.append("")
 
+    # one replica line fires a read, RWLF in fast mode and RWLL in low-power mode
+    replica_line = "rwlf" if mode == "fast" else "rwll"
     stop = read + period / 2 + 1.0
     lines += [".option klu rshunt=1e12", f".tran 20p {ns(stop)} 0 0.5n uic", "",
-              ".control", "save v(vdd) v(ck) v(wlen) v(ph3) v(wl15) v(rwll) v(done) v(le) v(xsa0.sae)", "run",
+              ".control", f"save v(vdd) v(ck) v(wlen) v(ph3) v(wl15) v({replica_line}) v(done) v(le) v(xsa0.sae)", "run",
               "meas tran supply find v(vdd) at=4n", "let half = supply/2",
               f"meas tran t_ck when v(ck)=$&half rise=1 td={ns(read - 1)}",
               f"meas tran t_wlen when v(wlen)=$&half rise=1 td={ns(read)}",
               f"meas tran t_ph when v(ph3)=$&half rise=1 td={ns(read)}",
               f"meas tran t_wl when v(wl15)=$&half rise=1 td={ns(read)}",
-              f"meas tran t_rwl when v(rwll)=$&half rise=1 td={ns(read)}",
+              f"meas tran t_rwl when v({replica_line})=$&half rise=1 td={ns(read)}",
               f"meas tran t_done when v(done)=$&half rise=1 td={ns(read)}",
               f"meas tran t_le when v(le)=$&half rise=1 td={ns(read)}",
               f"meas tran t_sae when v(xsa0.sae)=$&half rise=1 td={ns(read)}",
