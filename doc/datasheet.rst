@@ -33,8 +33,9 @@ A read turns on one word line and, with it, a replica word line. The replica
 cells discharge the replica bitline (RBL), which is loaded like a data bitline,
 and one inverter on RBL makes DONE. A gate in each sense amp makes the sense
 enable (SAE) from SENSE and DONE, DONE also ends the word line through a gate
-in the core, and the output latch enable (LE) rises with DONE. SPD sets how
-many replica cells fire (8 in fast mode, 2 in low-power mode). In low-power
+in the core, and the output latch enable (LE) rises with DONE's grant from a
+mutex in the core. SPD chooses the replica word line that fires, RWLF with 8
+cells in fast mode or RWLL with 2 cells in low-power mode. In low-power
 mode the replica discharge is then most of the time from word line to sense
 enable, so sense enable comes later where the supply and the cell current are
 lowest. The word-line enable (WLEN) follows a cycle register clocked with the
@@ -46,6 +47,7 @@ The block diagram is shown below.
 
     CK CSN WEN SPD A D --> ctrl: input registers and sequencer (sg13g2_stdcell) <---- DONE
                              | RA/RAB  RD  RSPD  RREAD  PCHB  WLEN  WREN  SENSE  LE     |
+                             | LE and end requests --> mutex --> LE and end grants --> ctrl
                              v                                                          |
     RA/RAB --> 2:4 predecoders x2 --> NAND2 and inverter word-line drivers x16 --> array 16 x 16
     WLEN RSPD RREAD --> replica word-line drivers --> replica column (RBL, 8 or 2 cells) --> DONE
@@ -478,5 +480,4 @@ configuration were each caught by their rows.
 The design is not finished in the following respects, which users of this
 datasheet should know. The slice is wider than the cell, so the floorplan and
 the core's wire loads are estimates. The drawn sense amp's own offset is not
-counted in the split rows. A DONE that comes just after the CK falling edge
-is not arbitrated, and the minimum CK high time is not measured.
+counted in the split rows.
