@@ -301,6 +301,23 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    time (min_high_ns) reads about 2% to 4% long at these options, so the
    datasheet's figure must come from a run at reltol=1e-4.
 
+4.20 Timestep too small at the power-up of macro_lp at fs
+   In the CI run of commit 526403b, macro_lp at fs (0.95 V, 85 C) stopped at
+   0.487 ns with "timestep too small" at xctrl.n63, the inverter of act,
+   and pattern2_lp at fs stopped at the same point. A copy of the deck cut
+   to 2 ns, with act, its inverter, the flag's reset, the mutex's requests
+   and grants and the supply saved, showed the flag powering up at 0.50 V
+   with its inverter at 0.50 V, the reset then clearing it in one edge from
+   0.33 ns to 0.6 ns, and the stop on the steep rise of the inverter while
+   act fell through 0.18 V. The circuit did what it should. With a 20 ps
+   step bound the same deck ran through, and with the default abstol and
+   vntol at the deck's reltol=1e-3 and 2 ns bound it ran through as well,
+   as design review E1 had found for another stop on the same inverter.
+
+   Fix: the decks that judge levels (whole-macro, pattern, power-up,
+   active and standby) run at reltol=1e-3 with the default abstol and
+   vntol, no longer 1e-10 and 1e-5.
+
 5. Column slice layout
 ----------------------
 

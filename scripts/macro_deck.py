@@ -173,8 +173,8 @@ HEADER = """\
 # time edges or measure a split run at the configuration's own tolerances.
 # rshunt (1 pA/V a node) lets the power-up ramp through its undefined states.
 SIMULATOR = {
-    "levels": ["* reltol=1e-3 with a relaxed abstol and vntol, trtol at its default",
-               ".option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12",
+    "levels": ["* reltol=1e-3 with the default abstol, vntol and trtol",
+               ".option klu reltol=1e-3 rshunt=1e12",
                ".tran 20p {stop} 0 2n uic"],
     "edges": ["* the configuration's tolerances",
               ".option klu rshunt=1e12",

@@ -188,8 +188,14 @@ gives the figure of the table above (doc/failures.rst, 5.6).
 Each deck runs with gear integration, KLU, trtol at its default and a shunt of
 1 pA/V on every node, which carries the 0 V power-up through its undefined
 states. The decks that judge levels at strobes or average a supply current
-(macro_fast, macro_lp, macro_200mhz, active, standby) run at reltol=1e-3 with
-abstol=1e-10 and vntol=1e-5, and bound the step at 2 ns in idle phases. The
+(macro_fast, macro_lp, macro_200mhz, pattern2_fast, pattern2_lp, powerup,
+active, standby) run at reltol=1e-3 with the default abstol and vntol, and
+bound the step at 2 ns in idle phases. Until commit 526403b they ran with
+abstol=1e-10 and vntol=1e-5, which are the options of the comparisons below.
+In the CI run of that commit, macro_lp at fs stopped at power-up with
+"timestep too small" at those options and ran through with the default
+abstol and vntol (doc/failures.rst, 4.20). The tighter options have been run
+since only in the hand runs named in section 2. The
 decks that time edges or measure a bitline split (access, sense_fast, sense_lp)
 run at the configuration's own reltol=1e-4 with the default abstol and vntol.
 
@@ -245,6 +251,19 @@ In the low-power reference, the probed cell of word 15 powered up in the
 other state, so its first crossings differ until word 15 is first written at
 805 ns. That is the arbitrary power-up state of a symmetric cell, not a
 result.
+
+The late-DONE decks (late_done_fast and late_done_lp) run at reltol=1e-3 with
+the default abstol and vntol. A reference of late_done_fast's first sweep at
+ss, 1.08 V, 0 C (a hand run of the deck that `signoff sim` wrote, at
+reltol=1e-4, otherwise unchanged) counted the same 0 reads at neither word
+and 0 runt LE pulses, and every CK crossing agreed within 1 ps. DONE rose 55
+ps to 68 ps earlier in every read of the reference, which loaded the new word
+at a CK high time of 1.7 ns in its coarse sweep, where the deck's own run
+first loaded it at 1.732 ns in its fine sweep. The
+two counts, which are what the rows judge, are therefore converged, but the
+decks' minimum CK high time (min_high_ns) reads about 2% to 4% long at their
+options and is given in section 2 as an upper bound (doc/failures.rst,
+4.19). No reference of the fine sweep and none of late_done_lp was made.
 
 ## 4. Run times
 
