@@ -68,41 +68,83 @@ and the estimated wire loads of spice/core.sp on the control lines. `signoff`
 labels these figures "on the schematic", because blocks other than the column
 are not drawn. The cell rows are schematic. The figures come from the `signoff
 run signoff/wramlet.toml` that CI (.ci/run) made on a clean clone of commit
-57cc3e6 with an empty HOME, eight runs in parallel (the sign-off run).
+526403b with an empty HOME, eight runs in parallel (the CI run). That run
+ended in SIGNOFF FAIL for the macro. macro_lp at fs stopped at power-up with
+"timestep too small" (doc/failures.rst, 4.20), so rw_lp had no figure at fs,
+and the two low-power late-DONE rows were refused before they ran because
+their rows gave no reason for holding vdd_lp. Both were mended in commit
+c39f225 (the decks' abstol and vntol, and the rows' reasons), which has not
+been through CI. The hand runs of the mended decks are listed after the table.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 |---|---|---|---|---|---|
 | rw_fast_tt | 0 bits | 0 bits | tt | | met |
 | rw_fast | 0 bits | 0 bits | every corner | | met |
 | rw_lp_tt | 0 bits | 0 bits | tt, 1.0 V | | met |
-| rw_lp | 0 bits | 0 bits | every corner | | met |
-| access_ss | 4 ns or less | 2.508 ns (2.495 ns at 85 C) | ss, 1.08 V, 0 C | 1.49 ns | met, extracted column |
-| split_fast | 1.5x or more | 17.51x | ff and sf, 1.08 V, sample 2 | 16.01x | met, extracted column |
-| split_lp | 1.5x or more | 22.68x | ff, 0.95 V, sample 2 | 21.18x | met, extracted column |
+| rw_lp | 0 bits | 0 bits at tt, ss, ff and sf | fs stopped at 0.487 ns | | failed in the CI run, see below |
+| access_ss | 4 ns or less | 3.144 ns (3.128 ns at 85 C) | ss, 1.08 V, 0 C | 0.86 ns | met, extracted column |
+| split_fast | 1.5x or more | 23.55x | ff, 1.08 V, sample 2 | 22.05x | met, extracted column |
+| split_lp | 1.5x or more | 33.10x | ss, 0.95 V, sample 1 | 31.60x | met, extracted column |
 | read_snm | 50 mV or more | 147.2 mV, worst of 32 | fs | 97.2 mV | met |
 | hold_snm | 50 mV or more | 341.3 mV, worst of 32 | ff | 291.3 mV | met |
 | write_margin | 120 mV or more | 195.3 mV, worst of 32 | sf | 75.3 mV | met |
-| standby_leakage | 3 uA or less | 1.877 uA | ff, 85 C, 1.05 V | 1.12 uA | met |
-| active_power | 250 uW or less | 235.5 uW | tt, 1.2 V, 27 C | 14.5 uW (5.8%) | met, extracted column |
-| model_access | 15% or less | 1.04% | ff | 13.96% | met, model against the extracted column |
+| standby_leakage | 3 uA or less | 1.637 uA | ff, 85 C, 1.05 V | 1.36 uA | met |
+| active_power | 250 uW or less | 228.7 uW | tt, 1.2 V, 27 C | 21.3 uW (8.5%) | met, extracted column |
+| model_access | 15% or less | 0.94% | ff | 14.06% | met, model against the extracted column |
 | sequencer_bench | 0 checks | 0 | logic, Icarus | | met |
 | sequencer_reset | 0 bits | 0 | logic, Icarus | | met |
 | march_fast | 0 reads | 0 | model, 100 MHz | | met |
 | march_lp | 0 reads | 0 | model, 20 MHz | | met |
 | flow_routing | 0 violations | 0 | flow | | met |
-| flow_setup_slow | 0 ns or more | 2.530 ns | slow Liberty, 5% derate | 2.530 ns | met |
-| flow_hold_slow | 0 ns or more | 0.362 ns | slow Liberty, 5% derate | 0.362 ns | met |
-| flow_setup_fast | 0 ns or more | 3.282 ns | fast Liberty, 5% derate | 3.282 ns | met |
-| flow_hold_fast | 0 ns or more | 0.112 ns | fast Liberty, 5% derate | 0.112 ns | met |
+| flow_setup_slow | 0 ns or more | 2.149 ns | slow Liberty, 5% derate | 2.149 ns | met |
+| flow_hold_slow | 0 ns or more | 0.359 ns | slow Liberty, 5% derate | 0.359 ns | met |
+| flow_setup_fast | 0 ns or more | 2.538 ns | fast Liberty, 5% derate | 2.538 ns | met |
+| flow_hold_fast | 0 ns or more | 0.111 ns | fast Liberty, 5% derate | 0.111 ns | met |
 | powerup_outputs (project row) | 0 nets | 0 nets | every corner | | met |
-| standby_leakage_stretch | 1 uA or less | 1.877 uA | ff, 85 C, 1.05 V | -0.88 uA | stretch, missed |
-| rw_200mhz_stretch | 0 bits | 0 bits | ss, 1.08 V | | stretch, met |
+| late_done_fast_reads (project row) | 0 reads | 0 reads | every corner, 1.08 V, 0 C | | met |
+| late_done_fast_le (project row) | 0 pulses | 0 pulses | every corner, 1.08 V, 0 C | | met |
+| late_done_lp_reads (project row) | 0 reads | not run | | | refused in the CI run, see below |
+| late_done_lp_le (project row) | 0 pulses | not run | | | refused in the CI run, see below |
+| standby_leakage_stretch | 1 uA or less | 1.637 uA | ff, 85 C, 1.05 V | -0.64 uA | stretch, missed |
+| rw_200mhz_stretch | 0 bits | 16 bits | ss, 1.08 V | | stretch, missed, not diagnosed |
+
+@@HANDRUNS@@
+
+Active power is 228.7 uW against the 225 uW (10% margin) that design review
+E6 aimed for. The mutex added about 5.5 uW: the active bench gave 223.2 uW on
+commit 52e3922, before the mutex was merged, and 228.7 uW after. In standby at
+ff, 85 C, 1.05 V the 272 cells of the array and replica take 0.837 uA and the
+periphery 0.800 uA of the 1.637 uA (cells_ua and periphery_ua of the standby
+bench in the CI run). The cells' figure comes from a bitcell holding 1, one
+holding 0 and one replica cell, each on its own ammeter beside the macro and
+scaled by 128, 128 and 16, because the drawn column's cells share their
+supply with its precharge, write driver and sense amp. The logic supply drew
+a further 124.0 uW in the active run and 0.566 uA in standby, outside the
+rows. A read takes 2.964 pJ and a write 1.610 pJ.
+
+The late-DONE benches step the CK high time from 0.9 ns in 0.1 ns steps past
+the point where DOUT takes the new word, then in 2 ps steps over the 0.1 ns
+where that happens, in each mode at its lowest supply and 0 C, around reads
+that change every bit. They count the reads whose DOUT is neither the old
+nor the new word and the LE pulses that are neither full (a peak within 10%
+of the supply and at least 0.3 ns above half supply) nor absent (below 10%).
+The least CK high time at which DOUT takes the new word is listed below. The
+fast-mode figures are from the CI run. The low-power figures are from hand
+runs, @@LPSOURCE@@. These figures read about 2% to 4% long at the decks'
+options (section 3), so they are upper bounds.
+
+| Corner | Fast mode, 1.08 V, 0 C | Margin at 100 MHz | Low-power mode, 0.95 V, 0 C | Margin at 20 MHz |
+|---|---|---|---|---|
+@@MINHIGH@@
 
 The sense rows give the least bitline split at sense enable of 16 columns over
 the largest offset of 128 amps of the same draw. The offsets are swept 30 mV
 below the held level of the undischarged bitlines at the read's own sense
 enable (common_mv, 1.065 V to 1.073 V at 1.08 V and 0.917 V to 0.926 V at
 0.95 V). The table below sets the two modes side by side at the same corner.
+It comes from the CI run of commit 57cc3e6, before one replica line a read,
+the output latch of two AOI21 gates and the mutex, and no run of the present
+design has printed it yet.
 sense_fast reads the row in fast mode and again in low-power mode at the same
 1.08 V, and sense_lp reads it in low-power mode at 0.95 V. Each figure is the
 first of the two samples.
@@ -118,39 +160,44 @@ first of the two samples.
 Fast mode fires 8 replica cells and low-power mode 2, so at the same supply
 SPD moves sense enable by 1.5 to 1.6 times and the split by 1.3 to 1.5
 times. The largest offsets are 26 mV to 34 mV, on the sweep's 4 mV grid.
-Against the previous sign-off run (commit 8f74a36), the splits and offsets
-moved by up to 35 mV and the worst fast ratio fell from 23.19x to 17.51x.
-The sequencer gained one delay gate in the same decks, and ngspice draws each
-device's mismatch in turn from the fixed seed, which is the likely reason that
-the amps took other draws. No run was made to confirm it.
+In the CI run of commit 526403b the worst ratios rose to 23.55x (fast) and
+33.10x (low power), against 17.51x and 22.68x in the run of 57cc3e6. The
+present design has more devices ahead of the amps in the netlist, and ngspice
+draws each device's mismatch in turn from the fixed seed, so the amps took
+other draws. No run was made to split that from the design changes.
 
 The access bench prints each stage of the last read at ss, 1.08 V, beside the
-plan's budget, as listed below for 0 C (extracted column).
+plan's budget, as listed below for 0 C (extracted column, CI run of 526403b).
 
 | Stage | Figure | Budget |
 |---|---|---|
-| CK to WLEN | 0.807 ns | 0.85 ns |
-| WLEN to word line | 0.550 ns | 0.5 ns |
-| word line to DONE | 0.177 ns | 0.4 ns |
-| DONE to SAE | 0.210 ns | 0.1 ns |
-| SAE to output latch | 0.462 ns | 0.4 ns |
-| output latch to DOUT | 0.219 ns | 0.5 ns |
-| CK to DOUT, slowest bit | 2.508 ns | 4 ns |
+| CK to WLEN | 0.825 ns | 0.85 ns |
+| WLEN to word line | 0.573 ns | 0.5 ns |
+| word line to DONE | 0.182 ns | 0.4 ns |
+| DONE to SAE | 0.207 ns | 0.1 ns |
+| SAE to output latch | 0.964 ns | 0.4 ns |
+| output latch to DOUT | 0.212 ns | 0.5 ns |
+| CK to DOUT, slowest bit | 3.144 ns | 4 ns |
 
-Three stages run over their share, by 50 ps, 110 ps and 62 ps, and the whole
-read is 1.49 ns inside the limit. The active bench gives 3.10 pJ for a read
-and 1.56 pJ for a write. The logic supply drew a further 121.0 uW in the
-active run and 0.557 uA in standby, outside the rows. The timed model is in
-section 5, and the sequencer's bench and flow in section 6. The power-up row
-and the second pattern are the project's own checks of the cycle flag's
-power-up (doc/failures.rst, 4.15): the powerup bench ramps the supply from
-0 V in each mode with CK low and with CK high, gives one CSN-high cycle and
-counts the sequencer outputs and DOUT bits that are not within 10% of a rail.
+Three stages run over their share, by 73 ps, 107 ps and 564 ps, and the whole
+read is 0.86 ns inside the limit. SAE to the output latch now includes the
+LE request, the mutex and the grant's path through the sequencer to LE,
+about 0.49 ns more than when LE rose with DONE (2.508 ns in the run of
+57cc3e6). The timed model is in section 5, and the sequencer's bench and
+flow in section 6. The power-up row and the second pattern are the project's
+own checks of the cycle flag's power-up (doc/failures.rst, 4.15): the powerup
+bench ramps the supply from 0 V in each mode with CK low and with CK high,
+gives one CSN-high cycle and counts the sequencer outputs and DOUT bits that
+are not within 10% of a rail. The second pattern's page (doc/patterns.rst)
+records the design of commit 57cc3e6. A run of it on the present design beside
+the CI run was starved at the lowest priority and stopped by its time limit,
+and only its low-power run at fs gave a result, the same power-up stop as
+macro_lp (doc/failures.rst, 4.20), so that page was not replaced.
 
 Every figure at every corner is in build/signoff/wramlet/spec/table.md after
 `signoff run`. The stretch rows are printed by `signoff run` and gate nothing.
-The open items (the bench run times, out of reach against the plan's budgets,
-and the missed standby stretch row) are listed in signoff/pending, which CI
+The open items (the bench run times, out of reach or over the plan's budgets,
+and the two missed stretch rows) are listed in signoff/pending, which CI
 prints.
 
 The column slice (16 cells, precharge, write driver and sense amp) is drawn by
@@ -267,9 +314,10 @@ options and is given in section 2 as an upper bound (doc/failures.rst,
 
 ## 4. Run times
 
-Each bench was timed in the sign-off run of section 2, one ngspice thread a
-run, eight runs sharing eight cores, from the start of each run to the last
-write of its log. The plan budgets 12 minutes for a whole-macro run, 2 minutes
+The table below gives each bench's time in the CI run of commit 57cc3e6, one
+ngspice thread a run, eight runs sharing eight cores, from the start of each
+run to the last write of its log, with the late-DONE benches from the CI run
+of 526403b and from hand runs. The plan budgets 12 minutes for a whole-macro run, 2 minutes
 for the access, active and standby runs and 4 minutes for a sense sample. Only
 the cell runs and the logic benches are within budget, and the rest stays open
 in signoff/pending as out of reach. A Newton iteration of the whole macro
@@ -290,18 +338,25 @@ doc/failures.rst, section 7.
 | sense_lp | every corner, each sample | 6.9 to 8.0 min |
 | model_check | every corner | 5.6 to 6.2 min, two ngspice runs at once |
 | powerup | every corner | 1.4 to 2.2 min |
+| late_done_fast | every corner, CI run of 526403b | about 21 to 24 min |
+| late_done_lp | ss and sf, hand runs | 27.3 and 27.5 min |
 | cell_snm, cell_write | every corner, one sample | about 1 s |
 | sequencer_tb, march | no corner | about 1 s each |
 | flow | no corner | about 1 min |
 | whole column_slice configuration | five corners | under 1 minute |
 
 CI (.ci/run) on a clean clone of commit 57cc3e6, with an empty HOME, took
-67.4 minutes on eight cores (418 CPU-minutes), against the 30 minute aim and
-within the 120 minutes allowed. It ended in SIGNOFF PASS for column_slice and
-for wramlet, with all 23 rows and the three planted faults of the macro met or
-caught. Its planted faults took 4.6 minutes. The second-pattern runs of `make
-patterns` (doc/patterns.rst) took 20.5 to 23.5 minutes each, ten runs sharing
-eight cores.
+67.4 minutes on eight cores (418 CPU-minutes) and ended in SIGNOFF PASS for
+column_slice and for wramlet. CI on a clean clone of commit 526403b, with an
+empty HOME, took 82.5 minutes (4,952 s) and ended in SIGNOFF PASS for
+column_slice and SIGNOFF FAIL for wramlet (section 2), with the three planted
+faults caught (336 s). Its spec check took 4,570 s. It ran no late_done_lp
+run, and those five runs (about 27 minutes each in hand runs) will lengthen
+the next CI run. In it, whole-macro runs took 18.6 to 22.9 minutes and
+late_done_fast runs about 21 to 24 minutes. A second-pattern run of `make
+patterns` beside it, at the lowest priority, is described in section 2. The
+second-pattern runs of doc/patterns.rst (commit 57cc3e6) took 20.5 to 23.5
+minutes each, ten runs sharing eight cores.
 
 ## 5. Timed model
 
