@@ -14,7 +14,12 @@ low-power supply.
 
 The figures of this datasheet come from the ``signoff run
 signoff/wramlet.toml`` that CI (.ci/run) made on a clean clone of commit
-57cc3e6 (the sign-off run) unless a table names another run. In that run
+526403b (the CI run) unless a table names another run. That run ended in
+SIGNOFF FAIL: macro_lp at fs stopped at power-up on a simulator step, and the
+two low-power late-DONE rows were refused before they ran (README, section 2).
+Tables not yet renewed give the sign-off run, the CI run of commit 57cc3e6,
+which ended in SIGNOFF PASS on the design before one replica word line a
+read, the output latch of two AOI21 gates and the mutex. In these runs
 every deck of the macro simulated the extracted column slice (Magic,
 capacitance only) in all 16 columns and the schematic of every other block,
 with the slice's extracted BL wiring on the replica bitline, and such figures
@@ -120,13 +125,19 @@ sequencer output to a known level.
 4.1 Clock
 ~~~~~~~~~
 
-The clock requirements are listed below. A read must have its DONE and its
-output latch enable before the CK falling edge. A read whose DONE has not
-arrived by the falling edge is ended by that edge with the word line off and
-DOUT unchanged, but a DONE that comes within about 0.4 ns after the falling
-edge can give a short latch enable and leave DOUT as neither word. No bench
-measures the minimum CK high time yet, so only the specified clocks are rated.
-At those clocks DONE comes at least 0.9 ns before the falling edge.
+The clock requirements are listed below. A read loads the output latch once
+its DONE has come, and a mutex in the macro arbitrates DONE against the CK
+falling edge. A read whose DONE wins loads the whole word into the output
+latch, and a read whose DONE comes after the falling edge ends with the word
+line off and DOUT unchanged. DOUT is never left between the two words. The
+late-DONE benches step the CK high time in 2 ps steps across the point where
+DONE meets the falling edge, in each mode at its lowest supply and 0 C, and
+the least CK high time at which DOUT takes the new word is given below with
+its margin to the half period of the specified clock. Those figures read
+about 2% to 4% long at the benches' simulator options, so they are upper
+bounds. A read whose DONE loses to the falling edge ends about 4 ns after
+it at ss, 1.08 V, so the CK low time must be at least that long. The specified
+clocks give 5 ns and 25 ns.
 
 =========================  =========  ==============
 Parameter                  Fast mode  Low-power mode
@@ -135,6 +146,8 @@ Clock period               10 ns      50 ns
 CK high time, least rated  5 ns       25 ns
 =========================  =========  ==============
 
+@@MINHIGH_DS@@
+
 4.2 Read access
 ~~~~~~~~~~~~~~~
 
@@ -142,20 +155,20 @@ Read access is taken from the CK rising edge to the slowest DOUT bit at half
 the supply, with 20 fF on every DOUT pin, on the extracted column. The table
 below gives the access bench at ss (the row access_ss) and the access deck
 that model_check runs at each corner, all in fast mode at the corner's own
-supply and temperature, from the sign-off run. The low-power figures are the
+supply and temperature, from the CI run. The low-power figures are the
 timed model's at each corner, from the same model_check runs, and the
-access_lp bench's at ss from the crossing runs of commit abcb753
-(doc/crossings.rst), which no row holds.
+access_lp bench's from the crossing runs of commit abcb753 (doc/crossings.rst,
+the design before the mutex), which no row holds.
 
 ========  =======================  =====================  ===========================
 Corner    Fast mode, transistors   Low-power mode, model  Low-power mode, transistors
 ========  =======================  =====================  ===========================
-tt        1.564 ns at 1.20 V       2.630 ns at 1.00 V     not run
-ss        2.508 ns at 1.08 V, 0 C  4.149 ns at 0.95 V     4.130 ns at 0.95 V
-ss, 85 C  2.495 ns at 1.08 V       not run                not run
-ff        1.115 ns at 1.32 V       1.821 ns at 1.05 V     2.237 ns at 0.95 V, 85 C
-sf        1.988 ns at 1.08 V       3.145 ns at 0.95 V     not run
-fs        1.999 ns at 1.08 V       2.942 ns at 0.95 V     not run
+tt        1.961 ns at 1.20 V       3.239 ns at 1.00 V     not run
+ss        3.144 ns at 1.08 V, 0 C  5.108 ns at 0.95 V     4.130 ns at 0.95 V
+ss, 85 C  3.128 ns at 1.08 V       not run                not run
+ff        1.399 ns at 1.32 V       2.242 ns at 1.05 V     2.237 ns at 0.95 V, 85 C
+sf        2.479 ns at 1.08 V       3.848 ns at 0.95 V     not run
+fs        2.508 ns at 1.08 V       3.630 ns at 0.95 V     not run
 ========  =======================  =====================  ===========================
 
 The specification limits the fast-mode access to 4 ns at ss, 1.08 V.
@@ -165,24 +178,25 @@ The specification limits the fast-mode access to 4 ns at ss, 1.08 V.
 
 The access and access_lp benches print each stage of their last read, and the
 table below sets the stages beside their budget. The fast-mode column is the
-sign-off run at ss, 1.08 V, 0 C, and the low-power columns are the crossing
-runs of commit abcb753 at 0.95 V (doc/crossings.rst), all on the extracted
-column.
+CI run at ss, 1.08 V, 0 C, and the low-power columns are the crossing runs of
+commit abcb753 at 0.95 V (doc/crossings.rst, the design before the mutex),
+all on the extracted column.
 
 =====================================  =======  =============  ==================  ===================
 Stage                                  Budget   Fast, ss, 0 C  Low power, ss, 0 C  Low power, ff, 85 C
 =====================================  =======  =============  ==================  ===================
-CK to WLEN                             0.85 ns  0.807 ns       1.199 ns            0.657 ns
-WLEN to word line                      0.5 ns   0.550 ns       0.839 ns            0.458 ns
-word line to DONE                      0.4 ns   0.177 ns       0.580 ns            0.302 ns
-DONE to SAE                            0.1 ns   0.210 ns       0.346 ns            0.171 ns
-SAE to output latch (sense and latch)  0.4 ns   0.462 ns       0.703 ns            0.401 ns
-output latch to DOUT                   0.5 ns   0.219 ns       0.340 ns            0.167 ns
+CK to WLEN                             0.85 ns  0.825 ns       1.199 ns            0.657 ns
+WLEN to word line                      0.5 ns   0.573 ns       0.839 ns            0.458 ns
+word line to DONE                      0.4 ns   0.182 ns       0.580 ns            0.302 ns
+DONE to SAE                            0.1 ns   0.207 ns       0.346 ns            0.171 ns
+SAE to output latch (sense and latch)  0.4 ns   0.964 ns       0.703 ns            0.401 ns
+output latch to DOUT                   0.5 ns   0.212 ns       0.340 ns            0.167 ns
 =====================================  =======  =============  ==================  ===================
 
 In fast mode, three stages run over their share of the budget (WLEN to word
-line by 50 ps, DONE to SAE by 110 ps and the sense and latch stage by 62 ps),
-and the whole read stays 1.49 ns inside the specification's 4 ns. The budget
+line by 73 ps, DONE to SAE by 107 ps and the sense and latch stage by 564 ps,
+which now holds the mutex and the grant's path to LE), and the whole read
+stays 0.86 ns inside the specification's 4 ns. The budget
 applies to fast mode only. The stages are those of bit 0 in the last read,
 while CK to DOUT is the slowest bit of three reads. The read at ss is shown
 below.
@@ -191,8 +205,8 @@ below.
    :alt: CK, WL15, RBL, DONE, SAE and DOUT0 of a read at ss, 1.08 V, 0 C
 
 The plot is made by scripts/plot_read.py from the read_wave.dat that the access
-bench writes in its run folder at ss, 1.08 V, 0 C (the sign-off run's access
-run at that corner, extracted column). The word line ends about 0.9 ns after
+bench writes in its run folder at ss, 1.08 V, 0 C (the access run at that
+corner in the CI run of commit 57cc3e6, extracted column, before the mutex). The word line ends about 0.9 ns after
 it rises, once DONE has stopped it, and RBL stays low until the precharge of
 the CK low phase.
 
@@ -226,7 +240,7 @@ must settle before WLEN, which the access bench shows as CK to WLEN.
 5. Power
 --------
 
-Active power and energy were taken by the active bench in the sign-off run at
+Active power and energy were taken by the active bench in the CI run at
 tt, 1.2 V, 27 C and 100 MHz, with reads and writes alternating and 20 fF on
 every DOUT pin, on the extracted column. The analog blocks are measured on
 their own supply, as the specification counts them, and the control logic's
@@ -236,34 +250,35 @@ blocks, averaged over the bench's reads and writes.
 ========================================  =============  =============
 Figure                                    Analog blocks  Control logic
 ========================================  =============  =============
-Active power, alternating read and write  235.5 uW       121.0 uW
-Energy per read                           3.10 pJ        not measured
-Energy per write                          1.56 pJ        not measured
+Active power, alternating read and write  228.7 uW       124.0 uW
+Energy per read                           2.96 pJ        not measured
+Energy per write                          1.61 pJ        not measured
 ========================================  =============  =============
 
 The specification allows 250 uW of active power for the analog blocks, so
-the margin is 14.5 uW (5.8%). No energy run in low-power mode has been made.
+the margin is 21.3 uW (8.5%). No energy run in low-power mode has been made.
 
 Standby leakage is taken with CSN high and the clock stopped, after the array
 has been written and read. The row standby_leakage runs at ff, 85 C, 1.05 V in
-the sign-off run. The other corners come from ``signoff sim
-signoff/wramlet.toml standby --corner C`` at the corner's own temperature and
-low-power supply, run by hand on commit 4c14363, whose analog blocks and
-sequencer are those of the sign-off run.
+the CI run. The other corners come from ``signoff sim signoff/wramlet.toml
+standby --corner C`` at the corner's own temperature and low-power supply,
+run by hand on commit 4c14363, the design before the row drivers' longer last
+PMOS, so they are a little high for the present design.
 
 =======  ===========  ======  =============  =============  ========
 Process  Temperature  Supply  Analog blocks  Control logic  Run
 =======  ===========  ======  =============  =============  ========
-ff       85 C         1.05 V  1.877 uA       0.557 uA       sign-off
+ff       85 C         1.05 V  1.637 uA       0.566 uA       CI run
 fs       85 C         0.95 V  0.331 uA       0.072 uA       hand run
 tt       27 C         1.00 V  0.035 uA       0.010 uA       hand run
 sf       0 C          0.95 V  0.023 uA       0.007 uA       hand run
 ss       0 C          0.95 V  0.008 uA       0.002 uA       hand run
 =======  ===========  ======  =============  =============  ========
 
-The 272 cells of the array and replica take about 0.84 uA of the ff figure,
-at 3.07 nA a cell in a schematic run of one cell at the same corner
-(doc/failures.rst, 1.1), and the periphery takes the rest. The ff figure meets
+The 272 cells of the array and replica take 0.837 uA of the ff figure and the
+periphery 0.800 uA, as the standby bench prints them from a cell holding 1,
+one holding 0 and one replica cell on their own ammeters (schematic), scaled
+by their counts. The ff figure meets
 the specification's 3 uA and misses the 1 uA stretch goal.
 
 6. Cell stability
@@ -408,16 +423,16 @@ replica, and the extracted column slice with its output latch and driver into
 20 fF), writes the six stages of each mode, runs the model in Icarus with them
 and compares its fast-mode access with the access deck's at the same corner.
 The specification requires agreement within 15% at every corner. The table
-below gives the sign-off run's figures, transistors on the extracted column.
+below gives the CI run's figures, transistors on the extracted column.
 
 ======  =================  ===========  =====  ================
 Corner  Transistors, fast  Model, fast  Error  Model, low power
 ======  =================  ===========  =====  ================
-tt      1.564 ns           1.578 ns     0.89%  2.630 ns
-ss      2.508 ns           2.524 ns     0.65%  4.149 ns
-ff      1.115 ns           1.127 ns     1.04%  1.821 ns
-sf      1.988 ns           1.999 ns     0.57%  3.145 ns
-fs      1.999 ns           2.018 ns     0.96%  2.942 ns
+tt      1.961 ns           1.976 ns     0.79%  3.239 ns
+ss      3.144 ns           3.164 ns     0.64%  5.108 ns
+ff      1.399 ns           1.412 ns     0.94%  2.242 ns
+sf      2.479 ns           2.497 ns     0.72%  3.848 ns
+fs      2.508 ns           2.525 ns     0.70%  3.630 ns
 ======  =================  ===========  =====  ================
 
 The model's SAE-to-latch stage is longer than bit 0's in the access deck,
@@ -434,8 +449,9 @@ model's access time, and every read fails when DOUT is read 0.1 ns before it.
 ------------------------
 
 The table below lists every row of the locked sign-off limits, and the
-project's own power-up row, with its limit, the corners it runs at and the
-worst figure of the sign-off run. Stretch rows are printed and gate nothing.
+project's own rows, with its limit, the corners it runs at and the worst
+figure of the CI run of commit 526403b. Stretch rows are printed and gate
+nothing.
 
 =======================  ==============  ============================  ============  =================
 Row                      Limit           Corners                       Worst figure  Status
@@ -443,35 +459,42 @@ Row                      Limit           Corners                       Worst fig
 rw_fast_tt               0 bits          tt                            0 bits        met
 rw_lp_tt                 0 bits          tt, vdd_lp                    0 bits        met
 rw_fast                  0 bits          all five                      0 bits        met
-rw_lp                    0 bits          all five, vdd_lp              0 bits        met
-access_ss                4 ns or less    ss, 1.08 V, 0 C and 85 C      2.508 ns      met
-split_fast               1.5 x or more   all five, 1.08 V, 2 samples   17.51 x       met
-split_lp                 1.5 x or more   all five, 0.95 V, 2 samples   22.68 x       met
+rw_lp                    0 bits          all five, vdd_lp              no figure     failed at fs
+access_ss                4 ns or less    ss, 1.08 V, 0 C and 85 C      3.144 ns      met
+split_fast               1.5 x or more   all five, 1.08 V, 2 samples   23.55 x       met
+split_lp                 1.5 x or more   all five, 0.95 V, 2 samples   33.10 x       met
 read_snm                 50 mV or more   all five, 0.95 V, 32 samples  147.2 mV      met
 hold_snm                 50 mV or more   all five, 0.95 V, 32 samples  341.3 mV      met
 write_margin             120 mV or more  all five, 0.95 V, 32 samples  195.3 mV      met
-standby_leakage          3 uA or less    ff, 85 C, 1.05 V              1.877 uA      met
-active_power             250 uW or less  tt, 1.2 V, 27 C               235.5 uW      met
-model_access             15% or less     all five                      1.04%         met
+standby_leakage          3 uA or less    ff, 85 C, 1.05 V              1.637 uA      met
+active_power             250 uW or less  tt, 1.2 V, 27 C               228.7 uW      met
+model_access             15% or less     all five                      0.94%         met
 sequencer_bench          0 checks        none, logic                   0             met
 sequencer_reset          0 bits          none, logic                   0             met
 march_fast               0 reads         none, model                   0             met
 march_lp                 0 reads         none, model                   0             met
 flow_routing             0 violations    flow's own                    0             met
-flow_setup_slow          0 ns or more    flow's slow, 5% derate        2.530 ns      met
-flow_hold_slow           0 ns or more    flow's slow, 5% derate        0.362 ns      met
-flow_setup_fast          0 ns or more    flow's fast, 5% derate        3.282 ns      met
-flow_hold_fast           0 ns or more    flow's fast, 5% derate        0.112 ns      met
-standby_leakage_stretch  1 uA or less    ff, 85 C, 1.05 V              1.877 uA      stretch, missed
-rw_200mhz_stretch        0 bits          ss, 1.08 V                    0 bits        stretch, met
+flow_setup_slow          0 ns or more    flow's slow, 5% derate        2.149 ns      met
+flow_hold_slow           0 ns or more    flow's slow, 5% derate        0.359 ns      met
+flow_setup_fast          0 ns or more    flow's fast, 5% derate        2.538 ns      met
+flow_hold_fast           0 ns or more    flow's fast, 5% derate        0.111 ns      met
+standby_leakage_stretch  1 uA or less    ff, 85 C, 1.05 V              1.637 uA      stretch, missed
+rw_200mhz_stretch        0 bits          ss, 1.08 V                    16 bits       stretch, missed
 powerup_outputs          0 nets          all five, both modes          0 nets        met (project row)
+late_done_fast_reads     0 reads         all five, 1.08 V, 0 C         0 reads       met (project row)
+late_done_fast_le        0 pulses        all five, 1.08 V, 0 C         0 pulses      met (project row)
+late_done_lp_reads       0 reads         all five, 0.95 V, 0 C         not run       refused (project row)
+late_done_lp_le          0 pulses        all five, 0.95 V, 0 C         not run       refused (project row)
 =======================  ==============  ============================  ============  =================
 
-The sign-off run ended in SIGNOFF PASS for the macro's configuration and
-for the column slice's configuration (DRC, LVS, extraction and slice_rw at
-every corner). The project's open items, listed in signoff/pending, are the
-run times of the benches, which are out of reach against the plan's budgets,
-and the missed standby stretch row. The three planted faults
+The CI run ended in SIGNOFF FAIL for the macro's configuration and SIGNOFF
+PASS for the column slice's configuration (DRC, LVS, extraction and slice_rw
+at every corner). macro_lp at fs stopped at power-up on a simulator step
+(doc/failures.rst, 4.20), and the low-power late-DONE rows were refused
+because they gave no reason for holding vdd_lp. Both are mended in the
+present design and have run by hand only (README, section 2). The project's
+open items, listed in signoff/pending, are the run times of the benches and
+the two missed stretch rows. The three planted faults
 of the macro's configuration (a bitcell with its pass-gate and pull-up widths
 exchanged, precharge released ahead of the sense enables, and a word-line
 driver with a tenfold channel length) and the layout fault of the slice's
