@@ -182,22 +182,27 @@ SIMULATOR = {
 }
 
 
+def macro_lines(address, supply):
+    """The macro with its DOUT loads and its two supplies, each on an ammeter."""
+    return ["* ---------------------------------------------------------------- macro",
+            ".include ../spice/wramlet.sp",
+            f"Xdut ck csn wen oen spd {address}",
+            "+ " + " ".join(f"d{bit}" for bit in range(BITS)),
+            "+ " + " ".join(f"dout{bit}" for bit in range(BITS)),
+            "+ vdd_array vdd_logic 0 wramlet",
+            *(f"Cload{bit} dout{bit} 0 {LOAD_FF}f" for bit in range(BITS)), "",
+            "* ---------------------------------------------------------------- supplies",
+            "* The analog blocks and the logic are fed through separate ammeters.",
+            f"Vsupply vdd 0 pwl(0 0 {POWER_UP * 1e9:g}n {{{supply}}})",
+            "Varray vdd vdd_array 0",
+            "Vlogic vdd vdd_logic 0", ""]
+
+
 def netlist(name, title, accesses, period, spd, supply, stop, clock_stops=False, accuracy="levels", spd_from=None):
     pins, rises = schedule(accesses, period, spd, clock_stops, spd_from)
     pin_names = ["ck", "csn", "wen", "oen", "spd"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
     lines = [f"{name} whole macro", HEADER.format(name=name, title=title)]
-    lines += ["* ---------------------------------------------------------------- macro",
-              ".include ../spice/wramlet.sp",
-              "Xdut ck csn wen oen spd a0 a1 a2 a3",
-              "+ " + " ".join(f"d{bit}" for bit in range(BITS)),
-              "+ " + " ".join(f"dout{bit}" for bit in range(BITS)),
-              "+ vdd_array vdd_logic 0 wramlet",
-              *(f"Cload{bit} dout{bit} 0 {LOAD_FF}f" for bit in range(BITS)), "",
-              "* ---------------------------------------------------------------- supplies",
-              "* The analog blocks and the logic are fed through separate ammeters.",
-              f"Vsupply vdd 0 pwl(0 0 {POWER_UP * 1e9:g}n {{{supply}}})",
-              "Varray vdd vdd_array 0",
-              "Vlogic vdd vdd_logic 0", "",
+    lines += [*macro_lines("a0 a1 a2 a3", supply),
               "* ---------------------------------------------------------------- pins",
               *(pins.source(pin, supply) for pin in pin_names), "",
               *(line.format(stop=ns(stop)) for line in SIMULATOR[accuracy]), ""]
@@ -634,17 +639,7 @@ def late_done_deck(name, title, spd, supply, coarse_reads, low, setup_period, ha
               f".param high_first = {ns(LATE_COARSE_FIRST)}",
               f".param high_step = {ns(LATE_COARSE_STEP)}",
               f".param swept_reads = {coarse_reads}", "",
-              "* ---------------------------------------------------------------- macro",
-              ".include ../spice/wramlet.sp",
-              "Xdut ck csn wen oen spd addr addr addr addr",
-              "+ " + " ".join(f"d{bit}" for bit in range(BITS)),
-              "+ " + " ".join(f"dout{bit}" for bit in range(BITS)),
-              "+ vdd_array vdd_logic 0 wramlet",
-              *(f"Cload{bit} dout{bit} 0 {LOAD_FF}f" for bit in range(BITS)), "",
-              "* ---------------------------------------------------------------- supplies",
-              f"Vsupply vdd 0 pwl(0 0 {POWER_UP * 1e9:g}n {{{supply}}})",
-              "Varray vdd vdd_array 0",
-              "Vlogic vdd vdd_logic 0", "",
+              *macro_lines("addr addr addr addr", supply),
               "* ---------------------------------------------------------------- pins",
               "Vck ck_pin 0 pwl(" + " ".join(f"{time} {level}" for time, level in points) + ")",
               f"Rck ck_pin ck {SOURCE_OHMS}",
