@@ -200,7 +200,11 @@ The table lists every finding and where it stands.
        cleared. The flag still powers up half set, at 0.50 V to 0.65 V at
        the end of the ramp, and now falls to 0 V in one clean edge before
        the reset lets go. Flag and clear were kept, so the gate netlist and
-       the sequencer's bench are unchanged apart from the delay gate.
+       the sequencer's bench are unchanged apart from the delay gate. In
+       the CI run of commit 526403b, macro_lp at fs still stopped at
+       power-up on the flag's inverter at the relaxed abstol and vntol of
+       the level-judging decks, with the flag clearing as it should
+       (failure 4.20). Those decks now run at the default abstol and vntol.
      - rw_fast and rw_lp at every corner; the project's row powerup_outputs
        (supply ramps from 0 V in each mode with CK low and high, every
        corner); the second pattern of doc/patterns.rst at every corner in
