@@ -106,7 +106,7 @@ been through CI. The hand runs of the mended decks are listed after the table.
 | late_done_lp_reads (project row) | 0 reads | not run | | | refused in the CI run, see below |
 | late_done_lp_le (project row) | 0 pulses | not run | | | refused in the CI run, see below |
 | standby_leakage_stretch | 1 uA or less | 1.637 uA | ff, 85 C, 1.05 V | -0.64 uA | stretch, missed |
-| rw_200mhz_stretch | 0 bits | 16 bits | ss, 1.08 V | | stretch, missed, not diagnosed |
+| rw_200mhz_stretch | 0 bits | 16 bits, one read left at the previous word | ss, 1.08 V | | stretch, missed, not diagnosed |
 
 @@HANDRUNS@@
 
