@@ -108,7 +108,13 @@ been through CI. The hand runs of the mended decks are listed after the table.
 | standby_leakage_stretch | 1 uA or less | 1.637 uA | ff, 85 C, 1.05 V | -0.64 uA | stretch, missed |
 | rw_200mhz_stretch | 0 bits | 16 bits, one read left at the previous word | ss, 1.08 V | | stretch, missed, not diagnosed |
 
-@@HANDRUNS@@
+The mended decks were run by hand with `signoff sim` on commit c39f225, one
+bench at one corner, on the extracted column. macro_lp at fs read 0 bits
+wrong (rw_lp at fs, 21 minutes), macro_fast at ff read 0 bits wrong (19
+minutes) and powerup at fs gave 0 nets off the rails, all at the default
+abstol and vntol. The low-power late-DONE runs at all five corners are in the
+table of least CK high times below. The rest of the level-judging decks have
+not been run at the new options.
 
 Active power is 228.7 uW against the 225 uW (10% margin) that design review
 E6 aimed for. The mutex added about 5.5 uW: the active bench gave 223.2 uW on
