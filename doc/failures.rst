@@ -318,6 +318,17 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    active and standby) run at reltol=1e-3 with the default abstol and
    vntol, no longer 1e-10 and 1e-5.
 
+4.21 Timestep too small on the flag's inverter in late_done_lp
+   After the change of 4.20, hand runs of late_done_lp at all five corners
+   (commit c39f225, which already ran at reltol=1e-3 with the default abstol
+   and vntol) stopped with "timestep too small" on xctrl.n63, the inverter
+   of act, at tt during power-up (0.864 ns) and at ss at 486 ns, inside the
+   sweep. ff, sf and fs ran through with 0 reads at neither word and 0 runt
+   LE pulses. The stops have not yet been diagnosed on their waveforms, and
+   no fix has been made. Three stops on the same inverter (this one, 4.20 and
+   design review E1) point at the cycle flag's clear rather than at one
+   deck's options.
+
 5. Column slice layout
 ----------------------
 
