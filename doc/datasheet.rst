@@ -146,7 +146,21 @@ Clock period               10 ns      50 ns
 CK high time, least rated  5 ns       25 ns
 =========================  =========  ==============
 
-@@MINHIGH_DS@@
+The least CK high time at 0 C is given below for each process corner. The
+fast-mode figures come from the CI run. The low-power figures come from hand
+runs on commit c39f225, of which the runs at tt and ss stopped on a simulator
+step (doc/failures.rst, 4.21). The ss figure in brackets is from a run made
+before the output latch change.
+
+=======  ================  =============  =================  =============
+Process  Fast, 1.08 V      Margin, 5 ns   Low power, 0.95 V  Margin, 25 ns
+=======  ================  =============  =================  =============
+tt       1.388 ns          3.61 ns        no figure          no figure
+ss       1.764 ns          3.24 ns        (2.950 ns)         (22.05 ns)
+ff       1.110 ns          3.89 ns        1.686 ns           23.31 ns
+sf       1.382 ns          3.62 ns        2.264 ns           22.74 ns
+fs       1.396 ns          3.60 ns        2.236 ns           22.76 ns
+=======  ================  =============  =================  =============
 
 4.2 Read access
 ~~~~~~~~~~~~~~~

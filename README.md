@@ -136,12 +136,19 @@ nor the new word and the LE pulses that are neither full (a peak within 10%
 of the supply and at least 0.3 ns above half supply) nor absent (below 10%).
 The least CK high time at which DOUT takes the new word is listed below. The
 fast-mode figures are from the CI run. The low-power figures are from hand
-runs, @@LPSOURCE@@. These figures read about 2% to 4% long at the decks'
+runs of `signoff sim` on commit c39f225 at the five corners, of which tt
+and ss stopped on the cycle flag's inverter (doc/failures.rst, 4.21), so the
+ss figure in brackets is from a run of the mutex branch before the output
+latch of two AOI21 gates was merged. These figures read about 2% to 4% long at the decks'
 options (section 3), so they are upper bounds.
 
 | Corner | Fast mode, 1.08 V, 0 C | Margin at 100 MHz | Low-power mode, 0.95 V, 0 C | Margin at 20 MHz |
 |---|---|---|---|---|
-@@MINHIGH@@
+| tt | 1.388 ns | 3.61 ns | stopped at power-up | |
+| ss | 1.764 ns | 3.24 ns | stopped in the sweep (2.950 ns in a run before the output latch change) | |
+| ff | 1.110 ns | 3.89 ns | 1.686 ns | 23.31 ns |
+| sf | 1.382 ns | 3.62 ns | 2.264 ns | 22.74 ns |
+| fs | 1.396 ns | 3.60 ns | 2.236 ns | 22.76 ns |
 
 The sense rows give the least bitline split at sense enable of 16 columns over
 the largest offset of 128 amps of the same draw. The offsets are swept 30 mV
