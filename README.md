@@ -112,9 +112,12 @@ The mended decks were run by hand with `signoff sim` on commit c39f225, one
 bench at one corner, on the extracted column. macro_lp at fs read 0 bits
 wrong (rw_lp at fs, 21 minutes), macro_fast at ff read 0 bits wrong (19
 minutes) and powerup at fs gave 0 nets off the rails, all at the default
-abstol and vntol. The low-power late-DONE runs at all five corners are in the
-table of least CK high times below. The rest of the level-judging decks have
-not been run at the new options.
+abstol and vntol. late_done_lp, run at all five corners, gave 0 reads at
+neither word and 0 runt LE pulses at ff, sf and fs, and stopped with
+"timestep too small" on the cycle flag's inverter at tt (power-up) and at ss
+(in the sweep), so its two rows are listed as not met in signoff/pending
+(doc/failures.rst, 4.21). The rest of the level-judging decks have not been
+run at the new options.
 
 Active power is 228.7 uW against the 225 uW (10% margin) that design review
 E6 aimed for. The mutex added about 5.5 uW: the active bench gave 223.2 uW on
