@@ -324,10 +324,20 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    and vntol) stopped with "timestep too small" on xctrl.n63, the inverter
    of act, at tt during power-up (0.864 ns) and at ss at 486 ns, inside the
    sweep. ff, sf and fs ran through with 0 reads at neither word and 0 runt
-   LE pulses. The stops have not yet been diagnosed on their waveforms, and
-   no fix has been made. Three stops on the same inverter (this one, 4.20 and
-   design review E1) point at the cycle flag's clear rather than at one
-   deck's options.
+   LE pulses. No fix has been made.
+
+   A copy of the tt deck, run to its stop with the flag, its reset, the
+   mutex's requests and grants, WLEN and PCHB saved, showed the flag
+   powering up at 0.52 V and clearing by 0.7 ns as it should. The end
+   request rose to 0.99 V at 0.6 ns while both requests had ramped up part
+   way with the supply, and the end grant came only at about 0.8 ns, after
+   act_late had fallen and taken the request down with it. The mutex thus
+   granted a request that had already been withdrawn, which its protocol
+   does not allow: a request must be held until its grant has come. The
+   stop came 60 ps later, as that grant rose through the sequencer's end
+   gate. The ss stop in the sweep has not been looked at. The end request
+   must be held until its grant, or the grant must be masked once act_late
+   has fallen.
 
 5. Column slice layout
 ----------------------
