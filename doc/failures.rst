@@ -334,8 +334,9 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    act_late had fallen and taken the request down with it. The mutex thus
    granted a request that had already been withdrawn, which its protocol
    does not allow: a request must be held until its grant has come. The
-   stop came 60 ps later, as that grant rose through the sequencer's end
-   gate. The ss stop in the sweep has not been looked at. The end request
+   stop came at 0.864 ns, with that grant at 0.88 V and still rising. Whether
+   the grant causes the stop is not yet shown, and the ss stop in the sweep
+   has not been looked at. The end request
    must be held until its grant, or the grant must be masked once act_late
    has fallen.
 
