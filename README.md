@@ -404,45 +404,48 @@ in each mode, and the access deck of the access bench runs at the same corner
 beside the block decks. access_error_pct is the difference of the model's
 fast-mode access from the deck's tcq_ns, in percent.
 
-The table below gives the fast-mode figures of `signoff sim
-signoff/wramlet.toml model_check --corner C` at each corner, one run each on
-two cores. The transistor figure is the access deck's tcq_ns with the
-extracted column slice.
+The table below gives the fast-mode figures of model_check at each corner in
+the CI run of commit 526403b. The transistor figure is the access deck's
+tcq_ns with the extracted column slice. The run times are those of the
+earlier hand runs (`signoff sim signoff/wramlet.toml model_check --corner C`,
+one run each on two cores) on the design before the mutex.
 
 | Corner | Model | Transistors | access_error_pct | Model, low-power mode | Run time |
 |---|---|---|---|---|---|
-| tt, 1.2 V / 1.0 V, 27 C | 1.578 ns | 1.564 ns | 0.89 % | 2.630 ns | 4.5 min |
-| ss, 1.08 V / 0.95 V, 0 C | 2.524 ns | 2.508 ns | 0.65 % | 4.149 ns | 4.7 min |
-| ff, 1.32 V / 1.05 V, 85 C | 1.127 ns | 1.115 ns | 1.04 % | 1.821 ns | 4.4 min |
-| sf, 1.08 V / 0.95 V, 0 C | 1.999 ns | 1.988 ns | 0.57 % | 3.145 ns | 4.5 min |
-| fs, 1.08 V / 0.95 V, 85 C | 2.018 ns | 1.999 ns | 0.96 % | 2.942 ns | 4.3 min |
+| tt, 1.2 V / 1.0 V, 27 C | 1.976 ns | 1.961 ns | 0.79 % | 3.239 ns | 4.5 min |
+| ss, 1.08 V / 0.95 V, 0 C | 3.164 ns | 3.144 ns | 0.64 % | 5.108 ns | 4.7 min |
+| ff, 1.32 V / 1.05 V, 85 C | 1.412 ns | 1.399 ns | 0.94 % | 2.242 ns | 4.4 min |
+| sf, 1.08 V / 0.95 V, 0 C | 2.497 ns | 2.479 ns | 0.72 % | 3.848 ns | 4.5 min |
+| fs, 1.08 V / 0.95 V, 85 C | 2.525 ns | 2.508 ns | 0.70 % | 3.630 ns | 4.3 min |
 
 The stages at tt and ss are listed below beside the access deck's own.
 
 | Stage | tt, model | tt, transistors | ss, model | ss, transistors |
 |---|---|---|---|---|
-| CK to WLEN | 0.514 ns | 0.512 ns | 0.809 ns | 0.807 ns |
-| WLEN to word line | 0.336 ns | 0.342 ns | 0.544 ns | 0.550 ns |
-| word line to DONE | 0.111 ns | 0.110 ns | 0.179 ns | 0.177 ns |
-| DONE to SAE | 0.110 ns | 0.123 ns | 0.185 ns | 0.210 ns |
-| SAE to output latch | 0.392 ns | 0.291 ns | 0.622 ns | 0.462 ns |
-| output latch to DOUT | 0.116 ns | 0.133 ns | 0.185 ns | 0.219 ns |
+| CK to WLEN | 0.524 ns | 0.522 ns | 0.827 ns | 0.825 ns |
+| WLEN to word line | 0.351 ns | 0.360 ns | 0.562 ns | 0.573 ns |
+| word line to DONE | 0.117 ns | 0.112 ns | 0.188 ns | 0.182 ns |
+| DONE to SAE | 0.110 ns | 0.121 ns | 0.185 ns | 0.207 ns |
+| SAE to output latch | 0.745 ns | 0.599 ns | 1.193 ns | 0.964 ns |
+| output latch to DOUT | 0.129 ns | 0.133 ns | 0.209 ns | 0.212 ns |
 
 The transistors' stages are those of bit 0 in the last read, while CK to
 DOUT is the slowest bit of three reads, so their stages need not add up to
 it. The model's SAE-to-latch stage is longer than bit 0's, partly because
-the column deck takes the slower DOUT edge (0.392 ns falling against
-0.319 ns rising at tt), and its latch-to-DOUT stage is shorter. Nearly all of
-each run is the access deck. model_check runs no low-power access deck, but
-the model's 4.149 ns at ss is within 0.5 % of the 4.130 ns that access_lp
-gave at the same corner and supply in the crossing runs of commit abcb753
-(doc/crossings.rst).
+the column deck takes the slower DOUT edge, and its latch-to-DOUT stage is
+shorter. Nearly all of each run is the access deck. model_check runs no
+low-power access deck. The model's 5.108 ns at ss cannot be set against the
+4.130 ns that access_lp gave in the crossing runs of commit abcb753
+(doc/crossings.rst), because those ran before the mutex, and no access_lp
+run of the present design has been made.
 
-Fast-mode read and write energies are the active bench's (3.10 pJ and
-1.56 pJ at tt). No low-power energy run exists, so those defaults are the
-fast figures scaled by the square of the supply, an estimate. Both standby
-figures are the standby bench's 1.88 uA, because standby runs from the
-low-power supply in either mode.
+Fast-mode read and write energies are the active bench's (2.96 pJ and
+1.61 pJ at tt, a hand run on commit ef3883a). No low-power energy run exists,
+so those defaults are the fast figures scaled by the square of the supply, an
+estimate. Both standby figures are the standby bench's 1.62 uA (a hand run on
+commit 52e3922), because standby runs from the low-power supply in either
+mode. The stage defaults are model_check's at tt in a hand run on commit
+ef3883a, the same figures as in the CI run.
 
 tb/march_tb.sv runs March C- over the 16 words on the model with the
 committed defaults, in fast mode at 100 MHz and in low-power mode at 20 MHz,
