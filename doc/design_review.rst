@@ -242,13 +242,16 @@ The table lists every finding and where it stands.
      - medium
      - A hand-drawn mutex in the core (cross-coupled NAND pair, metastability
        filter and grant inverters). The sequencer requests LE with DONE, act
-       and RREAD, and the end of the read with CK low and the delayed act,
-       and takes LE and the end of the cycle from the two grants.
+       and RREAD, and the end of a read with CK low and the delayed act,
+       holds the end request by its grant until CK rises, so no request is
+       withdrawn before its grant (failure 4.21), and takes LE and the end
+       of the cycle from the two grants.
      - The project's rows late_done_fast_le and late_done_lp_le (LE pulses
        neither full nor absent as the CK high time is stepped in 2 ps across
        the point where DONE meets the CK fall, every corner, 0 allowed); the
        sequencer bench's forced-DONE reads just before and just after the
-       fall, and its check that the two grants are never high together.
+       fall, its check that the two grants are never high together, and
+       its check that no request falls before its grant.
    * - E9
      - The minimum CK high time depends on the mode and the supply, so a
        figure taken in fast mode at 1.08 V does not hold in low-power mode.

@@ -324,7 +324,7 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    and vntol) stopped with "timestep too small" on xctrl.n63, the inverter
    of act, at tt during power-up (0.864 ns) and at ss at 486 ns, inside the
    sweep. ff, sf and fs ran through with 0 reads at neither word and 0 runt
-   LE pulses. No fix has been made.
+   LE pulses.
 
    A copy of the tt deck, run to its stop with the flag, its reset, the
    mutex's requests and grants, WLEN and PCHB saved, showed the flag
@@ -336,9 +336,21 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    does not allow: a request must be held until its grant has come. The
    stop came at 0.864 ns, with that grant at 0.88 V and still rising. Whether
    the grant causes the stop is not yet shown, and the ss stop in the sweep
-   has not been looked at. The end request
-   must be held until its grant, or the grant must be masked once act_late
-   has fallen.
+   has not been looked at.
+
+   Fix: only a read asks the mutex to end its cycle, as a write ends at the
+   CK fall by its own term of the flag's clear. The end request is raised
+   by act_late and RREAD in the low phase and is then held by its own grant
+   until CK rises (END_REQUEST = ~CK & (act_late & RREAD | END_GRANT)), so
+   a request the mutex has taken is never withdrawn before its grant. The
+   sequencer bench fails any request withdrawn before its grant. With the
+   change, a copy of the tt deck run to 45 ns showed the flag powering up
+   at 0.52 V and falling to 0 V by 0.8 ns through the write term of its
+   clear, with no request and no grant during the ramp, and a late DONE
+   read at 39.3 ns passing the mutex from LE to the held end request as
+   intended. late_done_lp at tt then ran through (0 reads at neither word,
+   0 runt LE pulses, least CK high time 2.222 ns; signoff sim, uncommitted
+   change on 6d97930).
 
 5. Column slice layout
 ----------------------
@@ -454,8 +466,9 @@ integration were tried, each against the decks' own figures.
    missing.
 
 8.3 The clock tree builder stopped at the mutex's end request
-   The end request to the read-end mutex is the NOR of CK and the inverse of
-   act_late (sg13g2_nor2b_1), so CK reaches it directly. With the gate marked
+   The end request to the read-end mutex was the NOR of CK and the inverse
+   of act_late (sg13g2_nor2b_1), so CK reaches it directly; it is now the
+   NOR of CK and the hold gate of failure 4.21 (sg13g2_nor2_1). With the gate marked
    dont_touch, clock tree synthesis stopped with ODB-0370 as it tried to
    reconnect its A pin to a clock buffer. The gate is now left free, like the
    address flops, the tree builder skips END_REQUEST (flow/cts.tcl) and the

@@ -86,12 +86,18 @@ module ctrl (
 
   // A DONE and the CK fall that come together are arbitrated by the mutex
   // in the core, which grants LE_REQUEST (load the output latch) or
-  // END_REQUEST (end the read without it), never both. The end request is
-  // held by act_late, so when act clears it is released only after the LE
-  // request, which act holds, has fallen. A lost LE request therefore never
-  // gets its grant later in the same cycle.
+  // END_REQUEST (end the read without it), never both. Only a read asks to
+  // end, as a write ends at the CK fall through its own term of fin_start.
+  // The end request is raised by act_late in the low phase and then held
+  // by its own grant until CK rises, so a request the mutex has taken is
+  // never withdrawn before its grant has come, even when act clears while
+  // the mutex is still deciding. The LE request falls only with act, which
+  // the reset clears only after one of the two grants has come.
+  logic end_idle;
+
   (* keep *) sg13g2_and3_1  le_request  (.A(DONE), .B(act), .C(RREAD), .X(LE_REQUEST));
-  (* keep *) sg13g2_nor2b_1 end_request (.A(CK), .B_N(act_late), .Y(END_REQUEST));
+  (* keep *) sg13g2_a21oi_1 end_hold    (.A1(act_late), .A2(RREAD), .B1(END_GRANT), .Y(end_idle));
+  (* keep *) sg13g2_nor2_1  end_request (.A(CK), .B(end_idle), .Y(END_REQUEST));
 
   // --------------------------------------------------------------------------
   // Enables

@@ -161,9 +161,18 @@ module sequencer_tb;
   logic le_owner  = 1'b0;
   logic end_owner = 1'b0;
 
+  // A request that owns the mutex must stay up until its grant has come:
+  // the transistor mutex, released before its grant buffers have switched,
+  // leaves a runt grant behind.
   always @(LE_REQUEST or END_REQUEST) begin
-    if (le_owner  && LE_REQUEST  !== 1'b1) le_owner  = 1'b0;
-    if (end_owner && END_REQUEST !== 1'b1) end_owner = 1'b0;
+    if (le_owner && LE_REQUEST !== 1'b1) begin
+      if (LE_GRANT !== 1'b1) fail("LE request withdrawn before its grant");
+      le_owner = 1'b0;
+    end
+    if (end_owner && END_REQUEST !== 1'b1) begin
+      if (END_GRANT !== 1'b1) fail("end request withdrawn before its grant");
+      end_owner = 1'b0;
+    end
     if (!le_owner && !end_owner) begin
       if      (LE_REQUEST  === 1'b1) le_owner  = 1'b1;
       else if (END_REQUEST === 1'b1) end_owner = 1'b1;
