@@ -352,6 +352,50 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    0 runt LE pulses, least CK high time 2.222 ns; signoff sim, uncommitted
    change on 6d97930).
 
+   The CI run of commit 6d97930 had meanwhile stopped macro_lp at ss at
+   2.607 us on the same inverter, and late_done_lp at tt and ss as above. A
+   copy of the macro_lp deck with the flag, its clear and the mutex's nodes
+   saved stopped at the same time, on the DONE edge of a read: DONE was
+   rising through 0.88 V after a 110 ps step, act had sagged to 0.947 V and
+   its inverter's output had dipped to -13 mV, and no request or grant had
+   moved. A copy of the ss late_done_lp deck that saved other nodes ran past
+   486 ns without a stop, so even the list of saved nodes moves these
+   stops. With the change, macro_lp at ss read 0 bits wrong and late_done_lp
+   at ss gave 0 reads at neither word and 0 runt LE pulses (least CK high
+   time 2.972 ns). The change removes the withdrawn request at power-up;
+   that it also removes the DONE-edge stop is not shown, because that stop
+   came with no request or grant moving and any change to the netlist moves
+   the simulator's steps.
+
+4.22 KLU stopped the level decks on the flag's inverter
+   The change of 4.21 did not end the stops. ``make patterns`` on commit
+   1368abf ran eight of its ten decks through with 0 bits wrong, but
+   pattern2_fast at ss stopped at 175.82 ns and pattern2_lp at ss at
+   2107.07 ns, both with "timestep too small" on xctrl.n63, the inverter of
+   act. A copy of the fast deck stopped at the same time, on the DONE edge
+   of a read: DONE rose from 0.06 V to 0.99 V over 0.23 ns in steps of 40 ps
+   to 70 ps, the word-line gate's output fell through 0.47 V from a 32 mV
+   overshoot above the supply, and act sagged to 1.076 V and its inverter's
+   output dipped to -17 mV. No request or grant moved, and no node of the
+   circuit did anything its design does not intend. The stop is the
+   simulator's: its Newton iterations could not settle that node at any
+   step down to 2.5e-21 s, which a matrix of capacitances at such a step
+   should allow.
+
+   The level decks ran at reltol=1e-3 with KLU. KLU factors each matrix in
+   the pivot order of its first one and has no absolute pivot tolerance,
+   where Sparse pivots afresh when a pivot grows small (a change of the same
+   kind for ngspice is discussed in SuiteSparse issue 301, "Addition of
+   Absolute Pivot Tolerance for ngspice"). With Sparse and no other change,
+   the copy of pattern2_fast at ss ran through with 0 bits wrong in 23.6
+   minutes, against 22.7 to 25.4 minutes for the KLU runs of the other
+   corners sharing the machine, and the late_done_lp deck of 6d97930 at tt,
+   which KLU had stopped at 0.864 ns, ran through in 26.5 minutes.
+
+   Fix: the decks that judge levels (whole-macro, pattern, late-DONE,
+   power-up, active and standby) factor with Sparse. The timing decks run at
+   reltol=1e-4 with KLU, where no stop has been met, and are unchanged.
+
 5. Column slice layout
 ----------------------
 

@@ -172,9 +172,15 @@ HEADER = """\
 # judge levels at strobes or average a current run at reltol=1e-3; decks that
 # time edges or measure a split run at the configuration's own tolerances.
 # rshunt (1 pA/V a node) lets the power-up ramp through its undefined states.
+# The level decks factor the matrix with Sparse, which pivots afresh where
+# KLU reuses its pivot order: at reltol=1e-3 KLU stopped them with "timestep
+# too small" on DONE edges and at power-up, and Sparse ran the same decks
+# through in about the same time (doc/failures.rst, 4.22).
+LEVEL_OPTIONS = ".option sparse reltol=1e-3 rshunt=1e12"
+
 SIMULATOR = {
-    "levels": ["* reltol=1e-3 with the default abstol, vntol and trtol",
-               ".option klu reltol=1e-3 rshunt=1e12",
+    "levels": ["* reltol=1e-3 with the default abstol, vntol and trtol, Sparse",
+               LEVEL_OPTIONS,
                ".tran 20p {stop} 0 2n uic"],
     "edges": ["* the configuration's tolerances",
               ".option klu rshunt=1e12",
@@ -653,7 +659,7 @@ def late_done_deck(name, title, spd, supply, coarse_reads, low, setup_period, ha
               f"v(select)*0.5*(1 - tanh((v(dout0) - {{{supply}}}/2)/{LATE_TAU}))",
               f"Raddr addr_source addr {SOURCE_OHMS}",
               "Caddr addr 0 0.36p", "",
-              ".option klu reltol=1e-3 rshunt=1e12",
+              LEVEL_OPTIONS,
               f".tran 20p {ns(stop)} 0 0.5n uic", ""]
 
     def times_of(reads_here):
