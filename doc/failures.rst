@@ -382,15 +382,28 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    step down to 2.5e-21 s, which a matrix of capacitances at such a step
    should allow.
 
-   The level decks ran at reltol=1e-3 with KLU. KLU factors each matrix in
-   the pivot order of its first one and has no absolute pivot tolerance,
-   where Sparse pivots afresh when a pivot grows small (a change of the same
-   kind for ngspice is discussed in SuiteSparse issue 301, "Addition of
-   Absolute Pivot Tolerance for ngspice"). With Sparse and no other change,
-   the copy of pattern2_fast at ss ran through with 0 bits wrong in 23.6
-   minutes, against 22.7 to 25.4 minutes for the KLU runs of the other
-   corners sharing the machine, and the late_done_lp deck of 6d97930 at tt,
-   which KLU had stopped at 0.864 ns, ran through in 26.5 minutes.
+   The level decks ran at reltol=1e-3 with KLU, ngspice's other matrix
+   solver. KLU reuses a pivot order from one factorization to the next and
+   has no absolute pivot tolerance, where Sparse checks its pivots as it
+   factors (the missing tolerance and the singular-matrix warnings it gave
+   ngspice are discussed in SuiteSparse issue 301, "Addition of Absolute
+   Pivot Tolerance for ngspice"). Whether that is what stops these decks is
+   not shown. What was run: the copy of pattern2_fast at ss, with the same
+   saved nodes and only Sparse in place of KLU, ran through with 0 bits
+   wrong in 23.6 minutes, against 22.7 to 25.4 minutes for the KLU runs of
+   the other corners sharing the machine; and a copy of the late_done_lp
+   deck of 6d97930 at tt, which KLU had stopped at 0.864 ns, ran through
+   with Sparse in 26.5 minutes.
+
+   A copy of pattern2_lp at ss, which KLU had stopped at 2107.07 ns, ran
+   through with Sparse with 0 bits wrong (34.8 minutes, twelve simulations
+   sharing eight cores), as did a copy of pattern2_fast at tt (0 bits wrong,
+   28.5 minutes, against 25.4 minutes for its KLU run). ``make patterns`` on
+   commit 3560497, with Sparse, then ran all ten decks through with 0 bits
+   wrong in 34.3 to 39.7 minutes, against 22.7 to 26.2 minutes for the eight
+   KLU runs of 1368abf that finished; the Sparse runs shared the machine
+   with one or two more simulations for most of their time, so Sparse costs
+   these decks up to about a third more time.
 
    Fix: the decks that judge levels (whole-macro, pattern, late-DONE,
    power-up, active and standby) factor with Sparse. The timing decks run at

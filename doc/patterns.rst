@@ -19,7 +19,7 @@ every other block.
 1. Runs
 -------
 
-The runs were made from commit 57cc3e6 by ``make patterns``, which runs
+The runs were made from commit 3560497 by ``make patterns``, which runs
 
     signoff sim signoff/wramlet.toml pattern2_fast pattern2_lp --corner CORNER --out build/runs/patterns_CORNER -j 2
 
@@ -32,16 +32,16 @@ line is written as failed, and its bit errors as none.
 =============  =================  ======  ==========  ========  ==========  =======  ======
 Bench          Mode               Corner  Supply (V)  Temp (C)  Bit errors  Minutes  Result
 =============  =================  ======  ==========  ========  ==========  =======  ======
-pattern2_fast  fast, 100 MHz      tt      1.20        27        0           20.9     pass
-pattern2_fast  fast, 100 MHz      ss      1.08        0         0           21.7     pass
-pattern2_fast  fast, 100 MHz      ff      1.32        85        0           21.0     pass
-pattern2_fast  fast, 100 MHz      sf      1.08        0         0           21.1     pass
-pattern2_fast  fast, 100 MHz      fs      1.08        85        0           20.5     pass
-pattern2_lp    low-power, 20 MHz  tt      1.00        27        0           21.9     pass
-pattern2_lp    low-power, 20 MHz  ss      0.95        0         0           23.5     pass
-pattern2_lp    low-power, 20 MHz  ff      1.05        85        0           21.2     pass
-pattern2_lp    low-power, 20 MHz  sf      0.95        0         0           23.2     pass
-pattern2_lp    low-power, 20 MHz  fs      0.95        85        0           21.3     pass
+pattern2_fast  fast, 100 MHz      tt      1.20        27        0           36.1     pass
+pattern2_fast  fast, 100 MHz      ss      1.08        0         0           36.6     pass
+pattern2_fast  fast, 100 MHz      ff      1.32        85        0           34.3     pass
+pattern2_fast  fast, 100 MHz      sf      1.08        0         0           34.9     pass
+pattern2_fast  fast, 100 MHz      fs      1.08        85        0           34.9     pass
+pattern2_lp    low-power, 20 MHz  tt      1.00        27        0           35.7     pass
+pattern2_lp    low-power, 20 MHz  ss      0.95        0         0           39.7     pass
+pattern2_lp    low-power, 20 MHz  ff      1.05        85        0           35.4     pass
+pattern2_lp    low-power, 20 MHz  sf      0.95        0         0           37.1     pass
+pattern2_lp    low-power, 20 MHz  fs      0.95        85        0           35.5     pass
 =============  =================  ======  ==========  ========  ==========  =======  ======
 
 Every one of the 10 runs read 0 bits wrong.

@@ -175,7 +175,7 @@ HEADER = """\
 # The level decks factor the matrix with Sparse, which pivots afresh where
 # KLU reuses its pivot order: at reltol=1e-3 KLU stopped them with "timestep
 # too small" on DONE edges and at power-up, and Sparse ran the same decks
-# through in about the same time (doc/failures.rst, 4.22).
+# through, at up to about a third more time (doc/failures.rst, 4.22).
 LEVEL_OPTIONS = ".option sparse reltol=1e-3 rshunt=1e12"
 
 SIMULATOR = {

@@ -248,19 +248,29 @@ gives the figure of the table above (doc/failures.rst, 5.6).
 
 ## 3. Simulator options
 
-Each deck runs with gear integration, KLU, trtol at its default and a shunt of
+Each deck runs with gear integration, trtol at its default and a shunt of
 1 pA/V on every node, which carries the 0 V power-up through its undefined
 states. The decks that judge levels at strobes or average a supply current
 (macro_fast, macro_lp, macro_200mhz, pattern2_fast, pattern2_lp, powerup,
-active, standby) run at reltol=1e-3 with the default abstol and vntol, and
-bound the step at 2 ns in idle phases. Until commit 526403b they ran with
-abstol=1e-10 and vntol=1e-5, which are the options of the comparisons below.
-In the CI run of that commit, macro_lp at fs stopped at power-up with
-"timestep too small" at those options and ran through with the default
-abstol and vntol (doc/failures.rst, 4.20). The tighter options have been run
-since only in the hand runs named in section 2. The
-decks that time edges or measure a bitline split (access, sense_fast, sense_lp)
-run at the configuration's own reltol=1e-4 with the default abstol and vntol.
+active, standby, late_done_fast, late_done_lp) run at reltol=1e-3 with the
+default abstol and vntol, factor the matrix with Sparse, and bound the step
+at 2 ns in idle phases (0.5 ns in the late-DONE decks). The decks that time
+edges or measure a bitline split (access, sense_fast, sense_lp and
+model_check's decks) run at the configuration's own reltol=1e-4 with the
+default abstol and vntol and factor with KLU.
+
+Until commit 526403b the level decks ran with abstol=1e-10 and vntol=1e-5,
+which are the options of the comparisons below; in the CI run of that commit
+macro_lp at fs stopped at power-up at those options and ran through at the
+default abstol and vntol (doc/failures.rst, 4.20). Until commit 1368abf they
+factored with KLU, as the comparisons below did. With KLU at reltol=1e-3 they
+kept stopping with "timestep too small" on the cycle flag's inverter, at
+power-up and on DONE edges (the CI run of 6d97930 and `make patterns` on
+1368abf, doc/failures.rst, 4.21 and 4.22), and the same decks ran through
+with Sparse, at up to about a third more time. The solver changes neither the equations
+nor the tolerances, only how each linear system is solved, so no new
+reference run was made for it; the runs that compare the two solvers on the
+same deck are listed after the table.
 
 Each choice was compared once with a reference run of the same deck, as the
 table below shows. The reference runs use gear integration at reltol=1e-4, or
@@ -293,12 +303,24 @@ and 3.554 ns with the trapezoidal rule (7% long), which is why it runs at
 reltol=1e-4 (doc/failures.rst, 4.11). No sense_lp run at reltol=1e-5 was
 made.
 
+The runs that set the two solvers side by side on the same deck, each a hand
+run at the deck's own options with one ngspice thread and other simulations
+sharing the machine, are these (doc/failures.rst, 4.22):
+
+| Deck, corner, commit | KLU | Sparse |
+|---|---|---|
+| pattern2_fast, ss, 1368abf | stopped at 175.82 ns (a copy with more nodes saved stopped at the same time) | that copy with Sparse: 0 bit errors, 23.6 min |
+| pattern2_lp, ss, 1368abf | stopped at 2107.07 ns | a copy with Sparse: 0 bit errors, 34.8 min |
+| pattern2_fast, tt, 1368abf | 0 bit errors, 25.4 min (`make patterns`) | a copy with Sparse: 0 bit errors, 28.5 min |
+| late_done_lp, tt, 6d97930 | stopped at 0.864 ns (a copy with more nodes saved stopped at the same time) | that copy with Sparse: ran through, 26.5 min |
+
 The pattern decks' options were also run on a second pattern of the
 project's own (pattern2_fast and pattern2_lp: 16 distinct words from a fixed
 seed, read in a seeded order, half of them rewritten and read again). `make
-patterns` ran both decks at every corner, and every run read 0 bits wrong
-with no stop (doc/patterns.rst). The options did not change, so no new
-reference run was made for them.
+patterns` on commit 3560497, with Sparse, ran both decks at every corner,
+and every run read 0 bits wrong with no stop (doc/patterns.rst). The same
+command on commit 1368abf, with KLU, read 0 bits wrong in eight runs and
+stopped in both runs at ss.
 
 The power-up deck (powerup) runs at the pattern decks' options. Its
 reference run at ff (a hand run of the deck that `signoff sim` wrote, at
