@@ -14,12 +14,13 @@ low-power supply.
 
 The figures of this datasheet come from the ``signoff run
 signoff/wramlet.toml`` that CI (.ci/run) made on a clean clone of commit
-526403b (the CI run) unless a table names another run. That run ended in
-SIGNOFF FAIL: macro_lp at fs stopped at power-up on a simulator step, and the
-two low-power late-DONE rows were refused before they ran (README, section 2).
-Tables not yet renewed give the sign-off run, the CI run of commit 57cc3e6,
-which ended in SIGNOFF PASS on the design before one replica word line a
-read, the output latch of two AOI21 gates and the mutex. In these runs
+526403b (the CI run) unless a table names another run. Tables renewed from
+the CI run of commit e8963ee (the second CI run), whose design holds the end
+request by its grant and whose level decks factor with Sparse, say so; its
+verdict is in the README, section 4. The CI run of 526403b ended in SIGNOFF
+FAIL on simulator stops (README, section 3). Tables not yet renewed at all
+give the CI run of commit 57cc3e6, on the design before one replica word
+line a read, the output latch of two AOI21 gates and the mutex. In these runs
 every deck of the macro simulated the extracted column slice (Magic,
 capacitance only) in all 16 columns and the schematic of every other block,
 with the slice's extracted BL wiring on the replica bitline, and such figures

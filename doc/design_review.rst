@@ -205,10 +205,15 @@ The table lists every finding and where it stands.
        power-up on the flag's inverter at the relaxed abstol and vntol of
        the level-judging decks, with the flag clearing as it should
        (failure 4.20). Those decks now run at the default abstol and vntol.
+       They still stopped on the same inverter with KLU, at power-up and on
+       DONE edges, where no request or grant moved (failures 4.21 and
+       4.22), and now factor with Sparse. At power-up the flag also took an
+       end grant after its request had been withdrawn; the end request is
+       now held by its grant until CK rises (failure 4.21, E8).
      - rw_fast and rw_lp at every corner; the project's row powerup_outputs
        (supply ramps from 0 V in each mode with CK low and high, every
        corner); the second pattern of doc/patterns.rst at every corner in
-       both modes.
+       both modes (commit 3560497, 0 bits wrong in all ten runs).
    * - E6
      - Energy and standby. Both replica word lines fired in every fast-mode
        read, the output latch's set stacks fought its keeper in every read,

@@ -409,6 +409,27 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    power-up, active and standby) factor with Sparse. The timing decks run at
    reltol=1e-4 with KLU, where no stop has been met, and are unchanged.
 
+4.23 Sparse stopped the late-DONE decks at power-up
+   Sparse did not end the stops either. In the CI run of commit e8963ee,
+   late_done_fast at sf stopped at 0.399 ns and late_done_lp at tt at
+   0.882 ns, both during the power-up ramp and both with "timestep too
+   small" on xctrl.n63, the inverter of act. A copy of the sf deck with the
+   flag's nodes saved stopped at the same time. At the end of the 0.2 ns
+   ramp to 1.08 V the flag had powered up at 0.61 V and its inverter's
+   output at 0.62 V, so the inverter sat at its switching point, with the
+   flag's reset, fin_start and the rest of the sequencer between 0.25 V and
+   0.7 V. The reset then pulled act down, from 0.59 V at 0.305 ns to 0.26 V
+   at 0.399 ns in steps of 30 ps to 35 ps, and the inverter's output rose
+   steeply through 0.8 V as act fell, where the run stopped, the stop of
+   failure 4.20. The whole-macro decks ran through at every corner in the
+   same run, with 0 bits wrong.
+
+   The cause is the flag itself, which still powers up half set (design
+   review E1): its inverter passes through its full gain while the reset
+   clears it, and neither solver gets the step through that edge every
+   time. No fix has been made. The next step is a flag that powers up
+   defined, so that no node of the sequencer starts at its switching point.
+
 5. Column slice layout
 ----------------------
 

@@ -68,28 +68,24 @@ and the estimated wire loads of spice/core.sp on the control lines. `signoff`
 labels these figures "on the schematic", because blocks other than the column
 are not drawn. The cell rows are schematic. The figures come from the `signoff
 run signoff/wramlet.toml` that CI (.ci/run) made on a clean clone of commit
-526403b with an empty HOME, eight runs in parallel (the CI run). That run
-ended in SIGNOFF FAIL for the macro. macro_lp at fs stopped at power-up with
-"timestep too small" (doc/failures.rst, 4.20), so rw_lp had no figure at fs,
-and the two low-power late-DONE rows were refused before they ran because
-their rows gave no reason for holding vdd_lp. Both were mended in commit
-c39f225 (the decks' abstol and vntol, and the rows' reasons), which has not
-been through CI. The hand runs of the mended decks are listed after the table.
+e8963ee with an empty HOME, eight runs in parallel (the CI run), with the
+level decks factoring with Sparse (section 3). Its verdict and wall time are
+in section 4.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 |---|---|---|---|---|---|
 | rw_fast_tt | 0 bits | 0 bits | tt | | met |
 | rw_fast | 0 bits | 0 bits | every corner | | met |
 | rw_lp_tt | 0 bits | 0 bits | tt, 1.0 V | | met |
-| rw_lp | 0 bits | 0 bits at tt, ss, ff and sf | fs stopped at 0.487 ns | | failed in the CI run, see below |
-| access_ss | 4 ns or less | 3.144 ns (3.128 ns at 85 C) | ss, 1.08 V, 0 C | 0.86 ns | met, extracted column |
+| rw_lp | 0 bits | 0 bits | every corner | | met |
+| access_ss | 4 ns or less | 3.143 ns (3.129 ns at 85 C) | ss, 1.08 V, 0 C | 0.857 ns | met, extracted column |
 | split_fast | 1.5x or more | 23.55x | ff, 1.08 V, sample 2 | 22.05x | met, extracted column |
 | split_lp | 1.5x or more | 33.10x | ss, 0.95 V, sample 1 | 31.60x | met, extracted column |
 | read_snm | 50 mV or more | 147.2 mV, worst of 32 | fs | 97.2 mV | met |
 | hold_snm | 50 mV or more | 341.3 mV, worst of 32 | ff | 291.3 mV | met |
 | write_margin | 120 mV or more | 195.3 mV, worst of 32 | sf | 75.3 mV | met |
 | standby_leakage | 3 uA or less | 1.637 uA | ff, 85 C, 1.05 V | 1.36 uA | met |
-| active_power | 250 uW or less | 228.7 uW | tt, 1.2 V, 27 C | 21.3 uW (8.5%) | met, extracted column |
+| active_power | 250 uW or less | 226.1 uW | tt, 1.2 V, 27 C | 23.9 uW (9.5%) | met, extracted column |
 | model_access | 15% or less | 0.94% | ff | 14.06% | met, model against the extracted column |
 | sequencer_bench | 0 checks | 0 | logic, Icarus | | met |
 | sequencer_reset | 0 bits | 0 | logic, Icarus | | met |
@@ -108,28 +104,28 @@ been through CI. The hand runs of the mended decks are listed after the table.
 | standby_leakage_stretch | 1 uA or less | 1.637 uA | ff, 85 C, 1.05 V | -0.64 uA | stretch, missed |
 | rw_200mhz_stretch | 0 bits | 16 bits, one read left at the previous word | ss, 1.08 V | | stretch, missed, not diagnosed |
 
-The mended decks were run by hand with `signoff sim` on commit c39f225, one
-bench at one corner, on the extracted column. macro_lp at fs read 0 bits
-wrong (rw_lp at fs, 21 minutes), macro_fast at ff read 0 bits wrong (19
-minutes) and powerup at fs gave 0 nets off the rails, all at the default
-abstol and vntol. late_done_lp, run at all five corners, gave 0 reads at
-neither word and 0 runt LE pulses at ff, sf and fs, and stopped with
-"timestep too small" on the cycle flag's inverter at tt (power-up) and at ss
-(in the sweep), so its two rows are listed as not met in signoff/pending
-(doc/failures.rst, 4.21). The rest of the level-judging decks have not been
-run at the new options.
+Before the CI run, hand runs of `signoff sim` on the change of commit
+1368abf (the end request held by its grant) gave late_done_lp 0 reads at
+neither word and 0 runt LE pulses at tt and ss, macro_lp 0 bits wrong at ss,
+powerup 0 nets at tt and the flow 0 violations, all with KLU; `make patterns`
+is in section 3.
 
-Active power is 228.7 uW against the 225 uW (10% margin) that design review
-E6 aimed for. The mutex added about 5.5 uW: the active bench gave 223.2 uW on
-commit 52e3922, before the mutex was merged, and 228.7 uW after. In standby at
+Active power is 226.1 uW against the 225 uW (10% margin) that design review
+E6 aimed for, 1.1 uW short of that aim. The mutex added about 5.5 uW (223.2
+uW on commit 52e3922, before the mutex, and 228.7 uW in the CI run of
+526403b); raising the end request in reads only took 2.6 uW of it back (the
+active bench gave 226.13 uW in a hand run with KLU on the change of 1368abf
+and 226.128 uW in the CI run with Sparse). Gating the clock of the 16
+write-data registers in reads with the kit's latch clock gate was tried by
+hand on top of that and gave 225.10 uW, so it was not kept. In standby at
 ff, 85 C, 1.05 V the 272 cells of the array and replica take 0.837 uA and the
 periphery 0.800 uA of the 1.637 uA (cells_ua and periphery_ua of the standby
 bench in the CI run). The cells' figure comes from a bitcell holding 1, one
 holding 0 and one replica cell, each on its own ammeter beside the macro and
 scaled by 128, 128 and 16, because the drawn column's cells share their
 supply with its precharge, write driver and sense amp. The logic supply drew
-a further 124.0 uW in the active run and 0.566 uA in standby, outside the
-rows. A read takes 2.964 pJ and a write 1.610 pJ.
+a further 122.5 uW in the active run and 0.568 uA in standby, outside the
+rows. A read takes 2.951 pJ and a write 1.571 pJ.
 
 The late-DONE benches step the CK high time from 0.9 ns in 0.1 ns steps past
 the point where DOUT takes the new word, then in 2 ps steps over the 0.1 ns
