@@ -147,20 +147,23 @@ Clock period               10 ns      50 ns
 CK high time, least rated  5 ns       25 ns
 =========================  =========  ==============
 
-The least CK high time at 0 C is given below for each process corner. The
-fast-mode figures come from the CI run. The low-power figures come from hand
-runs on commit c39f225, of which the runs at tt and ss stopped on a simulator
-step (doc/failures.rst, 4.21). The ss figure in brackets is from a run made
-before the output latch change.
+The least CK high time at 0 C is given below for each process corner, from
+the second CI run (commit e8963ee), except where a run stopped at power-up
+(doc/failures.rst, 4.23): the fast-mode sf figure in brackets is from the
+CI run of 526403b. The low-power figures are in brackets because the second
+CI run had not printed them when this table was written: tt and ss come
+from hand runs with KLU on the same design (commit 1368abf), and ff, sf and
+fs from hand runs on commit c39f225, before the end request was held by its
+grant.
 
 =======  ================  =============  =================  =============
 Process  Fast, 1.08 V      Margin, 5 ns   Low power, 0.95 V  Margin, 25 ns
 =======  ================  =============  =================  =============
-tt       1.388 ns          3.61 ns        no figure          no figure
-ss       1.764 ns          3.24 ns        (2.950 ns)         (22.05 ns)
-ff       1.110 ns          3.89 ns        1.686 ns           23.31 ns
-sf       1.382 ns          3.62 ns        2.264 ns           22.74 ns
-fs       1.396 ns          3.60 ns        2.236 ns           22.76 ns
+tt       1.390 ns          3.61 ns        (2.222 ns)         (22.78 ns)
+ss       1.746 ns          3.25 ns        (2.972 ns)         (22.03 ns)
+ff       1.098 ns          3.90 ns        (1.686 ns)         (23.31 ns)
+sf       (1.382 ns)        (3.62 ns)      (2.264 ns)         (22.74 ns)
+fs       1.396 ns          3.60 ns        (2.236 ns)         (22.76 ns)
 =======  ================  =============  =================  =============
 
 4.2 Read access
@@ -465,7 +468,9 @@ model's access time, and every read fails when DOUT is read 0.1 ns before it.
 
 The table below lists every row of the locked sign-off limits, and the
 project's own rows, with its limit, the corners it runs at and the worst
-figure of the CI run of commit 526403b. Stretch rows are printed and gate
+figure of the second CI run (commit e8963ee), except the split rows, which
+give the CI run of commit 526403b because the second run had not printed its
+ratios when this table was written. Stretch rows are printed and gate
 nothing.
 
 =======================  ==============  ============================  ============  =================
@@ -474,42 +479,41 @@ Row                      Limit           Corners                       Worst fig
 rw_fast_tt               0 bits          tt                            0 bits        met
 rw_lp_tt                 0 bits          tt, vdd_lp                    0 bits        met
 rw_fast                  0 bits          all five                      0 bits        met
-rw_lp                    0 bits          all five, vdd_lp              no figure     failed at fs
-access_ss                4 ns or less    ss, 1.08 V, 0 C and 85 C      3.144 ns      met
+rw_lp                    0 bits          all five, vdd_lp              0 bits        met
+access_ss                4 ns or less    ss, 1.08 V, 0 C and 85 C      3.143 ns      met
 split_fast               1.5 x or more   all five, 1.08 V, 2 samples   23.55 x       met
 split_lp                 1.5 x or more   all five, 0.95 V, 2 samples   33.10 x       met
 read_snm                 50 mV or more   all five, 0.95 V, 32 samples  147.2 mV      met
 hold_snm                 50 mV or more   all five, 0.95 V, 32 samples  341.3 mV      met
 write_margin             120 mV or more  all five, 0.95 V, 32 samples  195.3 mV      met
 standby_leakage          3 uA or less    ff, 85 C, 1.05 V              1.637 uA      met
-active_power             250 uW or less  tt, 1.2 V, 27 C               228.7 uW      met
-model_access             15% or less     all five                      0.94%         met
+active_power             250 uW or less  tt, 1.2 V, 27 C               226.1 uW      met
+model_access             15% or less     all five                      0.92%         met
 sequencer_bench          0 checks        none, logic                   0             met
 sequencer_reset          0 bits          none, logic                   0             met
 march_fast               0 reads         none, model                   0             met
 march_lp                 0 reads         none, model                   0             met
 flow_routing             0 violations    flow's own                    0             met
-flow_setup_slow          0 ns or more    flow's slow, 5% derate        2.149 ns      met
-flow_hold_slow           0 ns or more    flow's slow, 5% derate        0.359 ns      met
-flow_setup_fast          0 ns or more    flow's fast, 5% derate        2.538 ns      met
-flow_hold_fast           0 ns or more    flow's fast, 5% derate        0.111 ns      met
+flow_setup_slow          0 ns or more    flow's slow, 5% derate        2.124 ns      met
+flow_hold_slow           0 ns or more    flow's slow, 5% derate        0.348 ns      met
+flow_setup_fast          0 ns or more    flow's fast, 5% derate        2.527 ns      met
+flow_hold_fast           0 ns or more    flow's fast, 5% derate        0.106 ns      met
 standby_leakage_stretch  1 uA or less    ff, 85 C, 1.05 V              1.637 uA      stretch, missed
-rw_200mhz_stretch        0 bits          ss, 1.08 V                    16 bits       stretch, missed
+rw_200mhz_stretch        0 bits          ss, 1.08 V                    0 bits        stretch, met
 powerup_outputs          0 nets          all five, both modes          0 nets        met (project row)
-late_done_fast_reads     0 reads         all five, 1.08 V, 0 C         0 reads       met (project row)
-late_done_fast_le        0 pulses        all five, 1.08 V, 0 C         0 pulses      met (project row)
-late_done_lp_reads       0 reads         all five, 0.95 V, 0 C         not run       refused (project row)
-late_done_lp_le          0 pulses        all five, 0.95 V, 0 C         not run       refused (project row)
+late_done_fast_reads     0 reads         all five, 1.08 V, 0 C         sf stopped    not met (project row)
+late_done_fast_le        0 pulses        all five, 1.08 V, 0 C         sf stopped    not met (project row)
+late_done_lp_reads       0 reads         all five, 0.95 V, 0 C         tt stopped    not met (project row)
+late_done_lp_le          0 pulses        all five, 0.95 V, 0 C         tt stopped    not met (project row)
 =======================  ==============  ============================  ============  =================
 
-The CI run ended in SIGNOFF FAIL for the macro's configuration and SIGNOFF
-PASS for the column slice's configuration (DRC, LVS, extraction and slice_rw
-at every corner). macro_lp at fs stopped at power-up on a simulator step
-(doc/failures.rst, 4.20), and the low-power late-DONE rows were refused
-because they gave no reason for holding vdd_lp. Both are mended in the
-present design and have run by hand only (README, section 2). The project's
-open items, listed in signoff/pending, are the run times of the benches and
-the two missed stretch rows. The three planted faults
+In the second CI run the column slice's configuration ended in SIGNOFF PASS
+(DRC, LVS, extraction and slice_rw at every corner). The macro's run had not
+ended when this was written: late_done_fast at sf and late_done_lp at tt
+stopped at power-up on a simulator step (doc/failures.rst, 4.23), and those
+four project rows are listed as not met in signoff/pending with the run
+times of the benches, the CI's wall time and the missed standby stretch
+row. In the CI run of commit 526403b the three planted faults
 of the macro's configuration (a bitcell with its pass-gate and pull-up widths
 exchanged, precharge released ahead of the sense enables, and a word-line
 driver with a tenfold channel length) and the layout fault of the slice's
