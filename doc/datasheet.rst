@@ -150,19 +150,18 @@ CK high time, least rated  5 ns       25 ns
 The least CK high time at 0 C is given below for each process corner, from
 the second CI run (commit e8963ee), except where a run stopped at power-up
 (doc/failures.rst, 4.23): the fast-mode sf figure in brackets is from the
-CI run of 526403b. The low-power figures are in brackets because the second
-CI run had not printed them when this table was written: tt and ss come
-from hand runs with KLU on the same design (commit 1368abf), and ff, sf and
-fs from hand runs on commit c39f225, before the end request was held by its
-grant.
+CI run of 526403b, the low-power tt figure from a hand run with KLU on the
+same design (commit 1368abf), and the low-power fs figure, whose run was
+still going when this table was written, from a hand run on commit c39f225,
+before the end request was held by its grant.
 
 =======  ================  =============  =================  =============
 Process  Fast, 1.08 V      Margin, 5 ns   Low power, 0.95 V  Margin, 25 ns
 =======  ================  =============  =================  =============
 tt       1.390 ns          3.61 ns        (2.222 ns)         (22.78 ns)
-ss       1.746 ns          3.25 ns        (2.972 ns)         (22.03 ns)
-ff       1.098 ns          3.90 ns        (1.686 ns)         (23.31 ns)
-sf       (1.382 ns)        (3.62 ns)      (2.264 ns)         (22.74 ns)
+ss       1.746 ns          3.25 ns        2.972 ns           22.03 ns
+ff       1.098 ns          3.90 ns        1.678 ns           23.32 ns
+sf       (1.382 ns)        (3.62 ns)      2.252 ns           22.75 ns
 fs       1.396 ns          3.60 ns        (2.236 ns)         (22.76 ns)
 =======  ================  =============  =================  =============
 

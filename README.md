@@ -99,8 +99,8 @@ in section 4.
 | powerup_outputs (project row) | 0 nets | 0 nets | every corner | | met |
 | late_done_fast_reads (project row) | 0 reads | 0 reads at tt, ss, ff and fs | sf stopped at power-up | | not met, in signoff/pending |
 | late_done_fast_le (project row) | 0 pulses | 0 pulses at tt, ss, ff and fs | sf stopped at power-up | | not met, in signoff/pending |
-| late_done_lp_reads (project row) | 0 reads | 0 reads at ss, ff, sf and fs | tt stopped at power-up | | not met, in signoff/pending |
-| late_done_lp_le (project row) | 0 pulses | 0 pulses at ss, ff, sf and fs | tt stopped at power-up | | not met, in signoff/pending |
+| late_done_lp_reads (project row) | 0 reads | 0 reads at ss, ff and sf (fs still running) | tt stopped at power-up | | not met, in signoff/pending |
+| late_done_lp_le (project row) | 0 pulses | 0 pulses at ss, ff and sf (fs still running) | tt stopped at power-up | | not met, in signoff/pending |
 | standby_leakage_stretch | 1 uA or less | 1.637 uA | ff, 85 C, 1.05 V | -0.64 uA | stretch, missed |
 | rw_200mhz_stretch | 0 bits | 0 bits | ss, 1.08 V | | stretch, met (16 bits in the CI run of 526403b, before the end request was held by its grant; that miss was not diagnosed) |
 
@@ -144,10 +144,10 @@ they are upper bounds.
 | Corner | Fast mode, 1.08 V, 0 C | Margin at 100 MHz | Low-power mode, 0.95 V, 0 C | Margin at 20 MHz |
 |---|---|---|---|---|
 | tt | 1.390 ns | 3.61 ns | stopped at power-up (2.222 ns, KLU hand run) | (22.78 ns) |
-| ss | 1.746 ns | 3.25 ns | LDLSS | |
-| ff | 1.098 ns | 3.90 ns | LDLFF | |
-| sf | stopped at power-up (1.382 ns, CI run of 526403b) | (3.62 ns) | LDLSF | |
-| fs | 1.396 ns | 3.60 ns | LDLFS | |
+| ss | 1.746 ns | 3.25 ns | 2.972 ns | 22.03 ns |
+| ff | 1.098 ns | 3.90 ns | 1.678 ns | 23.32 ns |
+| sf | stopped at power-up (1.382 ns, CI run of 526403b) | (3.62 ns) | 2.252 ns | 22.75 ns |
+| fs | 1.396 ns | 3.60 ns | still running when this was written (2.236 ns in a hand run on c39f225) | (22.76 ns) |
 
 The sense rows give the least bitline split at sense enable of 16 columns over
 the largest offset of 128 amps of the same draw. The offsets are swept 30 mV
@@ -372,7 +372,7 @@ doc/failures.rst, section 7.
 | model_check | every corner | 6.6 to 7.6 min, two ngspice runs at once |
 | powerup | every corner | 2.1 to 3.4 min |
 | late_done_fast | tt, ss, ff, fs (sf stopped at 1.9 min) | 27.6 to 32.9 min |
-| late_done_lp | every corner | LDL |
+| late_done_lp | ss, ff, sf (tt stopped at 2.1 min; fs still running) | 36.2 to 38.4 min |
 | cell_snm, cell_write | every corner, one sample | about 1 s |
 | sequencer_tb, march | no corner | about 1 s each |
 | flow | no corner | about 1 min |
