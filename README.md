@@ -79,10 +79,10 @@ in section 4.
 | rw_lp_tt | 0 bits | 0 bits | tt, 1.0 V | | met |
 | rw_lp | 0 bits | 0 bits | every corner | | met |
 | access_ss | 4 ns or less | 3.143 ns (3.129 ns at 85 C) | ss, 1.08 V, 0 C | 0.857 ns | met, extracted column |
-| split_fast | 1.5x or more | 23.55x | ff, 1.08 V, sample 2 | 22.05x | met, extracted column |
-| split_lp | 1.5x or more | 33.10x | ss, 0.95 V, sample 1 | 31.60x | met, extracted column |
-| read_snm | 50 mV or more | 147.2 mV, worst of 32 | fs | 97.2 mV | met |
-| hold_snm | 50 mV or more | 341.3 mV, worst of 32 | ff | 291.3 mV | met |
+| split_fast | 1.5x or more | 23.55x | ff, 1.08 V, sample 2 | 22.05x | met, extracted column (CI run of 526403b; the ratios of the CI run of e8963ee were not yet printed) |
+| split_lp | 1.5x or more | 33.10x | ss, 0.95 V, sample 1 | 31.60x | met, extracted column (CI run of 526403b, as split_fast) |
+| read_snm | 50 mV or more | 147.2 mV, worst of 32 | fs | 97.2 mV | met (CI run of 526403b; the cell is unchanged) |
+| hold_snm | 50 mV or more | 341.3 mV, worst of 32 | ff | 291.3 mV | met (CI run of 526403b; the cell is unchanged) |
 | write_margin | 120 mV or more | 195.3 mV, worst of 32 | sf | 75.3 mV | met |
 | standby_leakage | 3 uA or less | 1.637 uA | ff, 85 C, 1.05 V | 1.36 uA | met |
 | active_power | 250 uW or less | 226.1 uW | tt, 1.2 V, 27 C | 23.9 uW (9.5%) | met, extracted column |
