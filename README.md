@@ -99,8 +99,8 @@ in section 4.
 | powerup_outputs (project row) | 0 nets | 0 nets | every corner | | met |
 | late_done_fast_reads (project row) | 0 reads | 0 reads at tt, ss, ff and fs | sf stopped at power-up | | not met, in signoff/pending |
 | late_done_fast_le (project row) | 0 pulses | 0 pulses at tt, ss, ff and fs | sf stopped at power-up | | not met, in signoff/pending |
-| late_done_lp_reads (project row) | 0 reads | 0 reads at ss, ff and sf (fs still running) | tt stopped at power-up | | not met, in signoff/pending |
-| late_done_lp_le (project row) | 0 pulses | 0 pulses at ss, ff and sf (fs still running) | tt stopped at power-up | | not met, in signoff/pending |
+| late_done_lp_reads (project row) | 0 reads | 0 reads at ss, ff, sf and fs | tt stopped at power-up | | not met, in signoff/pending |
+| late_done_lp_le (project row) | 0 pulses | 0 pulses at ss, ff, sf and fs | tt stopped at power-up | | not met, in signoff/pending |
 | standby_leakage_stretch | 1 uA or less | 1.637 uA | ff, 85 C, 1.05 V | -0.64 uA | stretch, missed |
 | rw_200mhz_stretch | 0 bits | 0 bits | ss, 1.08 V | | stretch, met (16 bits in the CI run of 526403b, before the end request was held by its grant; that miss was not diagnosed) |
 
@@ -147,7 +147,7 @@ they are upper bounds.
 | ss | 1.746 ns | 3.25 ns | 2.972 ns | 22.03 ns |
 | ff | 1.098 ns | 3.90 ns | 1.678 ns | 23.32 ns |
 | sf | stopped at power-up (1.382 ns, CI run of 526403b) | (3.62 ns) | 2.252 ns | 22.75 ns |
-| fs | 1.396 ns | 3.60 ns | still running when this was written (2.236 ns in a hand run on c39f225) | (22.76 ns) |
+| fs | 1.396 ns | 3.60 ns | 2.216 ns | 22.78 ns |
 
 The sense rows give the least bitline split at sense enable of 16 columns over
 the largest offset of 128 amps of the same draw. The offsets are swept 30 mV
@@ -379,9 +379,9 @@ doc/failures.rst, section 7.
 | whole column_slice configuration | five corners | under 1 minute |
 
 CI (.ci/run) on a clean clone of commit e8963ee, with an empty HOME, started
-at 12:30 UTC. column_slice ended in SIGNOFF PASS. When this section was
-written, 115 minutes in, the macro's spec check was still running its last
-low-power late-DONE runs and its faults check had not begun; every run that
+at 12:30 UTC. column_slice ended in SIGNOFF PASS. Its spec check took
+7,893 s (131.5 minutes) and passed 23 of 27 items, and its faults check was
+still running when this section was written; every run that
 had finished met its row except late_done_fast at sf and late_done_lp at tt,
 which stopped at power-up (signoff/pending, doc/failures.rst 4.23). The run
 therefore takes more than the 120 minutes that CI is allowed, by the
