@@ -172,10 +172,11 @@ HEADER = """\
 # judge levels at strobes or average a current run at reltol=1e-3; decks that
 # time edges or measure a split run at the configuration's own tolerances.
 # rshunt (1 pA/V a node) lets the power-up ramp through its undefined states.
-# The level decks factor the matrix with Sparse, which pivots afresh where
-# KLU reuses its pivot order: at reltol=1e-3 KLU stopped them with "timestep
-# too small" on DONE edges and at power-up, and Sparse ran the same decks
-# through, at up to about a third more time (doc/failures.rst, 4.22).
+# The level decks factor the matrix with Sparse: at reltol=1e-3 KLU stopped
+# them with "timestep too small" on DONE edges and at power-up, and Sparse
+# ran those decks through, at up to about a third more time (doc/failures.rst,
+# 4.22). Why KLU stopped is not shown, and Sparse still stops two late-DONE
+# decks at power-up, where the cycle flag powers up half set (4.23).
 LEVEL_OPTIONS = ".option sparse reltol=1e-3 rshunt=1e12"
 
 SIMULATOR = {

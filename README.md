@@ -261,7 +261,10 @@ factored with KLU, as the comparisons below did. With KLU at reltol=1e-3 they
 kept stopping with "timestep too small" on the cycle flag's inverter, at
 power-up and on DONE edges (the CI run of 6d97930 and `make patterns` on
 1368abf, doc/failures.rst, 4.21 and 4.22), and the same decks ran through
-with Sparse, at up to about a third more time. The solver changes neither the equations
+with Sparse, at up to about a third more time. Sparse did not end the
+stops: in the CI run of e8963ee it stopped late_done_fast at sf and
+late_done_lp at tt during the power-up ramp, where the cycle flag powers up
+half set (doc/failures.rst, 4.23). The solver changes neither the equations
 nor the tolerances, only how each linear system is solved, so no new
 reference run was made for it; the runs that compare the two solvers on the
 same deck are listed after the table.
