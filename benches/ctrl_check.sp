@@ -74,9 +74,10 @@ Rd15  dtrue_src  D15  {rsrc}
 * ----------------------------------------------------------------------------
 
 Xctrl CK CSN WEN SPD A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
-+     D13 D14 D15 DONE LE_GRANT END_GRANT RA0 RA1 RA2 RA3 RAB0 RAB1 RAB2 RAB3
++     D13 D14 D15 DONE LE_GRANT END_GRANT POWER_HOLD RA0 RA1 RA2 RA3 RAB0 RAB1 RAB2 RAB3
 +     RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
 +     RSPD RREAD PCHB WLEN WREN SENSE LE LE_REQUEST END_REQUEST vdd 0 ctrl
+Xhold POWER_HOLD vdd 0 power_up_hold
 Xmutex LE_REQUEST END_REQUEST LE_GRANT END_GRANT vdd 0 mutex
 
 * ----------------------------------------------------------------------------

@@ -11,6 +11,7 @@ set kept_patterns {
   {^act_delay$}
   {^le_request$}
   {^fin_gate$}
+  {^flag_clear$}
   {^fin_inverter$}
   {^wlen_buffer$}
   {^wren_buffer$}

@@ -12,6 +12,7 @@ module ctrl (
   input  logic        DONE,
   input  logic        LE_GRANT,
   input  logic        END_GRANT,
+  input  logic        POWER_HOLD,
   output logic [3:0]  RA,
   output logic [3:0]  RAB,
   output logic [15:0] RD,
@@ -66,10 +67,18 @@ module ctrl (
 
   // Cycle flag, cleared asynchronously by fin in the low phase. It is a
   // flop of the address registers' family, so once act is high they have
-  // settled, and WLEN needs no delay after the clock.
-  always_ff @(posedge CK or negedge reset_n) begin
-    if (!reset_n) act <= 1'b0;
-    else          act <= ~CSN;
+  // settled, and WLEN needs no delay after the clock. POWER_HOLD, high
+  // from the core's power-up hold while the supply comes up, clears it as
+  // well, so that a flag whose latch powers up at mid-supply is cleared from
+  // the start and not by its own reset loop, which would drive it through
+  // mid-supply from a reset gate that is itself half on.
+  logic flag_reset_n;
+
+  (* keep *) sg13g2_nor2b_1 flag_clear (.A(POWER_HOLD), .B_N(reset_n), .Y(flag_reset_n));
+
+  always_ff @(posedge CK or negedge flag_reset_n) begin
+    if (!flag_reset_n) act <= 1'b0;
+    else               act <= ~CSN;
   end
 
   // --------------------------------------------------------------------------

@@ -151,7 +151,8 @@ def row_deck(mode, header, netlist, kit_cells):
     lines.append("")
 
     # sequencer and core control lines
-    lines += ["Xctrl ck csn wen spd a0 a1 a2 a3 " + " ".join(["dpin"] * 16) + " done le_grant end_grant",
+    lines += ["Xhold power_hold vdd 0 power_up_hold",
+              "Xctrl ck csn wen spd a0 a1 a2 a3 " + " ".join(["dpin"] * 16) + " done le_grant end_grant power_hold",
               "+ ra0 ra1 ra2 ra3 rab0 rab1 rab2 rab3 " + " ".join(f"rd{bit}" for bit in range(16)),
               "+ rspd rread pchb_l wlen_l wren_l sense_l le_l le_request end_request vdd 0 ctrl",
               "Xmtx le_request end_request le_grant end_grant vdd 0 mutex",

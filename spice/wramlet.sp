@@ -12,8 +12,11 @@
 + VDD VDDL VSS
 
 * ---------------------------------------------------------------- control
+* The power-up hold clears the sequencer's cycle flag while the supply comes
+* up (power_up_hold.sp). It runs from the logic's supply, as ctrl does.
+Xhold power_hold VDDL VSS power_up_hold
 Xctrl CK CSN WEN SPD A0 A1 A2 A3
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DONE le_grant end_grant
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DONE le_grant end_grant power_hold
 + RA0 RA1 RA2 RA3 RAB0 RAB1 RAB2 RAB3
 + RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
 + RSPD RREAD pchb_l wlen_l wren_l sense_l le_l le_request end_request VDDL VSS ctrl

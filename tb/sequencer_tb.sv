@@ -38,6 +38,9 @@ module sequencer_tb;
   logic        RSPD, RREAD, PCHB, WLEN, WREN, SENSE, LE;
   logic        LE_REQUEST, END_REQUEST;
   logic        LE_GRANT = 1'b0, END_GRANT = 1'b0;
+  // The power-up hold stays low, as after a supply ramp slower than its RC,
+  // so the reset test clears the flag by its own loop alone.
+  logic        POWER_HOLD = 1'b0;
 
   ctrl dut (.*);
 
