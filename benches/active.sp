@@ -85,8 +85,8 @@ Rd14 d14_pin d14 100
 Vd15 d15_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {vdd} 29n {vdd} 29.08n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0 56.5n 0 56.58n {vdd} 66.5n {vdd} 66.58n 0 76.5n 0 76.58n {vdd} 79n {vdd} 79.08n 0 86.5n 0 86.58n {vdd} 89n {vdd} 89.08n 0 96.5n 0 96.58n {vdd} 106.5n {vdd} 106.58n 0 116.5n 0 116.58n {vdd} 119n {vdd} 119.08n 0 126.5n 0 126.58n {vdd} 129n {vdd} 129.08n 0 136.5n 0 136.58n {vdd} 139n {vdd} 139.08n 0)
 Rd15 d15_pin d15 100
 
-* reltol=1e-3 with the default abstol, vntol and trtol, Sparse
-.option sparse reltol=1e-3 rshunt=1e12
+* reltol=1e-3 with the default abstol, vntol and trtol, KLU
+.option klu reltol=1e-3 rshunt=1e12 itl4=50
 .tran 20p 135n 0 2n uic
 
 .control

@@ -4,10 +4,17 @@ sense_lp whole macro
 * ============================================================================
 * Written by scripts/macro_deck.py; edit the script, not this deck.
 
-* ---------------------------------------------------------------- macro
+* ---------------------------------------------------------------- circuits
+* so_part 0 is the macro, 1 the offset sweep; so_common is the
+* sweep's common mode, taken from the macro's run.
+.param so_part = 0
+.param so_common = 0
 .param sense_supply = {vdd_lp}
-.param sense_start = 108n
+.param sense_start = 2n
 .include ../spice/wramlet.sp
+
+.if (so_part == 0)
+* ---------------------------------------------------------------- macro
 Xdut ck csn wen oen spd a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
@@ -87,10 +94,6 @@ Rd14 d14_pin d14 100
 Vd15 d15_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 79n {vdd_lp} 79.08n 0 116.5n 0 116.58n {vdd_lp} 129n {vdd_lp} 129.08n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0)
 Rd15 d15_pin d15 100
 
-* the configuration's tolerances
-.option klu rshunt=1e12
-.tran 20p 204n 0 0.5n uic
-
 * ---------------------------------------------------------------- common mode at sense enable
 Bso_track so_track 0 V=(max(v(xdut.xcore.bl0), v(xdut.xcore.blb0)) + max(v(xdut.xcore.bl1), v(xdut.xcore.blb1)) + max(v(xdut.xcore.bl2), v(xdut.xcore.blb2)) + max(v(xdut.xcore.bl3), v(xdut.xcore.blb3)) + max(v(xdut.xcore.bl4), v(xdut.xcore.blb4)) + max(v(xdut.xcore.bl5), v(xdut.xcore.blb5)) + max(v(xdut.xcore.bl6), v(xdut.xcore.blb6)) + max(v(xdut.xcore.bl7), v(xdut.xcore.blb7)) + max(v(xdut.xcore.bl8), v(xdut.xcore.blb8)) + max(v(xdut.xcore.bl9), v(xdut.xcore.blb9)) + max(v(xdut.xcore.bl10), v(xdut.xcore.blb10)) + max(v(xdut.xcore.bl11), v(xdut.xcore.blb11)) + max(v(xdut.xcore.bl12), v(xdut.xcore.blb12)) + max(v(xdut.xcore.bl13), v(xdut.xcore.blb13)) + max(v(xdut.xcore.bl14), v(xdut.xcore.blb14)) + max(v(xdut.xcore.bl15), v(xdut.xcore.blb15)))/16 - 0.03
 Bso_sae so_sae 0 V=v(xdut.xcore.xcol0.xsa_sae)
@@ -121,8 +124,17 @@ Cso_common so_common 0 1p
 .save v(xdut.xcore.bl14) v(xdut.xcore.blb14) v(xdut.xcore.xcol14.xsa_sae)
 .save v(xdut.xcore.bl15) v(xdut.xcore.blb15) v(xdut.xcore.xcol15.xsa_sae)
 .save v(so_common)
+.else
+* ---------------------------------------------------------------- offset sweep
+Vso_common so_common 0 {so_common}
+.include sense_offsets.inc
+.endif
+
+* the configuration's tolerances
+.option klu rshunt=1e12
+.tran 20p 204n 0 0.5n uic
+
 .control
-set so_start = 1.08e-07
 run
 meas tran supply find v(vdd) at=4n
 let half = supply/2
@@ -216,7 +228,12 @@ let wl_sae = (sae0 - t_wl)*1e9
 let split_mv = least*1e3
 echo "wl_sae_ns = $&wl_sae"
 echo "split_mv = $&split_mv"
+alterparam so_part = 1
+alterparam so_common = $&common
+reset
+set so_start = 2e-09
+tran 20p 32n 0 0.5n uic
 .endc
 
-.include sense_offsets.inc
+.include sense_decisions.inc
 .end

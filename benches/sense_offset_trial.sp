@@ -10,4 +10,5 @@ tran 0.5n 30n
 .endc
 
 .include sense_offsets.inc
+.include sense_decisions.inc
 .end

@@ -99,8 +99,8 @@ Rd14 d14_pin d14 100
 Vd15 d15_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0 116.58n {vdd_lp} 166.5n {vdd_lp} 166.58n 0 216.5n 0 216.58n {vdd_lp} 266.5n {vdd_lp} 266.58n 0 316.5n 0 316.58n {vdd_lp} 366.5n {vdd_lp} 366.58n 0 416.5n 0 416.58n {vdd_lp} 466.5n {vdd_lp} 466.58n 0 516.5n 0 516.58n {vdd_lp} 566.5n {vdd_lp} 566.58n 0 616.5n 0 616.58n {vdd_lp} 666.5n {vdd_lp} 666.58n 0 716.5n 0 716.58n {vdd_lp} 766.5n {vdd_lp} 766.58n 0 816.5n 0 816.58n {vdd_lp} 829n {vdd_lp} 829.08n 0 866.5n 0 866.58n {vdd_lp} 879n {vdd_lp} 879.08n 0)
 Rd15 d15_pin d15 100
 
-* reltol=1e-3 with the default abstol, vntol and trtol, Sparse
-.option sparse reltol=1e-3 rshunt=1e12
+* reltol=1e-3 with the default abstol, vntol and trtol, KLU
+.option klu reltol=1e-3 rshunt=1e12 itl4=50
 .tran 20p 1455n 0 2n uic
 
 .control

@@ -172,15 +172,16 @@ HEADER = """\
 # judge levels at strobes or average a current run at reltol=1e-3; decks that
 # time edges or measure a split run at the configuration's own tolerances.
 # rshunt (1 pA/V a node) lets the power-up ramp through its undefined states.
-# The level decks factor the matrix with Sparse: at reltol=1e-3 KLU stopped
-# them with "timestep too small" on DONE edges and at power-up, and Sparse
-# ran those decks through, at up to about a third more time (doc/failures.rst,
-# 4.22). Why KLU stopped is not shown, and Sparse still stops two late-DONE
-# decks at power-up, where the cycle flag powers up half set (4.23).
-LEVEL_OPTIONS = ".option sparse reltol=1e-3 rshunt=1e12"
+# The level decks factor the matrix with KLU and allow 50 Newton iterations a
+# time point (itl4, 10 by default). With 10, a point on a DONE edge that
+# needed more was cut by 8 at first order, again and again, to "timestep too
+# small" (doc/failures.rst, 4.24); Sparse in place of KLU stopped at the same
+# points or others, at about a third more time (4.22, 4.23). The iteration
+# limit changes no convergence test, so a point is accepted as before.
+LEVEL_OPTIONS = ".option klu reltol=1e-3 rshunt=1e12 itl4=50"
 
 SIMULATOR = {
-    "levels": ["* reltol=1e-3 with the default abstol, vntol and trtol, Sparse",
+    "levels": ["* reltol=1e-3 with the default abstol, vntol and trtol, KLU",
                LEVEL_OPTIONS,
                ".tran 20p {stop} 0 2n uic"],
     "edges": ["* the configuration's tolerances",
@@ -482,11 +483,21 @@ def split_measures(word, read, tag, splits_file=None):
     return lines
 
 
+# The offset sweep runs as a second circuit of the same deck, after the
+# macro's: alterparam so_part = 1 and reset reload the deck with the 128 amps
+# in place of the macro, so that neither is simulated through the other's
+# time steps. SWEEP_START leaves the amps' inputs 2 ns to settle from uic.
+SWEEP_START = 2e-9
+SWEEP_STOP = SWEEP_START + 30e-9
+
+
 def sense_deck(name, title, period, spd, supply):
-    """A row read to sense enable on 16 columns, beside the offset sweep of 128 amps.
+    """A row read to sense enable on 16 columns, then the offset sweep of 128 amps.
 
     The fast-mode deck reads the row once more in low-power mode at the same
     supply, so that the two modes' WL to SAE times can be set side by side.
+    The first circuit is the macro; its bitlines give the sweep's common mode,
+    which the second circuit, the 128 amps, takes as a source.
     """
     word = 5
     accesses = [("idle", 0, 0), ("write", word, checkerboard(word)), ("read", word, 0)]
@@ -495,12 +506,19 @@ def sense_deck(name, title, period, spd, supply):
         accesses.append(("read", word, 0))
         spd_from = {3: 0}
     accesses.append(("idle", 0, 0))
-    # the offset sweep starts once the first read has passed sense enable
-    sweep_start = FIRST_EDGE + 2 * period + 4e-9
-    stop = max(FIRST_EDGE + len(accesses) * period, sweep_start + 30e-9)
+    # the common mode is held once the first read has passed sense enable
+    held = FIRST_EDGE + 2 * period + 4e-9
+    stop = FIRST_EDGE + len(accesses) * period
     lines, rises = netlist(name, title, accesses, period, spd, supply, stop, accuracy="edges", spd_from=spd_from)
+    options = lines[-len(SIMULATOR["edges"]) - 1:]
+    del lines[-len(SIMULATOR["edges"]) - 1:]
     at = lines.index(".include ../spice/wramlet.sp")
-    lines[at:at] = [f".param sense_supply = {{{supply}}}", f".param sense_start = {ns(sweep_start)}"]
+    lines[at - 1:at + 1] = ["* ---------------------------------------------------------------- circuits",
+                        "* so_part 0 is the macro, 1 the offset sweep; so_common is the",
+                        "* sweep's common mode, taken from the macro's run.",
+                        ".param so_part = 0", ".param so_common = 0",
+                        f".param sense_supply = {{{supply}}}", f".param sense_start = {ns(SWEEP_START)}",
+                        ".include ../spice/wramlet.sp", "", ".if (so_part == 0)", lines[at - 1]]
     # A split just at an amp's offset arrives with one bitline where the
     # undischarged bitlines are at sense enable and the other a little below.
     # That level is the mean of the 16 higher bitlines, tracked until column
@@ -522,9 +540,12 @@ def sense_deck(name, title, period, spd, supply):
              for column in range(BITS)]
     # .save cards, since a save command would drop the sweep's own .save list
     lines += [".save v(vdd)", f".save v(xdut.xcore.wl{word})", *(f".save {probes}" for probes in saved),
-              ".save v(so_common)", ".control", f"set so_start = {sweep_start:.7g}", "run",
+              ".save v(so_common)",
+              ".else", "* ---------------------------------------------------------------- offset sweep",
+              "Vso_common so_common 0 {so_common}", ".include sense_offsets.inc", ".endif", "", *options]
+    lines += [".control", "run",
               f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}", "let half = supply/2",
-              f"meas tran common find v(so_common) at={ns(sweep_start)}", "let common_mv = common*1e3",
+              f"meas tran common find v(so_common) at={ns(held)}", "let common_mv = common*1e3",
               'echo "common_mv = $&common_mv"',
               "echo \"* bitline splits at sense enable, volts\" > splits.txt"]
     lines += split_measures(word, rises[2], "", "splits.txt")
@@ -532,7 +553,10 @@ def sense_deck(name, title, period, spd, supply):
     if spd:
         lines += split_measures(word, rises[3], "_lp")
         lines += ['echo "lp_wl_sae_ns = $&wl_sae_lp"', 'echo "lp_split_mv = $&split_mv_lp"']
-    lines += [".endc", "", ".include sense_offsets.inc", ".end"]
+    lines += ["alterparam so_part = 1", "alterparam so_common = $&common", "reset",
+              f"set so_start = {SWEEP_START:.7g}",
+              f"tran 20p {ns(SWEEP_STOP)} 0 0.5n uic",
+              ".endc", "", ".include sense_decisions.inc", ".end"]
     return "\n".join(lines) + "\n"
 
 

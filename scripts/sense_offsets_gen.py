@@ -2,7 +2,8 @@
 # ============================================================================
 # sense_offsets_gen.py  writes the 128-amp offset sweep fragment
 # ============================================================================
-"""Type out benches/sense_offsets.inc, a regular netlist of 128 sense amps."""
+"""Type out benches/sense_offsets.inc, a regular netlist of 128 sense amps, and
+benches/sense_decisions.inc, the control block that samples their decisions."""
 
 import argparse
 import pathlib
@@ -66,22 +67,21 @@ def pwl(name, plus, points):
 
 
 def fragment():
+    """The sweep's stimulus and its 128 amps, a netlist with no control lines."""
     end_ns = START_NS + LEVELS * PERIOD_NS
     out = [BANNER.rstrip("\n"), ""]
-    out += ["* The including deck sets sense_supply and sense_start, drives node",
-            "* so_common from its own bitlines at sense enable, sets the",
-            "* control variable so_start to sense_start in seconds, runs the transient",
-            "* to at least sense_start + %.1f ns in its own .control block, and" % end_ns,
-            "* includes this file after that block, because the sampling below must",
-            "* follow the transient.",
+    out += ["* The including deck sets sense_supply and sense_start and drives node",
+            "* so_common at the common mode that its own bitlines gave at sense",
+            "* enable. It runs the transient to at least sense_start + %.1f ns," % end_ns,
+            "* sets the control variable so_start to sense_start in seconds, and then",
+            "* includes sense_decisions.inc, whose sampling must follow the transient.",
             "* Written by scripts/sense_offsets_gen.py.",
             ""]
     out += ["* ---------------------------------------------------------------- stimulus",
             "* %d levels from %d mV to %d mV, one sense cycle each" % (LEVELS, LEVELS_MV[0], LEVELS_MV[-1]),
             "* SENSE is held high and DONE strobes, so SAE follows DONE alone.",
             "* Each level starts as the previous DONE falls, to save time steps.",
-            "* Both inputs sit either side of so_common, which the including deck",
-            "* takes from the macro's bitlines at its own sense enable.",
+            "* Both inputs sit either side of so_common.",
             "VSO_VDD so_vdd 0 {sense_supply}"]
     out += pwl("VSO_HALF", "so_half", staircase())
     out += ["BSO_BL so_bl_source 0 V=v(so_common)+v(so_half)",
@@ -111,17 +111,26 @@ def fragment():
     out += [".save " + " ".join(saves[:2])]
     for position in range(2, len(saves), 4):
         out.append("+ " + " ".join(saves[position:position + 4]))
-    out += [""]
-    out += ["* ---------------------------------------------------------------- decisions",
-            "* Q less QB of every amp at each level's strobe, one row a level",
-            ".control",
-            "set so_run = $curplot",
-            "let so_strobe = vector(%d) * %gn + %gn + $so_start" % (LEVELS, PERIOD_NS, START_NS + STROBE_NS),
-            "setplot new",
-            "let time = {$so_run}.so_strobe",
-            "setscale time",
-            "let so_diff = interpolate({$so_run}.v(so_diff))",
-            "let so_supply = interpolate({$so_run}.v(so_vdd))"]
+    return out
+
+
+def decisions():
+    """Control block: Q less QB of every amp at each level's strobe, into sense_decisions.txt."""
+    out = [BANNER.replace("sense_offsets.inc  offset sweep of 128 sense amps",
+                          "sense_decisions.inc  decisions of the 128-amp offset sweep").rstrip("\n"), "",
+           "* Included after the transient of sense_offsets.inc has run, with the",
+           "* control variable so_start set to the sweep's sense_start in seconds.",
+           "* Written by scripts/sense_offsets_gen.py.", "",
+           "* ---------------------------------------------------------------- decisions",
+           "* Q less QB of every amp at each level's strobe, one row a level",
+           ".control",
+           "set so_run = $curplot",
+           "let so_strobe = vector(%d) * %gn + %gn + $so_start" % (LEVELS, PERIOD_NS, START_NS + STROBE_NS),
+           "setplot new",
+           "let time = {$so_run}.so_strobe",
+           "setscale time",
+           "let so_diff = interpolate({$so_run}.v(so_diff))",
+           "let so_supply = interpolate({$so_run}.v(so_vdd))"]
     names = ["so_diff", "so_supply"]
     for amp in range(AMPS):
         out.append("let so_d_%03d = interpolate({$so_run}.v(so_q_%03d)) - interpolate({$so_run}.v(so_qb_%03d))"
@@ -138,8 +147,10 @@ def fragment():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", nargs="?", default="benches/sense_offsets.inc")
+    parser.add_argument("decisions", nargs="?", default="benches/sense_decisions.inc")
     arguments = parser.parse_args()
     pathlib.Path(arguments.output).write_text("\n".join(fragment()) + "\n")
+    pathlib.Path(arguments.decisions).write_text("\n".join(decisions()) + "\n")
 
 
 if __name__ == "__main__":
