@@ -118,7 +118,10 @@ line of a write stays on until CK falls.
 
 The macro has no reset pin. After power-up, at least one CK rising edge with
 CSN high must be given before the first access, and that edge brings every
-sequencer output to a known level.
+sequencer output to a known level. An internal power-up hold clears the
+cycle flag while the supply rises within about 1 ns (0.6 ns to 1.6 ns over
+the corners); after a slower ramp the flag is cleared by its own logic, at
+the latest by the edge with CSN high, which is needed either way.
 
 4. Timing
 ---------

@@ -209,7 +209,14 @@ The table lists every finding and where it stands.
        DONE edges, where no request or grant moved (failures 4.21 and
        4.22), and now factor with Sparse. At power-up the flag also took an
        end grant after its request had been withdrawn; the end request is
-       now held by its grant until CK rises (failure 4.21, E8).
+       now held by its grant until CK rises (failure 4.21, E8). Sparse
+       stopped the late-DONE decks at power-up in turn (failure 4.23). The
+       flag's reset pin now takes NOR2B of a power-up hold and the loop's
+       reset (spice/power_up_hold.sp, failure 4.25), so at power-up the flag
+       is cleared by a gate that is fully on, not by its own half-on reset
+       gate, and the level decks factor with KLU again at 50 Newton
+       iterations a time point, which ended the stops on DONE edges
+       (failure 4.24).
      - rw_fast and rw_lp at every corner; the project's row powerup_outputs
        (supply ramps from 0 V in each mode with CK low and high, every
        corner); the second pattern of doc/patterns.rst at every corner in

@@ -430,6 +430,47 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    time. No fix has been made. The next step is a flag that powers up
    defined, so that no node of the sequencer starts at its switching point.
 
+4.24 Ten Newton iterations a time point
+   The stop of 4.22 is ngspice's iteration limit. A copy of pattern2_fast at
+   ss (commit 1368abf, KLU, reltol=1e-3), run to 200 ns, stopped again at
+   175.817 ns with the default transient limit of 10 iterations a time
+   point (itl4), and ran through with ``itl4=50`` and nothing else changed
+   (6.4 and 5.7 minutes). When a point fails to converge within the limit,
+   ngspice cuts the step by eight and drops to first order; on the DONE
+   edge each shorter step failed again, down to 2.5e-21 s. The limit
+   changes no convergence test, so every point accepted is accepted as
+   before. itl4=50 did not end the power-up stops of 4.23, which stopped at
+   the same times with KLU and with Sparse, with and without it: those come
+   from the flag (4.25).
+
+   Fix: the decks that judge levels factor with KLU again, at
+   ``itl4=50``, since Sparse stopped as KLU did (4.23) and took up to a
+   third more time (4.22).
+
+4.25 The flag powered up half set and was cleared by its own half-on reset
+   The stops of 4.23 at power-up were deterministic: copies of late_done_fast
+   at sf and late_done_lp at tt (commit e8963ee) stopped at 0.399 ns and
+   0.882 ns with either solver and with itl4=50, and ran through at
+   reltol=1e-4, so the options only moved the point. What they share is the
+   clear: the flag's latch powered up at mid-supply, and its reset came from
+   the flag's own loop (act_late gates the reset gate), so the reset gate
+   was itself half on and pulled act through the inverter's full gain over
+   0.1 ns to 0.2 ns.
+
+   Fix: a power-up hold (spice/power_up_hold.sp) in the macro, on the
+   logic's supply: a long PMOS charges a 1 um by 1 um NMOS gate capacitor,
+   and three inverters give HOLD, high from the start of a ramp until about
+   0.6 ns (ff, 1.32 V, 0 C) to 1.6 ns (ss, 0.95 V) after it. The flag's
+   reset pin takes NOR2B(HOLD, reset_n), so HOLD clears the flag through a
+   gate that is fully on, whatever the loop's state. The flag still reaches
+   0.5 V to 0.6 V during the 0.2 ns ramp, and HOLD then clears it to 0 V by
+   0.33 ns at sf, 1.08 V and by 0.55 ns at tt, 0.95 V, in the decks that
+   stopped (both ran through their power-up). After the ramp no device of
+   the hold conducts. A ramp slower than the hold's RC lets PG follow the
+   supply and HOLD stays low; the flag then powers up as the kit's flop does
+   and its own loop clears it, which the sequencer bench's reset test runs
+   with HOLD low.
+
 5. Column slice layout
 ----------------------
 

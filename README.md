@@ -18,11 +18,13 @@ of a read through a gate in the core. A mutex in the core arbitrates DONE
 against the CK fall, so the output latch enable (LE) either rises in full with
 DONE or not at all, and a read whose DONE loses to the fall leaves DOUT as it
 was. The word-line enable follows the cycle register, which is clocked with
-the address registers, so no fixed delay cell sits in the access path.
+the address registers, so no fixed delay cell sits in the access path. A
+power-up hold clears the cycle register while the supply comes up.
 
 ## 1. Block diagram
 
 ```
+ power-up hold ─► POWER_HOLD ─► ctrl (clears the cycle flag while the supply rises)
  CK CSN WEN SPD A D ─► ctrl (registers + sequencer, sg13g2_stdcell) ◄──────────── DONE
                           │ RA/RAB  RD  RSPD RREAD  PCHB WLEN WREN SENSE LE         │
                           │ LE and end requests ─► mutex ─► LE and end grants ─► ctrl
@@ -45,6 +47,7 @@ the address registers, so no fixed delay cell sits in the access path.
 | spice/sense_amp.sp | cross-coupled latch, local SAE = SENSE·DONE, PMOS isolation |
 | spice/output_driver.sp | output latch of two AOI21 gates loaded by LE, equal loads on both nodes, tri-state driver for 20 fF |
 | spice/mutex.sp | cross-coupled NAND pair with metastability filter, grants LE or the end of a late read |
+| spice/power_up_hold.sp | RC and three inverters that hold the cycle flag in reset while the supply comes up |
 | spice/column.sp | one bit column: 16 cells, precharge, write driver, sense amp |
 | spice/core.sp | decoder, array, replica, periphery and the word-line stop, with estimated loads of the control lines |
 | spice/bitline_load.sp | extracted BL wiring of the slice for RBL, written by scripts/bitline_load.py |
@@ -247,7 +250,8 @@ Each deck runs with gear integration, trtol at its default and a shunt of
 states. The decks that judge levels at strobes or average a supply current
 (macro_fast, macro_lp, macro_200mhz, pattern2_fast, pattern2_lp, powerup,
 active, standby, late_done_fast, late_done_lp) run at reltol=1e-3 with the
-default abstol and vntol, factor the matrix with Sparse, and bound the step
+default abstol and vntol, factor the matrix with KLU, allow 50 Newton
+iterations a time point (itl4=50, against 10 by default), and bound the step
 at 2 ns in idle phases (0.5 ns in the late-DONE decks). The decks that time
 edges or measure a bitline split (access, sense_fast, sense_lp and
 model_check's decks) run at the configuration's own reltol=1e-4 with the
@@ -264,10 +268,16 @@ power-up and on DONE edges (the CI run of 6d97930 and `make patterns` on
 with Sparse, at up to about a third more time. Sparse did not end the
 stops: in the CI run of e8963ee it stopped late_done_fast at sf and
 late_done_lp at tt during the power-up ramp, where the cycle flag powers up
-half set (doc/failures.rst, 4.23). The solver changes neither the equations
-nor the tolerances, only how each linear system is solved, so no new
-reference run was made for it; the runs that compare the two solvers on the
-same deck are listed after the table.
+half set (doc/failures.rst, 4.23). The stops on DONE edges came from
+ngspice's limit of 10 Newton iterations a time point: a point that needed
+more was cut by eight, again and again (doc/failures.rst, 4.24). Since
+commit 80c9f08 the level decks factor with KLU again and allow 50
+iterations, and a power-up hold clears the cycle flag while the supply
+comes up (doc/failures.rst, 4.25). Neither the solver nor the iteration
+limit changes the equations or the tolerances, only how each linear system
+is solved and how long a point may iterate before its step is cut, so no
+new reference run was made for them; the runs that compare them on the same
+deck are listed after the table.
 
 Each choice was compared once with a reference run of the same deck, as the
 table below shows. The reference runs use gear integration at reltol=1e-4, or
@@ -310,6 +320,30 @@ sharing the machine, are these (doc/failures.rst, 4.22):
 | pattern2_lp, ss, 1368abf | stopped at 2107.07 ns | a copy with Sparse: 0 bit errors, 34.8 min |
 | pattern2_fast, tt, 1368abf | 0 bit errors, 25.4 min (`make patterns`) | a copy with Sparse: 0 bit errors, 28.5 min |
 | late_done_lp, tt, 6d97930 | stopped at 0.864 ns (a copy with more nodes saved stopped at the same time) | that copy with Sparse: ran through, 26.5 min |
+
+The runs that set the iteration limit side by side, hand runs of copies of
+the decks at the deck's own options (doc/failures.rst, 4.24 and 4.25):
+
+| Deck, corner, commit | itl4=10 | itl4=50 |
+|---|---|---|
+| pattern2_fast, ss, 1368abf, KLU, run to 200 ns | stopped at 175.817 ns, 6.4 min | ran through, 5.7 min |
+| late_done_fast, sf, e8963ee, first 3 ns | stopped at 0.399 ns with KLU and with Sparse | stopped at 0.399 ns with KLU and with Sparse |
+| late_done_lp, tt, e8963ee, first 4 ns | KLU: ran through in 27.4 s; Sparse: stopped at 0.882 ns | KLU: ran through in 27.3 s; Sparse: stopped at 0.882 ns |
+| late_done_fast, sf, with the power-up hold, first 3 ns | | KLU: ran through, the flag cleared by 0.33 ns |
+| late_done_lp, tt, with the power-up hold, first 3 ns | | KLU: ran through, the flag cleared by 0.55 ns |
+| active, tt | Sparse, CI run of e8963ee: 226.128 uW | KLU, with the power-up hold: 226.391 uW |
+
+The sense decks simulate the macro and the 128-amp offset sweep as two
+circuits of one deck: after the macro's run, `alterparam` and `reset` reload
+the deck with the amps in place of the macro and the measured common mode as
+a source, so that neither is simulated through the other's time steps. The
+equations of each part are those of the single circuit that ran both
+before. In a hand run of sense_fast at tt, both samples, the amps' offsets
+came out as in the CI run of e8963ee (34 mV largest, -0.72 mV mean and
+10.87 mV sigma in sample 1), the least split 644.7 mV against 644.2 mV and
+656.6 mV against 656.6 mV, and the ratios 18.96x against 18.95x and 25.26x
+against 25.26x. Sample 1 took 6.4 minutes with seven simulations sharing
+eight cores, against 10.9 minutes in that CI run.
 
 The pattern decks' options were also run on a second pattern of the
 project's own (pattern2_fast and pattern2_lp: 16 distinct words from a fixed
