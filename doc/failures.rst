@@ -563,6 +563,18 @@ integration were tried, each against the decks' own figures.
    budget, and its edges were not compared with the reference, so the decks
    keep the 2 ns bound.
 
+7.4 The offset sweep as a second circuit
+   The sense decks simulated the macro and the 128 amps of the offset sweep
+   as one circuit, so each time point of either evaluated both, about 5,400
+   transistors. Without the amps the same deck took 3.7 minutes and 1,300
+   time points, with five to seven simulations sharing the machine, against
+   10.9 minutes and 2,256 time points with them in the CI run of commit
+   e8963ee (sense_fast at tt, sample 1). The decks now run the
+   macro, then reload themselves with the amps in its place (README,
+   section 3). Adopted: the figures are those of the single circuit, and a
+   sense sample takes about 40% less time. It is still above the 4 minute
+   budget.
+
 
 8. Sequencer flow
 -----------------
