@@ -222,10 +222,10 @@ The table lists every finding and where it stands.
        corner); the second pattern of doc/patterns.rst at every corner in
        both modes; late_done_fast at sf and late_done_lp at tt, the two
        runs that had stopped at power-up, ran through with the power-up
-       hold and KLU in hand runs of `signoff sim` on commit 004ed14 (0 reads
-       at neither word and 0 runt LE pulses each, least CK high time
-       1.380 ns and 2.222 ns); powerup gave 0 nets at every corner in the
-       same hand runs.
+       hold and KLU in hand runs of `signoff sim` on the changes of commits
+       004ed14 and 80c9f08 (0 reads at neither word and 0 runt LE pulses
+       each, least CK high time 1.380 ns and 2.222 ns); powerup gave 0 nets
+       at every corner in the same hand runs.
    * - E6
      - Energy and standby. Both replica word lines fired in every fast-mode
        read, the output latch's set stacks fought its keeper in every read,
