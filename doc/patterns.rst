@@ -19,7 +19,7 @@ every other block.
 1. Runs
 -------
 
-The runs were made from commit 3560497 by ``make patterns``, which runs
+The runs were made from commit ec52300 by ``make patterns``, which runs
 
     signoff sim signoff/wramlet.toml pattern2_fast pattern2_lp --corner CORNER --out build/runs/patterns_CORNER -j 2
 
@@ -29,19 +29,19 @@ run to the last write of its simulator log, with other simulations sharing
 the machine. A run that stopped, failed a measure or printed no bit_errors
 line is written as failed, and its bit errors as none.
 
-=============  =================  ======  ==========  ========  ==========  =======  ======
+=============  =================  ======  ==========  ========  ==========  =======  ==================================================================
 Bench          Mode               Corner  Supply (V)  Temp (C)  Bit errors  Minutes  Result
-=============  =================  ======  ==========  ========  ==========  =======  ======
-pattern2_fast  fast, 100 MHz      tt      1.20        27        0           36.1     pass
-pattern2_fast  fast, 100 MHz      ss      1.08        0         0           36.6     pass
-pattern2_fast  fast, 100 MHz      ff      1.32        85        0           34.3     pass
-pattern2_fast  fast, 100 MHz      sf      1.08        0         0           34.9     pass
-pattern2_fast  fast, 100 MHz      fs      1.08        85        0           34.9     pass
-pattern2_lp    low-power, 20 MHz  tt      1.00        27        0           35.7     pass
-pattern2_lp    low-power, 20 MHz  ss      0.95        0         0           39.7     pass
-pattern2_lp    low-power, 20 MHz  ff      1.05        85        0           35.4     pass
-pattern2_lp    low-power, 20 MHz  sf      0.95        0         0           37.1     pass
-pattern2_lp    low-power, 20 MHz  fs      0.95        85        0           35.5     pass
-=============  =================  ======  ==========  ========  ==========  =======  ======
+=============  =================  ======  ==========  ========  ==========  =======  ==================================================================
+pattern2_fast  fast, 100 MHz      tt      1.20        27        0           33.2     pass
+pattern2_fast  fast, 100 MHz      ss      1.08        0         0           33.6     pass
+pattern2_fast  fast, 100 MHz      ff      1.32        85        0           32.0     pass
+pattern2_fast  fast, 100 MHz      sf      1.08        0         0           33.5     pass
+pattern2_fast  fast, 100 MHz      fs      1.08        85        0           33.0     pass
+pattern2_lp    low-power, 20 MHz  tt      1.00        27        0           35.6     pass
+pattern2_lp    low-power, 20 MHz  ss      0.95        0         none        31.8     failed: stopped, timestep too small at 2207.08 ns (xdut.xctrl.n64)
+pattern2_lp    low-power, 20 MHz  ff      1.05        85        0           33.8     pass
+pattern2_lp    low-power, 20 MHz  sf      0.95        0         0           35.3     pass
+pattern2_lp    low-power, 20 MHz  fs      0.95        85        0           33.5     pass
+=============  =================  ======  ==========  ========  ==========  =======  ==================================================================
 
-Every one of the 10 runs read 0 bits wrong.
+1 of 10 runs failed, as the table shows.
