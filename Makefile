@@ -14,7 +14,7 @@ SLICE_GDS   := build/layout/column_slice.gds
 PYTHON_EXE  ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all ctrl decks patterns ctrl-sim sequencer-tb flow model march test typical layout plot bitline-load crossings rules klayout-python
+.PHONY: all ctrl decks patterns late-done ctrl-sim sequencer-tb flow model march test typical layout plot bitline-load crossings rules klayout-python
 
 all: ctrl decks layout rules
 
@@ -98,6 +98,25 @@ model: all
 
 march:
 	python3 scripts/march.py --out build/march
+
+# ----------------------------------------------------------------------------
+# Late-DONE benches at the corners that CI leaves out
+# ----------------------------------------------------------------------------
+
+# CI runs late_done_fast and late_done_lp at ss only, because all five
+# corners of both do not fit its 120 minutes; this runs the other four, each
+# corner in its own run folder, with signoff's own row report in the log.
+LATE_DONE_CORNERS := tt ff sf fs
+
+late-done: all
+	for corner in $(LATE_DONE_CORNERS); do \
+	  signoff sim signoff/wramlet.toml late_done_fast --corner $$corner --at vdd=1.08 --at temp=0 \
+	    --out build/runs/late_done_fast_$$corner -j 1 > build/runs/late_done_fast_$$corner.log 2>&1 & \
+	  signoff sim signoff/wramlet.toml late_done_lp --corner $$corner --at vdd_lp=0.95 --at temp=0 \
+	    --out build/runs/late_done_lp_$$corner -j 1 > build/runs/late_done_lp_$$corner.log 2>&1 & \
+	done; wait
+	grep -h "bad_reads =\|runt_le =\|min_high_ns =\|too small" \
+	  $(foreach corner,$(LATE_DONE_CORNERS),build/runs/late_done_*_$(corner)/spec/*/*/run.log)
 
 # ----------------------------------------------------------------------------
 # Second pattern at every corner, both modes, outside CI

@@ -471,6 +471,27 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    and its own loop clears it, which the sequencer bench's reset test runs
    with HOLD low.
 
+4.26 pattern2_lp at ss stopped on a DONE edge with KLU at itl4=50
+   ``make patterns`` on the power-up hold and KLU at itl4=50 read 0 bits
+   wrong in nine runs, but pattern2_lp at ss (0.95 V, 0 C) stopped at
+   2207.08 ns with "timestep too small" on xctrl.n64, the inverter of act
+   (n63 before the hold's gate was added to the netlist). A copy with the
+   sequencer's nodes saved stopped at the same time (29 minutes alone). It
+   is a read at 0.95 V: WLEN is high, DONE rises from 0.08 V to 0.88 V over
+   0.42 ns in steps of 90 ps to 117 ps, and as the word-line gate's output
+   and the LE request's AND3 begin to switch, the gate-drain coupling of
+   their input devices pulls the low nodes below VSS: n64 to -13 mV, the LE
+   request to -43 mV and column 0's SAE to -44 mV. act sags to 0.947 V. The
+   next step did not converge and the cut steps failed down to 2.5e-21 s.
+   Nothing in the circuit does what its design does not intend; the
+   waveforms show the same event as the KLU stop of 4.22, a node held at
+   VSS kicked below it on a slow DONE edge.
+
+   Not mended. The whole-macro decks of CI (macro_lp at ss among them) ran
+   at the same options in the CI run of 46c6f0d (README, section 4). A
+   stronger driver of n64 or a load on it would change the kick, but not
+   the simulator's behaviour at such an edge, and was not tried.
+
 5. Column slice layout
 ----------------------
 
