@@ -444,8 +444,8 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    from the flag (4.25).
 
    Fix: the decks that judge levels factor with KLU again, at
-   ``itl4=50``, since Sparse stopped as KLU did (4.23) and took up to a
-   third more time (4.22).
+   ``itl4=50``, since Sparse stopped as KLU did (4.23). The time that
+   Sparse was thought to cost (4.22) was not borne out (7.5).
 
 4.25 The flag powered up half set and was cleared by its own half-on reset
    The stops of 4.23 at power-up were deterministic: copies of late_done_fast
@@ -595,6 +595,19 @@ integration were tried, each against the decks' own figures.
    section 3). Adopted: the figures are those of the single circuit, and a
    sense sample takes about 40% less time. It is still above the 4 minute
    budget.
+
+7.5 KLU in place of Sparse
+   The comparisons of 4.22 that gave Sparse up to a third more time had the
+   Sparse runs sharing the machine with more simulations than the KLU runs.
+   In a first CI run of commit 46c6f0d, with KLU at itl4=50 and a ninth
+   simulation on the machine for most of the time, the five macro_fast runs
+   took 31.9 to 35.3 minutes, against 26.8 to 29.7 minutes with Sparse in the
+   CI run of e8963ee. That run was stopped when it showed that CI would again
+   take more than 120 minutes. The iteration limit itself costs nothing
+   where no point needs more than 10 iterations: the active deck at tt ran
+   9,612 iterations over 2,021 time points in 505 s with itl4=10 and 505 s
+   with itl4=50, side by side (226.391 uW both). Not a speed-up; KLU stays
+   for the reason of 4.24.
 
 
 8. Sequencer flow

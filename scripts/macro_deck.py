@@ -176,8 +176,8 @@ HEADER = """\
 # time point (itl4, 10 by default). With 10, a point on a DONE edge that
 # needed more was cut by 8 at first order, again and again, to "timestep too
 # small" (doc/failures.rst, 4.24); Sparse in place of KLU stopped at the same
-# points or others, at about a third more time (4.22, 4.23). The iteration
-# limit changes no convergence test, so a point is accepted as before.
+# points or others (4.22, 4.23) and was no slower (7.5). The iteration limit
+# changes no convergence test, so a point is accepted as before.
 LEVEL_OPTIONS = ".option klu reltol=1e-3 rshunt=1e12 itl4=50"
 
 SIMULATOR = {
