@@ -265,12 +265,15 @@ factored with KLU, as the comparisons below did. With KLU at reltol=1e-3 they
 kept stopping with "timestep too small" on the cycle flag's inverter, at
 power-up and on DONE edges (the CI run of 6d97930 and `make patterns` on
 1368abf, doc/failures.rst, 4.21 and 4.22), and the same decks ran through
-with Sparse, at up to about a third more time. Sparse did not end the
+with Sparse, whose runs then seemed to take up to a third more time (a
+comparison with unequal load on the machine, which did not hold up:
+doc/failures.rst, 7.5). Sparse did not end the
 stops: in the CI run of e8963ee it stopped late_done_fast at sf and
 late_done_lp at tt during the power-up ramp, where the cycle flag powers up
 half set (doc/failures.rst, 4.23). The stops on DONE edges came from
 ngspice's limit of 10 Newton iterations a time point: a point that needed
-more was cut by eight, again and again (doc/failures.rst, 4.24). Since
+more was cut by eight, again and again (doc/failures.rst, 4.24), though
+one such stop remains at 50 (pattern2_lp at ss, 4.26). Since
 commit 80c9f08 the level decks factor with KLU again and allow 50
 iterations, and a power-up hold clears the cycle flag while the supply
 comes up (doc/failures.rst, 4.25). Neither the solver nor the iteration
@@ -348,10 +351,13 @@ eight cores, against 10.9 minutes in that CI run.
 The pattern decks' options were also run on a second pattern of the
 project's own (pattern2_fast and pattern2_lp: 16 distinct words from a fixed
 seed, read in a seeded order, half of them rewritten and read again). `make
-patterns` on commit 3560497, with Sparse, ran both decks at every corner,
-and every run read 0 bits wrong with no stop (doc/patterns.rst). The same
-command on commit 1368abf, with KLU, read 0 bits wrong in eight runs and
-stopped in both runs at ss.
+patterns` with the power-up hold and KLU at itl4=50 (the decks of commit
+839667e) read 0 bits wrong in nine runs, and pattern2_lp at ss stopped at
+2207.08 ns on a DONE edge (doc/patterns.rst, doc/failures.rst 4.26). On
+commit 3560497, with Sparse and before the hold, every one of the ten runs
+read 0 bits wrong with no stop, and on commit 1368abf, with KLU at the
+default iteration limit, eight runs read 0 bits wrong and both runs at ss
+stopped.
 
 The power-up deck (powerup) runs at the pattern decks' options. Its
 reference run at ff (a hand run of the deck that `signoff sim` wrote, at
