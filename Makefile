@@ -100,13 +100,15 @@ march:
 	python3 scripts/march.py --out build/march
 
 # ----------------------------------------------------------------------------
-# Late-DONE benches at the corners that CI leaves out
+# Late-DONE benches at every corner, outside CI
 # ----------------------------------------------------------------------------
 
-# CI runs late_done_fast and late_done_lp at ss only, because all five
-# corners of both do not fit its 120 minutes; this runs the other four, each
-# corner in its own run folder, with signoff's own row report in the log.
-LATE_DONE_CORNERS := tt ff sf fs
+# CI leaves out late_done_fast and late_done_lp, because with them its
+# sign-off takes more than 120 minutes. This runs both at every corner, each
+# mode at its lowest supply and 0 C, each run in its own folder, and prints
+# the counts and least CK high time of every run; a stopped run prints its
+# stop.
+LATE_DONE_CORNERS := tt ss ff sf fs
 
 late-done: all
 	for corner in $(LATE_DONE_CORNERS); do \

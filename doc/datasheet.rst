@@ -15,9 +15,11 @@ low-power supply.
 The figures of this datasheet come from the ``signoff run
 signoff/wramlet.toml`` that CI (.ci/run) made on a clean clone of commit
 526403b (the CI run) unless a table names another run. Tables renewed from
-the CI run of commit e8963ee (the second CI run), whose design holds the end
-request by its grant and whose level decks factor with Sparse, say so; its
-verdict is in the README, section 4. The CI run of 526403b ended in SIGNOFF
+the CI run of commit 7307ebd (the third CI run), whose design has the
+power-up hold and whose level decks factor with KLU, say so, as do tables
+from the CI run of commit e8963ee (the second CI run), whose design holds the
+end request by its grant; the third run's verdict is in the README, section
+4. The CI run of 526403b ended in SIGNOFF
 FAIL on simulator stops (README, section 3). Tables not yet renewed at all
 give the CI run of commit 57cc3e6, on the design before one replica word
 line a read, the output latch of two AOI21 gates and the mutex. In these runs
@@ -150,22 +152,21 @@ Clock period               10 ns      50 ns
 CK high time, least rated  5 ns       25 ns
 =========================  =========  ==============
 
-The least CK high time at 0 C is given below for each process corner, from
-the second CI run (commit e8963ee), except where a run stopped at power-up
-(doc/failures.rst, 4.23): the fast-mode sf figure in brackets is from the
-CI run of 526403b, the low-power tt figure from a hand run with KLU on the
-same design (commit 1368abf), and the low-power fs figure, whose run was
-still going when this table was written, from a hand run on commit c39f225,
-before the end request was held by its grant.
+The least CK high time at 0 C is given below for each process corner. The
+fast-mode ss figure is from the third CI run (commit 7307ebd), the fast-mode
+sf and low-power tt figures from hand runs on the same design, and the
+figures in brackets from the CI run of commit e8963ee, before the power-up
+hold; the low-power ss run of the third CI run stopped in its fine sweep on
+a simulator step (doc/failures.rst, 4.27).
 
 =======  ================  =============  =================  =============
 Process  Fast, 1.08 V      Margin, 5 ns   Low power, 0.95 V  Margin, 25 ns
 =======  ================  =============  =================  =============
-tt       1.390 ns          3.61 ns        (2.222 ns)         (22.78 ns)
-ss       1.746 ns          3.25 ns        2.972 ns           22.03 ns
-ff       1.098 ns          3.90 ns        1.678 ns           23.32 ns
-sf       (1.382 ns)        (3.62 ns)      2.252 ns           22.75 ns
-fs       1.396 ns          3.60 ns        (2.236 ns)         (22.76 ns)
+tt       (1.390 ns)        (3.61 ns)      2.222 ns           22.78 ns
+ss       1.752 ns          3.25 ns        (2.972 ns)         (22.03 ns)
+ff       (1.098 ns)        (3.90 ns)      (1.678 ns)         (23.32 ns)
+sf       1.380 ns          3.62 ns        (2.252 ns)         (22.75 ns)
+fs       (1.396 ns)        (3.60 ns)      (2.216 ns)         (22.78 ns)
 =======  ================  =============  =================  =============
 
 4.2 Read access
@@ -470,10 +471,8 @@ model's access time, and every read fails when DOUT is read 0.1 ns before it.
 
 The table below lists every row of the locked sign-off limits, and the
 project's own rows, with its limit, the corners it runs at and the worst
-figure of the second CI run (commit e8963ee), except the split rows, which
-give the CI run of commit 526403b because the second run had not printed its
-ratios when this table was written. Stretch rows are printed and gate
-nothing.
+figure of the third CI run (commit 7307ebd). Stretch rows are printed and
+gate nothing.
 
 =======================  ==============  ============================  ============  =================
 Row                      Limit           Corners                       Worst figure  Status
@@ -482,44 +481,46 @@ rw_fast_tt               0 bits          tt                            0 bits   
 rw_lp_tt                 0 bits          tt, vdd_lp                    0 bits        met
 rw_fast                  0 bits          all five                      0 bits        met
 rw_lp                    0 bits          all five, vdd_lp              0 bits        met
-access_ss                4 ns or less    ss, 1.08 V, 0 C and 85 C      3.143 ns      met
-split_fast               1.5 x or more   all five, 1.08 V, 2 samples   23.55 x       met
-split_lp                 1.5 x or more   all five, 0.95 V, 2 samples   33.10 x       met
+access_ss                4 ns or less    ss, 1.08 V, 0 C and 85 C      3.144 ns      met
+split_fast               1.5 x or more   all five, 1.08 V, 2 samples   17.94 x       met
+split_lp                 1.5 x or more   all five, 0.95 V, 2 samples   18.00 x       met
 read_snm                 50 mV or more   all five, 0.95 V, 32 samples  147.2 mV      met
 hold_snm                 50 mV or more   all five, 0.95 V, 32 samples  341.3 mV      met
 write_margin             120 mV or more  all five, 0.95 V, 32 samples  195.3 mV      met
 standby_leakage          3 uA or less    ff, 85 C, 1.05 V              1.637 uA      met
-active_power             250 uW or less  tt, 1.2 V, 27 C               226.1 uW      met
-model_access             15% or less     all five                      0.92%         met
+active_power             250 uW or less  tt, 1.2 V, 27 C               226.4 uW      met
+model_access             15% or less     all five                      0.91%         met
 sequencer_bench          0 checks        none, logic                   0             met
 sequencer_reset          0 bits          none, logic                   0             met
 march_fast               0 reads         none, model                   0             met
 march_lp                 0 reads         none, model                   0             met
 flow_routing             0 violations    flow's own                    0             met
-flow_setup_slow          0 ns or more    flow's slow, 5% derate        2.124 ns      met
-flow_hold_slow           0 ns or more    flow's slow, 5% derate        0.348 ns      met
+flow_setup_slow          0 ns or more    flow's slow, 5% derate        2.121 ns      met
+flow_hold_slow           0 ns or more    flow's slow, 5% derate        0.466 ns      met
 flow_setup_fast          0 ns or more    flow's fast, 5% derate        2.527 ns      met
-flow_hold_fast           0 ns or more    flow's fast, 5% derate        0.106 ns      met
+flow_hold_fast           0 ns or more    flow's fast, 5% derate        0.168 ns      met
 standby_leakage_stretch  1 uA or less    ff, 85 C, 1.05 V              1.637 uA      stretch, missed
-rw_200mhz_stretch        0 bits          ss, 1.08 V                    0 bits        stretch, met
+rw_200mhz_stretch        0 bits          ss, 1.08 V                    64 bits       stretch, missed
 powerup_outputs          0 nets          all five, both modes          0 nets        met (project row)
-late_done_fast_reads     0 reads         all five, 1.08 V, 0 C         sf stopped    not met (project row)
-late_done_fast_le        0 pulses        all five, 1.08 V, 0 C         sf stopped    not met (project row)
-late_done_lp_reads       0 reads         all five, 0.95 V, 0 C         tt stopped    not met (project row)
-late_done_lp_le          0 pulses        all five, 0.95 V, 0 C         tt stopped    not met (project row)
+late_done_fast_reads     0 reads         ss in that run                0 reads       met at ss (project row)
+late_done_fast_le        0 pulses        ss in that run                0 pulses      met at ss (project row)
+late_done_lp_reads       0 reads         ss in that run                stopped       open (project row)
+late_done_lp_le          0 pulses        ss in that run                stopped       open (project row)
 =======================  ==============  ============================  ============  =================
 
-In the second CI run the column slice's configuration ended in SIGNOFF PASS
-(DRC, LVS, extraction and slice_rw at every corner). The macro's run had not
-ended when this was written: late_done_fast at sf and late_done_lp at tt
-stopped at power-up on a simulator step (doc/failures.rst, 4.23), and those
-four project rows are listed as not met in signoff/pending with the run
-times of the benches, the CI's wall time and the missed standby stretch
-row. In the CI run of commit 526403b the three planted faults
-of the macro's configuration (a bitcell with its pass-gate and pull-up widths
-exchanged, precharge released ahead of the sense enables, and a word-line
-driver with a tenfold channel length) and the layout fault of the slice's
-configuration were each caught by their rows.
+The late-DONE rows ran at ss only in that run, and are out of the CI
+configuration since, because with them CI's sign-off comes too close to
+its 120 minutes; ``make late-done`` runs them at every corner outside CI
+(signoff/pending, late_done_rows). The 200 MHz stretch run lost four reads
+that follow a read, which kept the previous word, as the mutex makes a read
+that loses the CK fall do; it read 0 bits wrong before the power-up hold.
+In the third CI run the column slice's configuration ended in SIGNOFF PASS
+(DRC, LVS, extraction and slice_rw at every corner), and the three planted
+faults of the macro's configuration (a bitcell with its pass-gate and
+pull-up widths exchanged, precharge released ahead of the sense enables, and
+a word-line driver with a tenfold channel length) were each caught by their
+rows. The macro's configuration ended in SIGNOFF FAIL on the two low-power
+late-DONE rows alone (README, section 4).
 
 The design is not finished in the following respects, which users of this
 datasheet should know. The slice is wider than the cell, so the floorplan and

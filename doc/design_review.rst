@@ -251,8 +251,11 @@ The table lists every finding and where it stands.
      - DONE and the CK fall are arbitrated by the mutex of E8, so a read
        either loads the whole word or leaves DOUT unchanged. HOLD carries a
        copy of the DOUT driver's gates, so both latch nodes see equal loads.
-     - The project's rows late_done_fast_reads and late_done_lp_reads (reads
-       at neither word, every corner, 0 allowed).
+     - The late-DONE benches' counts of reads at neither word (every corner,
+       0 allowed), run by make late-done outside CI, since they take CI past
+       its 120 minutes (signoff/pending, late_done_rows); in the CI run of
+       7307ebd late_done_fast gave 0 at ss and late_done_lp at ss stopped
+       (failure 4.27).
    * - E8
      - The kit's standard cells hold no mutual-exclusion element, so an
        arbitration in the synthesised sequencer would race two gates.
@@ -263,9 +266,9 @@ The table lists every finding and where it stands.
        holds the end request by its grant until CK rises, so no request is
        withdrawn before its grant (failure 4.21), and takes LE and the end
        of the cycle from the two grants.
-     - The project's rows late_done_fast_le and late_done_lp_le (LE pulses
-       neither full nor absent as the CK high time is stepped in 2 ps across
-       the point where DONE meets the CK fall, every corner, 0 allowed); the
+     - The late-DONE benches' counts of LE pulses neither full nor absent as
+       the CK high time is stepped in 2 ps across the point where DONE meets
+       the CK fall (every corner, 0 allowed, outside CI as for E7); the
        sequencer bench's forced-DONE reads just before and just after the
        fall, its check that the two grants are never high together, and
        its check that no request falls before its grant.

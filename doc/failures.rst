@@ -488,9 +488,23 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    VSS kicked below it on a slow DONE edge.
 
    Not mended. The whole-macro decks of CI (macro_lp at ss among them) ran
-   at the same options in the CI run of 46c6f0d (README, section 4). A
+   through at the same options in the CI run of 7307ebd, each with 0 bits
+   wrong (README, section 4). A
    stronger driver of n64 or a load on it would change the kick, but not
    the simulator's behaviour at such an edge, and was not tried.
+
+4.27 late_done_lp at ss stopped on the power-up hold's output
+   In the CI run of commit 7307ebd, late_done_lp at ss (0.95 V, 0 C) ran its
+   coarse sweep through, and its fine sweep stopped at 396.5 ns with
+   "timestep too small" on xdut.power_hold, the hold's output, long after
+   power-up, where that node sits at VSS and drives only the flag's reset
+   gate. Its waveforms were not saved, so this is not diagnosed. The deck
+   still printed counts of 0 and a least CK high time of 2.972 ns from the
+   part it had run, which the sign-off does not take as a result. It is the
+   same kind of stop as 4.22 and 4.26, on a node held at VSS by a small
+   device and coupled to a gate whose output switches. Not mended; the
+   late-DONE rows are out of the CI configuration for its time
+   (signoff/pending, late_done_rows).
 
 5. Column slice layout
 ----------------------

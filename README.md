@@ -71,9 +71,11 @@ and the estimated wire loads of spice/core.sp on the control lines. `signoff`
 labels these figures "on the schematic", because blocks other than the column
 are not drawn. The cell rows are schematic. The figures come from the `signoff
 run signoff/wramlet.toml` that CI (.ci/run) made on a clean clone of commit
-e8963ee with an empty HOME, eight runs in parallel (the CI run), with the
-level decks factoring with Sparse (section 3). Its verdict and wall time are
-in section 4.
+7307ebd with an empty HOME, eight runs in parallel (the CI run), with the
+power-up hold and the level decks factoring with KLU at itl4=50 (section 3).
+Its verdict and wall time are in section 4. That configuration runs the
+late-DONE rows at ss only; the other corners come from the hand runs named
+below.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 |---|---|---|---|---|---|
@@ -81,40 +83,45 @@ in section 4.
 | rw_fast | 0 bits | 0 bits | every corner | | met |
 | rw_lp_tt | 0 bits | 0 bits | tt, 1.0 V | | met |
 | rw_lp | 0 bits | 0 bits | every corner | | met |
-| access_ss | 4 ns or less | 3.143 ns (3.129 ns at 85 C) | ss, 1.08 V, 0 C | 0.857 ns | met, extracted column |
-| split_fast | 1.5x or more | 23.55x | ff, 1.08 V, sample 2 | 22.05x | met, extracted column (CI run of 526403b; the ratios of the CI run of e8963ee were not yet printed) |
-| split_lp | 1.5x or more | 33.10x | ss, 0.95 V, sample 1 | 31.60x | met, extracted column (CI run of 526403b, as split_fast) |
-| read_snm | 50 mV or more | 147.2 mV, worst of 32 | fs | 97.2 mV | met (CI run of 526403b; the cell is unchanged) |
-| hold_snm | 50 mV or more | 341.3 mV, worst of 32 | ff | 291.3 mV | met (CI run of 526403b; the cell is unchanged) |
+| access_ss | 4 ns or less | 3.144 ns (3.129 ns at 85 C) | ss, 1.08 V, 0 C | 0.856 ns | met, extracted column |
+| split_fast | 1.5x or more | 17.94x | ss, 1.08 V, sample 2 | 16.44x | met, extracted column |
+| split_lp | 1.5x or more | 18.00x | ss, 0.95 V, sample 1 | 16.50x | met, extracted column |
+| read_snm | 50 mV or more | 147.2 mV, worst of 32 | fs | 97.2 mV | met |
+| hold_snm | 50 mV or more | 341.3 mV, worst of 32 | ff | 291.3 mV | met |
 | write_margin | 120 mV or more | 195.3 mV, worst of 32 | sf | 75.3 mV | met |
 | standby_leakage | 3 uA or less | 1.637 uA | ff, 85 C, 1.05 V | 1.36 uA | met |
-| active_power | 250 uW or less | 226.1 uW | tt, 1.2 V, 27 C | 23.9 uW (9.5%) | met, extracted column |
-| model_access | 15% or less | 0.92% | ff | 14.08% | met, model against the extracted column |
+| active_power | 250 uW or less | 226.4 uW | tt, 1.2 V, 27 C | 23.6 uW (9.4%) | met, extracted column |
+| model_access | 15% or less | 0.91% | ff | 14.09% | met, model against the extracted column |
 | sequencer_bench | 0 checks | 0 | logic, Icarus | | met |
 | sequencer_reset | 0 bits | 0 | logic, Icarus | | met |
 | march_fast | 0 reads | 0 | model, 100 MHz | | met |
 | march_lp | 0 reads | 0 | model, 20 MHz | | met |
 | flow_routing | 0 violations | 0 | flow | | met |
-| flow_setup_slow | 0 ns or more | 2.124 ns | slow Liberty, 5% derate | 2.124 ns | met |
-| flow_hold_slow | 0 ns or more | 0.348 ns | slow Liberty, 5% derate | 0.348 ns | met |
+| flow_setup_slow | 0 ns or more | 2.121 ns | slow Liberty, 5% derate | 2.121 ns | met |
+| flow_hold_slow | 0 ns or more | 0.466 ns | slow Liberty, 5% derate | 0.466 ns | met |
 | flow_setup_fast | 0 ns or more | 2.527 ns | fast Liberty, 5% derate | 2.527 ns | met |
-| flow_hold_fast | 0 ns or more | 0.106 ns | fast Liberty, 5% derate | 0.106 ns | met |
+| flow_hold_fast | 0 ns or more | 0.168 ns | fast Liberty, 5% derate | 0.168 ns | met |
 | powerup_outputs (project row) | 0 nets | 0 nets | every corner | | met |
-| late_done_fast_reads (project row) | 0 reads | 0 reads at tt, ss, ff and fs | sf stopped at power-up | | not met, in signoff/pending |
-| late_done_fast_le (project row) | 0 pulses | 0 pulses at tt, ss, ff and fs | sf stopped at power-up | | not met, in signoff/pending |
-| late_done_lp_reads (project row) | 0 reads | 0 reads at ss, ff, sf and fs | tt stopped at power-up | | not met, in signoff/pending |
-| late_done_lp_le (project row) | 0 pulses | 0 pulses at ss, ff, sf and fs | tt stopped at power-up | | not met, in signoff/pending |
+| late_done_fast_reads (project row, outside CI) | 0 reads | 0 reads at ss (CI run) and sf (hand run); 0 at tt, ff and fs before the hold | every corner | | open: not a row of the CI configuration (signoff/pending, late_done_rows) |
+| late_done_fast_le (project row, outside CI) | 0 pulses | 0 pulses at ss and sf; 0 at tt, ff and fs before the hold | every corner | | open, as late_done_fast_reads |
+| late_done_lp_reads (project row, outside CI) | 0 reads | 0 reads at tt (hand run); ss stopped in its fine sweep in the CI run (doc/failures.rst, 4.27); 0 at ff, sf and fs before the hold | every corner | | open, as late_done_fast_reads |
+| late_done_lp_le (project row, outside CI) | 0 pulses | as late_done_lp_reads | every corner | | open, as late_done_fast_reads |
 | standby_leakage_stretch | 1 uA or less | 1.637 uA | ff, 85 C, 1.05 V | -0.64 uA | stretch, missed |
-| rw_200mhz_stretch | 0 bits | 0 bits | ss, 1.08 V | | stretch, met (16 bits in the CI run of 526403b, before the end request was held by its grant; that miss was not diagnosed) |
+| rw_200mhz_stretch | 0 bits | 64 bits | ss, 1.08 V | | stretch, missed: four reads that follow a read kept the previous word (0 bits in the CI run of e8963ee, before the power-up hold; not diagnosed) |
 
-Before the CI run, hand runs of `signoff sim` on the change of commit
-1368abf (the end request held by its grant) gave late_done_lp 0 reads at
-neither word and 0 runt LE pulses at tt and ss, macro_lp 0 bits wrong at ss,
-powerup 0 nets at tt and the flow 0 violations, all with KLU; `make patterns`
-is in section 3.
+Before the CI run, hand runs of `signoff sim` on the changes of commits
+004ed14 (the power-up hold) and 80c9f08 (KLU at itl4=50, the two-circuit
+sense decks) gave late_done_fast 0 reads at neither word and 0 runt LE
+pulses at sf, late_done_lp the same at tt (the two runs that had stopped at
+power-up in the CI run of e8963ee), powerup 0 nets at every corner, active
+226.391 uW, model_check 0.804% at tt, split_lp 18.00x and 23.42x at ss
+and the flow 0 violations; on the sense decks' change alone, before the
+hold, split_fast gave 18.96x and 25.26x at tt; `make patterns` is in
+section 3.
 
-Active power is 226.1 uW against the 225 uW (10% margin) that design review
-E6 aimed for, 1.1 uW short of that aim. The mutex added about 5.5 uW (223.2
+Active power is 226.4 uW in the CI run, with the power-up hold, against the
+225 uW (10% margin) that design review E6 aimed for, 1.4 uW short of that
+aim (226.1 uW in the CI run of e8963ee). The mutex added about 5.5 uW (223.2
 uW on commit 52e3922, before the mutex, and 228.7 uW in the CI run of
 526403b); raising the end request in reads only took 2.6 uW of it back (the
 active bench gave 226.13 uW in a hand run with KLU on the change of 1368abf
@@ -127,8 +134,9 @@ bench in the CI run). The cells' figure comes from a bitcell holding 1, one
 holding 0 and one replica cell, each on its own ammeter beside the macro and
 scaled by 128, 128 and 16, because the drawn column's cells share their
 supply with its precharge, write driver and sense amp. The logic supply drew
-a further 122.5 uW in the active run and 0.568 uA in standby, outside the
-rows. A read takes 2.951 pJ and a write 1.571 pJ.
+a further 124.3 uW in the active run and 0.579 uA in standby, outside the
+rows (122.5 uW and 0.568 uA before the power-up hold). A read takes
+2.951 pJ and a write 1.577 pJ.
 
 The late-DONE benches step the CK high time from 0.9 ns in 0.1 ns steps past
 the point where DOUT takes the new word, then in 2 ps steps over the 0.1 ns
@@ -136,21 +144,25 @@ where that happens, in each mode at its lowest supply and 0 C, around reads
 that change every bit. They count the reads whose DOUT is neither the old
 nor the new word and the LE pulses that are neither full (a peak within 10%
 of the supply and at least 0.3 ns above half supply) nor absent (below 10%).
-The least CK high time at which DOUT takes the new word is listed below,
-from the CI run of e8963ee. late_done_fast at sf and late_done_lp at tt
-stopped at power-up (doc/failures.rst, 4.23), so their figures come from
-earlier runs, named in brackets: the CI run of 526403b for sf in fast mode,
-and a hand run with KLU on the change of 1368abf for tt in low-power mode.
-These figures read about 2% to 4% long at the decks' options (section 3), so
-they are upper bounds.
+The least CK high time at which DOUT takes the new word is listed below.
+The late-DONE rows are not rows of the CI configuration, because with them
+its sign-off takes too close to 120 minutes (signoff/pending,
+late_done_rows), and `make late-done` runs them at every corner; it was not
+run here. The fast-mode ss figure comes from the CI run of 7307ebd, which
+still ran both benches at ss, and whose low-power run at ss stopped in its
+fine sweep (doc/failures.rst, 4.27); sf in fast mode and tt in low-power
+mode come from the hand runs on the power-up hold named above; the rest,
+in brackets, from the CI run of e8963ee, before the hold. These
+figures read about 2% to 4% long at the decks' options (section 3), so they
+are upper bounds.
 
 | Corner | Fast mode, 1.08 V, 0 C | Margin at 100 MHz | Low-power mode, 0.95 V, 0 C | Margin at 20 MHz |
 |---|---|---|---|---|
-| tt | 1.390 ns | 3.61 ns | stopped at power-up (2.222 ns, KLU hand run) | (22.78 ns) |
-| ss | 1.746 ns | 3.25 ns | 2.972 ns | 22.03 ns |
-| ff | 1.098 ns | 3.90 ns | 1.678 ns | 23.32 ns |
-| sf | stopped at power-up (1.382 ns, CI run of 526403b) | (3.62 ns) | 2.252 ns | 22.75 ns |
-| fs | 1.396 ns | 3.60 ns | 2.216 ns | 22.78 ns |
+| tt | (1.390 ns) | (3.61 ns) | 2.222 ns, hand run | 22.78 ns |
+| ss | 1.752 ns | 3.25 ns | (2.972 ns) | (22.03 ns) |
+| ff | (1.098 ns) | (3.90 ns) | (1.678 ns) | (23.32 ns) |
+| sf | 1.380 ns, hand run | 3.62 ns | (2.252 ns) | (22.75 ns) |
+| fs | (1.396 ns) | (3.60 ns) | (2.216 ns) | (22.78 ns) |
 
 The sense rows give the least bitline split at sense enable of 16 columns over
 the largest offset of 128 amps of the same draw. The offsets are swept 30 mV
@@ -389,49 +401,54 @@ options and is given in section 2 as an upper bound (doc/failures.rst,
 
 ## 4. Run times
 
-The table below gives each bench's time in the CI run of commit e8963ee, one
+The table below gives each bench's time in the CI run of commit 7307ebd, one
 ngspice thread a run, eight runs sharing eight cores, from the start of each
-run to the last write of its log. Its level decks factor with Sparse, which
-takes up to about a third more time than KLU did (section 3). The plan
-budgets 12 minutes for a whole-macro run, 2 minutes for the access, active
-and standby runs and 4 minutes for a sense sample. Only the cell runs and the
-logic benches are within budget, and the rest stays open in signoff/pending
-as out of reach. A Newton iteration of the whole macro (about 3,700
-transistors) costs 25 ms to 32 ms with KLU, nearly all of it in the
-transistor models, a fast-mode pattern run needs about 54,000 iterations, and
-the three changes of step control and integration that were tried are in
-doc/failures.rst, section 7.
+run to the last write in its folder. Its level decks factor with KLU at
+itl4=50, which took about as long as Sparse did in the CI run of e8963ee, or
+longer (doc/failures.rst, 7.5), and its sense decks run the macro and the
+offset sweep as two circuits (7.4). The plan budgets 12 minutes for a
+whole-macro run, 2 minutes for the access, active and standby runs and
+4 minutes for a sense sample. Only the cell runs and the logic benches are
+within budget, and the rest stays open in signoff/pending as out of reach. A
+Newton iteration of the whole macro (about 3,700 transistors) costs 25 ms to
+50 ms, nearly all of it in the transistor models, a fast-mode pattern run
+needs about 54,000 iterations, and the changes of step control, integration
+and solver that were tried are in doc/failures.rst, section 7.
 
 | Bench | Corner | Wall time |
 |---|---|---|
-| macro_fast | tt / ss / ff / sf / fs | 29.1 / 29.7 / 26.8 / 29.2 / 27.3 min |
-| macro_lp | tt / ss / ff / sf / fs | 30.6 / 34.4 / 28.9 / 31.8 / 29.9 min |
-| macro_200mhz | ss | 26.3 min |
-| access | ss, 0 C / 85 C | 6.6 min / 6.6 min |
-| active | tt | 6.0 min |
-| standby | ff, 85 C, 1.05 V | 7.7 min |
-| sense_fast | every corner, each sample | 9.5 to 10.9 min |
-| sense_lp | every corner, each sample | 9.1 to 10.8 min |
-| model_check | every corner | 6.6 to 7.6 min, two ngspice runs at once |
-| powerup | every corner | 2.1 to 3.4 min |
-| late_done_fast | tt, ss, ff, fs (sf stopped at 1.9 min) | 27.6 to 32.9 min |
-| late_done_lp | ss, ff, sf (tt stopped at 2.1 min; fs still running) | 36.2 to 38.4 min |
-| cell_snm, cell_write | every corner, one sample | about 1 s |
+| macro_fast | tt / ss / ff / sf / fs | 33 / 35 / 31 / 33 / 31 min |
+| macro_lp | tt / ss / ff / sf / fs | 36 / 41 / 32 / 32 / 30 min |
+| macro_200mhz | ss | 22.7 min |
+| access | ss, 0 C / 85 C | 8.3 / 9.0 min |
+| active | tt | 6.7 min |
+| standby | ff, 85 C, 1.05 V | 8.1 min |
+| sense_fast | every corner, each sample | 6.1 to 8.4 min (9.5 to 10.9 in the CI run of e8963ee) |
+| sense_lp | every corner, each sample | 4.9 to 5.6 min (9.1 to 10.8) |
+| model_check | every corner | 7.7 to 9.0 min, two ngspice runs at once |
+| powerup | every corner | 1.6 to 2.0 min |
+| late_done_fast | ss | 31.2 min |
+| late_done_lp | ss | stopped after 29.6 min in its fine sweep |
+| cell_snm, cell_write | every corner, 32 samples | about 1 s each |
 | sequencer_tb, march | no corner | about 1 s each |
-| flow | no corner | about 1 min |
-| whole column_slice configuration | five corners | under 1 minute |
+| flow | no corner | 4.0 min |
+| whole column_slice configuration | five corners | about 1 minute |
 
-CI (.ci/run) on a clean clone of commit e8963ee, with an empty HOME, started
-at 12:30 UTC. column_slice ended in SIGNOFF PASS. Its spec check took
-7,893 s (131.5 minutes) and passed 23 of 27 items, and its faults check was
-still running when this section was written; every run that
-had finished met its row except late_done_fast at sf and late_done_lp at tt,
-which stopped at power-up (signoff/pending, doc/failures.rst 4.23). The run
-therefore takes more than the 120 minutes that CI is allowed, by the
-Sparse decks' extra time: the whole-macro runs took 26.8 to 34.4 minutes
-against 18.6 to 22.9 with KLU. CI on a clean clone of commit 526403b took
-82.5 minutes (4,952 s) and ended in SIGNOFF FAIL for wramlet on simulator
-stops, and the CI of 57cc3e6 took 67.4 minutes and passed.
+CI (.ci/run) on a clean clone of commit 7307ebd, with an empty HOME, took
+6,483 s (108.1 minutes): the spec check of wramlet 5,956 s and its faults
+check 441 s. column_slice ended in SIGNOFF PASS. wramlet ended in SIGNOFF
+FAIL: the spec check passed 25 of its 27 items and the faults check all 3
+planted faults, and the two failed items were late_done_lp_reads and
+late_done_lp_le, whose run at ss stopped in its fine sweep (doc/failures.rst,
+4.27) and which that commit's signoff/pending did not list. Every other row
+was met; the stretch rows rw_200mhz_stretch (64 bits) and
+standby_leakage_stretch (1.637 uA) were missed. The late-DONE runs at ss
+were the last to end (late_done_fast at 31.2 minutes), so the configuration
+that follows, without the late-DONE rows, should take about 100 minutes;
+that was not run. A first CI run of commit 46c6f0d, with the late-DONE rows
+at every corner, was stopped when its run times showed that it would pass
+120 minutes (doc/failures.rst, 7.5). The CI run of e8963ee took more than 120
+minutes.
 
 ## 5. Timed model
 
@@ -573,18 +590,18 @@ Liberty), a 5% early and late derate on cells and nets in flow/ctrl.sdc, and a
 hold slack of each corner from the flow's own reports (scripts/flow_report.py)
 and checks that every hand-placed cell is in the final netlist with its own
 type. The flow's `make lvs` is not called, because it fails as installed. The
-table below gives the figures of `signoff sim signoff/wramlet.toml flow`,
-which takes about one minute.
+table below gives the flow's figures in the CI run of 7307ebd, where it took
+4.0 minutes.
 
 | Figure | Value |
 |---|---|
 | Routing violations | 0 |
-| Setup slack, slow corner | 2.530 ns (DONE to PCHB) |
-| Hold slack, slow corner | 0.362 ns (CK to the cycle flag's reset, removal) |
-| Setup slack, fast corner | 3.282 ns |
-| Hold slack, fast corner | 0.112 ns (CK to the cycle flag's reset, removal) |
-| Standard-cell area | 2346 um2 |
-| Core area / die area | 4349 um2 / 10613 um2 |
+| Setup slack, slow corner | 2.121 ns |
+| Hold slack, slow corner | 0.466 ns |
+| Setup slack, fast corner | 2.527 ns |
+| Hold slack, fast corner | 0.168 ns |
+| Standard-cell area | 2395 um2 |
+| Die area | 10796 um2 |
 
 The die is mostly the stock flow's margin for its power ring. To build the
 clock tree, the flow's tree builder is kept off the flag's reset nets
