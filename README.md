@@ -167,24 +167,26 @@ are upper bounds.
 The sense rows give the least bitline split at sense enable of 16 columns over
 the largest offset of 128 amps of the same draw. The offsets are swept 30 mV
 below the held level of the undischarged bitlines at the read's own sense
-enable (common_mv, 1.066 V to 1.073 V at 1.08 V and 0.920 V to 0.926 V at
+enable (common_mv, 1.065 V to 1.073 V at 1.08 V and 0.919 V to 0.925 V at
 0.95 V in the CI run). The table below sets the two modes side by side at
-the same corner, from the CI run of e8963ee.
+the same corner, from the CI run of 7307ebd.
 sense_fast reads the row in fast mode and again in low-power mode at the same
 1.08 V, and sense_lp reads it in low-power mode at 0.95 V. Each figure is the
 first of the two samples.
 
 | Corner | Fast, WL to SAE | Fast, least split | Low power at 1.08 V, WL to SAE | Its least split | Low power at 0.95 V, WL to SAE | Its least split |
 |---|---|---|---|---|---|---|
-| tt | 0.305 ns | 644 mV | 0.455 ns | 912 mV | 0.651 ns | 800 mV |
-| ss | 0.400 ns | 686 mV | 0.595 ns | 962 mV | 0.916 ns | 836 mV |
-| ff | 0.233 ns | 575 mV | 0.356 ns | 828 mV | 0.469 ns | 733 mV |
-| sf | 0.305 ns | 577 mV | 0.466 ns | 864 mV | 0.687 ns | 738 mV |
-| fs | 0.308 ns | 680 mV | 0.453 ns | 932 mV | 0.619 ns | 834 mV |
+| tt | 0.315 ns | 717 mV | 0.463 ns | 963 mV | 0.665 ns | 859 mV |
+| ss | 0.411 ns | 753 mV | 0.606 ns | 1011 mV | 0.944 ns | 900 mV |
+| ff | 0.242 ns | 641 mV | 0.359 ns | 873 mV | 0.475 ns | 781 mV |
+| sf | 0.314 ns | 631 mV | 0.476 ns | 931 mV | 0.708 ns | 820 mV |
+| fs | 0.317 ns | 759 mV | 0.456 ns | 968 mV | 0.625 ns | 869 mV |
 
 Fast mode fires 8 replica cells and low-power mode 2, so at the same supply
-SPD moves sense enable by 1.5 times and the split by 1.4 to 1.5 times in
-the CI run of e8963ee. The largest offsets are 26 mV to 34 mV, on the sweep's 4 mV grid.
+SPD moves sense enable by 1.5 times and the split by 1.3 to 1.5 times in
+the CI run of 7307ebd. The power-up hold added devices ahead of the column
+in the netlist, so every mismatch draw changed (see below), and the splits
+with them; the largest offsets there are 26 mV to 50 mV, on the sweep's 4 mV grid.
 In the CI run of commit 526403b the worst ratios rose to 23.55x (fast) and
 33.10x (low power), against 17.51x and 22.68x in the run of 57cc3e6. The
 present design has more devices ahead of the amps in the netlist, and ngspice
