@@ -104,7 +104,7 @@ below.
 | powerup_outputs (project row) | 0 nets | 0 nets | every corner | | met |
 | late_done_fast_reads (project row, outside CI) | 0 reads | 0 reads at ss (CI run) and at tt, ff, sf and fs (hand runs) | every corner | | open: not a row of the CI configuration (signoff/pending, late_done_rows) |
 | late_done_fast_le (project row, outside CI) | 0 pulses | 0 pulses at every corner, as late_done_fast_reads | every corner | | open, as late_done_fast_reads |
-| late_done_lp_reads (project row, outside CI) | 0 reads | 0 reads at tt (hand run); ss stopped in its fine sweep in the CI run (doc/failures.rst, 4.27); 0 at ff, sf and fs before the hold | every corner | | open, as late_done_fast_reads |
+| late_done_lp_reads (project row, outside CI) | 0 reads | 0 reads at tt, ff, sf and fs (hand runs); ss stopped in its fine sweep in the CI run (doc/failures.rst, 4.27) | every corner | | open, as late_done_fast_reads |
 | late_done_lp_le (project row, outside CI) | 0 pulses | as late_done_lp_reads | every corner | | open, as late_done_fast_reads |
 | standby_leakage_stretch | 1 uA or less | 1.637 uA | ff, 85 C, 1.05 V | -0.64 uA | stretch, missed |
 | rw_200mhz_stretch | 0 bits | 64 bits | ss, 1.08 V | | stretch, missed: four reads that follow a read kept the previous word (0 bits in the CI run of e8963ee, before the power-up hold; not diagnosed) |
@@ -152,9 +152,9 @@ run here. The fast-mode ss figure comes from the CI run of 7307ebd, which
 still ran both benches at ss, and whose low-power run at ss stopped in its
 fine sweep (doc/failures.rst, 4.27); sf in fast mode and tt in low-power
 mode come from the hand runs on the power-up hold named above, and tt, ff
-and fs in fast mode from hand runs of `signoff sim` on commit d930c7b, as
-`make late-done` gives them; the rest, in brackets, from the CI run of
-e8963ee, before the hold. These
+and fs in fast mode and ff, sf and fs in low-power mode from hand runs of
+`signoff sim` on commit d930c7b, as `make late-done` gives them; low-power
+ss, in brackets, from the CI run of e8963ee, before the hold. These
 figures read about 2% to 4% long at the decks' options (section 3), so they
 are upper bounds.
 
@@ -162,9 +162,9 @@ are upper bounds.
 |---|---|---|---|---|
 | tt | 1.390 ns, hand run | 3.61 ns | 2.222 ns, hand run | 22.78 ns |
 | ss | 1.752 ns | 3.25 ns | (2.972 ns) | (22.03 ns) |
-| ff | 1.098 ns, hand run | 3.90 ns | (1.678 ns) | (23.32 ns) |
-| sf | 1.380 ns, hand run | 3.62 ns | (2.252 ns) | (22.75 ns) |
-| fs | 1.396 ns, hand run | 3.60 ns | (2.216 ns) | (22.78 ns) |
+| ff | 1.098 ns, hand run | 3.90 ns | 1.678 ns, hand run | 23.32 ns |
+| sf | 1.380 ns, hand run | 3.62 ns | 2.252 ns, hand run | 22.75 ns |
+| fs | 1.396 ns, hand run | 3.60 ns | 2.214 ns, hand run | 22.79 ns |
 
 The sense rows give the least bitline split at sense enable of 16 columns over
 the largest offset of 128 amps of the same draw. The offsets are swept 30 mV
