@@ -154,9 +154,8 @@ CK high time, least rated  5 ns       25 ns
 
 The least CK high time at 0 C is given below for each process corner. The
 fast-mode ss figure is from the third CI run (commit 7307ebd), the other
-figures from hand runs on the same design, and the low-power ss figure
-figures in brackets from the CI run of commit e8963ee, before the power-up
-hold; the low-power ss run of the third CI run stopped in its fine sweep on
+figures from hand runs on the same design, and the low-power ss figure,
+in brackets, from the CI run of commit e8963ee, before the power-up hold; the low-power ss run of the third CI run stopped in its fine sweep on
 a simulator step (doc/failures.rst, 4.27).
 
 =======  ================  =============  =================  =============
