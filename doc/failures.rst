@@ -489,9 +489,9 @@ the fix. Figures are from schematic runs unless a line says otherwise.
 
    Not mended. The whole-macro decks of CI (macro_lp at ss among them) ran
    through at the same options in the CI run of 7307ebd, each with 0 bits
-   wrong (README, section 4). A
-   stronger driver of n64 or a load on it would change the kick, but not
-   the simulator's behaviour at such an edge, and was not tried.
+   wrong (README, section 4). A stronger driver of n64 or a load on it would
+   change the kick, but not the simulator's behaviour at such an edge, and
+   was not tried.
 
 4.27 late_done_lp at ss stopped on the power-up hold's output
    In the CI run of commit 7307ebd, late_done_lp at ss (0.95 V, 0 C) ran its
