@@ -510,9 +510,15 @@ late_done_lp_le          0 pulses        ss in that run                stopped  
 The late-DONE rows ran at ss only in that run, and are out of the CI
 configuration since, because with them CI's sign-off comes too close to
 its 120 minutes; ``make late-done`` runs them at every corner outside CI
-(signoff/pending, late_done_rows). The 200 MHz stretch run lost four reads
-that follow a read, which kept the previous word, as the mutex makes a read
-that loses the CK fall do; it read 0 bits wrong before the power-up hold.
+(signoff/pending, late_done_rows). In the 200 MHz stretch run four of the
+back-to-back reads did not start and DOUT kept the previous word: the
+cycle flag's reset, whose chain the power-up hold's gate lengthens, was
+released only 0.13 ns before their CK rise (doc/failures.rst, 4.28); it
+read 0 bits wrong before the power-up hold. The CI run of commit fa4e80b,
+whose configuration has no late-DONE rows and whose design and decks are
+otherwise those of the third CI run, gave the same worst figure for every
+other row of this table, and its macro configuration ended in SIGNOFF PASS
+(README, section 4).
 In the third CI run the column slice's configuration ended in SIGNOFF PASS
 (DRC, LVS, extraction and slice_rw at every corner), and the three planted
 faults of the macro's configuration (a bitcell with its pass-gate and

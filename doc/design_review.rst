@@ -164,7 +164,8 @@ The table lists every finding and where it stands.
        once its amp's Q or QB has risen. Access at ss, 1.08 V fell from
        3.32 ns to 2.51 ns on the column schematic, and is 2.52 ns with the
        extracted column. CK to WLEN is 0.82 ns at ss against 0.85 ns, and
-       the 200 MHz stretch row reads with 0 bit errors at ss.
+       the 200 MHz stretch row then read with 0 bit errors at ss; since
+       the power-up hold it reads 64 wrong (doc/failures.rst, 4.28).
      - access prints each stage beside its budget; rw_200mhz_stretch.
    * - D6
      - PWL times printed to four digits collapsed the pin edges past 1 us.

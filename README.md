@@ -73,8 +73,11 @@ are not drawn. The cell rows are schematic. The figures come from the `signoff
 run signoff/wramlet.toml` that CI (.ci/run) made on a clean clone of commit
 7307ebd with an empty HOME, eight runs in parallel (the CI run), with the
 power-up hold and the level decks factoring with KLU at itl4=50 (section 3).
-Its verdict and wall time are in section 4. That configuration runs the
-late-DONE rows at ss only; the other corners come from the hand runs named
+That configuration ran the late-DONE rows at ss as well. The CI run of commit
+fa4e80b, whose configuration has no late-DONE rows and whose design and
+decks are otherwise those of 7307ebd, gave the same worst figure for every row it
+ran and ended in SIGNOFF PASS. Both verdicts and wall times are in section 4.
+The late-DONE figures at the other corners come from the hand runs named
 below.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
@@ -107,7 +110,7 @@ below.
 | late_done_lp_reads (project row, outside CI) | 0 reads | 0 reads at tt, ff, sf and fs (hand runs); ss stopped in its fine sweep in the CI run (doc/failures.rst, 4.27) | every corner | | open, as late_done_fast_reads |
 | late_done_lp_le (project row, outside CI) | 0 pulses | as late_done_lp_reads | every corner | | open, as late_done_fast_reads |
 | standby_leakage_stretch | 1 uA or less | 1.637 uA | ff, 85 C, 1.05 V | -0.64 uA | stretch, missed |
-| rw_200mhz_stretch | 0 bits | 64 bits | ss, 1.08 V | | stretch, missed: four reads that follow a read kept the previous word (0 bits in the CI run of e8963ee, before the power-up hold; not diagnosed) |
+| rw_200mhz_stretch | 0 bits | 64 bits | ss, 1.08 V | | stretch, missed: four of the back-to-back reads did not start, as the flag's reset, lengthened by the power-up hold's gate, was released 0.13 ns before their CK rise (doc/failures.rst, 4.28; 0 bits in the CI run of e8963ee, before the hold) |
 
 Before the CI run, hand runs of `signoff sim` on the changes of commits
 004ed14 (the power-up hold) and 80c9f08 (KLU at itl4=50, the two-circuit
@@ -405,54 +408,62 @@ options and is given in section 2 as an upper bound (doc/failures.rst,
 
 ## 4. Run times
 
-The table below gives each bench's time in the CI run of commit 7307ebd, one
+The table below gives each bench's time in the CI run of commit fa4e80b, one
 ngspice thread a run, eight runs sharing eight cores, from the start of each
-run to the last write in its folder. Its level decks factor with KLU at
-itl4=50, which took about as long as Sparse did in the CI run of e8963ee, or
-longer (doc/failures.rst, 7.5), and its sense decks run the macro and the
-offset sweep as two circuits (7.4). The plan budgets 12 minutes for a
-whole-macro run, 2 minutes for the access, active and standby runs and
-4 minutes for a sense sample. Only the cell runs and the logic benches are
-within budget, and the rest stays open in signoff/pending as out of reach. A
-Newton iteration of the whole macro (about 3,700 transistors) costs 25 ms to
-50 ms, nearly all of it in the transistor models, a fast-mode pattern run
-needs about 54,000 iterations, and the changes of step control, integration
-and solver that were tried are in doc/failures.rst, section 7.
+run to the last write in its folder. model_check runs two ngspice runs at
+once, so while it ran the machine had up to twelve simulations. In the last
+40 minutes, while macro_200mhz and the faults check ran, four hand runs at
+the lowest scheduling priority shared the machine (doc/failures.rst, 4.28).
+The level decks factor with KLU at itl4=50, and the sense decks run the
+macro and the offset sweep as two circuits (doc/failures.rst, 7.4 and 7.5).
+The plan budgets 12 minutes for a whole-macro run, 2 minutes for the access,
+active and standby runs and 4 minutes for a sense sample. Only the cell runs
+and the logic benches are within budget, and the rest stays open in
+signoff/pending as out of reach. A Newton iteration of the whole macro
+(about 3,700 transistors) costs 25 ms to 50 ms, nearly all of it in the
+transistor models, a fast-mode pattern run needs about 54,000 iterations,
+and the changes of step control, integration and solver that were tried are
+in doc/failures.rst, section 7.
 
 | Bench | Corner | Wall time |
 |---|---|---|
-| macro_fast | tt / ss / ff / sf / fs | 33 / 35 / 31 / 33 / 31 min |
-| macro_lp | tt / ss / ff / sf / fs | 36 / 41 / 32 / 32 / 30 min |
-| macro_200mhz | ss | 22.7 min |
-| access | ss, 0 C / 85 C | 8.3 / 9.0 min |
-| active | tt | 6.7 min |
-| standby | ff, 85 C, 1.05 V | 8.1 min |
-| sense_fast | every corner, each sample | 6.1 to 8.4 min (9.5 to 10.9 in the CI run of e8963ee) |
-| sense_lp | every corner, each sample | 4.9 to 5.6 min (9.1 to 10.8) |
-| model_check | every corner | 7.7 to 9.0 min, two ngspice runs at once |
-| powerup | every corner | 1.6 to 2.0 min |
-| late_done_fast | ss | 31.2 min |
-| late_done_lp | ss | stopped after 29.6 min in its fine sweep |
+| macro_fast | tt / ss / ff / sf / fs | 29.1 / 30.2 / 28.8 / 29.5 / 29.4 min |
+| macro_lp | tt / ss / ff / sf / fs | 31.3 / 36.9 / 30.3 / 37.4 / 32.6 min |
+| macro_200mhz | ss | 29.1 min (22.7 in the CI run of 7307ebd) |
+| access | ss, 0 C / 85 C | 8.4 / 8.0 min |
+| active | tt | 9.0 min (6.7) |
+| standby | ff, 85 C, 1.05 V | 10.8 min (8.1) |
+| sense_fast | every corner, each sample | 7.4 to 8.0 min |
+| sense_lp | every corner, each sample | 6.0 to 7.1 min |
+| model_check | every corner | 9.7 to 11.3 min, two ngspice runs at once |
+| powerup | every corner | 2.0 to 2.5 min |
+| late_done_fast | ss, CI run of 7307ebd | 31.2 min |
+| late_done_lp | ss, CI run of 7307ebd | stopped after 29.6 min in its fine sweep |
 | cell_snm, cell_write | every corner, 32 samples | about 1 s each |
 | sequencer_tb, march | no corner | about 1 s each |
-| flow | no corner | 4.0 min |
+| flow | no corner | 4.3 min |
 | whole column_slice configuration | five corners | about 1 minute |
 
-CI (.ci/run) on a clean clone of commit 7307ebd, with an empty HOME, took
-6,483 s (108.1 minutes): the spec check of wramlet 5,956 s and its faults
-check 441 s. column_slice ended in SIGNOFF PASS. wramlet ended in SIGNOFF
-FAIL: the spec check passed 25 of its 27 items and the faults check all 3
-planted faults, and the two failed items were late_done_lp_reads and
-late_done_lp_le, whose run at ss stopped in its fine sweep (doc/failures.rst,
-4.27) and which that commit's signoff/pending did not list. Every other row
-was met; the stretch rows rw_200mhz_stretch (64 bits) and
-standby_leakage_stretch (1.637 uA) were missed. The late-DONE runs at ss
-were the last to end (late_done_fast at 31.2 minutes), so the configuration
-that follows, without the late-DONE rows, should take about 100 minutes;
-that was not run. A first CI run of commit 46c6f0d, with the late-DONE rows
-at every corner, was stopped when its run times showed that it would pass
-120 minutes (doc/failures.rst, 7.5). The CI run of e8963ee took more than 120
-minutes.
+CI (.ci/run) on a clean clone of commit fa4e80b, with an empty HOME, took
+6,369 s (106.2 minutes): the spec check of wramlet 5,752 s and its faults
+check 538 s. Its whole output was read, the pending list among it.
+column_slice ended in SIGNOFF PASS and wramlet in SIGNOFF PASS: the spec
+check passed all 23 of its items and the faults check all 3 planted
+faults. The stretch rows rw_200mhz_stretch (64 bits) and
+standby_leakage_stretch (1.637 uA) were missed, as printed. The sign-off
+starts stretch rows last, so macro_200mhz started at 68 minutes and ended
+last; the other runs had ended by 74 minutes.
+
+CI on a clean clone of commit 7307ebd, with the late-DONE rows at ss, took
+6,483 s (108.1 minutes): the spec check 5,956 s and the faults check 441 s.
+column_slice ended in SIGNOFF PASS and wramlet in SIGNOFF FAIL: the spec
+check passed 25 of its 27 items and the faults check all 3, and the two
+failed items were late_done_lp_reads and late_done_lp_le, whose run at ss
+stopped in its fine sweep (doc/failures.rst, 4.27). The late-DONE runs at
+ss were the last to end (late_done_fast at 31.2 minutes). A first CI run of
+commit 46c6f0d, with the late-DONE rows at every corner, was stopped when
+its run times showed that it would pass 120 minutes (doc/failures.rst,
+7.5). The CI run of e8963ee took more than 120 minutes.
 
 ## 5. Timed model
 
