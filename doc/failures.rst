@@ -491,20 +491,42 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    through at the same options in the CI run of 7307ebd, each with 0 bits
    wrong (README, section 4). A stronger driver of n64 or a load on it would
    change the kick, but not the simulator's behaviour at such an edge, and
-   was not tried.
+   was not tried. A copy of the deck of fa4e80b with ``itl4=200`` in place
+   of 50, and nothing else changed, ran through with 0 bits wrong (hand run,
+   77 minutes, at the lowest scheduling priority beside CI).
 
-4.27 late_done_lp at ss stopped on the power-up hold's output
+4.27 late_done_lp at ss stopped while the mutex was metastable
    In the CI run of commit 7307ebd, late_done_lp at ss (0.95 V, 0 C) ran its
    coarse sweep through, and its fine sweep stopped at 396.5 ns with
-   "timestep too small" on xdut.power_hold, the hold's output, long after
-   power-up, where that node sits at VSS and drives only the flag's reset
-   gate. Its waveforms were not saved, so this is not diagnosed. The deck
+   "timestep too small" on xdut.power_hold, the hold's output. The deck
    still printed counts of 0 and a least CK high time of 2.972 ns from the
-   part it had run, which the sign-off does not take as a result. It is the
-   same kind of stop as 4.22 and 4.26, on a node held at VSS by a small
-   device and coupled to a gate whose output switches. Not mended; the
-   late-DONE rows are out of the CI configuration for its time
-   (signoff/pending, late_done_rows).
+   part it had run, which the sign-off does not take as a result. A hand
+   copy of fa4e80b's deck with the sequencer's and the mutex's nodes saved
+   stopped at the same time. The hold's output is not the cause: it sat at
+   VSS throughout. The read of that cycle is the one the 2 ps sweep is made
+   to find. DONE rose through half supply at 394.58 ns and the CK fall
+   came at 394.78 ns; the LE request (the AND3 of DONE, act and RREAD) rose
+   through half supply at 394.95 ns and the end request at 394.92 ns, 25 ps
+   apart. The mutex's cross-coupled pair went to its metastable point,
+   both nodes near 0.46 V, the filter held both grants low, and the pair
+   separated from 11 mV at 395.18 ns to 61 mV at 396.09 ns, a time constant
+   of about 0.52 ns. The steps had grown from 40 ps to 270 ps over that
+   slow divergence when a step failed, and every cut step failed down to
+   6e-22 s.
+
+   So the circuit did what its design intends (no grant while the pair is
+   undecided), and the simulator could not follow the pair's slow
+   divergence. The time constant is itself a finding: at 0.95 V, ss and
+   0 C the metastable point, 0.46 V, is about at the NMOS threshold, so the
+   pair regenerates slowly, and from a 1 uV imbalance it would need about
+   7 ns to reach a rail, about the 7 ns low phase of this bench's cycles,
+   though far less than the 25 ns low phase at 20 MHz. A copy of the
+   deck of fa4e80b with ``itl4=200`` in place of 50, and nothing else
+   changed, ran through: 0 reads at neither word, 0 runt LE pulses and a
+   least CK high time of 2.976 ns (hand run, 131 minutes, most of it at the
+   lowest scheduling priority beside other runs). The late-DONE rows stay
+   out of the CI configuration for its time (signoff/pending,
+   late_done_rows).
 
 4.28 At 200 MHz the flag's reset was still on at the next CK rise
    macro_200mhz at ss, 1.08 V, 0 C read 64 bits wrong in the CI runs of
