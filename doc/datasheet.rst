@@ -154,15 +154,17 @@ CK high time, least rated  5 ns       25 ns
 
 The least CK high time at 0 C is given below for each process corner. The
 fast-mode ss figure is from the third CI run (commit 7307ebd), the other
-figures from hand runs on the same design, and the low-power ss figure,
-in brackets, from the CI run of commit e8963ee, before the power-up hold; the low-power ss run of the third CI run stopped in its fine sweep on
-a simulator step (doc/failures.rst, 4.27).
+figures from hand runs on the same design. The low-power ss run of the
+third CI run stopped in its fine sweep on a simulator step while the mutex
+was metastable (doc/failures.rst, 4.27); its figure is from a hand run of
+the same deck with a limit of 200 Newton iterations a time point in place
+of 50, which ran through.
 
 =======  ================  =============  =================  =============
 Process  Fast, 1.08 V      Margin, 5 ns   Low power, 0.95 V  Margin, 25 ns
 =======  ================  =============  =================  =============
 tt       1.390 ns          3.61 ns        2.222 ns           22.78 ns
-ss       1.752 ns          3.25 ns        (2.972 ns)         (22.03 ns)
+ss       1.752 ns          3.25 ns        2.976 ns           22.02 ns
 ff       1.098 ns          3.90 ns        1.678 ns           23.32 ns
 sf       1.380 ns          3.62 ns        2.252 ns           22.75 ns
 fs       1.396 ns          3.60 ns        2.214 ns           22.79 ns

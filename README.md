@@ -107,7 +107,7 @@ below.
 | powerup_outputs (project row) | 0 nets | 0 nets | every corner | | met |
 | late_done_fast_reads (project row, outside CI) | 0 reads | 0 reads at ss (CI run) and at tt, ff, sf and fs (hand runs) | every corner | | open: not a row of the CI configuration (signoff/pending, late_done_rows) |
 | late_done_fast_le (project row, outside CI) | 0 pulses | 0 pulses at every corner, as late_done_fast_reads | every corner | | open, as late_done_fast_reads |
-| late_done_lp_reads (project row, outside CI) | 0 reads | 0 reads at tt, ff, sf and fs (hand runs); ss stopped in its fine sweep in the CI run (doc/failures.rst, 4.27) | every corner | | open, as late_done_fast_reads |
+| late_done_lp_reads (project row, outside CI) | 0 reads | 0 reads at every corner (hand runs; at ss with itl4=200, where the CI run of 7307ebd stopped, doc/failures.rst, 4.27) | every corner | | open, as late_done_fast_reads |
 | late_done_lp_le (project row, outside CI) | 0 pulses | as late_done_lp_reads | every corner | | open, as late_done_fast_reads |
 | standby_leakage_stretch | 1 uA or less | 1.637 uA | ff, 85 C, 1.05 V | -0.64 uA | stretch, missed |
 | rw_200mhz_stretch | 0 bits | 64 bits | ss, 1.08 V | | stretch, missed: four of the back-to-back reads did not start, as the flag's reset, lengthened by the power-up hold's gate, was released 0.13 ns before their CK rise (doc/failures.rst, 4.28; 0 bits in the CI run of e8963ee, before the hold) |
@@ -157,14 +157,16 @@ fine sweep (doc/failures.rst, 4.27); sf in fast mode and tt in low-power
 mode come from the hand runs on the power-up hold named above, and tt, ff
 and fs in fast mode and ff, sf and fs in low-power mode from hand runs of
 `signoff sim` on commit d930c7b, as `make late-done` gives them; low-power
-ss, in brackets, from the CI run of e8963ee, before the hold. These
+ss from a hand copy of the deck of fa4e80b with itl4=200 in place of 50,
+which ran through the point where the CI run of 7307ebd stopped (0 reads and
+0 pulses; doc/failures.rst, 4.27). These
 figures read about 2% to 4% long at the decks' options (section 3), so they
 are upper bounds.
 
 | Corner | Fast mode, 1.08 V, 0 C | Margin at 100 MHz | Low-power mode, 0.95 V, 0 C | Margin at 20 MHz |
 |---|---|---|---|---|
 | tt | 1.390 ns, hand run | 3.61 ns | 2.222 ns, hand run | 22.78 ns |
-| ss | 1.752 ns | 3.25 ns | (2.972 ns) | (22.03 ns) |
+| ss | 1.752 ns | 3.25 ns | 2.976 ns, hand run at itl4=200 | 22.02 ns |
 | ff | 1.098 ns, hand run | 3.90 ns | 1.678 ns, hand run | 23.32 ns |
 | sf | 1.380 ns, hand run | 3.62 ns | 2.252 ns, hand run | 22.75 ns |
 | fs | 1.396 ns, hand run | 3.60 ns | 2.214 ns, hand run | 22.79 ns |
