@@ -513,9 +513,11 @@ The late-DONE rows ran at ss only in that run, and are out of the CI
 configuration since, because with them CI's sign-off comes too close to
 its 120 minutes; ``make late-done`` runs them at every corner outside CI
 (signoff/pending, late_done_rows). In the 200 MHz stretch run four of the
-back-to-back reads did not start and DOUT kept the previous word: the
-cycle flag's reset, whose chain the power-up hold's gate lengthens, was
-released only 0.13 ns before their CK rise (doc/failures.rst, 4.28); it
+back-to-back reads did not start and DOUT kept the previous word: DONE of
+each read falls only after the next CK rise, as the replica bitline's
+precharge does not end in the 2.5 ns low phase, so each read starts later,
+until the cycle flag's reset, whose chain the power-up hold's gate
+lengthens, is released too close to a rise (doc/failures.rst, 4.28); it
 read 0 bits wrong before the power-up hold. The CI run of commit fa4e80b,
 whose configuration has no late-DONE rows and whose design and decks are
 otherwise those of the third CI run, gave the same worst figure for every

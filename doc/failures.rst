@@ -528,36 +528,49 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    out of the CI configuration for its time (signoff/pending,
    late_done_rows).
 
-4.28 At 200 MHz the flag's reset was still on at the next CK rise
+4.28 At 200 MHz the back-to-back reads did not close in the low phase
    macro_200mhz at ss, 1.08 V, 0 C read 64 bits wrong in the CI runs of
    commits 7307ebd and fa4e80b: reads 52, 55, 58 and 61 of the pattern left
    DOUT at the previous word. A hand copy of fa4e80b's deck with the
    sequencer's nodes saved read the same 64 bits. In those four cycles no
    read took place: act stayed low at the CK rise, because the flag's reset
    pin (flag_reset_n) had risen through half supply only 0.13 ns before it.
-   The last 16 accesses of the pattern are reads back to back. A read whose
-   LE grant comes 0.37 ns before the CK fall releases the flag's reset
-   2.52 ns after that grant, 0.33 ns to 0.37 ns before the next rise, inside
-   the flop's recovery window. act then rises late in the next read, whose
-   grant comes later (0.26 ns before the fall, then 0.15 ns in the read
-   after it) and whose release comes later again, until a read does not
-   start; after the lost cycle the chain starts over, and every third read
-   is lost. Writes end at the CK fall and release the reset 0.91 ns before
-   the next rise. The chain from the grant of the read
-   at 261.4 ns to the release: LE (0.33 ns), le_delay (0.47 ns), fin_start
-   and fin_gate (0.31 ns), flag_clear (0.14 ns), the flop's reset to act
-   (0.42 ns), act_delay (0.58 ns), fin_gate (0.09 ns) and flag_clear again
-   (0.18 ns). The power-up hold's gate, flag_clear (failure 4.25), is in it
-   twice: a hand run of the deck before the hold released the same cycle's
-   reset 0.54 ns before the rise and read 0 bits wrong, and the CI run of
-   e8963ee, before the hold, read 0 bits wrong too.
 
-   Not mended. Fast mode is specified at 100 MHz, whose 5 ns low phase
-   leaves about 2.5 ns of margin, and only the stretch row runs at 200 MHz.
-   The release can come about 0.35 ns sooner with the short delay cell
-   (sg13g2_dlygate4sd1_1) as act_delay, or by keeping flag_clear out of the
-   release path; either changes the end of every read, so it waits for a
-   run of every row and the late-DONE and pattern runs.
+   The last 16 accesses of the pattern are reads back to back, with a
+   2.5 ns low phase. After a read, DONE falls only when the replica
+   bitline is precharged again, and in back-to-back reads that comes after
+   the next CK rise: 0.46 ns, then 0.58 ns and 0.71 ns after it in the
+   cycles of 254 ns to 264 ns. The word line waits for DONE to fall
+   (WLEN is act and not DONE in a read), so each read starts later, its
+   DONE, LE grant and end come later, and its precharge starts later
+   again. From the LE grant of the read that starts at 259.05 ns (at
+   261.40 ns, 0.15 ns before the CK fall) to the release of the flag's
+   reset takes 2.52 ns: LE (0.33 ns), le_delay (0.47 ns), fin_start and
+   fin_gate (0.31 ns), flag_clear (0.14 ns), the flop's reset to act
+   (0.42 ns), act_delay (0.58 ns), fin_gate (0.09 ns) and flag_clear again
+   (0.18 ns). By the third or fourth read of a run the release comes
+   too close to the rise and the read does not start; after the lost cycle
+   the chain starts over. Writes end at the CK fall and release the reset 0.91 ns
+   before the next rise.
+
+   A hand run of the deck before the power-up hold (0 bits wrong, as in the
+   CI run of e8963ee) shows the same late DONE, settling at 0.62 ns after
+   the rise with the release 0.38 ns before the next one; the hold's gate,
+   flag_clear, in the chain twice, took that margin. The same run also shows
+   that the stale DONE raises an LE request early in the next read (at
+   0.59 ns, with a grant at 0.88 ns), before the amps have fired; the output
+   latch loads only once an amp's Q or QB has risen, so it kept its word, but
+   the request is one the design does not intend.
+
+   A hand run of macro_200mhz with the short delay cell
+   (sg13g2_dlygate4sd1_1) as act_delay in place of sg13g2_dlygate4sd3_1, not
+   adopted, released the reset about 0.25 ns sooner and still read 48 bits
+   wrong: three reads lost, as the late DONE still builds up from cycle to
+   cycle. Not mended. Fast mode is
+   specified at 100 MHz, whose 5 ns low phase leaves room for the precharge,
+   and only the stretch row runs at 200 MHz. The fix is in the replica's
+   precharge: DONE must fall within the low phase, or the next read's word
+   line and LE request must not take a DONE left from the read before.
 
 5. Column slice layout
 ----------------------

@@ -110,7 +110,7 @@ below.
 | late_done_lp_reads (project row, outside CI) | 0 reads | 0 reads at every corner (hand runs; at ss with itl4=200, where the CI run of 7307ebd stopped, doc/failures.rst, 4.27) | every corner | | open, as late_done_fast_reads |
 | late_done_lp_le (project row, outside CI) | 0 pulses | as late_done_lp_reads | every corner | | open, as late_done_fast_reads |
 | standby_leakage_stretch | 1 uA or less | 1.637 uA | ff, 85 C, 1.05 V | -0.64 uA | stretch, missed |
-| rw_200mhz_stretch | 0 bits | 64 bits | ss, 1.08 V | | stretch, missed: four of the back-to-back reads did not start, as the flag's reset, lengthened by the power-up hold's gate, was released 0.13 ns before their CK rise (doc/failures.rst, 4.28; 0 bits in the CI run of e8963ee, before the hold) |
+| rw_200mhz_stretch | 0 bits | 64 bits | ss, 1.08 V | | stretch, missed: four of the back-to-back reads did not start, as DONE of each read falls only after the next CK rise and each read starts later, until the flag's reset, lengthened by the power-up hold's gate, is released too close to a rise (doc/failures.rst, 4.28; 0 bits in the CI run of e8963ee, before the hold) |
 
 Before the CI run, hand runs of `signoff sim` on the changes of commits
 004ed14 (the power-up hold) and 80c9f08 (KLU at itl4=50, the two-circuit
