@@ -380,6 +380,23 @@ read 0 bits wrong with no stop, and on commit 1368abf, with KLU at the
 default iteration limit, eight runs read 0 bits wrong and both runs at ss
 stopped.
 
+A limit of 200 Newton iterations a time point in place of 50 was tried in
+hand runs of `signoff sim` on copies of the decks of fa4e80b, with nothing
+else changed but, in the late-DONE decks, their saved nodes as `.save`
+cards (a `save` command in the control block does not hold for the second
+run after `reset`, which then stored every node). It is not adopted yet:
+the decks keep itl4=50 until CI and `make patterns` have run with 200
+(signoff/pending, pattern2_lp_ss). Where 50 was enough, the figures came
+out the same to the digit, in about the same time (28 to 41 minutes, eight
+runs sharing eight cores).
+
+| Deck, corner | itl4=50 | itl4=200 |
+|---|---|---|
+| pattern2_lp, ss | stopped at 2207.08 ns (doc/failures.rst, 4.26) | 0 bits wrong |
+| late_done_lp, ss | stopped at 396.5 ns, the mutex metastable (4.27) | 0 reads, 0 pulses, 2.976 ns |
+| late_done_fast, tt / ss / ff / sf / fs | 0 reads, 0 pulses; 1.390 / 1.752 / 1.098 / 1.380 / 1.396 ns | the same |
+| late_done_lp, tt / ff | 0 reads, 0 pulses; 2.222 / 1.678 ns | the same |
+
 The power-up deck (powerup) runs at the pattern decks' options. Its
 reference run at ff (a hand run of the deck that `signoff sim` wrote, at
 reltol=1e-4 with the default abstol and vntol and a 0.5 ns step bound, on the
