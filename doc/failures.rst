@@ -571,6 +571,16 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    and only the stretch row runs at 200 MHz. The fix is in the replica's
    precharge: DONE must fall within the low phase, or the next read's word
    line and LE request must not take a DONE left from the read before.
+4.29 The late-DONE decks' second run stored every node
+   The late-DONE decks named their saved nodes with a save command in the
+   control block. After reset the second run (the 2 ps sweep) no longer
+   held that list and stored every node of the macro: the hand copy of
+   late_done_lp at ss of 4.27 wrote a raw file of 470 MB for 4,351 points.
+   The figures were not affected, since every measure reads a node that is
+   stored either way. Fix: the saved nodes are .save cards of the deck,
+   which hold for both runs. The seven hand runs of README section 3 with
+   this change (and itl4=200) gave the same figures and about the same run
+   times as before.
 
 5. Column slice layout
 ----------------------

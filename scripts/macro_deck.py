@@ -684,6 +684,8 @@ def late_done_deck(name, title, spd, supply, coarse_reads, low, setup_period, ha
               f"v(select)*0.5*(1 - tanh((v(dout0) - {{{supply}}}/2)/{LATE_TAU}))",
               f"Raddr addr_source addr {SOURCE_OHMS}",
               "Caddr addr 0 0.36p", "",
+              "* .save cards, which hold for the second run after reset as well",
+              f".save v(vdd) v(ck) {le} {done} v(addr) " + " ".join(f"v(dout{bit})" for bit in range(BITS)),
               LEVEL_OPTIONS,
               f".tran 20p {ns(stop)} 0 0.5n uic", ""]
 
@@ -692,7 +694,6 @@ def late_done_deck(name, title, spd, supply, coarse_reads, low, setup_period, ha
                 for rise in rises[:reads_here + 1]]
 
     lines += [".control",
-              f"save v(vdd) v(ck) {le} {done} v(addr) " + " ".join(f"v(dout{bit})" for bit in range(BITS)),
               "run",
               f"meas tran supply find v(vdd) at={ns(FIRST_EDGE)}",
               "let half = supply/2", "let band = 0.1*supply",
