@@ -518,9 +518,17 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    undecided), and the simulator could not follow the pair's slow
    divergence. The time constant is itself a finding: at 0.95 V, ss and
    0 C the metastable point, 0.46 V, is about at the NMOS threshold, so the
-   pair regenerates slowly, and from a 1 uV imbalance it would need about
-   7 ns to reach a rail, about the 7 ns low phase of this bench's cycles,
-   though far less than the 25 ns low phase at 20 MHz. A copy of the
+   pair regenerates slowly, and from a 1 uV imbalance it would need 7 ns to
+   8 ns to reach a rail, about the 7 ns low phase of this bench's cycles,
+   though far less than the 25 ns low phase at 20 MHz. A hand run of the
+   mutex alone (spice/mutex.sp, both requests ramped in 0.1 ns, the second
+   delayed by 10 ps down to 0.3 fs, 5 fF on each grant, reltol=1e-4; the
+   deck was not kept), at each corner's own temperature, gives the grant's
+   added delay per decade of that delay, and so the time constant (delay per decade over ln 10): about
+   0.60 ns at ss, 0.95 V, 0 C, against 0.15 ns at ss, 1.08 V and at sf,
+   0.95 V, 0.10 ns at fs, 0.95 V and at tt, 1.0 V, and 0.04 ns at tt, 1.2 V
+   and ff, 1.05 V. With the second request 10 ps late the grant came
+   0.83 ns after the first request at ss, 0.95 V. A copy of the
    deck of fa4e80b with ``itl4=200`` in place of 50, and nothing else
    changed, ran through: 0 reads at neither word, 0 runt LE pulses and a
    least CK high time of 2.976 ns (hand run, 131 minutes, most of it at the
