@@ -524,13 +524,13 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    mutex alone (spice/mutex.sp, both requests ramped in 0.1 ns, the second
    delayed by 10 ps down to 0.3 fs, 5 fF on each grant, reltol=1e-4; the
    deck was not kept), at each corner's own temperature, gives the grant's
-   added delay per decade of that delay, and so the time constant (delay per decade over ln 10): about
-   0.60 ns at ss, 0.95 V, 0 C, against 0.15 ns at ss, 1.08 V and at sf,
-   0.95 V, 0.10 ns at fs, 0.95 V and at tt, 1.0 V, and 0.04 ns at tt, 1.2 V
-   and ff, 1.05 V. With the second request 10 ps late the grant came
-   0.83 ns after the first request at ss, 0.95 V. A copy of the
-   deck of fa4e80b with ``itl4=200`` in place of 50, and nothing else
-   changed, ran through: 0 reads at neither word, 0 runt LE pulses and a
+   added delay per decade of that delay, and so the time constant (delay
+   per decade over ln 10): about 0.60 ns at ss, 0.95 V, 0 C, against
+   0.15 ns at ss, 1.08 V and at sf, 0.95 V, 0.10 ns at fs, 0.95 V and at
+   tt, 1.0 V, and 0.04 ns at tt, 1.2 V and ff, 1.05 V. With the second
+   request 10 ps late the grant came 0.83 ns after the first request at ss,
+   0.95 V. A copy of the deck of fa4e80b with ``itl4=200`` in place of 50,
+   and nothing else changed, ran through: 0 reads at neither word, 0 runt LE pulses and a
    least CK high time of 2.976 ns (hand run, 131 minutes, most of it at the
    lowest scheduling priority beside other runs). The late-DONE rows stay
    out of the CI configuration for its time (signoff/pending,
@@ -556,10 +556,10 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    reset takes 2.52 ns: LE (0.33 ns), le_delay (0.47 ns), fin_start and
    fin_gate (0.31 ns), flag_clear (0.14 ns), the flop's reset to act
    (0.42 ns), act_delay (0.58 ns), fin_gate (0.09 ns) and flag_clear again
-   (0.18 ns). By the third or fourth read of a run the release comes
-   too close to the rise and the read does not start; after the lost cycle
-   the chain starts over. Writes end at the CK fall and release the reset 0.91 ns
-   before the next rise.
+   (0.18 ns). By the third or fourth read of a run the release comes too
+   close to the rise and the read does not start; after the lost cycle the
+   chain starts over. Writes end at the CK fall and release the reset
+   0.91 ns before the next rise.
 
    A hand run of the deck before the power-up hold (0 bits wrong, as in the
    CI run of e8963ee) shows the same late DONE, settling at 0.62 ns after
@@ -574,11 +574,12 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    (sg13g2_dlygate4sd1_1) as act_delay in place of sg13g2_dlygate4sd3_1, not
    adopted, released the reset about 0.25 ns sooner and still read 48 bits
    wrong: three reads lost, as the late DONE still builds up from cycle to
-   cycle. Not mended. Fast mode is
-   specified at 100 MHz, whose 5 ns low phase leaves room for the precharge,
-   and only the stretch row runs at 200 MHz. The fix is in the replica's
+   cycle. Not mended. Fast mode is specified at 100 MHz, whose 5 ns low
+   phase leaves room for the precharge, and only the stretch row runs at
+   200 MHz. The fix is in the replica's
    precharge: DONE must fall within the low phase, or the next read's word
    line and LE request must not take a DONE left from the read before.
+
 4.29 The late-DONE decks' second run stored every node
    The late-DONE decks named their saved nodes with a save command in the
    control block. After reset the second run (the 2 ps sweep) no longer

@@ -75,8 +75,8 @@ run signoff/wramlet.toml` that CI (.ci/run) made on a clean clone of commit
 power-up hold and the level decks factoring with KLU at itl4=50 (section 3).
 That configuration ran the late-DONE rows at ss as well. The CI run of commit
 fa4e80b, whose configuration has no late-DONE rows and whose design and
-decks are otherwise those of 7307ebd, gave the same worst figure for every row it
-ran and ended in SIGNOFF PASS. Both verdicts and wall times are in section 4.
+decks are otherwise those of 7307ebd, gave the same worst figure for every
+row it ran and ended in SIGNOFF PASS. Both verdicts and wall times are in section 4.
 The late-DONE figures at the other corners come from the hand runs named
 below.
 
@@ -469,9 +469,9 @@ check 538 s. Its whole output was read, the pending list among it.
 column_slice ended in SIGNOFF PASS and wramlet in SIGNOFF PASS: the spec
 check passed all 23 of its items and the faults check all 3 planted
 faults. The stretch rows rw_200mhz_stretch (64 bits) and
-standby_leakage_stretch (1.637 uA) were missed, as printed. The sign-off
-starts stretch rows last, so macro_200mhz started at 68 minutes and ended
-last; the other runs had ended by 74 minutes.
+standby_leakage_stretch (1.637 uA) were missed, as printed. macro_200mhz
+was the last run to start, at 68 minutes, and the last to end; the other
+runs had ended by 74 minutes.
 
 CI on a clean clone of commit 7307ebd, with the late-DONE rows at ss, took
 6,483 s (108.1 minutes): the spec check 5,956 s and the faults check 441 s.
