@@ -105,40 +105,47 @@ march:
 
 # CI leaves out late_done_fast and late_done_lp, because with them its
 # sign-off takes more than 120 minutes. This runs both at every corner, each
-# mode at its lowest supply and 0 C, each run in its own folder, and prints
-# the counts and least CK high time of every run; a stopped run prints its
-# stop.
+# mode at its lowest supply and 0 C, each run in its own folder, at most JOBS
+# runs at once (22 at once on eight cores all reached signoff's time-out,
+# doc/failures.rst, 7.6), and prints the counts and least CK high time of
+# every run; a stopped run prints its stop.
+JOBS ?= 8
 LATE_DONE_CORNERS := tt ss ff sf fs
+LATE_DONE_BENCHES := late_done_fast late_done_lp
 
 late-done: all
-	for corner in $(LATE_DONE_CORNERS); do \
-	  signoff sim signoff/wramlet.toml late_done_fast --corner $$corner --at vdd=1.08 --at temp=0 \
-	    --out build/runs/late_done_fast_$$corner -j 1 > build/runs/late_done_fast_$$corner.log 2>&1 & \
-	  signoff sim signoff/wramlet.toml late_done_lp --corner $$corner --at vdd_lp=0.95 --at temp=0 \
-	    --out build/runs/late_done_lp_$$corner -j 1 > build/runs/late_done_lp_$$corner.log 2>&1 & \
-	done; wait
+	mkdir -p build/runs
+	for corner in $(LATE_DONE_CORNERS); do for bench in $(LATE_DONE_BENCHES); do \
+	  case $$bench in late_done_fast) at=vdd=1.08 ;; *) at=vdd_lp=0.95 ;; esac; \
+	  echo $$bench $$corner $$at; \
+	done; done | xargs -P $(JOBS) -L 1 sh -c \
+	  'signoff sim signoff/wramlet.toml $$0 --corner $$1 --at $$2 --at temp=0 \
+	     --out build/runs/$$0_$$1 -j 1 > build/runs/$$0_$$1.log 2>&1' || true
 	grep -h "bad_reads =\|runt_le =\|min_high_ns =\|too small" \
-	  $(foreach corner,$(LATE_DONE_CORNERS),build/runs/late_done_*_$(corner)/spec/*/*/run.log)
+	  $(foreach corner,$(LATE_DONE_CORNERS),$(foreach bench,$(LATE_DONE_BENCHES),build/runs/$(bench)_$(corner)/spec/*/*/run.log))
 
 # ----------------------------------------------------------------------------
 # Second pattern at every corner, both modes, outside CI
 # ----------------------------------------------------------------------------
 
 # signoff sim takes these benches one corner at a time, since they hold no
-# row to say that pattern2_lp runs from vdd_lp. Each corner gets its own run
-# folder, linked into one tree for the page. A failed run still gets its line
-# on the page, whose script then exits non-zero.
+# row to say that pattern2_lp runs from vdd_lp. Each run gets its own folder,
+# at most JOBS at once, linked into one tree for the page. A failed run still
+# gets its line on the page, whose script then exits non-zero.
 PATTERN_CORNERS := tt ss ff sf fs
+PATTERN_BENCHES := pattern2_fast pattern2_lp
 
 patterns: all
 	rm -rf build/runs/patterns
-	for corner in $(PATTERN_CORNERS); do \
-	  signoff sim signoff/wramlet.toml pattern2_fast pattern2_lp --corner $$corner \
-	    --out build/runs/patterns_$$corner -j 2 > build/runs/patterns_$$corner.log 2>&1 & \
-	done; wait
-	for corner in $(PATTERN_CORNERS); do for bench in pattern2_fast pattern2_lp; do \
+	mkdir -p build/runs
+	for corner in $(PATTERN_CORNERS); do for bench in $(PATTERN_BENCHES); do \
+	  echo $$bench $$corner; \
+	done; done | xargs -P $(JOBS) -L 1 sh -c \
+	  'signoff sim signoff/wramlet.toml $$0 --corner $$1 \
+	     --out build/runs/patterns_$$1_$$0 -j 1 > build/runs/patterns_$$1_$$0.log 2>&1' || true
+	for corner in $(PATTERN_CORNERS); do for bench in $(PATTERN_BENCHES); do \
 	  mkdir -p build/runs/patterns/spec/$$bench; \
-	  ln -s ../../../patterns_$$corner/spec/$$bench/$$corner build/runs/patterns/spec/$$bench/$$corner; \
+	  ln -s ../../../patterns_$${corner}_$$bench/spec/$$bench/$$corner build/runs/patterns/spec/$$bench/$$corner; \
 	done; done
 	python3 scripts/patterns_page.py build/runs/patterns -o doc/patterns.rst
 

@@ -86,7 +86,7 @@ Vd15 d15_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 16.5n {vdd} 16.58n 0 26.5n 0 26.58n {
 Rd15 d15_pin d15 100
 
 * reltol=1e-3 with the default abstol, vntol and trtol, KLU
-.option klu reltol=1e-3 rshunt=1e12 itl4=50
+.option klu reltol=1e-3 rshunt=1e12 itl4=200
 .tran 20p 135n 0 2n uic
 
 .control

@@ -100,7 +100,7 @@ Vd15 d15_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 66.5n {vdd_lp} 66.58n 0 116.5n 0
 Rd15 d15_pin d15 100
 
 * reltol=1e-3 with the default abstol, vntol and trtol, KLU
-.option klu reltol=1e-3 rshunt=1e12 itl4=50
+.option klu reltol=1e-3 rshunt=1e12 itl4=200
 .tran 20p 1455n 0 2n uic
 
 .control

@@ -708,6 +708,14 @@ integration were tried, each against the decks' own figures.
    with itl4=50, side by side (226.391 uW both). Not a speed-up; KLU stays
    for the reason of 4.24.
 
+7.6 Twenty-two simulations on eight cores
+   ``make patterns`` and ``make late-done`` each started all of their runs at
+   once, and run together with itl4=200 they put 22 simulations on eight
+   cores: every run reached signoff's 60-minute time-out and the batch was
+   lost. Cause: the targets had no limit on the runs at once. Fix: both
+   targets now start at most ``JOBS`` runs at once (8 unless set), each run
+   in its own folder.
+
 
 8. Sequencer flow
 -----------------

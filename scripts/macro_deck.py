@@ -172,13 +172,15 @@ HEADER = """\
 # judge levels at strobes or average a current run at reltol=1e-3; decks that
 # time edges or measure a split run at the configuration's own tolerances.
 # rshunt (1 pA/V a node) lets the power-up ramp through its undefined states.
-# The level decks factor the matrix with KLU and allow 50 Newton iterations a
-# time point (itl4, 10 by default). With 10, a point on a DONE edge that
+# The level decks factor the matrix with KLU and allow 200 Newton iterations
+# a time point (itl4, 10 by default). With 10, a point on a DONE edge that
 # needed more was cut by 8 at first order, again and again, to "timestep too
 # small" (doc/failures.rst, 4.24); Sparse in place of KLU stopped at the same
-# points or others (4.22, 4.23) and was no slower (7.5). The iteration limit
-# changes no convergence test, so a point is accepted as before.
-LEVEL_OPTIONS = ".option klu reltol=1e-3 rshunt=1e12 itl4=50"
+# points or others (4.22, 4.23) and was no slower (7.5). 50 still stopped
+# pattern2_lp on a slow DONE edge and late_done_lp while the mutex was
+# metastable, both at ss (4.26, 4.27), where 200 ran through. The iteration
+# limit changes no convergence test, so a point is accepted as before.
+LEVEL_OPTIONS = ".option klu reltol=1e-3 rshunt=1e12 itl4=200"
 
 SIMULATOR = {
     "levels": ["* reltol=1e-3 with the default abstol, vntol and trtol, KLU",

@@ -104,7 +104,7 @@ class SecondPattern(unittest.TestCase):
             text = pathlib.Path(ROOT, "benches", f"{name}.sp").read_text()
             self.assertEqual(len(re.findall(r"^meas tran r\d+b\d+ find", text, re.M)), 32 * 16)
             self.assertIn('echo "bit_errors = $&errors"', text)
-            self.assertIn(".option klu reltol=1e-3 rshunt=1e12 itl4=50", text)
+            self.assertIn(".option klu reltol=1e-3 rshunt=1e12 itl4=200", text)
 
 
 class PowerUp(unittest.TestCase):
