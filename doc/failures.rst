@@ -716,6 +716,26 @@ integration were tried, each against the decks' own figures.
    targets now start at most ``JOBS`` runs at once (8 unless set), each run
    in its own folder.
 
+7.7 The late-DONE rows at every corner do not fit in CI
+   The four late-DONE rows were rows of the CI configuration three times.
+   At every corner, the CI run of commit e8963ee took more than 120
+   minutes, and a first CI run of 46c6f0d was stopped when its run times
+   showed that it would take more. At ss alone, the CI run of 7307ebd took
+   108.1 minutes, with late_done_fast (31.2 minutes) and the stopped
+   late_done_lp (29.6 minutes) the last runs to end. The sign-off starts
+   the locked rows' runs first, so the project's rows start only when
+   those have drained, at about 68 minutes in the CI runs of 7307ebd and
+   fa4e80b. Analysis: the ten late-DONE runs take 25 to 41 minutes each,
+   about 300 run-minutes, and the rest of the sign-off about 600, so on
+   eight cores the spec check alone would take at least 110 minutes with
+   no idle core, before the faults check (7 to 9 minutes) and the build.
+   At ss alone, a late_done_lp run of 31 to 41 minutes that starts at 68
+   minutes ends the spec check at 99 to 109 minutes, which leaves no
+   margin for a slower machine (7.8). Cause: each late-DONE run simulates
+   63 or 77 reads of the whole macro, at the cost per Newton iteration of
+   whole_macro_runtime. Not mended: ``make late-done`` runs both benches
+   at every corner outside CI (README, section 2).
+
 
 8. Sequencer flow
 -----------------

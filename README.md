@@ -271,8 +271,9 @@ Each deck runs with gear integration, trtol at its default and a shunt of
 states. The decks that judge levels at strobes or average a supply current
 (macro_fast, macro_lp, macro_200mhz, pattern2_fast, pattern2_lp, powerup,
 active, standby, late_done_fast, late_done_lp) run at reltol=1e-3 with the
-default abstol and vntol, factor the matrix with KLU, allow 50 Newton
-iterations a time point (itl4=50, against 10 by default), and bound the step
+default abstol and vntol, factor the matrix with KLU, allow 200 Newton
+iterations a time point (itl4=200, against 10 by default; 50 until commit
+f7fd8c0), and bound the step
 at 2 ns in idle phases (0.5 ns in the late-DONE decks). The decks that time
 edges or measure a bitline split (access, sense_fast, sense_lp and
 model_check's decks) run at the configuration's own reltol=1e-4 with the
@@ -294,10 +295,11 @@ late_done_lp at tt during the power-up ramp, where the cycle flag powers up
 half set (doc/failures.rst, 4.23). The stops on DONE edges came from
 ngspice's limit of 10 Newton iterations a time point: a point that needed
 more was cut by eight, again and again (doc/failures.rst, 4.24), though
-one such stop remains at 50 (pattern2_lp at ss, 4.26). Since
-commit 80c9f08 the level decks factor with KLU again and allow 50
-iterations, and a power-up hold clears the cycle flag while the supply
-comes up (doc/failures.rst, 4.25). Neither the solver nor the iteration
+two such stops remained at 50 (pattern2_lp and late_done_lp at ss, 4.26
+and 4.27). Since commit 80c9f08 the level decks factor with KLU again, and
+a power-up hold clears the cycle flag while the supply comes up
+(doc/failures.rst, 4.25); they allowed 50 iterations from that commit and
+allow 200 since commit f7fd8c0. Neither the solver nor the iteration
 limit changes the equations or the tolerances, only how each linear system
 is solved and how long a point may iterate before its step is cut, so no
 new reference run was made for them; the runs that compare them on the same
@@ -384,11 +386,12 @@ A limit of 200 Newton iterations a time point in place of 50 was tried in
 hand runs of `signoff sim` on copies of the decks of fa4e80b, with nothing
 else changed but, in the late-DONE decks, their saved nodes as `.save`
 cards (a `save` command in the control block does not hold for the second
-run after `reset`, which then stored every node). It is not adopted yet:
-the decks keep itl4=50 until CI and `make patterns` have run with 200
-(signoff/pending, pattern2_lp_ss). Where 50 was enough, the figures came
-out the same to the digit, in about the same time (28 to 41 minutes, eight
-runs sharing eight cores).
+run after `reset`, which then stored every node). Where 50 was enough, the
+figures came out the same to the digit, in about the same time (28 to 41
+minutes, eight runs sharing eight cores). A hand run of the power-up deck at
+tt at both limits, side by side, took the same 615 Newton iterations over
+129 time points. The decks allow 200 since commit f7fd8c0, whose CI run and
+`make patterns` are below and in section 4.
 
 | Deck, corner | itl4=50 | itl4=200 |
 |---|---|---|
