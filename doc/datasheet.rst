@@ -522,7 +522,9 @@ read 0 bits wrong before the power-up hold. The CI run of commit fa4e80b,
 whose configuration has no late-DONE rows and whose design and decks are
 otherwise those of the third CI run, gave the same worst figure for every
 other row of this table, and its macro configuration ended in SIGNOFF PASS
-(README, section 4).
+(README, section 4). So did the CI run of commit f7fd8c0, whose level decks
+allow 200 Newton iterations a time point in place of 50 and whose design is
+that of the third CI run.
 In the third CI run the column slice's configuration ended in SIGNOFF PASS
 (DRC, LVS, extraction and slice_rw at every corner), and the three planted
 faults of the macro's configuration (a bitcell with its pass-gate and

@@ -736,6 +736,28 @@ integration were tried, each against the decks' own figures.
    whole_macro_runtime. Not mended: ``make late-done`` runs both benches
    at every corner outside CI (README, section 2).
 
+7.8 CI took 139.4 minutes on a slower machine
+   CI on a clean clone of commit f7fd8c0 took 8,364 s (139.4 minutes), the
+   spec check 7,351 s and the faults check 873 s, against 6,369 s, 5,752 s
+   and 538 s for fa4e80b, and ended in SIGNOFF PASS with every figure as
+   before. Every run took about a third longer: access at ss 11.9 and 11.3
+   minutes against 8.4 and 8.0 (its deck did not change), macro_fast 37.2 to
+   41.1 minutes against 28.8 to 30.2, macro_lp 39.5 to 49.6 against 30.3 to
+   37.4, the sense samples 8.0 to 11.3 against 6.0 to 8.0. The only deck
+   change, itl4=200 in place of 50, changes no step where 50 iterations
+   were enough: the power-up deck at tt took 615 iterations over 129 time
+   points at either limit, side by side. This session's machine (eight
+   cores of an Intel Xeon at 2.0 GHz) is slower than the one of the earlier
+   CI runs, whose processor was not recorded. From 97 minutes on, nine hand
+   runs of ``make patterns`` and ``make late-done`` at the lowest scheduling
+   priority shared the machine with macro_200mhz (35.0 minutes, against 22.7
+   to 29.1) and the faults check. Cause: the spec check's runs add up to
+   about 770 run-minutes on this machine (about 600 on the earlier one),
+   nearly all of it whole-macro simulation at the cost per Newton iteration
+   of whole_macro_runtime, and its runs cannot be packed onto eight cores
+   without idle time at the end. Not mended (signoff/pending,
+   ci_wall_time).
+
 
 8. Sequencer flow
 -----------------

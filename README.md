@@ -71,14 +71,12 @@ and the estimated wire loads of spice/core.sp on the control lines. `signoff`
 labels these figures "on the schematic", because blocks other than the column
 are not drawn. The cell rows are schematic. The figures come from the `signoff
 run signoff/wramlet.toml` that CI (.ci/run) made on a clean clone of commit
-7307ebd with an empty HOME, eight runs in parallel (the CI run), with the
-power-up hold and the level decks factoring with KLU at itl4=50 (section 3).
-That configuration ran the late-DONE rows at ss as well. The CI run of commit
-fa4e80b, whose configuration has no late-DONE rows and whose design and
-decks are otherwise those of 7307ebd, gave the same worst figure for every
-row it ran and ended in SIGNOFF PASS. Both verdicts and wall times are in section 4.
-The late-DONE figures at the other corners come from the hand runs named
-below.
+f7fd8c0 with an empty HOME, eight runs in parallel (the CI run), with the
+power-up hold and the level decks factoring with KLU at itl4=200 (section 3).
+It ended in SIGNOFF PASS, and every worst figure equals that of the CI runs
+of fa4e80b and 7307ebd (itl4=50). The CI run of 7307ebd also ran the
+late-DONE rows at ss. Verdicts and wall times are in section 4. The
+late-DONE figures come from the runs named below.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 |---|---|---|---|---|---|
@@ -430,51 +428,63 @@ options and is given in section 2 as an upper bound (doc/failures.rst,
 
 ## 4. Run times
 
-The table below gives each bench's time in the CI run of commit fa4e80b, one
-ngspice thread a run, eight runs sharing eight cores, from the start of each
-run to the last write in its folder. model_check runs two ngspice runs at
-once, so while it ran the machine had up to twelve simulations. In the last
-40 minutes, while macro_200mhz and the faults check ran, four hand runs at
-the lowest scheduling priority shared the machine (doc/failures.rst, 4.28).
-The level decks factor with KLU at itl4=50, and the sense decks run the
-macro and the offset sweep as two circuits (doc/failures.rst, 7.4 and 7.5).
-The plan budgets 12 minutes for a whole-macro run, 2 minutes for the access,
-active and standby runs and 4 minutes for a sense sample. Only the cell runs
-and the logic benches are within budget, and the rest stays open in
-signoff/pending as out of reach. A Newton iteration of the whole macro
-(about 3,700 transistors) costs 25 ms to 50 ms, nearly all of it in the
-transistor models, a fast-mode pattern run needs about 54,000 iterations,
-and the changes of step control, integration and solver that were tried are
-in doc/failures.rst, section 7.
+The table below gives each bench's time in the CI run of commit f7fd8c0,
+one ngspice thread a run, eight runs sharing eight cores, from the start of
+each run to the last write in its folder, beside the CI run of fa4e80b.
+model_check runs two ngspice runs at once, so while it ran the machine had
+up to twelve simulations. Every run took about a third longer than in the
+CI run of fa4e80b, on a slower machine (doc/failures.rst, 7.8): the access
+deck, which did not change, took 11.3 to 11.9 minutes against 8.0 to 8.4.
+From 97 minutes on, nine hand runs (`make patterns` and `make late-done`)
+at the lowest scheduling priority shared the machine with macro_200mhz and
+the faults check. The level decks factor with KLU at itl4=200, and the
+sense decks run the macro and the offset sweep as two circuits
+(doc/failures.rst, 7.4 and 7.5). The plan budgets 12 minutes for a
+whole-macro run, 2 minutes for the access, active and standby runs and 4
+minutes for a sense sample. Only the cell runs and the logic benches are
+within budget, and the rest stays open in signoff/pending as out of reach.
+A Newton iteration of the whole macro (about 3,700 transistors) costs 25
+ms to 50 ms, nearly all of it in the transistor models, a fast-mode
+pattern run needs about 54,000 iterations, and the changes of step
+control, integration and solver that were tried are in
+doc/failures.rst, section 7.
 
-| Bench | Corner | Wall time |
-|---|---|---|
-| macro_fast | tt / ss / ff / sf / fs | 29.1 / 30.2 / 28.8 / 29.5 / 29.4 min |
-| macro_lp | tt / ss / ff / sf / fs | 31.3 / 36.9 / 30.3 / 37.4 / 32.6 min |
-| macro_200mhz | ss | 29.1 min (22.7 in the CI run of 7307ebd) |
-| access | ss, 0 C / 85 C | 8.4 / 8.0 min |
-| active | tt | 9.0 min (6.7) |
-| standby | ff, 85 C, 1.05 V | 10.8 min (8.1) |
-| sense_fast | every corner, each sample | 7.4 to 8.0 min |
-| sense_lp | every corner, each sample | 6.0 to 7.1 min |
-| model_check | every corner | 9.7 to 11.3 min, two ngspice runs at once |
-| powerup | every corner | 2.0 to 2.5 min |
-| late_done_fast | ss, CI run of 7307ebd | 31.2 min |
-| late_done_lp | ss, CI run of 7307ebd | stopped after 29.6 min in its fine sweep |
-| cell_snm, cell_write | every corner, 32 samples | about 1 s each |
-| sequencer_tb, march | no corner | about 1 s each |
-| flow | no corner | 4.3 min |
-| whole column_slice configuration | five corners | about 1 minute |
+| Bench | Corner | Wall time, CI run of f7fd8c0 | CI run of fa4e80b |
+|---|---|---|---|
+| macro_fast | tt / ss / ff / sf / fs | 38.0 / 41.1 / 37.2 / 38.4 / 37.4 min | 29.1 / 30.2 / 28.8 / 29.5 / 29.4 min |
+| macro_lp | tt / ss / ff / sf / fs | 41.9 / 49.6 / 39.5 / 46.4 / 41.1 min | 31.3 / 36.9 / 30.3 / 37.4 / 32.6 min |
+| macro_200mhz | ss | 35.0 min, started at 87 minutes, hand runs sharing | 29.1 min (22.7 in the CI run of 7307ebd) |
+| access | ss, 0 C / 85 C | 11.9 / 11.3 min | 8.4 / 8.0 min |
+| active | tt | 10.6 min | 9.0 min |
+| standby | ff, 85 C, 1.05 V | 13.5 min | 10.8 min |
+| sense_fast | every corner, each sample | 9.3 to 11.3 min | 7.4 to 8.0 min |
+| sense_lp | every corner, each sample | 8.0 to 9.7 min | 6.0 to 7.1 min |
+| model_check | every corner | 12.0 to 13.5 min, two ngspice runs at once | 9.7 to 11.3 min |
+| powerup | every corner | 2.3 to 3.1 min | 2.0 to 2.5 min |
+| late_done_fast | ss, CI run of 7307ebd | | 31.2 min |
+| late_done_lp | ss, CI run of 7307ebd | | stopped after 29.6 min in its fine sweep |
+| cell_snm, cell_write | every corner, 32 samples | about 1 s each | about 1 s each |
+| sequencer_tb, march | no corner | about 1 s each | about 1 s each |
+| flow | no corner | 6.5 min | 4.3 min |
+| whole column_slice configuration | five corners | about 2 minutes | about 1 minute |
 
-CI (.ci/run) on a clean clone of commit fa4e80b, with an empty HOME, took
-6,369 s (106.2 minutes): the spec check of wramlet 5,752 s and its faults
-check 538 s. Its whole output was read, the pending list among it.
+CI (.ci/run) on a clean clone of commit f7fd8c0, with an empty HOME, took
+8,364 s (139.4 minutes): the spec check of wramlet 7,351 s and its faults
+check 873 s. That is past CI's 120 minutes (signoff/pending,
+ci_wall_time). Its whole output was read, the pending list among it.
 column_slice ended in SIGNOFF PASS and wramlet in SIGNOFF PASS: the spec
 check passed all 23 of its items and the faults check all 3 planted
 faults. The stretch rows rw_200mhz_stretch (64 bits) and
-standby_leakage_stretch (1.637 uA) were missed, as printed. macro_200mhz
-was the last run to start, at 68 minutes, and the last to end; the other
-runs had ended by 74 minutes.
+standby_leakage_stretch (1.637 uA) were missed, as printed. The first
+eight runs (macro_fast and macro_lp) started together and ran 37 to 50
+minutes; macro_200mhz was the last run to start, at 87 minutes, and the
+last to end, at 122 minutes.
+
+CI on a clean clone of commit fa4e80b, with an empty HOME, took 6,369 s
+(106.2 minutes): the spec check 5,752 s and the faults check 538 s, and
+ended in SIGNOFF PASS with the same figures. macro_200mhz started at 68
+minutes; in its last 40 minutes four hand runs at the lowest scheduling
+priority shared the machine.
 
 CI on a clean clone of commit 7307ebd, with the late-DONE rows at ss, took
 6,483 s (108.1 minutes): the spec check 5,956 s and the faults check 441 s.
