@@ -746,17 +746,19 @@ integration were tried, each against the decks' own figures.
    37.4, the sense samples 8.0 to 11.3 against 6.0 to 8.0. The only deck
    change, itl4=200 in place of 50, changes no step where 50 iterations
    were enough: the power-up deck at tt took 615 iterations over 129 time
-   points at either limit, side by side. This session's machine (eight
+   points at either limit, side by side. The machine of this run (eight
    cores of an Intel Xeon at 2.0 GHz) is slower than the one of the earlier
-   CI runs, whose processor was not recorded. From 97 minutes on, nine hand
-   runs of ``make patterns`` and ``make late-done`` at the lowest scheduling
-   priority shared the machine with macro_200mhz (35.0 minutes, against 22.7
+   CI runs, whose processor was not recorded. From 95 minutes on, up to eight
+   hand runs of ``make patterns`` and ``make late-done`` at the lowest
+   scheduling priority shared the machine with macro_200mhz (35.0 minutes, against 22.7
    to 29.1) and the faults check. Cause: the spec check's runs add up to
-   about 770 run-minutes on this machine (about 600 on the earlier one),
-   nearly all of it whole-macro simulation at the cost per Newton iteration
-   of whole_macro_runtime, and its runs cannot be packed onto eight cores
-   without idle time at the end. Not mended (signoff/pending,
-   ci_wall_time).
+   about 830 run-minutes on this machine, counting model_check's two runs
+   at once (about 600 on the earlier one), nearly all of it whole-macro
+   simulation at the cost per Newton iteration of whole_macro_runtime:
+   104 minutes of eight cores with no idle core, before the faults check
+   and the build. The sign-off also started macro_200mhz last, at 87
+   minutes, and for most of its 35 minutes it was the spec check's only
+   run. Not mended (signoff/pending, ci_wall_time).
 
 
 8. Sequencer flow

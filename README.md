@@ -435,8 +435,8 @@ model_check runs two ngspice runs at once, so while it ran the machine had
 up to twelve simulations. Every run took about a third longer than in the
 CI run of fa4e80b, on a slower machine (doc/failures.rst, 7.8): the access
 deck, which did not change, took 11.3 to 11.9 minutes against 8.0 to 8.4.
-From 97 minutes on, nine hand runs (`make patterns` and `make late-done`)
-at the lowest scheduling priority shared the machine with macro_200mhz and
+From 95 minutes on, up to eight hand runs (`make patterns` and `make
+late-done`) at the lowest scheduling priority shared the machine with macro_200mhz and
 the faults check. The level decks factor with KLU at itl4=200, and the
 sense decks run the macro and the offset sweep as two circuits
 (doc/failures.rst, 7.4 and 7.5). The plan budgets 12 minutes for a
