@@ -152,13 +152,15 @@ Clock period               10 ns      50 ns
 CK high time, least rated  5 ns       25 ns
 =========================  =========  ==============
 
-The least CK high time at 0 C is given below for each process corner. The
-fast-mode ss figure is from the third CI run (commit 7307ebd), the other
-figures from hand runs on the same design. The low-power ss run of the
-third CI run stopped in its fine sweep on a simulator step while the mutex
-was metastable (doc/failures.rst, 4.27); its figure is from a hand run of
-the same deck with a limit of 200 Newton iterations a time point in place
-of 50, which ran through.
+The least CK high time at 0 C is given below for each process corner, from
+runs on the design of the third CI run (commit 7307ebd) at the present limit
+of 200 Newton iterations a time point: low power at ss, sf and fs from
+``make late-done`` on commit f7fd8c0, the rest from hand runs, which gave
+the same figures as the earlier runs at 50 (the third CI run for fast mode
+at ss). The low-power ss run of the third CI run stopped in its fine sweep
+on a simulator step while the mutex was metastable (doc/failures.rst,
+4.27); at 200 it runs through. Every run counted 0 reads at neither word
+and 0 runt LE pulses (README, section 2).
 
 =======  ================  =============  =================  =============
 Process  Fast, 1.08 V      Margin, 5 ns   Low power, 0.95 V  Margin, 25 ns
@@ -510,9 +512,9 @@ late_done_lp_le          0 pulses        ss in that run                stopped  
 =======================  ==============  ============================  ============  =================
 
 The late-DONE rows ran at ss only in that run, and are out of the CI
-configuration since, because with them CI's sign-off comes too close to
-its 120 minutes; ``make late-done`` runs them at every corner outside CI
-(signoff/pending, late_done_rows). In the 200 MHz stretch run four of the
+configuration since, because with them CI takes more than 120 minutes;
+``make late-done`` runs them at every corner outside CI (signoff/pending,
+late_done_rows). In the 200 MHz stretch run four of the
 back-to-back reads did not start and DOUT kept the previous word: DONE of
 each read falls only after the next CK rise, as the replica bitline's
 precharge does not end in the 2.5 ns low phase, so each read starts later,

@@ -103,10 +103,10 @@ late-DONE figures come from the runs named below.
 | flow_setup_fast | 0 ns or more | 2.527 ns | fast Liberty, 5% derate | 2.527 ns | met |
 | flow_hold_fast | 0 ns or more | 0.168 ns | fast Liberty, 5% derate | 0.168 ns | met |
 | powerup_outputs (project row) | 0 nets | 0 nets | every corner | | met |
-| late_done_fast_reads (project row, outside CI) | 0 reads | 0 reads at ss (CI run) and at tt, ff, sf and fs (hand runs) | every corner | | open: not a row of the CI configuration (signoff/pending, late_done_rows) |
-| late_done_fast_le (project row, outside CI) | 0 pulses | 0 pulses at every corner, as late_done_fast_reads | every corner | | open, as late_done_fast_reads |
-| late_done_lp_reads (project row, outside CI) | 0 reads | 0 reads at every corner (hand runs; at ss with itl4=200, where the CI run of 7307ebd stopped, doc/failures.rst, 4.27) | every corner | | open, as late_done_fast_reads |
-| late_done_lp_le (project row, outside CI) | 0 pulses | as late_done_lp_reads | every corner | | open, as late_done_fast_reads |
+| late_done_fast_reads (project row, outside CI) | 0 reads | 0 reads at every corner (hand runs at itl4=200; 0 at ss in the CI run of 7307ebd as well) | every corner | | met outside CI; not a row of the CI configuration, out of reach (signoff/pending, late_done_rows) |
+| late_done_fast_le (project row, outside CI) | 0 pulses | 0 pulses at every corner, as late_done_fast_reads | every corner | | as late_done_fast_reads |
+| late_done_lp_reads (project row, outside CI) | 0 reads | 0 reads at every corner (hand runs at itl4=200 at tt and ff, `make late-done` on f7fd8c0 at ss, sf and fs) | every corner | | as late_done_fast_reads |
+| late_done_lp_le (project row, outside CI) | 0 pulses | as late_done_lp_reads | every corner | | as late_done_fast_reads |
 | standby_leakage_stretch | 1 uA or less | 1.637 uA | ff, 85 C, 1.05 V | -0.64 uA | stretch, missed |
 | rw_200mhz_stretch | 0 bits | 64 bits | ss, 1.08 V | | stretch, missed: four of the back-to-back reads did not start, as DONE of each read falls only after the next CK rise and each read starts later, until the flag's reset, lengthened by the power-up hold's gate, is released too close to a rise (doc/failures.rst, 4.28; 0 bits in the CI run of e8963ee, before the hold) |
 
@@ -147,27 +147,26 @@ nor the new word and the LE pulses that are neither full (a peak within 10%
 of the supply and at least 0.3 ns above half supply) nor absent (below 10%).
 The least CK high time at which DOUT takes the new word is listed below.
 The late-DONE rows are not rows of the CI configuration, because with them
-its sign-off takes too close to 120 minutes (signoff/pending,
-late_done_rows), and `make late-done` runs them at every corner; it was not
-run here. The fast-mode ss figure comes from the CI run of 7307ebd, which
-still ran both benches at ss, and whose low-power run at ss stopped in its
-fine sweep (doc/failures.rst, 4.27); sf in fast mode and tt in low-power
-mode come from the hand runs on the power-up hold named above, and tt, ff
-and fs in fast mode and ff, sf and fs in low-power mode from hand runs of
-`signoff sim` on commit d930c7b, as `make late-done` gives them; low-power
-ss from a hand copy of the deck of fa4e80b with itl4=200 in place of 50,
-which ran through the point where the CI run of 7307ebd stopped (0 reads and
-0 pulses; doc/failures.rst, 4.27). These
-figures read about 2% to 4% long at the decks' options (section 3), so they
-are upper bounds.
+CI takes more than 120 minutes (signoff/pending, late_done_rows;
+doc/failures.rst, 7.7), and `make late-done` runs them at every corner.
+Every figure below was made at itl4=200, the decks' present limit: in
+low-power mode at ss, sf and fs by `make late-done` on the decks of commit
+f7fd8c0 (66 to 69 minutes a run), and at every other corner of both modes
+by the hand runs of `signoff sim` on copies of the decks of fa4e80b with
+itl4=200 in section 3, which gave the same figures to the digit as the
+earlier runs at itl4=50 (the CI run of 7307ebd for fast mode at ss, hand
+runs of 004ed14 and d930c7b for the rest). Every run counted 0 reads at
+neither word and 0 runt LE pulses; the low-power runs at sf and fs gave the
+same figures as at itl4=50. These figures read about 2% to 4% long at the
+decks' options (section 3), so they are upper bounds.
 
 | Corner | Fast mode, 1.08 V, 0 C | Margin at 100 MHz | Low-power mode, 0.95 V, 0 C | Margin at 20 MHz |
 |---|---|---|---|---|
-| tt | 1.390 ns, hand run | 3.61 ns | 2.222 ns, hand run | 22.78 ns |
-| ss | 1.752 ns | 3.25 ns | 2.976 ns, hand run at itl4=200 | 22.02 ns |
-| ff | 1.098 ns, hand run | 3.90 ns | 1.678 ns, hand run | 23.32 ns |
-| sf | 1.380 ns, hand run | 3.62 ns | 2.252 ns, hand run | 22.75 ns |
-| fs | 1.396 ns, hand run | 3.60 ns | 2.214 ns, hand run | 22.79 ns |
+| tt | 1.390 ns | 3.61 ns | 2.222 ns | 22.78 ns |
+| ss | 1.752 ns | 3.25 ns | 2.976 ns, `make late-done` | 22.02 ns |
+| ff | 1.098 ns | 3.90 ns | 1.678 ns | 23.32 ns |
+| sf | 1.380 ns | 3.62 ns | 2.252 ns, `make late-done` | 22.75 ns |
+| fs | 1.396 ns | 3.60 ns | 2.214 ns, `make late-done` | 22.79 ns |
 
 The sense rows give the least bitline split at sense enable of 16 columns over
 the largest offset of 128 amps of the same draw. The offsets are swept 30 mV
