@@ -217,7 +217,8 @@ The table lists every finding and where it stands.
        is cleared by a gate that is fully on, not by its own half-on reset
        gate, and the level decks factor with KLU again at 50 Newton
        iterations a time point, which ended the stops on DONE edges
-       (failure 4.24).
+       (failure 4.24) but two at ss (failures 4.26 and 4.27), and at 200
+       since commit f7fd8c0, which ended those two as well.
      - rw_fast and rw_lp at every corner; the project's row powerup_outputs
        (supply ramps from 0 V in each mode with CK low and high, every
        corner); the second pattern of doc/patterns.rst at every corner in
@@ -256,7 +257,8 @@ The table lists every finding and where it stands.
        0 allowed), run by make late-done outside CI, since they take CI past
        its 120 minutes (signoff/pending, late_done_rows); in the CI run of
        7307ebd late_done_fast gave 0 at ss and late_done_lp at ss stopped
-       (failure 4.27).
+       (failure 4.27); at itl4=200 every corner of both modes gives 0 (make
+       late-done on f7fd8c0 and hand runs, README section 2).
    * - E8
      - The kit's standard cells hold no mutual-exclusion element, so an
        arbitration in the synthesised sequencer would race two gates.

@@ -9,8 +9,8 @@ import sys
 
 BENCHES = (("pattern2_fast", "fast, 100 MHz", "vdd"), ("pattern2_lp", "low-power, 20 MHz", "vdd_lp"))
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-COMMAND = ("signoff sim signoff/wramlet.toml pattern2_fast pattern2_lp --corner CORNER "
-           "--out build/runs/patterns_CORNER -j 2")
+COMMAND = ("signoff sim signoff/wramlet.toml BENCH --corner CORNER "
+           "--out build/runs/patterns_CORNER_BENCH -j 1")
 
 NUMBER = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"
 
@@ -125,7 +125,8 @@ def document(rows, failures, revision, seed):
         "",
         f"    {COMMAND}",
         "",
-        "for the five corners at once and then writes this page with scripts/patterns_page.py. The table below gives",
+        "for each bench at each of the five corners, at most JOBS runs at once (eight",
+        "unless set), and then writes this page with scripts/patterns_page.py. The table below gives",
         "the bit errors of each run and its wall time in minutes, from the start of the",
         "run to the last write of its simulator log, with other simulations sharing",
         "the machine. A run that stopped, failed a measure or printed no bit_errors",
