@@ -493,7 +493,10 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    change the kick, but not the simulator's behaviour at such an edge, and
    was not tried. A copy of the deck of fa4e80b with ``itl4=200`` in place
    of 50, and nothing else changed, ran through with 0 bits wrong (hand run,
-   77 minutes, at the lowest scheduling priority beside CI).
+   77 minutes, at the lowest scheduling priority beside CI). Fix: the level
+   decks allow 200 iterations since commit f7fd8c0; ``make patterns`` on
+   7d344c6 read 0 bits wrong in all ten runs, pattern2_lp at ss in 58.2
+   minutes (doc/patterns.rst).
 
 4.27 late_done_lp at ss stopped while the mutex was metastable
    In the CI run of commit 7307ebd, late_done_lp at ss (0.95 V, 0 C) ran its
@@ -532,9 +535,11 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    0.95 V. A copy of the deck of fa4e80b with ``itl4=200`` in place of 50,
    and nothing else changed, ran through: 0 reads at neither word, 0 runt LE pulses and a
    least CK high time of 2.976 ns (hand run, 131 minutes, most of it at the
-   lowest scheduling priority beside other runs). The late-DONE rows stay
-   out of the CI configuration for its time (signoff/pending,
-   late_done_rows).
+   lowest scheduling priority beside other runs). Fix: the level decks
+   allow 200 iterations since commit f7fd8c0, and ``make late-done`` on its
+   decks ran late_done_lp at ss through with the same figures in 69.3
+   minutes. The late-DONE rows stay out of the CI configuration for its
+   time (signoff/pending, late_done_rows; 7.7).
 
 4.28 At 200 MHz the back-to-back reads did not close in the low phase
    macro_200mhz at ss, 1.08 V, 0 C read 64 bits wrong in the CI runs of

@@ -19,29 +19,30 @@ every other block.
 1. Runs
 -------
 
-The runs were made from commit ec52300 by ``make patterns``, which runs
+The runs were made from commit 7d344c6 by ``make patterns``, which runs
 
-    signoff sim signoff/wramlet.toml pattern2_fast pattern2_lp --corner CORNER --out build/runs/patterns_CORNER -j 2
+    signoff sim signoff/wramlet.toml BENCH --corner CORNER --out build/runs/patterns_CORNER_BENCH -j 1
 
-for the five corners at once and then writes this page with scripts/patterns_page.py. The table below gives
+for each bench at each of the five corners, at most JOBS runs at once (eight
+unless set), and then writes this page with scripts/patterns_page.py. The table below gives
 the bit errors of each run and its wall time in minutes, from the start of the
 run to the last write of its simulator log, with other simulations sharing
 the machine. A run that stopped, failed a measure or printed no bit_errors
 line is written as failed, and its bit errors as none.
 
-=============  =================  ======  ==========  ========  ==========  =======  ==================================================================
+=============  =================  ======  ==========  ========  ==========  =======  ======
 Bench          Mode               Corner  Supply (V)  Temp (C)  Bit errors  Minutes  Result
-=============  =================  ======  ==========  ========  ==========  =======  ==================================================================
-pattern2_fast  fast, 100 MHz      tt      1.20        27        0           33.2     pass
-pattern2_fast  fast, 100 MHz      ss      1.08        0         0           33.6     pass
-pattern2_fast  fast, 100 MHz      ff      1.32        85        0           32.0     pass
-pattern2_fast  fast, 100 MHz      sf      1.08        0         0           33.5     pass
-pattern2_fast  fast, 100 MHz      fs      1.08        85        0           33.0     pass
-pattern2_lp    low-power, 20 MHz  tt      1.00        27        0           35.6     pass
-pattern2_lp    low-power, 20 MHz  ss      0.95        0         none        31.8     failed: stopped, timestep too small at 2207.08 ns (xdut.xctrl.n64)
-pattern2_lp    low-power, 20 MHz  ff      1.05        85        0           33.8     pass
-pattern2_lp    low-power, 20 MHz  sf      0.95        0         0           35.3     pass
-pattern2_lp    low-power, 20 MHz  fs      0.95        85        0           33.5     pass
-=============  =================  ======  ==========  ========  ==========  =======  ==================================================================
+=============  =================  ======  ==========  ========  ==========  =======  ======
+pattern2_fast  fast, 100 MHz      tt      1.20        27        0           47.3     pass
+pattern2_fast  fast, 100 MHz      ss      1.08        0         0           49.2     pass
+pattern2_fast  fast, 100 MHz      ff      1.32        85        0           44.7     pass
+pattern2_fast  fast, 100 MHz      sf      1.08        0         0           40.6     pass
+pattern2_fast  fast, 100 MHz      fs      1.08        85        0           38.2     pass
+pattern2_lp    low-power, 20 MHz  tt      1.00        27        0           50.1     pass
+pattern2_lp    low-power, 20 MHz  ss      0.95        0         0           58.2     pass
+pattern2_lp    low-power, 20 MHz  ff      1.05        85        0           40.7     pass
+pattern2_lp    low-power, 20 MHz  sf      0.95        0         0           42.2     pass
+pattern2_lp    low-power, 20 MHz  fs      0.95        85        0           36.5     pass
+=============  =================  ======  ==========  ========  ==========  =======  ======
 
-1 of 10 runs failed, as the table shows.
+Every one of the 10 runs read 0 bits wrong.

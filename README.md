@@ -371,8 +371,12 @@ eight cores, against 10.9 minutes in that CI run.
 The pattern decks' options were also run on a second pattern of the
 project's own (pattern2_fast and pattern2_lp: 16 distinct words from a fixed
 seed, read in a seeded order, half of them rewritten and read again). `make
-patterns` with the power-up hold and KLU at itl4=50 (the decks of commit
-839667e) read 0 bits wrong in nine runs, and pattern2_lp at ss stopped at
+patterns` on commit 7d344c6, whose decks are those of f7fd8c0 (KLU at
+itl4=200), read 0 bits wrong in all ten runs, in 36.5 to 58.2 minutes, eight
+runs sharing eight cores, the first eight of them beside the end of the CI
+run of f7fd8c0 (doc/patterns.rst). `make patterns` with the power-up hold
+and KLU at itl4=50 (the decks of commit 839667e) read 0 bits wrong in nine
+runs, and pattern2_lp at ss stopped at
 2207.08 ns on a DONE edge (doc/patterns.rst, doc/failures.rst 4.26). On
 commit 3560497, with Sparse and before the hold, every one of the ten runs
 read 0 bits wrong with no stop, and on commit 1368abf, with KLU at the
@@ -392,10 +396,12 @@ tt at both limits, side by side, took the same 615 Newton iterations over
 
 | Deck, corner | itl4=50 | itl4=200 |
 |---|---|---|
-| pattern2_lp, ss | stopped at 2207.08 ns (doc/failures.rst, 4.26) | 0 bits wrong |
-| late_done_lp, ss | stopped at 396.5 ns, the mutex metastable (4.27) | 0 reads, 0 pulses, 2.976 ns |
+| pattern2_lp, ss | stopped at 2207.08 ns (doc/failures.rst, 4.26) | 0 bits wrong; `make patterns` on 7d344c6 the same |
+| pattern2_fast and pattern2_lp, the other nine | 0 bits wrong (`make patterns` on 839667e) | the same (`make patterns` on 7d344c6) |
+| late_done_lp, ss | stopped at 396.5 ns, the mutex metastable (4.27) | 0 reads, 0 pulses, 2.976 ns; `make late-done` on f7fd8c0 the same |
 | late_done_fast, tt / ss / ff / sf / fs | 0 reads, 0 pulses; 1.390 / 1.752 / 1.098 / 1.380 / 1.396 ns | the same |
 | late_done_lp, tt / ff | 0 reads, 0 pulses; 2.222 / 1.678 ns | the same |
+| late_done_lp, sf / fs | 0 reads, 0 pulses; 2.252 / 2.214 ns | the same (`make late-done` on f7fd8c0) |
 
 The power-up deck (powerup) runs at the pattern decks' options. Its
 reference run at ff (a hand run of the deck that `signoff sim` wrote, at
