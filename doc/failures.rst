@@ -753,10 +753,10 @@ integration were tried, each against the decks' own figures.
    were enough: the power-up deck at tt took 615 iterations over 129 time
    points at either limit, side by side. The machine of this run (eight
    cores of an Intel Xeon at 2.0 GHz) is slower than the one of the earlier
-   CI runs, whose processor was not recorded. From 95 minutes on, up to eight
-   hand runs of ``make patterns`` and ``make late-done`` at the lowest
-   scheduling priority shared the machine with macro_200mhz (35.0 minutes, against 22.7
-   to 29.1) and the faults check. Cause: the spec check's runs add up to
+   CI runs, whose processor was not recorded. From 95 minutes on, up to
+   eight hand runs of ``make patterns`` and ``make late-done`` at the
+   lowest scheduling priority shared the machine with macro_200mhz (35.0
+   minutes, against 22.7 to 29.1) and the faults check. Cause: the spec check's runs add up to
    about 830 run-minutes on this machine, counting model_check's two runs
    at once (about 600 on the earlier one), nearly all of it whole-macro
    simulation at the cost per Newton iteration of whole_macro_runtime:

@@ -373,7 +373,7 @@ project's own (pattern2_fast and pattern2_lp: 16 distinct words from a fixed
 seed, read in a seeded order, half of them rewritten and read again). `make
 patterns` on commit 7d344c6, whose decks are those of f7fd8c0 (KLU at
 itl4=200), read 0 bits wrong in all ten runs, in 36.5 to 58.2 minutes, eight
-runs sharing eight cores, the first eight of them beside the end of the CI
+runs sharing eight cores, the first five of them beside the end of the CI
 run of f7fd8c0 (doc/patterns.rst). `make patterns` with the power-up hold
 and KLU at itl4=50 (the decks of commit 839667e) read 0 bits wrong in nine
 runs, and pattern2_lp at ss stopped at
@@ -441,8 +441,8 @@ up to twelve simulations. Every run took about a third longer than in the
 CI run of fa4e80b, on a slower machine (doc/failures.rst, 7.8): the access
 deck, which did not change, took 11.3 to 11.9 minutes against 8.0 to 8.4.
 From 95 minutes on, up to eight hand runs (`make patterns` and `make
-late-done`) at the lowest scheduling priority shared the machine with macro_200mhz and
-the faults check. The level decks factor with KLU at itl4=200, and the
+late-done`) at the lowest scheduling priority shared the machine with
+macro_200mhz and the faults check. The level decks factor with KLU at itl4=200, and the
 sense decks run the macro and the offset sweep as two circuits
 (doc/failures.rst, 7.4 and 7.5). The plan budgets 12 minutes for a
 whole-macro run, 2 minutes for the access, active and standby runs and 4
