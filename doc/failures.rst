@@ -585,6 +585,17 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    precharge: DONE must fall within the low phase, or the next read's word
    line and LE request must not take a DONE left from the read before.
 
+   Two hand runs of ``signoff sim`` at ss, 1.08 V on uncommitted copies of
+   commit 9bd208a, each with one PMOS pull-up added on RBL beside the
+   replica's precharge (gate on PCHB, L = 0.13 um, W = 1.4 um and 2.8 um),
+   read 0 bits wrong at 200 MHz (macro_200mhz, 38 minutes each, two runs
+   alone on the machine beside two access runs). The access deck at ss,
+   1.08 V, 0 C on the same copies gave 3.148 ns and 3.151 ns, against
+   3.144 ns, as the pull-up's junction adds to RBL. Not adopted yet: the
+   change moves DONE and with it every split, the active power and the
+   timed model's parameters, so it needs a whole sign-off run, which did
+   not fit in the time left.
+
 4.29 The late-DONE decks' second run stored every node
    The late-DONE decks named their saved nodes with a save command in the
    control block. After reset the second run (the 2 ps sweep) no longer

@@ -108,7 +108,7 @@ late-DONE figures come from the runs named below.
 | late_done_lp_reads (project row, outside CI) | 0 reads | 0 reads at every corner (hand runs at itl4=200 at tt and ff, `make late-done` on f7fd8c0 at ss, sf and fs) | every corner | | as late_done_fast_reads |
 | late_done_lp_le (project row, outside CI) | 0 pulses | as late_done_lp_reads | every corner | | as late_done_fast_reads |
 | standby_leakage_stretch | 1 uA or less | 1.637 uA | ff, 85 C, 1.05 V | -0.64 uA | stretch, missed |
-| rw_200mhz_stretch | 0 bits | 64 bits | ss, 1.08 V | | stretch, missed: four of the back-to-back reads did not start, as DONE of each read falls only after the next CK rise and each read starts later, until the flag's reset, lengthened by the power-up hold's gate, is released too close to a rise (doc/failures.rst, 4.28; 0 bits in the CI run of e8963ee, before the hold) |
+| rw_200mhz_stretch | 0 bits | 64 bits | ss, 1.08 V | | stretch, missed: four of the back-to-back reads did not start, as DONE of each read falls only after the next CK rise and each read starts later, until the flag's reset, lengthened by the power-up hold's gate, is released too close to a rise (doc/failures.rst, 4.28; 0 bits in the CI run of e8963ee, before the hold; 0 bits in hand runs with a pull-up added on RBL, not yet adopted) |
 
 Before the CI run, hand runs of `signoff sim` on the changes of commits
 004ed14 (the power-up hold) and 80c9f08 (KLU at itl4=50, the two-circuit
