@@ -588,8 +588,8 @@ the fix. Figures are from schematic runs unless a line says otherwise.
    Two hand runs of ``signoff sim`` at ss, 1.08 V on uncommitted copies of
    commit 9bd208a, each with one PMOS pull-up added on RBL beside the
    replica's precharge (gate on PCHB, L = 0.13 um, W = 1.4 um and 2.8 um),
-   read 0 bits wrong at 200 MHz (macro_200mhz, 38 minutes each, two runs
-   alone on the machine beside two access runs). The access deck at ss,
+   read 0 bits wrong at 200 MHz (macro_200mhz, 38 minutes each, with no
+   other simulation on the machine but each other and two access runs). The access deck at ss,
    1.08 V, 0 C on the same copies gave 3.148 ns and 3.151 ns, against
    3.144 ns, as the pull-up's junction adds to RBL. Not adopted yet: the
    change moves DONE and with it every split, the active power and the
