@@ -85,9 +85,9 @@ Rd14 d14_pin d14 100
 Vd15 d15_pin 0 pwl(0n 0 6.5n 0 6.58n {vdd} 9n {vdd} 9.08n 0 16.5n 0 16.58n {vdd} 26.5n {vdd} 26.58n 0 36.5n 0 36.58n {vdd} 39n {vdd} 39.08n 0 46.5n 0 46.58n {vdd} 49n {vdd} 49.08n 0 56.5n 0 56.58n {vdd} 59n {vdd} 59.08n 0 66.5n 0 66.58n {vdd} 69n {vdd} 69.08n 0 76.5n 0 76.58n {vdd} 79n {vdd} 79.08n 0)
 Rd15 d15_pin d15 100
 
-* the configuration's tolerances
-.option klu rshunt=1e12
-.tran 20p 84n 0 0.5n uic
+* the configuration's tolerances, trapezoidal integration
+.option klu rshunt=1e12 method=trap
+.tran 20p 74n 0 0.5n uic
 
 .control
 save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(ck) v(xdut.wlen_l) v(xdut.xcore.wlen) v(xdut.xcore.wl0) v(xdut.xcore.wl15) v(xdut.done) v(xdut.xcore.xcol0.xsa_sae) v(xdut.le_l) v(xdut.xcore.xout0.holdb) v(xdut.xcore.rbl)

@@ -85,9 +85,9 @@ Rd14 d14_pin d14 100
 Vd15 d15_pin 0 pwl(0n 0 16.5n 0 16.58n {vdd_lp} 29n {vdd_lp} 29.08n 0 66.5n 0 66.58n {vdd_lp} 116.5n {vdd_lp} 116.58n 0 166.5n 0 166.58n {vdd_lp} 179n {vdd_lp} 179.08n 0 216.5n 0 216.58n {vdd_lp} 229n {vdd_lp} 229.08n 0 266.5n 0 266.58n {vdd_lp} 279n {vdd_lp} 279.08n 0 316.5n 0 316.58n {vdd_lp} 329n {vdd_lp} 329.08n 0 366.5n 0 366.58n {vdd_lp} 379n {vdd_lp} 379.08n 0)
 Rd15 d15_pin d15 100
 
-* the configuration's tolerances
-.option klu rshunt=1e12
-.tran 20p 404n 0 0.5n uic
+* the configuration's tolerances, trapezoidal integration
+.option klu rshunt=1e12 method=trap
+.tran 20p 354n 0 0.5n uic
 
 .control
 save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(ck) v(xdut.wlen_l) v(xdut.xcore.wlen) v(xdut.xcore.wl0) v(xdut.xcore.wl15) v(xdut.done) v(xdut.xcore.xcol0.xsa_sae) v(xdut.le_l) v(xdut.xcore.xout0.holdb) v(xdut.xcore.rbl)

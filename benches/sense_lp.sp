@@ -130,9 +130,9 @@ Vso_common so_common 0 {so_common}
 .include sense_offsets.inc
 .endif
 
-* the configuration's tolerances
-.option klu rshunt=1e12
-.tran 20p 204n 0 0.5n uic
+* the configuration's tolerances, trapezoidal integration
+.option klu rshunt=1e12 method=trap
+.tran 20p 129n 0 0.5n uic
 
 .control
 run

@@ -776,6 +776,56 @@ integration were tried, each against the decks' own figures.
    minutes, and for most of its 35 minutes it was the spec check's only
    run. Not mended (signoff/pending, ci_wall_time).
 
+7.9 CI did not finish in 120 minutes
+   The CI run on record for commit 6b22c84, whose decks are those of
+   f7fd8c0, did not finish within CI's 120 minutes, as 7.8 had foreseen.
+   Cause: the spec check's runs add up to about 810 run-minutes on the
+   slower machine, and the sign-off starts the stretch row's run
+   (macro_200mhz, about half an hour) only after every locked row's run has
+   started, so with eight runs on eight cores it ran alone at the end. Hand
+   runs on copies of that CI run's decks, one ngspice thread each, found
+   where the time goes and what can be taken off without a looser tolerance
+   or a shorter pattern:
+
+   - Device evaluation is 91% of the analysis time (332 of 364 s in the
+     first 120 ns of macro_fast at tt: 7,079 Newton iterations over 1,511
+     time points, 270 of them rejected, about 47 ms an iteration for 3,942
+     transistors), the matrix factor 4% and the solve 1%. A PSP model
+     compiled here for this machine's own processor took 196 ms an
+     iteration of the power-up deck against 190 ms for the kit's, and native
+     code is not used in any case.
+   - Idle phases cost little: in the first 304 ns of macro_lp at tt a step
+     bound of 10 ns or 50 ns in place of 2 ns gave 3,917 and 3,914
+     iterations against 4,088 (4%). The points sit at the edges: of about
+     109 time points a low-power cycle, 34 fall in the 2 ns after the CK rise
+     and 36 in the 2 ns after the CK fall, where A and D move; of about 126
+     a fast cycle, 38 after the rise, 14 where A and D are scrambled and 46
+     after the fall. Not adopted.
+   - Pin sources as behavioural piecewise-linear sources, which set no
+     breakpoints: macro_fast at tt stopped at 17.9 ns with "timestep too
+     small" on a node of the power-up hold. Not adopted.
+   - The trapezoidal rule at the configuration's reltol=1e-4, against gear
+     at the same reltol: the access deck at ss, 0 C took 9,245 iterations
+     against 12,821 and gave 3.138 ns against 3.144 ns, where the gear
+     reference at reltol=1e-5 gives 3.130 ns (26,798 iterations); the
+     macro's run of sense_fast at tt, sample 1, took 5,049 iterations
+     against 6,838 and gave 21.06x against 21.08x (README, section 3).
+     Adopted for the decks that time edges or measure a split. At the level
+     decks' reltol=1e-3 the trapezoidal rule cut the first 120 ns of
+     macro_fast from 7,079 to 5,354 iterations but reads every stage late
+     (4.11); at reltol=3e-4 it took 7,726 and at 1e-4 11,198, and gear at
+     3e-4 10,153, so the level decks keep gear at 1e-3.
+   - Idle time at the end of the edge decks: the sense decks' macro run now
+     ends at the CK fall of the last read it measures (39 ns in place of 54
+     in fast mode, 129 ns in place of 204 in low-power mode), and the access
+     deck at the CK rise of its trailing idle access (74 ns in place of 84),
+     after every edge that they measure. Adopted.
+   - .ci/run gives the sign-off a quarter more runs than cores (ten on
+     eight), so that the stretch row's run starts while the locked rows' runs
+     still share the machine; the whole-macro benches' time-out is 90
+     minutes, since ten runs on eight cores stretch each run by a quarter.
+     Adopted.
+
 
 8. Sequencer flow
 -----------------

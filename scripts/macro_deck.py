@@ -180,14 +180,19 @@ HEADER = """\
 # pattern2_lp on a slow DONE edge and late_done_lp while the mutex was
 # metastable, both at ss (4.26, 4.27), where 200 ran through. The iteration
 # limit changes no convergence test, so a point is accepted as before.
+# The edge decks integrate with the trapezoidal rule at the configuration's
+# reltol=1e-4: against gear at the same reltol it takes about a quarter fewer
+# Newton iterations and agrees with the gear reference at reltol=1e-5 as
+# closely (README, section 3; doc/failures.rst, 7.9). At reltol=1e-3 the
+# trapezoidal rule read every stage late (4.11), so the level decks keep gear.
 LEVEL_OPTIONS = ".option klu reltol=1e-3 rshunt=1e12 itl4=200"
 
 SIMULATOR = {
     "levels": ["* reltol=1e-3 with the default abstol, vntol and trtol, KLU",
                LEVEL_OPTIONS,
                ".tran 20p {stop} 0 2n uic"],
-    "edges": ["* the configuration's tolerances",
-              ".option klu rshunt=1e12",
+    "edges": ["* the configuration's tolerances, trapezoidal integration",
+              ".option klu rshunt=1e12 method=trap",
               ".tran 20p {stop} 0 0.5n uic"],
 }
 
@@ -355,8 +360,11 @@ STAGE_BUDGET_NS = [("ck_wlen", 0.85), ("wlen_wl", 0.5), ("wl_done", 0.4), ("done
 def access_deck(name, title, period, spd, supply):
     """CK rise to the slowest DOUT bit, and each stage of the last read beside it."""
     accesses = access_accesses()
+    # The run ends at the trailing idle access's CK rise: the last read's
+    # edges and its CK fall lie before it, and the idle access only sets the
+    # pins deselected after that fall (idle time, doc/failures.rst 7.9).
     lines, rises = netlist(name, title, accesses, period, spd, supply,
-                           FIRST_EDGE + len(accesses) * period, accuracy="edges")
+                           FIRST_EDGE + (len(accesses) - 1) * period, accuracy="edges")
     probes = ["v(ck)", "v(xdut.wlen_l)", "v(xdut.xcore.wlen)", "v(xdut.xcore.wl0)", "v(xdut.xcore.wl15)",
               "v(xdut.done)", sae(0), "v(xdut.le_l)", "v(xdut.xcore.xout0.holdb)", "v(xdut.xcore.rbl)"]
     lines += [".control", "save v(vdd) " + " ".join(f"v(dout{bit})" for bit in range(BITS)) + " " + " ".join(probes), "run",
@@ -510,7 +518,12 @@ def sense_deck(name, title, period, spd, supply):
     accesses.append(("idle", 0, 0))
     # the common mode is held once the first read has passed sense enable
     held = FIRST_EDGE + 2 * period + 4e-9
-    stop = FIRST_EDGE + len(accesses) * period
+    # The macro's run ends at the CK fall of the last read it measures, by
+    # which every SAE of that read has risen and the common mode is held: the
+    # rest of the cycle and the idle access after it are idle time
+    # (doc/failures.rst 7.9).
+    measured = 3 if spd else 2
+    stop = FIRST_EDGE + measured * period + period / 2
     lines, rises = netlist(name, title, accesses, period, spd, supply, stop, accuracy="edges", spd_from=spd_from)
     options = lines[-len(SIMULATOR["edges"]) - 1:]
     del lines[-len(SIMULATOR["edges"]) - 1:]

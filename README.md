@@ -263,18 +263,22 @@ gives the figure of the table above (doc/failures.rst, 5.6).
 
 ## 3. Simulator options
 
-Each deck runs with gear integration, trtol at its default and a shunt of
-1 pA/V on every node, which carries the 0 V power-up through its undefined
-states. The decks that judge levels at strobes or average a supply current
+Each deck runs with trtol at its default and a shunt of 1 pA/V on every
+node, which carries the 0 V power-up through its undefined states. The
+decks that judge levels at strobes or average a supply current
 (macro_fast, macro_lp, macro_200mhz, pattern2_fast, pattern2_lp, powerup,
-active, standby, late_done_fast, late_done_lp) run at reltol=1e-3 with the
-default abstol and vntol, factor the matrix with KLU, allow 200 Newton
-iterations a time point (itl4=200, against 10 by default; 50 until commit
-f7fd8c0), and bound the step
+active, standby, late_done_fast, late_done_lp) integrate with gear at
+reltol=1e-3 with the default abstol and vntol, factor the matrix with KLU,
+allow 200 Newton iterations a time point (itl4=200, against 10 by default;
+50 until commit f7fd8c0), and bound the step
 at 2 ns in idle phases (0.5 ns in the late-DONE decks). The decks that time
 edges or measure a bitline split (access, sense_fast, sense_lp and
 model_check's decks) run at the configuration's own reltol=1e-4 with the
-default abstol and vntol and factor with KLU.
+default abstol and vntol, factor with KLU, and integrate with the
+trapezoidal rule, which takes about a quarter fewer Newton iterations than
+gear at the same reltol and lies at least as close to the gear reference at
+reltol=1e-5 (the second table below; doc/failures.rst, 7.9). Up to commit 6b22c84
+they integrated with gear.
 
 Until commit 526403b the level decks ran with abstol=1e-10 and vntol=1e-5,
 which are the options of the comparisons below; in the CI run of that commit
@@ -332,6 +336,27 @@ reltol=1e-3 the access deck gave 3.385 ns with gear integration (1.9% long)
 and 3.554 ns with the trapezoidal rule (7% long), which is why it runs at
 reltol=1e-4 (doc/failures.rst, 4.11). No sense_lp run at reltol=1e-5 was
 made.
+
+The decks that time edges or measure a split integrate with the
+trapezoidal rule since the commit after 6b22c84. The table sets it beside
+gear at the same reltol=1e-4 and the gear reference at reltol=1e-5, on the
+decks of commit 6b22c84 (the same as those of f7fd8c0) at the corner named,
+each a hand run of a copy of the deck that the CI run of f7fd8c0 wrote, on
+the schematic, one ngspice thread each, with up to nineteen simulations
+sharing eight cores. The sense figures are the macro's run and the offset
+sweep together.
+
+| Deck, corner | Gear, reltol=1e-4 (CI run of f7fd8c0) | Trapezoidal, reltol=1e-4 | Gear reference, reltol=1e-5 |
+|---|---|---|---|
+| access, ss, 0 C | 3.144 ns, 12,821 iterations | 3.138 ns, 9,245 iterations | 3.130 ns, 26,798 iterations |
+| sense_fast, tt, sample 1 | 21.08x, split 716.6 mV; the macro's run 6,838 iterations | 21.06x, split 716.0 mV; 5,049 iterations | 21.01x, split 714.5 mV; 14,148 iterations |
+
+With the macro's run ending at the last measured read's CK fall as well
+(doc/failures.rst, 7.9), `signoff run --only =spec` on the split, access
+and model rows of the working tree before that commit gave split_fast 17.89x
+to 24.54x (17.94x to 24.56x in the CI run of f7fd8c0), split_lp 17.99x to
+30.68x (18.00x to 30.68x), access_ss 3.123 ns and 3.138 ns (3.129 ns and
+3.144 ns) and model_access 0.497% to 0.928% (0.636% to 0.912%).
 
 The runs that set the two solvers side by side on the same deck, each a hand
 run at the deck's own options with one ngspice thread and other simulations
@@ -714,7 +739,8 @@ about 20 minutes on two cores and is not part of CI:
     make crossings
 
 CI (.ci/run) builds everything, runs the tests, runs `signoff run` on every
-configuration in signoff/, and prints signoff/pending.
+configuration in signoff/ with a quarter more runs at once than the machine
+has cores (section 4), and prints signoff/pending.
 
 ## 8. Documents
 
