@@ -526,7 +526,12 @@ otherwise those of the third CI run, gave the same worst figure for every
 other row of this table, and its macro configuration ended in SIGNOFF PASS
 (README, section 4). So did the CI run of commit f7fd8c0, whose level decks
 allow 200 Newton iterations a time point in place of 50 and whose design is
-that of the third CI run.
+that of the third CI run. The CI run of commit 187d75c, whose decks that time edges or
+measure a split integrate with the trapezoidal rule and end after their
+last measured edge, ended in SIGNOFF PASS in 103.7 minutes with access_ss
+3.138 ns, split_fast 17.89 x, split_lp 17.99 x and model_access 0.93%, and
+the worst figure of every other row as in the table (README, sections 2
+to 4).
 In the third CI run the column slice's configuration ended in SIGNOFF PASS
 (DRC, LVS, extraction and slice_rw at every corner), and the three planted
 faults of the macro's configuration (a bitcell with its pass-gate and

@@ -80,8 +80,12 @@ The table lists every finding and where it stands.
      - The macro decks start with ``uic``, use KLU, save only DOUT and bound
        the step at 2 ns in idle phases. The trapezoidal rule would save 28%
        of the iterations but misstates edge times at reltol=1e-3 (failure
-       4.11). Each iteration costs about 25 ms for the 3,758 transistors, so
-       a whole-macro run still takes about twice the 12 minute budget.
+       4.11); the decks that time edges or measure a split use it at
+       reltol=1e-4, where it agrees with the gear reference, and end after
+       their last measured edge (failure 7.9). Each iteration costs 25 ms
+       to 50 ms for about 3,900 transistors, so a whole-macro run still
+       takes three to four times the 12 minute budget; CI took 103.7
+       minutes in the run of 187d75c.
      - Open: README run-time table, listed in signoff/pending.
    * - R8
      - CK to WLEN and DONE to SAE were budgeted too short.

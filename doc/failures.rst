@@ -774,7 +774,7 @@ integration were tried, each against the decks' own figures.
    104 minutes of eight cores with no idle core, before the faults check
    and the build. The sign-off also started macro_200mhz last, at 87
    minutes, and for most of its 35 minutes it was the spec check's only
-   run. Not mended (signoff/pending, ci_wall_time).
+   run. Mended by the changes of 7.9.
 
 7.9 CI did not finish in 120 minutes
    The CI run on record for commit 6b22c84, whose decks are those of
@@ -825,6 +825,17 @@ integration were tried, each against the decks' own figures.
      still share the machine; the whole-macro benches' time-out is 90
      minutes, since ten runs on eight cores stretch each run by a quarter.
      Adopted.
+
+   Result: CI on a clean clone of commit 187d75c took 6,219 s (103.7
+   minutes), the spec check 5,834 s and the faults check 367 s, with the
+   column slice's configuration run beside the macro's, and ended in
+   SIGNOFF PASS; the level decks' figures equal those of the CI run of
+   f7fd8c0, and the edge decks' figures moved by at most 0.3% (README,
+   sections 2 and 3). The access and sense runs took about 40% less time,
+   the whole-macro runs a little more with ten runs on eight cores, and
+   macro_200mhz started at 61.5 minutes in place of 87, but still ran alone
+   from 74 minutes to the spec check's end at 97. The 16 minutes of margin
+   were measured on this machine only.
 
 
 8. Sequencer flow

@@ -71,12 +71,16 @@ and the estimated wire loads of spice/core.sp on the control lines. `signoff`
 labels these figures "on the schematic", because blocks other than the column
 are not drawn. The cell rows are schematic. The figures come from the `signoff
 run signoff/wramlet.toml` that CI (.ci/run) made on a clean clone of commit
-f7fd8c0 with an empty HOME, eight runs in parallel (the CI run), with the
-power-up hold and the level decks factoring with KLU at itl4=200 (section 3).
-It ended in SIGNOFF PASS, and every worst figure equals that of the CI runs
-of fa4e80b and 7307ebd (itl4=50). The CI run of 7307ebd also ran the
-late-DONE rows at ss. Verdicts and wall times are in section 4. The
-late-DONE figures come from the runs named below.
+187d75c with an empty HOME, ten runs in parallel on eight cores (the CI
+run), with the power-up hold, the level decks factoring with KLU at
+itl4=200 and the edge decks integrating with the trapezoidal rule (section
+3). It ended in SIGNOFF PASS. Every worst figure of the level decks, the cell
+runs, the logic and the flow equals that of the CI runs of f7fd8c0, fa4e80b
+and 7307ebd; the edge decks' figures moved by the integration rule, as
+section 3 compares (access_ss 3.144 ns, split_fast 17.94x, split_lp 18.00x
+and model_access 0.91% in the CI run of f7fd8c0). The CI run of 7307ebd
+also ran the late-DONE rows at ss. Verdicts and wall times are in section
+4. The late-DONE figures come from the runs named below.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 |---|---|---|---|---|---|
@@ -84,15 +88,15 @@ late-DONE figures come from the runs named below.
 | rw_fast | 0 bits | 0 bits | every corner | | met |
 | rw_lp_tt | 0 bits | 0 bits | tt, 1.0 V | | met |
 | rw_lp | 0 bits | 0 bits | every corner | | met |
-| access_ss | 4 ns or less | 3.144 ns (3.129 ns at 85 C) | ss, 1.08 V, 0 C | 0.856 ns | met, extracted column |
-| split_fast | 1.5x or more | 17.94x | ss, 1.08 V, sample 2 | 16.44x | met, extracted column |
-| split_lp | 1.5x or more | 18.00x | ss, 0.95 V, sample 1 | 16.50x | met, extracted column |
+| access_ss | 4 ns or less | 3.138 ns (3.123 ns at 85 C) | ss, 1.08 V, 0 C | 0.862 ns | met, extracted column |
+| split_fast | 1.5x or more | 17.89x | ss, 1.08 V, sample 2 | 16.39x | met, extracted column |
+| split_lp | 1.5x or more | 17.99x | ss, 0.95 V, sample 1 | 16.49x | met, extracted column |
 | read_snm | 50 mV or more | 147.2 mV, worst of 32 | fs | 97.2 mV | met |
 | hold_snm | 50 mV or more | 341.3 mV, worst of 32 | ff | 291.3 mV | met |
 | write_margin | 120 mV or more | 195.3 mV, worst of 32 | sf | 75.3 mV | met |
 | standby_leakage | 3 uA or less | 1.637 uA | ff, 85 C, 1.05 V | 1.36 uA | met |
 | active_power | 250 uW or less | 226.4 uW | tt, 1.2 V, 27 C | 23.6 uW (9.4%) | met, extracted column |
-| model_access | 15% or less | 0.91% | ff | 14.09% | met, model against the extracted column |
+| model_access | 15% or less | 0.93% | ff | 14.07% | met, model against the extracted column |
 | sequencer_bench | 0 checks | 0 | logic, Icarus | | met |
 | sequencer_reset | 0 bits | 0 | logic, Icarus | | met |
 | march_fast | 0 reads | 0 | model, 100 MHz | | met |
@@ -338,7 +342,7 @@ reltol=1e-4 (doc/failures.rst, 4.11). No sense_lp run at reltol=1e-5 was
 made.
 
 The decks that time edges or measure a split integrate with the
-trapezoidal rule since the commit after 6b22c84. The table sets it beside
+trapezoidal rule since commit 40e5deb. The table sets it beside
 gear at the same reltol=1e-4 and the gear reference at reltol=1e-5, on the
 decks of commit 6b22c84 (the same as those of f7fd8c0) at the corner named,
 each a hand run of a copy of the deck that the CI run of f7fd8c0 wrote, on
@@ -353,7 +357,8 @@ sweep together.
 
 With the macro's run ending at the last measured read's CK fall as well
 (doc/failures.rst, 7.9), `signoff run --only =spec` on the split, access
-and model rows of the working tree before that commit gave split_fast 17.89x
+and model rows of the working tree before commit 40e5deb, and then the CI
+run of 187d75c with the same figures, gave split_fast 17.89x
 to 24.54x (17.94x to 24.56x in the CI run of f7fd8c0), split_lp 17.99x to
 30.68x (18.00x to 30.68x), access_ss 3.123 ns and 3.138 ns (3.129 ns and
 3.144 ns) and model_access 0.497% to 0.928% (0.636% to 0.912%).
@@ -458,50 +463,63 @@ options and is given in section 2 as an upper bound (doc/failures.rst,
 
 ## 4. Run times
 
-The table below gives each bench's time in the CI run of commit f7fd8c0,
-one ngspice thread a run, eight runs sharing eight cores, from the start of
-each run to the last write in its folder, beside the CI run of fa4e80b.
-model_check runs two ngspice runs at once, so while it ran the machine had
-up to twelve simulations. Every run took about a third longer than in the
-CI run of fa4e80b, on a slower machine (doc/failures.rst, 7.8): the access
-deck, which did not change, took 11.3 to 11.9 minutes against 8.0 to 8.4.
-From 95 minutes on, up to eight hand runs (`make patterns` and `make
-late-done`) at the lowest scheduling priority shared the machine with
-macro_200mhz and the faults check. The level decks factor with KLU at itl4=200, and the
-sense decks run the macro and the offset sweep as two circuits
-(doc/failures.rst, 7.4 and 7.5). The plan budgets 12 minutes for a
-whole-macro run, 2 minutes for the access, active and standby runs and 4
-minutes for a sense sample. Only the cell runs and the logic benches are
-within budget, and the rest stays open in signoff/pending as out of reach.
-A Newton iteration of the whole macro (about 3,700 transistors) costs 25
-ms to 50 ms, nearly all of it in the transistor models, a fast-mode
-pattern run needs about 54,000 iterations, and the changes of step
-control, integration and solver that were tried are in
-doc/failures.rst, section 7.
+The table below gives each bench's time in the CI run of commit 187d75c,
+one ngspice thread a run, ten runs sharing eight cores, from the start of
+each run to the last write in its folder, beside the CI run of f7fd8c0
+(eight runs on eight cores, on the same slower machine, doc/failures.rst,
+7.8). model_check runs two ngspice runs at once, so while it ran the
+machine had up to fifteen simulations. Between the two runs the edge decks
+(access, sense_fast, sense_lp and model_check's decks) changed to the
+trapezoidal rule, and the sense and access decks end after their last
+measured edge (section 3; doc/failures.rst, 7.9); the level decks did not
+change, and ran a little longer each with ten runs on eight cores. The
+plan budgets 12 minutes for a whole-macro run, 2 minutes for the access,
+active and standby runs and 4 minutes for a sense sample. Only the cell
+runs and the logic benches are within budget, and the rest stays open in
+signoff/pending as out of reach. A Newton iteration of the whole macro
+(about 3,900 transistors) costs 25 ms to 50 ms, 91% of it in evaluating
+the transistor models, a fast-mode pattern run needs about 54,000
+iterations, and the changes of step control, integration and solver that
+were tried are in doc/failures.rst, section 7.
 
-| Bench | Corner | Wall time, CI run of f7fd8c0 | CI run of fa4e80b |
+| Bench | Corner | Wall time, CI run of 187d75c | CI run of f7fd8c0 |
 |---|---|---|---|
-| macro_fast | tt / ss / ff / sf / fs | 38.0 / 41.1 / 37.2 / 38.4 / 37.4 min | 29.1 / 30.2 / 28.8 / 29.5 / 29.4 min |
-| macro_lp | tt / ss / ff / sf / fs | 41.9 / 49.6 / 39.5 / 46.4 / 41.1 min | 31.3 / 36.9 / 30.3 / 37.4 / 32.6 min |
-| macro_200mhz | ss | 35.0 min, started at 87 minutes, hand runs sharing | 29.1 min (22.7 in the CI run of 7307ebd) |
-| access | ss, 0 C / 85 C | 11.9 / 11.3 min | 8.4 / 8.0 min |
-| active | tt | 10.6 min | 9.0 min |
-| standby | ff, 85 C, 1.05 V | 13.5 min | 10.8 min |
-| sense_fast | every corner, each sample | 9.3 to 11.3 min | 7.4 to 8.0 min |
-| sense_lp | every corner, each sample | 8.0 to 9.7 min | 6.0 to 7.1 min |
-| model_check | every corner | 12.0 to 13.5 min, two ngspice runs at once | 9.7 to 11.3 min |
-| powerup | every corner | 2.3 to 3.1 min | 2.0 to 2.5 min |
+| macro_fast | tt / ss / ff / sf / fs | 44.2 / 45.2 / 40.6 / 42.0 / 40.3 min | 38.0 / 41.1 / 37.2 / 38.4 / 37.4 min |
+| macro_lp | tt / ss / ff / sf / fs | 45.5 / 51.1 / 42.7 / 46.0 / 42.6 min | 41.9 / 49.6 / 39.5 / 46.4 / 41.1 min |
+| macro_200mhz | ss | 35.7 min, started at 61.5 minutes, alone from 74 minutes | 35.0 min, started at 87 minutes, hand runs sharing |
+| access | ss, 0 C / 85 C | 6.5 / 6.6 min | 11.9 / 11.3 min |
+| active | tt | 13.0 min | 10.6 min |
+| standby | ff, 85 C, 1.05 V | 15.2 min | 13.5 min |
+| sense_fast | every corner, each sample | 6.5 to 7.5 min | 9.3 to 11.3 min |
+| sense_lp | every corner, each sample | 5.9 to 7.7 min | 8.0 to 9.7 min |
+| model_check | every corner | 10.8 to 12.6 min, two ngspice runs at once | 12.0 to 13.5 min |
+| powerup | every corner | 2.4 to 5.3 min | 2.3 to 3.1 min |
 | late_done_fast | ss, CI run of 7307ebd | | 31.2 min |
 | late_done_lp | ss, CI run of 7307ebd | | stopped after 29.6 min in its fine sweep |
 | cell_snm, cell_write | every corner, 32 samples | about 1 s each | about 1 s each |
 | sequencer_tb, march | no corner | about 1 s each | about 1 s each |
-| flow | no corner | 6.5 min | 4.3 min |
-| whole column_slice configuration | five corners | about 2 minutes | about 1 minute |
+| flow | no corner | 9.7 min | 6.5 min |
+| whole column_slice configuration | five corners | about 3 minutes, beside the macro's | about 2 minutes |
+
+CI (.ci/run) on a clean clone of commit 187d75c, with an empty HOME, took
+6,219 s (103.7 minutes), against CI's 120 minutes: the spec check of
+wramlet 5,834 s and its faults check 367 s, with the column_slice
+configuration run beside them. Its whole output was read, the pending list
+among it. column_slice ended in SIGNOFF PASS and wramlet in SIGNOFF PASS:
+the spec check passed all 23 of its items and the faults check all 3
+planted faults. The stretch rows rw_200mhz_stretch (64 bits) and
+standby_leakage_stretch (1.637 uA) were missed, as printed. The ten
+whole-macro runs started together and ran 40 to 51 minutes; macro_200mhz
+was again the last run to start, at 61.5 minutes, and from 74 minutes it
+ran alone until the spec check ended at 97 minutes. No other simulation
+shared the machine. The margin of 16 minutes holds on this machine only;
+the CI run on record for commit 6b22c84 did not finish in 120 minutes
+(doc/failures.rst, 7.9).
 
 CI (.ci/run) on a clean clone of commit f7fd8c0, with an empty HOME, took
 8,364 s (139.4 minutes): the spec check of wramlet 7,351 s and its faults
-check 873 s. That is past CI's 120 minutes (signoff/pending,
-ci_wall_time). Its whole output was read, the pending list among it.
+check 873 s. That is past CI's 120 minutes (doc/failures.rst, 7.8 and
+7.9). Its whole output was read, the pending list among it.
 column_slice ended in SIGNOFF PASS and wramlet in SIGNOFF PASS: the spec
 check passed all 23 of its items and the faults check all 3 planted
 faults. The stretch rows rw_200mhz_stretch (64 bits) and
