@@ -522,8 +522,8 @@ def sense_deck(name, title, period, spd, supply):
     # which every SAE of that read has risen and the common mode is held: the
     # rest of the cycle and the idle access after it are idle time
     # (doc/failures.rst 7.9).
-    measured = 3 if spd else 2
-    stop = FIRST_EDGE + measured * period + period / 2
+    last_read = max(index for index, access in enumerate(accesses) if access[0] == "read")
+    stop = FIRST_EDGE + last_read * period + period / 2
     lines, rises = netlist(name, title, accesses, period, spd, supply, stop, accuracy="edges", spd_from=spd_from)
     options = lines[-len(SIMULATOR["edges"]) - 1:]
     del lines[-len(SIMULATOR["edges"]) - 1:]

@@ -28,6 +28,8 @@ LOAD_FF = 20
 PERIOD_NS = {"fast": 10.0, "lp": 50.0}
 SPD_LEVEL = {"fast": 1, "lp": 0}
 SUPPLY = {"fast": "vdd", "lp": "vdd_lp"}
+# the edge decks' options: the trapezoidal rule at the configuration's reltol (README, section 3)
+EDGE_OPTIONS = ".option klu rshunt=1e12 method=trap"
 
 # Stage names, in the order of the read, as the access deck prints them
 STAGES = ["ck_wlen", "wlen_wl", "wl_done", "done_sae", "sae_latch", "latch_dout"]
@@ -191,8 +193,7 @@ def row_deck(mode, header, netlist, kit_cells):
     # one replica line fires a read, RWLF in fast mode and RWLL in low-power mode
     replica_line = "rwlf" if mode == "fast" else "rwll"
     stop = read + period / 2 + 1.0
-    # the edge decks' options: the trapezoidal rule at the configuration's reltol (README, section 3)
-    lines += [".option klu rshunt=1e12 method=trap", f".tran 20p {ns(stop)} 0 0.5n uic", "",
+    lines += [EDGE_OPTIONS, f".tran 20p {ns(stop)} 0 0.5n uic", "",
               ".control", f"save v(vdd) v(ck) v(wlen) v(ph3) v(wl15) v({replica_line}) v(done) v(le) v(xsa0.sae)", "run",
               "meas tran supply find v(vdd) at=4n", "let half = supply/2",
               f"meas tran t_ck when v(ck)=$&half rise=1 td={ns(read - 1)}",
@@ -281,7 +282,7 @@ def column_deck(mode, header, netlist, kit_cells, row, extracted=True):
                     f"let dout_{cycle}_bit = dout_{cycle}/supply"]
         figures.append(f"dout_{cycle}_bit")
     control += [f'echo "{name} = $&{name}"' for name in figures] + [".endc", ".end"]
-    lines += [".option klu rshunt=1e12 method=trap", f".tran 20p {ns(stop)} 0 0.5n uic", ""] + control
+    lines += [EDGE_OPTIONS, f".tran 20p {ns(stop)} 0 0.5n uic", ""] + control
     return "\n".join(lines) + "\n", figures
 
 
