@@ -383,8 +383,57 @@ def parameter_lines(stages):
     return lines
 
 
+HEADER_LINE = re.compile(r"(?m)^\s*(?:local)?param(?:eter)?\s+real\s+(\w+)\s*=\s*([^;\s]+)\s*;")
+
+
+def header_figures(text):
+    """{NAME: value} of the 'parameter real NAME = value;' lines of a model header."""
+    found = {}
+    for name, value in HEADER_LINE.findall(text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise CheckError(f"{name} is not a number: {value!r}") from None
+    return found
+
+
+def drift_pct(committed, fresh):
+    """Largest difference of a committed figure from this run's, in percent of this run's."""
+    if not fresh:
+        raise CheckError("no figures of this run to compare")
+    worst = 0.0
+    for name, value in fresh.items():
+        if name not in committed:
+            raise CheckError(f"the committed file has no figure {name}")
+        if value == 0:
+            raise CheckError(f"{name} is zero in this run")
+        worst = max(worst, abs(committed[name] - value) / abs(value) * 100)
+    return worst
+
+
+def read_model(folder, name, bench):
+    """Compile tb/model_read_tb.sv (as given) with the model and read one word in each mode."""
+    source = folder / f"{name}_tb.sv"
+    source.write_text(bench)
+    image, log = folder / f"{name}.vvp", folder / f"{name}.log"
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(image),
+                            "-s", "model_read_tb", str(source), str(ROOT / "rtl" / "wramlet_model.sv")],
+                           capture_output=True, text=True)
+    log.write_text(build.stdout + build.stderr)
+    if build.returncode:
+        raise CheckError(f"iverilog failed: {(build.stdout + build.stderr).strip()[:300]}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    log.write_text(build.stdout + build.stderr + run.stdout + run.stderr)
+    if run.returncode:
+        raise CheckError(f"vvp failed: {(run.stdout + run.stderr).strip()[:300]}")
+    figures = parse_figures(run.stdout, ["model_fast_access_ns", "model_lp_access_ns", "model_read_failures"])
+    if figures["model_read_failures"]:
+        raise CheckError(f"{name}: the model read {figures['model_read_failures']:g} words wrong")
+    return figures
+
+
 def model_access(folder, stages, corner):
-    """Compile the model with this corner's stages and read one word in each mode."""
+    """The model compiled with this corner's stages from this run."""
     overrides = ",\n    ".join(f".{line.split(' = ')[0]}({line.split(' = ')[1]})" for line in parameter_lines(stages))
     (folder / "wramlet_timing_corner.svh").write_text(
         f"// stage delays of corner {corner}, from the block runs of model_check\n"
@@ -392,19 +441,12 @@ def model_access(folder, stages, corner):
     bench = (ROOT / "tb" / "model_read_tb.sv").read_text()
     if bench.count("wramlet_model dut") != 1:
         raise CheckError("tb/model_read_tb.sv has no single instance 'wramlet_model dut' to give this corner's stages")
-    bench = bench.replace("wramlet_model dut", f"wramlet_model #(\n    {overrides}) dut")
-    (folder / "model_read_tb.sv").write_text(bench)
-    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(folder / "model_read.vvp"),
-                            "-s", "model_read_tb", str(folder / "model_read_tb.sv"), str(ROOT / "rtl" / "wramlet_model.sv")],
-                           capture_output=True, text=True)
-    (folder / "model_read.log").write_text(build.stdout + build.stderr)
-    if build.returncode:
-        raise CheckError(f"iverilog failed: {(build.stdout + build.stderr).strip()[:300]}")
-    run = subprocess.run(["vvp", "-n", str(folder / "model_read.vvp")], capture_output=True, text=True)
-    (folder / "model_read.log").write_text(build.stdout + build.stderr + run.stdout + run.stderr)
-    if run.returncode:
-        raise CheckError(f"vvp failed: {(run.stdout + run.stderr).strip()[:300]}")
-    return parse_figures(run.stdout, ["model_fast_access_ns", "model_lp_access_ns", "model_read_failures"])
+    return read_model(folder, "model_read", bench.replace("wramlet_model dut", f"wramlet_model #(\n    {overrides}) dut"))
+
+
+def shipped_access(folder):
+    """The model as committed, with no parameter given."""
+    return read_model(folder, "shipped_read", (ROOT / "tb" / "model_read_tb.sv").read_text())
 
 
 def main():
@@ -448,8 +490,9 @@ def main():
             print(f"{mode}_done_le_ns = {row['done_le_ns']:.4f}")
 
         model = model_access(folder, stages, corner)
-        if model["model_read_failures"]:
-            raise CheckError(f"the model read {model['model_read_failures']:g} words wrong")
+        shipped = shipped_access(folder)
+        fresh = header_figures("\n".join(f"parameter real {line};" for line in parameter_lines(stages)))
+        drift = drift_pct(header_figures((ROOT / "rtl" / "wramlet_timing.svh").read_text()), fresh)
         transistor = finish_ngspice(*access_run, ACCESS_FIGURES)
         for stage in STAGES:
             print(f"transistor_{stage}_ns = {transistor[stage + '_ns']:.4f}")
@@ -458,6 +501,9 @@ def main():
         print(f"model_lp_access_ns = {model['model_lp_access_ns']:.4f}")
         print(f"transistor_access_ns = {transistor['tcq_ns']:.4f}")
         print(f"access_error_pct = {error:.3f}")
+        print(f"shipped_access_ns = {shipped['model_fast_access_ns']:.4f}")
+        print(f"shipped_error_pct = {access_error_pct(shipped['model_fast_access_ns'], transistor['tcq_ns']):.3f}")
+        print(f"file_drift_pct = {drift:.3f}")
     except (CheckError, OSError) as problem:
         print(f"model_check: {problem}", file=sys.stderr)
         return 1
