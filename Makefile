@@ -14,7 +14,7 @@ SLICE_GDS   := build/layout/column_slice.gds
 PYTHON_EXE  ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all ctrl decks patterns late-done ctrl-sim sequencer-tb flow model march test typical layout plot bitline-load crossings rules klayout-python
+.PHONY: all ctrl decks patterns late-done ctrl-sim sequencer-tb flow model march test typical layout plot bitline-load crossings rules klayout-python model-figures
 
 all: ctrl decks layout rules
 
@@ -98,6 +98,21 @@ model: all
 
 march:
 	python3 scripts/march.py --out build/march
+
+# Each corner's figures file from model_check's block runs at that corner,
+# all five corners at once, two ngspice runs each. Commit the files it
+# copies into rtl/.
+MODEL_CORNERS := tt ss ff sf fs
+
+model-figures: all
+	mkdir -p build/runs
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/wramlet.toml model_check --corner $$corner --out build/runs/model_$$corner -j 2 \
+	    > build/runs/model_$$corner.log 2>&1 & \
+	done; wait
+	for corner in $(MODEL_CORNERS); do \
+	  cp build/runs/model_$$corner/spec/model_check/$$corner/wramlet_figures_$$corner.svh rtl/ || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Late-DONE benches at every corner, outside CI

@@ -15,7 +15,8 @@ probed runs of the sense, access and whole-macro benches. Entries E1 and E6
 to E9 come from the review of the drawn slice. Its other findings (E2 to E5,
 E10 and E11: the slice at the cell pitch, the symmetric sense amp, the
 replica's load, equal bitline contacts and the floorplan) are not taken up
-yet and are not listed here.
+yet and are not listed here. Entry F1 comes from a check of the delivered
+timed model.
 
 1. Findings
 -----------
@@ -288,3 +289,9 @@ The table lists every finding and where it stands.
        with its margin to the specified clock. The datasheet gives one
        figure a mode.
      - late_done_fast and late_done_lp (min_high_ns, margin_ns).
+   * - F1
+     - The shipped model held tt figures at every corner, 37% short at ss.
+     - medium
+     - One figures file a corner from model_check's block runs, chosen by
+       CORNER.
+     - model_shipped_access and model_file_drift (failure 9.1).

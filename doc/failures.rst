@@ -867,3 +867,73 @@ integration were tried, each against the decks' own figures.
    address flops, the tree builder skips END_REQUEST (flow/cts.tcl) and the
    constraints stop the clock at its A pin. The flow's report reader found
    it in the final netlist as the same cell.
+
+
+9. Timed model
+--------------
+
+9.1 The shipped model held the typical corner's figures only
+   The model's one parameter file held the stages of a tt run, the
+   fast-mode energies of an active run at tt, low-power energies scaled
+   from those by the square of the supply, and one standby current (ff,
+   85 C) for every corner. Compiled as shipped, the model read in 1.976 ns
+   in fast mode at every corner. model_check passed its own run's stages to
+   the model as instance overrides and never read the committed file, so
+   model_access judged a model that was not the one delivered, and march ran
+   the tt figures.
+
+   The project row model_shipped_access now compiles the model as committed
+   and sets its fast-mode access against the access deck of the same
+   corner, and model_file_drift sets each committed figure against the same
+   figure of the run's block decks. A hand run of `signoff sim
+   signoff/wramlet.toml model_check --corner ss` on commit a8db3eb, which
+   added both rows to the design of the CI run of 187d75c, gave
+   model_shipped_access 37.0% (1.976 ns against 3.138 ns on transistors)
+   and model_file_drift 40.6%, both missed, where model_access gave 0.54%.
+
+   Fix: one figures file a corner (rtl/wramlet_figures_CORNER.svh), which
+   model_check writes from its own block runs and `make model-figures`
+   copies into rtl/, each holding the six stages of both modes, the energy
+   of a read and of a write in each mode, and the standby current. The
+   model selects a corner by its parameter CORNER. model_check compiles the
+   model twice, once with the run's own file in place of the committed one
+   (model_access) and once as committed (model_shipped_access).
+
+9.2 The write after the read in the row deck took four times the iterations
+   The row deck gained a write of word 15 after its read, for the row
+   path's charge of a write. The fast deck at tt then took 10,495 Newton
+   iterations over 983 time points (251 s) against 1,986 over 487 (59 s),
+   and the low-power deck 19.5 minutes against about 1.2. The points crowded
+   into the write's high phase, about 40 a nanosecond at 17 iterations each,
+   while no saved node moved. Hand runs of copies cut at 30 ns took 3,151
+   iterations without the 16 sense amps and output latches, 3,471 without
+   the latches alone and 3,135 without the amps alone; returning the amps'
+   bitline split to zero after the read did not help. In this deck the amps
+   stand only as the load of SENSE, DONE and WREN, on bitlines held at a
+   fixed 10% split, and the latches only as the load of LE.
+
+   Fix: the latches' data inputs are held low, which keeps their load on LE.
+   The copy then took 3,234 iterations (67 s), with every stage of the read
+   the same to 0.01 ps but DONE to LE, 0.9 ps shorter.
+
+9.3 The standby current of the transient decks
+   The low-power block decks first ran on in standby after their last cycle
+   and averaged the supply current of the row path and of the column. At ss
+   the row path gave -1.8 nA after 50 ns of settling and -0.75 nA after
+   900 ns. Under the trapezoidal rule of these decks the ammeter's current
+   alternates by about 0.48 uA from one 0.5 ns step to the next, which
+   swamps a current of about 1 nA at the cold corners. An operating point
+   of the whole core with nodesets on its 256 cells went to gmin stepping
+   and came back with every cell at mid-rail drawing 71.7 uA in all;
+   holding the cells with .ic in place of nodesets gave 1.335 nA but took
+   10 minutes.
+
+   Fix: a standby deck of its own, the row path and one column with its
+   output driver on separate ammeters, with every control line at its
+   standby level. .ic holds the cells in a checkerboard and the output
+   latch while the operating point is found, and a 50 ns transient with
+   gear from that point releases them; the run fails if a cell is then not
+   at its rails or ngspice falls back to a transient from zero. At ss it
+   takes 5 s and gives 0.548 nA for the row path and 0.0490 nA a column,
+   1.331 nA for the macro, against the 1.335 nA of the whole core; a
+   reference at reltol=1e-5 gave 1.333 nA.

@@ -16,6 +16,10 @@ module wramlet_model (
 
 `include "wramlet_timing.svh"
 
+  initial
+    if (CORNER != "tt" && CORNER != "ss" && CORNER != "ff" && CORNER != "sf" && CORNER != "fs")
+      $fatal(1, "wramlet_model: no figures of corner %0s", CORNER);
+
   // --------------------------------------------------------------------------
   // Access time of each mode
   // --------------------------------------------------------------------------
@@ -47,7 +51,7 @@ module wramlet_model (
     writes      = 0;
     access_ns   = ACCESS_LP_NS;
     energy_pj   = 0.0;
-    leakage_ua  = STANDBY_LP_UA;
+    leakage_ua  = STANDBY_UA;
   end
 
   // --------------------------------------------------------------------------
@@ -90,8 +94,6 @@ module wramlet_model (
     out_latch    = load_word;
     load_pending = 1'b0;
   end
-
-  always @(fast) leakage_ua = fast ? STANDBY_FAST_UA : STANDBY_LP_UA;
 
   // --------------------------------------------------------------------------
   // Tri-state output

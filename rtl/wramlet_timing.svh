@@ -1,37 +1,46 @@
 // ============================================================================
-// wramlet_timing.svh  default stage delays, energy and leakage
+// wramlet_timing.svh  timed model figures of the selected corner
 // ============================================================================
-// Stage delays are from `signoff sim signoff/wramlet.toml model_check --corner tt`
-// (block runs at tt, 27 C, fast mode at 1.2 V, low-power mode at 1.0 V,
-// extracted column slice). model_check writes the same names for each corner
-// it runs.
+// Each corner's figures come from model_check's block runs at that corner
+// (wramlet_figures_CORNER.svh, written by scripts/model_check.py).
+
+parameter CORNER = "tt";
+
+`include "wramlet_figures_tt.svh"
+`include "wramlet_figures_ss.svh"
+`include "wramlet_figures_ff.svh"
+`include "wramlet_figures_sf.svh"
+`include "wramlet_figures_fs.svh"
+
+function automatic real by_corner(input real tt, input real ss, input real ff, input real sf, input real fs);
+  case (CORNER)
+    "ss":    return ss;
+    "ff":    return ff;
+    "sf":    return sf;
+    "fs":    return fs;
+    default: return tt;
+  endcase
+endfunction
 
 // ---------------------------------------------------------------- fast mode
-parameter real CK_TO_WLEN_FAST_NS    = 0.5238;
-parameter real WLEN_TO_WL_FAST_NS    = 0.3505;
-parameter real WL_TO_DONE_FAST_NS    = 0.1173;
-parameter real DONE_TO_SAE_FAST_NS   = 0.1101;
-parameter real SENSE_LATCH_FAST_NS   = 0.7453;
-parameter real OUTPUT_DRIVER_FAST_NS = 0.1288;
+localparam real CK_TO_WLEN_FAST_NS    = by_corner(TT_CK_TO_WLEN_FAST_NS,    SS_CK_TO_WLEN_FAST_NS,    FF_CK_TO_WLEN_FAST_NS,    SF_CK_TO_WLEN_FAST_NS,    FS_CK_TO_WLEN_FAST_NS);
+localparam real WLEN_TO_WL_FAST_NS    = by_corner(TT_WLEN_TO_WL_FAST_NS,    SS_WLEN_TO_WL_FAST_NS,    FF_WLEN_TO_WL_FAST_NS,    SF_WLEN_TO_WL_FAST_NS,    FS_WLEN_TO_WL_FAST_NS);
+localparam real WL_TO_DONE_FAST_NS    = by_corner(TT_WL_TO_DONE_FAST_NS,    SS_WL_TO_DONE_FAST_NS,    FF_WL_TO_DONE_FAST_NS,    SF_WL_TO_DONE_FAST_NS,    FS_WL_TO_DONE_FAST_NS);
+localparam real DONE_TO_SAE_FAST_NS   = by_corner(TT_DONE_TO_SAE_FAST_NS,   SS_DONE_TO_SAE_FAST_NS,   FF_DONE_TO_SAE_FAST_NS,   SF_DONE_TO_SAE_FAST_NS,   FS_DONE_TO_SAE_FAST_NS);
+localparam real SENSE_LATCH_FAST_NS   = by_corner(TT_SENSE_LATCH_FAST_NS,   SS_SENSE_LATCH_FAST_NS,   FF_SENSE_LATCH_FAST_NS,   SF_SENSE_LATCH_FAST_NS,   FS_SENSE_LATCH_FAST_NS);
+localparam real OUTPUT_DRIVER_FAST_NS = by_corner(TT_OUTPUT_DRIVER_FAST_NS, SS_OUTPUT_DRIVER_FAST_NS, FF_OUTPUT_DRIVER_FAST_NS, SF_OUTPUT_DRIVER_FAST_NS, FS_OUTPUT_DRIVER_FAST_NS);
 
 // ---------------------------------------------------------------- low-power mode
-parameter real CK_TO_WLEN_LP_NS      = 0.7923;
-parameter real WLEN_TO_WL_LP_NS      = 0.5444;
-parameter real WL_TO_DONE_LP_NS      = 0.3638;
-parameter real DONE_TO_SAE_LP_NS     = 0.1753;
-parameter real SENSE_LATCH_LP_NS     = 1.1610;
-parameter real OUTPUT_DRIVER_LP_NS   = 0.2026;
+localparam real CK_TO_WLEN_LP_NS      = by_corner(TT_CK_TO_WLEN_LP_NS,      SS_CK_TO_WLEN_LP_NS,      FF_CK_TO_WLEN_LP_NS,      SF_CK_TO_WLEN_LP_NS,      FS_CK_TO_WLEN_LP_NS);
+localparam real WLEN_TO_WL_LP_NS      = by_corner(TT_WLEN_TO_WL_LP_NS,      SS_WLEN_TO_WL_LP_NS,      FF_WLEN_TO_WL_LP_NS,      SF_WLEN_TO_WL_LP_NS,      FS_WLEN_TO_WL_LP_NS);
+localparam real WL_TO_DONE_LP_NS      = by_corner(TT_WL_TO_DONE_LP_NS,      SS_WL_TO_DONE_LP_NS,      FF_WL_TO_DONE_LP_NS,      SF_WL_TO_DONE_LP_NS,      FS_WL_TO_DONE_LP_NS);
+localparam real DONE_TO_SAE_LP_NS     = by_corner(TT_DONE_TO_SAE_LP_NS,     SS_DONE_TO_SAE_LP_NS,     FF_DONE_TO_SAE_LP_NS,     SF_DONE_TO_SAE_LP_NS,     FS_DONE_TO_SAE_LP_NS);
+localparam real SENSE_LATCH_LP_NS     = by_corner(TT_SENSE_LATCH_LP_NS,     SS_SENSE_LATCH_LP_NS,     FF_SENSE_LATCH_LP_NS,     SF_SENSE_LATCH_LP_NS,     FS_SENSE_LATCH_LP_NS);
+localparam real OUTPUT_DRIVER_LP_NS   = by_corner(TT_OUTPUT_DRIVER_LP_NS,   SS_OUTPUT_DRIVER_LP_NS,   FF_OUTPUT_DRIVER_LP_NS,   SF_OUTPUT_DRIVER_LP_NS,   FS_OUTPUT_DRIVER_LP_NS);
 
 // ---------------------------------------------------------------- energy and leakage
-// Fast-mode energies are those of `signoff sim signoff/wramlet.toml active
-// --corner tt` (1.2 V, extracted column) on commit ef3883a. No low-power energy run
-// exists, so those two are the fast figures scaled by (1.0 V / 1.2 V)^2, an
-// estimate. Standby runs from the low-power supply in either mode, so both
-// leakage figures are the standby bench's at ff, 85 C, 1.05 V in a run of
-// `signoff sim signoff/wramlet.toml standby --corner ff` on commit 52e3922.
-parameter real READ_ENERGY_FAST_PJ   = 2.96;
-parameter real WRITE_ENERGY_FAST_PJ  = 1.61;
-parameter real READ_ENERGY_LP_PJ     = 2.06;
-parameter real WRITE_ENERGY_LP_PJ    = 1.12;
-parameter real STANDBY_FAST_UA       = 1.62;
-parameter real STANDBY_LP_UA         = 1.62;
+localparam real READ_ENERGY_FAST_PJ   = by_corner(TT_READ_ENERGY_FAST_PJ,   SS_READ_ENERGY_FAST_PJ,   FF_READ_ENERGY_FAST_PJ,   SF_READ_ENERGY_FAST_PJ,   FS_READ_ENERGY_FAST_PJ);
+localparam real WRITE_ENERGY_FAST_PJ  = by_corner(TT_WRITE_ENERGY_FAST_PJ,  SS_WRITE_ENERGY_FAST_PJ,  FF_WRITE_ENERGY_FAST_PJ,  SF_WRITE_ENERGY_FAST_PJ,  FS_WRITE_ENERGY_FAST_PJ);
+localparam real READ_ENERGY_LP_PJ     = by_corner(TT_READ_ENERGY_LP_PJ,     SS_READ_ENERGY_LP_PJ,     FF_READ_ENERGY_LP_PJ,     SF_READ_ENERGY_LP_PJ,     FS_READ_ENERGY_LP_PJ);
+localparam real WRITE_ENERGY_LP_PJ    = by_corner(TT_WRITE_ENERGY_LP_PJ,    SS_WRITE_ENERGY_LP_PJ,    FF_WRITE_ENERGY_LP_PJ,    SF_WRITE_ENERGY_LP_PJ,    FS_WRITE_ENERGY_LP_PJ);
+localparam real STANDBY_UA            = by_corner(TT_STANDBY_UA,            SS_STANDBY_UA,            FF_STANDBY_UA,            SF_STANDBY_UA,            FS_STANDBY_UA);

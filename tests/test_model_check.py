@@ -4,6 +4,7 @@
 import os
 import pathlib
 import sys
+import tempfile
 import unittest
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -14,6 +15,13 @@ import march  # noqa: E402
 import model_check  # noqa: E402
 
 ROW = ["ck_wlen_ns", "wlen_wl_ns", "wl_done_ns", "done_le_ns"]
+
+
+def model_figures():
+    stages = {mode: {stage: 0.25 + 0.125 * index + (0.5 if mode == "lp" else 0.0)
+                     for index, stage in enumerate(model_check.STAGES)} for mode in ("fast", "lp")}
+    energies = {"fast": {"read": 3.0, "write": 1.5}, "lp": {"read": 2.0, "write": 1.0}}
+    return model_check.model_figures(stages, energies, 0.0375)
 
 
 def case(name):
@@ -47,9 +55,51 @@ class KnownAnswer(unittest.TestCase):
         self.assertIn(".subckt top A B", text)
         self.assertIn("Xdut a b top", text)
 
+    def test_whole_macro(self):
+        self.assertAlmostEqual(model_check.whole_macro(0.5, 0.1), 2.1)
+        self.assertAlmostEqual(model_check.whole_macro(0.1, 0.5), 8.1)
+
+    def test_figures_file_round_trip(self):
+        figures = model_figures()
+        text = model_check.figures_file("ss", figures, "1.08 V")
+        self.assertIn("localparam real SS_CK_TO_WLEN_FAST_NS", text)
+        self.assertIn("localparam real SS_STANDBY_UA", text)
+        self.assertEqual(model_check.header_figures(text, "ss"), figures)
+        self.assertEqual(len(figures), 17)
+        self.assertEqual(figures["SENSE_LATCH_LP_NS"], 1.25)
+        self.assertEqual(figures["WRITE_ENERGY_FAST_PJ"], 1.5)
+        self.assertEqual(figures["READ_ENERGY_LP_PJ"], 2.0)
+
+    def test_drift_both_orders(self):
+        fresh = {"A_NS": 1.0, "B_PJ": 2.0}
+        self.assertAlmostEqual(model_check.drift_pct({"A_NS": 1.01, "B_PJ": 2.04}, fresh), 2.0)
+        self.assertAlmostEqual(model_check.drift_pct({"A_NS": 1.03, "B_PJ": 2.02}, fresh), 3.0)
+        self.assertAlmostEqual(model_check.drift_pct({"A_NS": 0.5, "B_PJ": 2.0}, fresh), 50.0)
+        self.assertAlmostEqual(model_check.drift_pct({"A_NS": 2.0, "B_PJ": 2.0}, fresh), 100.0)
+        self.assertEqual(model_check.drift_pct(dict(fresh), fresh), 0.0)
+
     def test_march_counts(self):
         self.assertEqual(march.counts("fast_failures = 0\nlp_failures = 80\n"), {"fast_failures": 0, "lp_failures": 80})
         self.assertEqual(march.counts("lp_failures = 3\nfast_failures = 12\n"), {"fast_failures": 12, "lp_failures": 3})
+
+
+# ---------------------------------------------------------------- the model at each corner
+class ModelCorners(unittest.TestCase):
+
+    def test_each_corner_reads_its_own_file(self):
+        root = HERE.parent
+        with tempfile.TemporaryDirectory() as folder:
+            for corner in model_check.CORNERS:
+                figures = model_check.header_figures((root / "rtl" / f"wramlet_figures_{corner}.svh").read_text(), corner)
+                found = model_check.read_model(pathlib.Path(folder), corner, root / "rtl", corner)
+                for mode, suffix in model_check.MODES:
+                    total = sum(figures[f"{model_check.STAGE_PARAMETERS[stage]}_{suffix}_NS"] for stage in model_check.STAGES)
+                    self.assertAlmostEqual(found[f"model_{mode}_access_ns"], total, delta=0.001, msg=f"{corner} {mode}")
+
+    def test_unknown_corner_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(model_check.CheckError):
+                model_check.read_model(pathlib.Path(folder), "unknown", HERE.parent / "rtl", "xx")
 
 
 # ---------------------------------------------------------------- bad input
@@ -82,6 +132,18 @@ class BadInput(unittest.TestCase):
             model_check.access_error_pct(2.0, 0.0)
         with self.assertRaises(model_check.CheckError):
             model_check.slower_edge({})
+
+    def test_figures_file_missing_or_garbled(self):
+        text = model_check.figures_file("tt", model_figures(), "1.2 V")
+        with self.assertRaises(model_check.CheckError):
+            model_check.header_figures(text, "ss")
+        with self.assertRaises(model_check.CheckError):
+            model_check.header_figures(text.replace("= 0.5;", "= 0.5x;"), "tt")
+        committed = model_check.header_figures(text.replace("localparam real TT_STANDBY_UA", "// "), "tt")
+        with self.assertRaises(model_check.CheckError):
+            model_check.drift_pct(committed, model_figures())
+        with self.assertRaises(model_check.CheckError):
+            model_check.drift_pct(model_figures(), {})
 
     def test_march_missing_or_garbled(self):
         with self.assertRaises(ValueError):
