@@ -437,37 +437,54 @@ The picture is made by layout/plot_slice.py (``make plot``) from the GDS that
 --------------
 
 The timed SystemVerilog model (rtl/wramlet_model.sv) gives the read access
-time, the energy of each access and the standby leakage as real values. Its
+time, the energy of each access and the standby current as real values. Its
 access time is the sum of six stage delays of the mode that SPD selects (CK to
 WLEN, WLEN to word line, word line to DONE, DONE to SAE, sense and latch,
 output latch to DOUT). DOUT is unknown from the CK rise of a read until that
-time has passed. The model_check bench simulates the blocks at each corner
-(the row path with the sequencer's gate netlist, predecoders, row drivers and
-replica, and the extracted column slice with its output latch and driver into
-20 fF), writes the six stages of each mode, runs the model in Icarus with them
-and compares its fast-mode access with the access deck's at the same corner.
-The specification requires agreement within 15% at every corner. The table
-below gives the CI run's figures, transistors on the extracted column.
+time has passed. Each access adds its energy to ``energy_pj``, and
+``leakage_ua`` holds the standby current.
 
-======  =================  ===========  =====  ================
-Corner  Transistors, fast  Model, fast  Error  Model, low power
-======  =================  ===========  =====  ================
-tt      1.961 ns           1.976 ns     0.79%  3.239 ns
-ss      3.144 ns           3.164 ns     0.64%  5.108 ns
-ff      1.399 ns           1.412 ns     0.94%  2.242 ns
-sf      2.479 ns           2.497 ns     0.72%  3.848 ns
-fs      2.508 ns           2.525 ns     0.70%  3.630 ns
-======  =================  ===========  =====  ================
+The figures of each process corner are in rtl/wramlet_figures_CORNER.svh,
+and the model's parameter CORNER selects one of tt (the default), ss, ff, sf
+and fs, for example ``wramlet_model #(.CORNER("ss"))``. Any other value stops
+the simulation. Each corner's file is written by the model_check bench from
+block runs at that corner's supplies and temperature: the row path with the
+sequencer's gate netlist, predecoders, row drivers and replica, and the
+extracted column slice with its output latch and driver into 20 fF, in each
+mode, and a standby deck of the row path and one column. The energies are
+the charge that the analog blocks draw from VDD in one cycle, for a write
+and for a read that changes every DOUT bit, and the standby current is taken
+with CSN high and the clock stopped at the low-power supply. The logic's
+supply is not counted.
+
+model_check compares the fast-mode access of the model as delivered with the
+access deck's at the same corner. The specification requires agreement
+within 15% at every corner, and the project requires each delivered figure
+to lie within 1% of the same figure of the bench's own block runs. The table
+below gives model_check's figures in hand runs of ``signoff sim
+signoff/wramlet.toml model_check`` at each corner on commit 5509c1b, whose
+files they are, with the transistors on the extracted column.
+
+======  ============  =================  ===========  =====  ================  ==================  ==================  ==========
+Corner  Supplies      Transistors, fast  Model, fast  Error  Model, low power  Read/write, fast    Read/write, low     Standby
+======  ============  =================  ===========  =====  ================  ==================  ==================  ==========
+tt      1.20/1.00 V   1.956 ns           1.971 ns     0.76%  3.228 ns          2.876/1.396 pJ      1.982/0.957 pJ      0.0249 uA
+ss      1.08/0.95 V   3.138 ns           3.155 ns     0.54%  5.086 ns          2.256/1.118 pJ      1.732/0.893 pJ      0.0013 uA
+ff      1.32/1.05 V   1.395 ns           1.407 ns     0.86%  2.233 ns          3.621/1.799 pJ      2.302/1.146 pJ      1.669 uA
+sf      1.08/0.95 V   2.475 ns           2.488 ns     0.54%  3.835 ns          2.296/1.120 pJ      1.761/0.860 pJ      0.0140 uA
+fs      1.08/0.95 V   2.500 ns           2.519 ns     0.76%  3.615 ns          2.329/1.189 pJ      1.812/0.923 pJ      0.319 uA
+======  ============  =================  ===========  =====  ================  ==================  ==================  ==========
 
 The model's SAE-to-latch stage is longer than bit 0's in the access deck,
 partly because the column deck takes the slower DOUT edge, and its
-latch-to-DOUT stage is shorter, so the two partly cancel. The model's energy
-per access and standby leakage are parameters from the active and standby
-benches at tt and ff. The low-power energies are the fast-mode figures scaled
-by the square of the supply, an estimate, because no low-power energy run
-exists. March C- on the model over the 16 words gives 0 failures in fast mode
-at 100 MHz and in low-power mode at 20 MHz, reading DOUT 50 ps after the
-model's access time, and every read fails when DOUT is read 0.1 ns before it.
+latch-to-DOUT stage is shorter, so the two partly cancel. No low-power
+access of the transistors is compared with the model. At tt, 1.2 V the
+model's read and write energies lie 2.5% and 11.5% below the active bench's
+(section 5), and at ff, 85 C its standby current lies 2.0% above the
+standby bench's. March C- on the model over the 16 words gives 0 failures
+in fast mode at 100 MHz and in low-power mode at 20 MHz at the default
+corner, reading DOUT 50 ps after the model's access time, and every read
+fails when DOUT is read 0.1 ns before it.
 
 10. Verification summary
 ------------------------

@@ -501,6 +501,37 @@ were tried are in doc/failures.rst, section 7.
 | flow | no corner | 9.7 min | 6.5 min |
 | whole column_slice configuration | five corners | about 3 minutes, beside the macro's | about 2 minutes |
 
+The model's figures files (section 5) added to model_check a write in each
+row deck, a standby deck and a second compile of the model, and the two
+project rows model_shipped_access and model_file_drift, which read figures
+of the same run. The table below gives the CPU seconds of model_check's
+block decks at tt, from hand runs of the decks that model_check wrote on
+commit 187d75c and on commit 5509c1b, nine simulations at once on eight
+cores, one ngspice thread each, and the CPU minutes of the five corners of
+a CI run. The access deck did not change. The low-power decks' idle time
+was cut to pay for part of the growth: the deselected cycle after power-up
+and the column deck's cycles are 10 ns and 20 ns long, where they were a
+low-power period of 50 ns.
+
+| Deck | 187d75c, CPU s | 5509c1b, CPU s | Change |
+|---|---|---|---|
+| row, fast mode (a write added) | 64.7 | 109.5 | +44.8 |
+| column, fast mode | 67.4 | 68.2 | +0.8 |
+| row, low-power mode (a write added, deselected cycle 10 ns) | 79.1 | 120.1 | +41.0 |
+| column, low-power mode (cycles of 20 ns) | 72.8 | 64.2 | -8.6 |
+| standby (new) | | 4.4 | +4.4 |
+| model_shipped_access and model_file_drift | | 0 | 0 |
+| each corner | 284.0 | 366.4 | +82.4 |
+| five corners, CPU minutes | 23.7 | 30.5 | +6.9 |
+
+The idle time cut saves 8.6 s a corner in the column deck; the shorter
+deselected cycle saved too little to separate from the write it came with.
+The growth of 6.9 CPU minutes is not paid by a saving, and stays open in
+signoff/pending (model_check_runtime). It is under 1% of the spec check's
+run-minutes, and model_check's wall time at a corner stays set by its
+access deck in the hand runs of section 5 (about 7 minutes with ten
+simulations on eight cores), but CI has not yet run it.
+
 CI (.ci/run) on a clean clone of commit 187d75c, with an empty HOME, took
 6,219 s (103.7 minutes), against CI's 120 minutes: the spec check of
 wramlet 5,834 s and its faults check 367 s, with the column_slice
@@ -554,72 +585,105 @@ word line, word line to DONE, DONE to SAE, sense amp to output latch, and
 output latch to DOUT into 20 fF. DOUT is unknown from the CK rise of a read
 until that time has passed, holds the last word read otherwise, and is at high
 impedance while OEN is high. The model adds the energy of each read and write
-to `energy_pj` and gives the standby leakage of its mode in `leakage_ua`.
-The defaults of every parameter are in rtl/wramlet_timing.svh, which names
-the run that made them.
+to `energy_pj` and gives the standby current in `leakage_ua`.
+
+Each corner's figures are in rtl/wramlet_figures_CORNER.svh (tt, ss, ff, sf
+and fs), which model_check writes from its block runs at that corner. The
+model's parameter CORNER selects them, and tt is the default:
+
+    wramlet_model #(.CORNER("ss")) memory (.CK(ck), .CSN(csn), ...);
+
+Any other value stops the simulation with a fatal error. `make model-figures`
+runs model_check at the five corners and copies the five files into rtl/.
 
 The bench model_check (scripts/model_check.py) runs once a corner. It
 simulates the blocks in two short decks for each mode, fast mode at the
-corner's vdd and low-power mode at its vdd_lp. The row deck holds the
-sequencer's gate netlist, the word-line stop, both predecoders, the 16 row
-drivers with one row of cells, the replica word-line driver and the replica
-column, with 16 sense amps and output latches as the load of DONE, SENSE and
-LE. It reads word 15 after one CSN-high edge and gives the first three
-stages. The column deck holds the extracted column slice with one output
-driver into 20 fF, and the other 15 columns as loads. Its control lines come
-through kit buffers, with DONE and LE placed after the word line by the row
-deck's own delays. It writes 0 and 1, reads 0, 1 and 0, checks DOUT after
-each read, and gives the last three stages of the slower DOUT edge. The
-model is then compiled in Icarus with that corner's stages and reads one word
-in each mode, and the access deck of the access bench runs at the same corner
-beside the block decks. access_error_pct is the difference of the model's
-fast-mode access from the deck's tcq_ns, in percent.
+corner's vdd and low-power mode at its vdd_lp, and one standby deck. The row
+deck holds the sequencer's gate netlist, the word-line stop, both
+predecoders, the 16 row drivers with one row of cells, the replica word-line
+driver and the replica column, with 16 sense amps, output latches, precharge
+devices and write drivers as the load of the control lines. It reads word 15
+after one CSN-high edge, gives the first three stages, and then writes word
+15. The column deck holds the extracted column slice with one output driver
+into 20 fF, and the other 15 columns as loads. Its control lines come through
+kit buffers, with DONE and LE placed after the word line by the row deck's
+own delays. It writes 0 and 1, reads 0, 1 and 0, checks DOUT after each read,
+and gives the last three stages of the slower DOUT edge.
 
-The table below gives the fast-mode figures of model_check at each corner in
-the CI run of commit 526403b. The transistor figure is the access deck's
-tcq_ns with the extracted column slice. The run times are those of the
-earlier hand runs (`signoff sim signoff/wramlet.toml model_check --corner C`,
-one run each on two cores) on the design before the mutex.
+The energy of an access is the charge that the analog blocks draw from VDD
+in one cycle, times the supply: the row path's in the row deck, on its own
+ammeter, and 16 times that of the column and its output driver in the column
+deck. A write is the mean of the column deck's two writes and a read the
+mean of its reads that take DOUT up and down, so a read changes every DOUT
+bit. The standby current is that of the standby deck, the row path and one
+column with every control line at its standby level, CSN high and CK
+stopped, at the corner's vdd_lp. Its operating point is found with the
+column's cells held in a checkerboard and the output latch held by .ic, and
+a 50 ns transient then releases them; the row path's current and 16 times
+the column's are the macro's. The run fails if a cell is not at its rails
+at the end (doc/failures.rst, 9.3).
 
-| Corner | Model | Transistors | access_error_pct | Model, low-power mode | Run time |
-|---|---|---|---|---|---|
-| tt, 1.2 V / 1.0 V, 27 C | 1.976 ns | 1.961 ns | 0.79 % | 3.239 ns | 4.5 min |
-| ss, 1.08 V / 0.95 V, 0 C | 3.164 ns | 3.144 ns | 0.64 % | 5.108 ns | 4.7 min |
-| ff, 1.32 V / 1.05 V, 85 C | 1.412 ns | 1.399 ns | 0.94 % | 2.242 ns | 4.4 min |
-| sf, 1.08 V / 0.95 V, 0 C | 2.497 ns | 2.479 ns | 0.72 % | 3.848 ns | 4.5 min |
-| fs, 1.08 V / 0.95 V, 85 C | 2.525 ns | 2.508 ns | 0.70 % | 3.630 ns | 4.3 min |
+model_check then writes the corner's figures file in its run folder and
+compiles the model twice in Icarus, reading one word in each mode: once
+with that file in place of the committed one, and once as committed. The
+access deck of the access bench runs at the same corner beside the block
+decks. The figures below are each the difference of a model's fast-mode
+access from the deck's tcq_ns, in percent, or of the committed figures from
+the run's own.
+
+| Figure | Model compiled with | Row |
+|---|---|---|
+| access_error_pct | the run's own figures | model_access (locked) |
+| shipped_error_pct | the committed figures file of the corner | model_shipped_access (project) |
+| file_drift_pct | largest difference of a committed figure from the run's own | model_file_drift (project, 1% or less) |
+
+The table below gives model_check's figures at each corner from hand runs of
+`signoff sim signoff/wramlet.toml model_check --corner C` on commit 5509c1b,
+whose files they are. The transistor figure is the access deck's tcq_ns with
+the extracted column slice. Energies are those of the analog blocks.
+
+| Corner | Model, fast | Transistors, fast | Error | Model, low power | Read / write, fast | Read / write, low power | Standby |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V / 1.0 V, 27 C | 1.971 ns | 1.956 ns | 0.76 % | 3.228 ns | 2.876 / 1.396 pJ | 1.982 / 0.957 pJ | 0.0249 uA |
+| ss, 1.08 V / 0.95 V, 0 C | 3.155 ns | 3.138 ns | 0.54 % | 5.086 ns | 2.256 / 1.118 pJ | 1.732 / 0.893 pJ | 0.0013 uA |
+| ff, 1.32 V / 1.05 V, 85 C | 1.407 ns | 1.395 ns | 0.86 % | 2.233 ns | 3.621 / 1.799 pJ | 2.302 / 1.146 pJ | 1.669 uA |
+| sf, 1.08 V / 0.95 V, 0 C | 2.488 ns | 2.475 ns | 0.54 % | 3.835 ns | 2.296 / 1.120 pJ | 1.761 / 0.860 pJ | 0.0140 uA |
+| fs, 1.08 V / 0.95 V, 85 C | 2.519 ns | 2.500 ns | 0.76 % | 3.615 ns | 2.329 / 1.189 pJ | 1.812 / 0.923 pJ | 0.319 uA |
+
+Before the files existed, the model shipped the tt figures alone, and read
+in 1.976 ns at every corner: 37.0% short of the transistors at ss
+(doc/failures.rst, 9.1).
 
 The stages at tt and ss are listed below beside the access deck's own.
 
 | Stage | tt, model | tt, transistors | ss, model | ss, transistors |
 |---|---|---|---|---|
-| CK to WLEN | 0.524 ns | 0.522 ns | 0.827 ns | 0.825 ns |
-| WLEN to word line | 0.351 ns | 0.360 ns | 0.562 ns | 0.573 ns |
-| word line to DONE | 0.117 ns | 0.112 ns | 0.188 ns | 0.182 ns |
-| DONE to SAE | 0.110 ns | 0.121 ns | 0.185 ns | 0.207 ns |
-| SAE to output latch | 0.745 ns | 0.599 ns | 1.193 ns | 0.964 ns |
-| output latch to DOUT | 0.129 ns | 0.133 ns | 0.209 ns | 0.212 ns |
+| CK to WLEN | 0.523 ns | 0.522 ns | 0.826 ns | 0.824 ns |
+| WLEN to word line | 0.349 ns | 0.359 ns | 0.559 ns | 0.570 ns |
+| word line to DONE | 0.117 ns | 0.112 ns | 0.187 ns | 0.181 ns |
+| DONE to SAE | 0.111 ns | 0.121 ns | 0.185 ns | 0.207 ns |
+| SAE to output latch | 0.743 ns | 0.596 ns | 1.187 ns | 0.961 ns |
+| output latch to DOUT | 0.128 ns | 0.132 ns | 0.209 ns | 0.212 ns |
 
 The transistors' stages are those of bit 0 in the last read, while CK to
 DOUT is the slowest bit of three reads, so their stages need not add up to
 it. The model's SAE-to-latch stage is longer than bit 0's, partly because
 the column deck takes the slower DOUT edge, and its latch-to-DOUT stage is
-shorter. Nearly all of each run is the access deck. model_check runs no
-low-power access deck. The model's 5.108 ns at ss cannot be set against the
-4.130 ns that access_lp gave in the crossing runs of commit abcb753
-(doc/crossings.rst), because those ran before the mutex, and no access_lp
-run of the present design has been made.
+shorter. model_check runs no low-power access deck, so the model's
+low-power access is not compared with the transistors.
 
-Fast-mode read and write energies are the active bench's (2.96 pJ and
-1.61 pJ at tt, a hand run on commit ef3883a). No low-power energy run exists,
-so those defaults are the fast figures scaled by the square of the supply, an
-estimate. Both standby figures are the standby bench's 1.62 uA (a hand run on
-commit 52e3922), because standby runs from the low-power supply in either
-mode. The stage defaults are model_check's at tt in a hand run on commit
-ef3883a, the same figures as in the CI run.
+The composed figures were set against the whole-macro benches where those
+ran. At tt, 1.2 V the active bench gives 2.951 pJ a read and 1.577 pJ a
+write in the CI run of 187d75c, so the model's read is 2.5% and its write
+11.5% lower. At tt one of the column deck's two writes flips its cell, the
+active bench writes another pattern, and no run has split the difference. At ff,
+85 C, 1.05 V the standby bench gives 1.637 uA in the same CI run, 1.9%
+below the standby deck's 1.669 uA. At ss the standby deck's 0.00133 uA
+agrees within 0.4% with a hand run of the whole core held in the same way,
+and a reference at reltol=1e-5 agrees within 0.2% (doc/failures.rst, 9.3).
 
-tb/march_tb.sv runs March C- over the 16 words on the model with the
-committed defaults, in fast mode at 100 MHz and in low-power mode at 20 MHz,
+tb/march_tb.sv runs March C- over the 16 words on the model at its
+default corner, tt, in fast mode at 100 MHz and in low-power mode at 20 MHz,
 and reads DOUT 50 ps after the model's access time. `make march` runs it
 (scripts/march.py) and gives 0 failures in each mode. With `python3
 scripts/march.py --early` it reads 0.1 ns before the access time instead,
@@ -724,11 +788,17 @@ Draw the column slice and its picture (KLayout's Python module is needed):
 
     make layout plot
 
-Check the timed model against the transistors at one corner (about five
+Check the timed model against the transistors at one corner (about seven
 minutes on two cores), and run March C- on the model:
 
     make model MODEL_CORNER=ss
     make march
+
+After a change to a block, write each corner's figures file of the model
+again and commit the five files in rtl/ (about eight minutes on eight
+cores):
+
+    make model-figures
 
 Run the tests of the project's own scripts (CI runs this):
 
