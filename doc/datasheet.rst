@@ -180,42 +180,40 @@ the supply, with 20 fF on every DOUT pin, on the extracted column. The table
 below gives the access bench at ss (the row access_ss) and the access deck
 that model_check runs at each corner, all in fast mode at the corner's own
 supply and temperature, from the CI run. The low-power figures are the
-timed model's at each corner, from the same model_check runs, and the
-access_lp bench's from the crossing runs of commit abcb753 (doc/crossings.rst,
-the design before the mutex), which no row holds.
+timed model's at each corner (section 9, hand runs of model_check on commit
+5509c1b). No low-power access of the transistors has been run on the
+present design, and no row holds one.
 
-========  =======================  =====================  ===========================
+========  =======================  =====================  ===============================
 Corner    Fast mode, transistors   Low-power mode, model  Low-power mode, transistors
-========  =======================  =====================  ===========================
-tt        1.961 ns at 1.20 V       3.239 ns at 1.00 V     not run
-ss        3.144 ns at 1.08 V, 0 C  5.108 ns at 0.95 V     4.130 ns at 0.95 V
+========  =======================  =====================  ===============================
+tt        1.961 ns at 1.20 V       3.228 ns at 1.00 V     not run
+ss        3.144 ns at 1.08 V, 0 C  5.086 ns at 0.95 V     not run on the present design
 ss, 85 C  3.128 ns at 1.08 V       not run                not run
-ff        1.399 ns at 1.32 V       2.242 ns at 1.05 V     2.237 ns at 0.95 V, 85 C
-sf        2.479 ns at 1.08 V       3.848 ns at 0.95 V     not run
-fs        2.508 ns at 1.08 V       3.630 ns at 0.95 V     not run
-========  =======================  =====================  ===========================
+ff        1.399 ns at 1.32 V       2.233 ns at 1.05 V     not run on the present design
+sf        2.479 ns at 1.08 V       3.835 ns at 0.95 V     not run
+fs        2.508 ns at 1.08 V       3.615 ns at 0.95 V     not run
+========  =======================  =====================  ===============================
 
 The specification limits the fast-mode access to 4 ns at ss, 1.08 V.
 
 4.3 Read stages
 ~~~~~~~~~~~~~~~
 
-The access and access_lp benches print each stage of their last read, and the
-table below sets the stages beside their budget. The fast-mode column is the
-CI run at ss, 1.08 V, 0 C, and the low-power columns are the crossing runs of
-commit abcb753 at 0.95 V (doc/crossings.rst, the design before the mutex),
-all on the extracted column.
+The access bench prints each stage of its last read, and the table below
+sets the stages beside their budget. The figures are the access bench's at
+ss, 1.08 V, 0 C in the CI run of commit 526403b, on the extracted column.
 
-=====================================  =======  =============  ==================  ===================
-Stage                                  Budget   Fast, ss, 0 C  Low power, ss, 0 C  Low power, ff, 85 C
-=====================================  =======  =============  ==================  ===================
-CK to WLEN                             0.85 ns  0.825 ns       1.199 ns            0.657 ns
-WLEN to word line                      0.5 ns   0.573 ns       0.839 ns            0.458 ns
-word line to DONE                      0.4 ns   0.182 ns       0.580 ns            0.302 ns
-DONE to SAE                            0.1 ns   0.207 ns       0.346 ns            0.171 ns
-SAE to output latch (sense and latch)  0.4 ns   0.964 ns       0.703 ns            0.401 ns
-output latch to DOUT                   0.5 ns   0.212 ns       0.340 ns            0.167 ns
-=====================================  =======  =============  ==================  ===================
+=====================================  =======  =============
+Stage                                  Budget   Fast, ss, 0 C
+=====================================  =======  =============
+CK to WLEN                             0.85 ns  0.825 ns
+WLEN to word line                      0.5 ns   0.573 ns
+word line to DONE                      0.4 ns   0.182 ns
+DONE to SAE                            0.1 ns   0.207 ns
+SAE to output latch (sense and latch)  0.4 ns   0.964 ns
+output latch to DOUT                   0.5 ns   0.212 ns
+=====================================  =======  =============
 
 In fast mode, three stages run over their share of the budget (WLEN to word
 line by 73 ps, DONE to SAE by 107 ps and the sense and latch stage by 564 ps,
