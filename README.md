@@ -363,6 +363,22 @@ to 24.54x (17.94x to 24.56x in the CI run of f7fd8c0), split_lp 17.99x to
 30.68x (18.00x to 30.68x), access_ss 3.123 ns and 3.138 ns (3.129 ns and
 3.144 ns) and model_access 0.497% to 0.928% (0.636% to 0.912%).
 
+model_check's block decks took a write in each row deck, supply ammeters and
+the supply charge of each cycle on commit 5509c1b, and a standby deck was
+added. Its operating point and 50 ns transient run with gear at the
+configuration's reltol=1e-4, factor with KLU and have no shunt. The table
+sets each deck, a hand run of the deck that model_check wrote in the hand
+runs of section 5, beside a copy at gear and reltol=1e-5, one ngspice
+thread each; every figure agrees within 1%.
+
+| Deck, corner | Deck's run | Reference at reltol=1e-5 |
+|---|---|---|
+| row, fast mode, tt | read 1.0141 pJ, write 0.5881 pJ, CK to WLEN 0.5229 ns | 1.0134 pJ, 0.5876 pJ, 0.5225 ns |
+| column, fast mode, tt | read 0.11635 pJ, write 0.05050 pJ, sense to latch 0.7430 ns | 0.11603 pJ, 0.05023 pJ, 0.7410 ns |
+| row, low-power mode, ss | read 0.6019 pJ, write 0.3576 pJ, CK to WLEN 1.2244 ns | 0.6012 pJ, 0.3543 pJ, 1.2221 ns |
+| column, low-power mode, ss | read 0.07063 pJ, write 0.03343 pJ, sense to latch 1.8166 ns | 0.07087 pJ, 0.03332 pJ, 1.8144 ns |
+| standby, ss | 0.0013311 uA | 0.0013327 uA |
+
 The runs that set the two solvers side by side on the same deck, each a hand
 run at the deck's own options with one ngspice thread and other simulations
 sharing the machine, are these (doc/failures.rst, 4.22):
