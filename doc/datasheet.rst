@@ -278,7 +278,9 @@ Energy per write                          1.61 pJ        not measured
 ========================================  =============  =============
 
 The specification allows 250 uW of active power for the analog blocks, so
-the margin is 21.3 uW (8.5%). No energy run in low-power mode has been made.
+the margin is 21.3 uW (8.5%). No whole-macro energy run in low-power mode
+has been made; the timed model's energies of each mode, from block runs,
+are in section 9.
 
 Standby leakage is taken with CSN high and the clock stopped, after the array
 has been written and read. The row standby_leakage runs at ff, 85 C, 1.05 V in
@@ -461,7 +463,9 @@ within 15% at every corner, and the project requires each delivered figure
 to lie within 1% of the same figure of the bench's own block runs. The table
 below gives model_check's figures in hand runs of ``signoff sim
 signoff/wramlet.toml model_check`` at each corner on commit 5509c1b, whose
-files they are, with the transistors on the extracted column.
+files they are, with the transistors on the extracted column. The CI run of
+commit 74036ea gave the same figures, and every delivered figure equal to
+the bench's own.
 
 ======  ============  =================  ===========  =====  ================  ==================  ==================  ==========
 Corner  Supplies      Transistors, fast  Model, fast  Error  Model, low power  Read/write, fast    Read/write, low     Standby
@@ -507,7 +511,9 @@ hold_snm                 50 mV or more   all five, 0.95 V, 32 samples  341.3 mV 
 write_margin             120 mV or more  all five, 0.95 V, 32 samples  195.3 mV      met
 standby_leakage          3 uA or less    ff, 85 C, 1.05 V              1.637 uA      met
 active_power             250 uW or less  tt, 1.2 V, 27 C               226.4 uW      met
-model_access             15% or less     all five                      0.91%         met
+model_access             15% or less     all five                      0.86%         met
+model_shipped_access     15% or less     all five                      0.86%         met (project row)
+model_file_drift         1% or less      all five                      0%            met (project row)
 sequencer_bench          0 checks        none, logic                   0             met
 sequencer_reset          0 bits          none, logic                   0             met
 march_fast               0 reads         none, model                   0             met
@@ -526,7 +532,10 @@ late_done_lp_reads       0 reads         ss in that run                stopped  
 late_done_lp_le          0 pulses        ss in that run                stopped       open (project row)
 =======================  ==============  ============================  ============  =================
 
-The late-DONE rows ran at ss only in that run, and are out of the CI
+The three model rows give the CI run of commit 74036ea, whose model is
+delivered with a figures file for each corner (section 9); in the third CI
+run model_access gave 0.91% with a model built from the bench's own
+block runs. The late-DONE rows ran at ss only in that run, and are out of the CI
 configuration since, because with them CI takes more than 120 minutes;
 ``make late-done`` runs them at every corner outside CI (signoff/pending,
 late_done_rows). In the 200 MHz stretch run four of the

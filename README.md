@@ -71,11 +71,13 @@ and the estimated wire loads of spice/core.sp on the control lines. `signoff`
 labels these figures "on the schematic", because blocks other than the column
 are not drawn. The cell rows are schematic. The figures come from the `signoff
 run signoff/wramlet.toml` that CI (.ci/run) made on a clean clone of commit
-187d75c with an empty HOME, ten runs in parallel on eight cores (the CI
+74036ea with an empty HOME, ten runs in parallel on eight cores (the CI
 run), with the power-up hold, the level decks factoring with KLU at
 itl4=200 and the edge decks integrating with the trapezoidal rule (section
-3). It ended in SIGNOFF PASS. Every worst figure of the level decks, the cell
-runs, the logic and the flow equals that of the CI runs of f7fd8c0, fa4e80b
+3). It ended in SIGNOFF PASS. Every worst figure but the model's equals that
+of the CI run of 187d75c, whose model_check built the model from its own
+block runs rather than from committed files (0.928% at worst). Every worst
+figure of the level decks, the cell runs, the logic and the flow equals that of the CI runs of f7fd8c0, fa4e80b
 and 7307ebd; the edge decks' figures moved by the integration rule, as
 section 3 compares (access_ss 3.144 ns, split_fast 17.94x, split_lp 18.00x
 and model_access 0.91% in the CI run of f7fd8c0). The CI run of 7307ebd
@@ -96,7 +98,9 @@ also ran the late-DONE rows at ss. Verdicts and wall times are in section
 | write_margin | 120 mV or more | 195.3 mV, worst of 32 | sf | 75.3 mV | met |
 | standby_leakage | 3 uA or less | 1.637 uA | ff, 85 C, 1.05 V | 1.36 uA | met |
 | active_power | 250 uW or less | 226.4 uW | tt, 1.2 V, 27 C | 23.6 uW (9.4%) | met, extracted column |
-| model_access | 15% or less | 0.93% | ff | 14.07% | met, model against the extracted column |
+| model_access | 15% or less | 0.86% | ff | 14.14% | met, model against the extracted column |
+| model_shipped_access (project row) | 15% or less | 0.86% | ff | 14.14% | met, the model as committed against the extracted column |
+| model_file_drift (project row) | 1% or less | 0% | every corner | 1% | met, every committed model figure equals the run's own |
 | sequencer_bench | 0 checks | 0 | logic, Icarus | | met |
 | sequencer_reset | 0 bits | 0 | logic, Icarus | | met |
 | march_fast | 0 reads | 0 | model, 100 MHz | | met |
@@ -543,10 +547,26 @@ low-power period of 50 ns.
 The idle time cut saves 8.6 s a corner in the column deck; the shorter
 deselected cycle saved too little to separate from the write it came with.
 The growth of 6.9 CPU minutes is not paid by a saving, and stays open in
-signoff/pending (model_check_runtime). It is under 1% of the spec check's
-run-minutes, and model_check's wall time at a corner stays set by its
+signoff/pending (model_check_runtime). It is about 1% of the 671 CPU
+minutes of the whole CI run of 74036ea, and model_check's wall time at a
+corner stays set by its
 access deck in the hand runs of section 5 (about 7 minutes with ten
-simulations on eight cores), but CI has not yet run it.
+simulations on eight cores). In the CI run of 74036ea model_check took 11.3
+to 12.4 minutes a corner, against 10.8 to 12.6 in that of 187d75c.
+
+CI (.ci/run) on a clean clone of commit 74036ea, with an empty HOME, took
+6,674 s (111.2 minutes), against CI's 120 minutes: the spec check of
+wramlet 6,169 s and its faults check 489 s, with the column_slice
+configuration run beside them. Its whole output was read, the pending list
+among it. column_slice ended in SIGNOFF PASS and wramlet in SIGNOFF PASS:
+the spec check passed all 25 of its items and the faults check all 3
+planted faults. The stretch rows rw_200mhz_stretch (64 bits) and
+standby_leakage_stretch (1.637 uA) were missed, as printed. No other
+simulation shared the machine. The whole-macro runs, whose decks did not
+change since 187d75c, took 44.9 to 57.6 minutes against 40.3 to 51.1, so the
+runs behind them started later, and macro_200mhz started at 71.0 minutes
+(61.5 in the CI run of 187d75c), ran 31.7 minutes and was the last to end,
+at 102.8. The margin to 120 minutes was 8.8 minutes on this run.
 
 CI (.ci/run) on a clean clone of commit 187d75c, with an empty HOME, took
 6,219 s (103.7 minutes), against CI's 120 minutes: the spec check of
@@ -655,8 +675,10 @@ the run's own.
 
 The table below gives model_check's figures at each corner from hand runs of
 `signoff sim signoff/wramlet.toml model_check --corner C` on commit 5509c1b,
-whose files they are. The transistor figure is the access deck's tcq_ns with
-the extracted column slice. Energies are those of the analog blocks.
+whose files they are. The CI run of 74036ea gave the same figures to the
+digit, with shipped_error_pct equal to access_error_pct and file_drift_pct 0
+at every corner. The transistor figure is the access deck's tcq_ns with the
+extracted column slice. Energies are those of the analog blocks.
 
 | Corner | Model, fast | Transistors, fast | Error | Model, low power | Read / write, fast | Read / write, low power | Standby |
 |---|---|---|---|---|---|---|---|
@@ -732,7 +754,8 @@ gave 4.604 ns against 2.50 ns for the product. The fault's own check by
 tb/sequencer_tb.sv is a self-checking testbench of rtl/ctrl.sv in Icarus,
 with a behavioural array, replica, sense amps and output latch around it.
 DONE rises after the word line's delay of the mode (WLEN to word line plus
-word line to DONE, from rtl/wramlet_timing.svh) and falls after PCHB. The
+word line to DONE, the tt figures that rtl/wramlet_timing.svh selects by
+default) and falls after PCHB. The
 kit's Verilog cells have zero delay, so tb/sequencer_tb.sdf gives the
 hand-placed gates typical delays rounded from the kit's typical Liberty, and
 the order of the enables shows in time. The bench checks the following and
