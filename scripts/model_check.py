@@ -391,6 +391,14 @@ def standby_deck(header, netlist, kit_cells, extracted):
     return "\n".join(lines + [""] + control) + "\n", figures
 
 
+def check_cells_set(figures, log):
+    """Raise CheckError if a deck's cell_N_split figure shows a cell that is not at its rails."""
+    unset = sorted((name for name, value in figures.items() if name.startswith("cell_") and value < 0.8),
+                   key=lambda name: int(name.split("_")[1]))
+    if unset:
+        raise CheckError(f"{log}: {len(unset)} cells are not set, the first {unset[0]}")
+
+
 # ngspice falls back to a transient from zero when no operating point converges
 TRANSIENT_OP = re.compile(r"(?i)transient op")
 
@@ -623,9 +631,7 @@ def main():
         standby = run_deck(folder, "standby", standby_text, standby_names)
         if TRANSIENT_OP.search((folder / "standby.log").read_text(errors="replace")):
             raise CheckError("standby.log: no operating point converged, and ngspice fell back to a transient")
-        unset = [name for name in standby_names if name.startswith("cell_") and standby[name] < 0.8]
-        if unset:
-            raise CheckError(f"standby.log: {len(unset)} cells are not set, the first {unset[0]}")
+        check_cells_set(standby, "standby.log")
         standby_ua = whole_macro(standby["row_standby_ua"], standby["column_standby_ua"])
         print(f"standby_ua = {standby_ua:.5g}")
 
@@ -638,9 +644,7 @@ def main():
                 level = column[f"dout_{cycle}_bit"]
                 if abs(level - bit) > 0.1:
                     raise CheckError(f"column_{mode}: DOUT is {level:.2f} of the supply after a read of {bit}")
-            for cell in range(16):
-                if column[f"cell_{cell}_split"] < 0.8:
-                    raise CheckError(f"column_{mode}: cell {cell} is not set at the end of the run")
+            check_cells_set(column, f"column_{mode}.log")
             edges = {edge: {stage: column[f"{stage}_{edge}_ns"] for stage in ("done_sae", "sae_latch", "latch_dout")}
                      for edge in COLUMN_EDGES}
             stages[mode] = {"ck_wlen": row["ck_wlen_ns"], "wlen_wl": row["wlen_wl_ns"], "wl_done": row["wl_done_ns"],

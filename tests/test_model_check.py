@@ -145,6 +145,13 @@ class BadInput(unittest.TestCase):
         with self.assertRaises(model_check.CheckError):
             model_check.drift_pct(model_figures(), {})
 
+    def test_cells_not_set(self):
+        model_check.check_cells_set({"cell_0_split": 1.0, "cell_1_split": 0.99, "standby_ua": 0.1}, "deck.log")
+        with self.assertRaisesRegex(model_check.CheckError, "1 cells are not set, the first cell_1_split"):
+            model_check.check_cells_set({"cell_0_split": 1.0, "cell_1_split": 0.5}, "deck.log")
+        with self.assertRaisesRegex(model_check.CheckError, "2 cells are not set, the first cell_2_split"):
+            model_check.check_cells_set({"cell_10_split": 0.0, "cell_2_split": 0.79, "cell_3_split": 1.0}, "deck.log")
+
     def test_march_missing_or_garbled(self):
         with self.assertRaises(ValueError):
             march.counts("fast_failures = 0\n")
